@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""Closed loop of doglock on transistors at one corner, with the logic through d_cosim."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+REFERENCE_HZ = 125e6
+DIVIDE = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+MAX_STEP = 5e-12            # 50 steps a DCO cycle, the step of every run that feeds the loop
+DRIVER_OHMS = 1400          # sg13g2_buf_2 output resistance, from its 10-90% edges into 50 fF
+EDGE = 30e-12
+START_ERROR = 100e-12       # feedback edge this much late at the first decision
+FIRST_REFERENCE_EDGE = 2e-9
+
+BANDS = [f"band{i}" for i in range(6)]
+FINES = [f"fine{i}" for i in range(64)]
+
+# ctrl_cosim output vector, LSB first as d_cosim lists it
+OUTPUTS = ["gear", "cal_fail", "lol", "lock", "div_en", "dco_en", "bias_en", "div_rstn", "prop", "half"] + BANDS + FINES
+INPUTS = ["rst_n", "clk_ref", "early", "fdiv"]
+CORE_PORTS = ["ref_in", "clk_out", "early", "late", "fdiv", "fdivb", "clk_ref"] + BANDS + FINES + [
+    "half", "prop", "bias_en", "dco_en", "div_rstn", "vdd", "0"]
+
+# ctrl registers written before the run (address, data)
+REG_LOCK_WINDOW = 0x5
+REG_LOCK_THRESHOLD = 0x6
+REG_COUNT_WINDOW = 0x8
+REG_BAND_PRESET = 0x1
+REG_FINE_PRESET = 0x2
+REG_CONTROL = 0x0
+CONTROL_PRESET_GO = 0x03
+
+
+class LoopError(Exception):
+    pass
+
+
+# RUN FOLDER AND NGSPICE
+
+def corner():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LoopError(f"run it through signoff: {', '.join(missing)} not set")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset ngbehavior=hsa\n")
+    vvp = folder / "ctrl_cosim.vvp"
+    sources = [str(ROOT / "bench/ctrl_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources, capture_output=True, text=True)
+    if result.returncode:
+        raise LoopError("iverilog failed:\n" + result.stdout + result.stderr)
+    return vvp
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=env,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+              or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
+    if result.returncode or failed:
+        raise LoopError(f"ngspice failed on {deck}: rc {result.returncode}\n" + "\n".join(failed[:10]) + result.stderr[-2000:])
+    return cpu
+
+
+# DECK
+
+def deck_head(run, title, behavioural):
+    lines = [title, f".include {run['header']}"]
+    if behavioural:
+        lines.append(f".include {ROOT / 'bench/behav.sp'}")
+    lines += [f".include {run['netlist']}", f".include {ROOT / 'analog/coil.sp'}", f".include {ROOT / 'analog/core.sp'}"]
+    return lines
+
+
+def behavioural_params(params):
+    return [f".param behav_f0={params['f0']:.6g} behav_kband={params['kband']:.6g} "
+            f"behav_kfine={params['kfine']:.6g} behav_theta16={params['theta16']:.6g}"]
+
+
+def core_instance():
+    words = ["xcore"] + CORE_PORTS + ["core"]
+    lines, line = [], ""
+    for word in words:
+        if len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + word if line else word
+    return lines + [line]
+
+
+def bench_sources(vdd, reference_delay, stop):
+    return [
+        f"vdd vdd 0 {vdd}",
+        "* reference: 0 to vdd square, 300 ps edges, through 50 ohm",
+        f"vref ref_source 0 pulse(0 {vdd} {reference_delay:.6g} 300p 300p 3.7n 8n)",
+        "rref ref_source ref_in 50",
+        "cclkroot clk_ref 0 20f",
+        "cearly early 0 3f",
+        "ccount fdiv 0 3f",
+        "cload clk_out 0 100f",
+        f".option method=trap",
+        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+    ]
+
+
+def fixed_codes(vdd, schedule):
+    """Code lines from PWL sources through the driver resistance; schedule is [(t, band, fine_halves)]."""
+    lines = []
+    def pwl(levels):
+        points = []
+        for (start, level), following in zip(levels, levels[1:] + [None]):
+            points.append(f"{start:.6g} {level}")
+            if following is not None and following[1] != level:
+                points.append(f"{following[0]:.6g} {level}")
+                points.append(f"{following[0] + EDGE:.6g} {following[1]}")
+        return " ".join(points)
+    nets = {}
+    for moment, band, halves in schedule:
+        integer, half = divmod(halves, 2)
+        values = {name: (band >> bit) & 1 for bit, name in enumerate(BANDS)}
+        values.update({name: int(index < integer) for index, name in enumerate(FINES)})
+        values.update(half=half, prop=0, bias_en=1, dco_en=1, div_rstn=1)
+        for name, value in values.items():
+            nets.setdefault(name, []).append((moment, vdd * value))
+    for name, levels in nets.items():
+        merged = [levels[0]] + [point for previous, point in zip(levels, levels[1:]) if point[1] != previous[1]]
+        lines.append(f"vcode_{name} {name}_drive 0 pwl({pwl(merged)})")
+        lines.append(f"rcode_{name} {name}_drive {name} {DRIVER_OHMS}")
+    return lines
+
+
+def cosim_lines(vdd):
+    half = vdd / 2
+    lines = [
+        "* logic through d_cosim, each line through the driver resistance of a kit buffer",
+        f".model to_logic adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={half:.4g} t_rise={EDGE:.3g} t_fall={EDGE:.3g})",
+        ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_cosim.vvp\"]",
+        f"vrst rst_source 0 pwl(0 0 50p 0 {50e-12 + EDGE:.4g} {vdd})",
+        "aresetin [rst_source clk_ref early fdiv] [d_rst_n d_clk_ref d_early d_fdiv] to_logic",
+    ]
+    inputs = " ".join(f"d_{name}" for name in INPUTS)
+    outputs = " ".join(f"d_{name}" for name in OUTPUTS)
+    lines.append(f"actrl [{inputs}] [{outputs}] ctrl")
+    drives = " ".join(f"{name}_drive" for name in OUTPUTS)
+    lines.append(f"aout [{outputs}] [{drives}] from_logic")
+    for name in OUTPUTS:
+        if name in BANDS + FINES + ["half", "prop", "bias_en", "dco_en", "div_rstn"]:
+            lines.append(f"rdrive_{name} {name}_drive {name} {DRIVER_OHMS}")
+        else:
+            lines.append(f"rdrive_{name} {name}_drive {name} 1meg")
+    return lines
+
+
+def ics(vdd, extra):
+    lines = [f".ic v(xcore.tp)={0.6 + 0.3:.3g} v(xcore.tn)={0.6 - 0.3:.3g}"]
+    lines += extra
+    return lines
+
+
+def control(signals, raw):
+    return [".control", "set filetype=binary", "run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"]
+
+
+# LOCK POINT
+
+def lock_point(run, folder, behavioural, params, dwell=2.5e-9):
+    """Measure the DCO frequency at a few codes, at the loop's own step, and return the band and
+    fine preset (in half LSB) that put it nearest 4.0 GHz."""
+    def sweep(name, points):
+        schedule = [(index * dwell, band, halves) for index, (band, halves) in enumerate(points)]
+        stop = len(points) * dwell
+        text = deck_head(run, f"doglock lock point {name}", behavioural)
+        text += behavioural_params(params) if behavioural else []
+        text += core_instance() + bench_sources(run["vdd"], 1.0, stop) + fixed_codes(run["vdd"], schedule)
+        text += ics(run["vdd"], [])
+        text += control(["v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw")
+        ngspice(folder, name, "\n".join(text) + "\n")
+        wave = measure.read_raw(folder / f"{name}.raw")
+        differential = wave["v(xcore.tp)"] - wave["v(xcore.tn)"]
+        return [measure.frequency(wave["time"], differential, 0.0, (index + 0.4) * dwell, (index + 1) * dwell - 0.05e-9)
+                for index in range(len(points))]
+
+    coarse_bands = [0, 16, 32, 48, 63]
+    coarse = sweep("lockpoint_coarse", [(band, 64) for band in coarse_bands])
+    order = np.argsort(coarse)
+    guess = int(round(np.interp(TARGET_HZ, np.array(coarse)[order], np.array(coarse_bands)[order])))
+    bands = [band for band in range(guess - 2, guess + 3) if 0 <= band <= 63]
+    fine = sweep("lockpoint_fine", [(band, halves) for band in bands for halves in (32, 96)])
+    best = None
+    for index, band in enumerate(bands):
+        low_code, high_code = fine[2 * index], fine[2 * index + 1]
+        slope = (high_code - low_code) / 64.0           # Hz per half LSB, negative
+        halves = 32 + (TARGET_HZ - low_code) / slope
+        margin = min(halves, 128 - halves)
+        if best is None or margin > best[2]:
+            best = (band, halves, margin, slope)
+    band, halves, margin, slope = best
+    if margin < 8:
+        raise LoopError(f"4.0 GHz lies outside the fine range of every band measured: {fine}")
+    return {"band": band, "halves": int(round(halves)), "lsb_hz": -2 * slope, "coarse": coarse, "fine": fine}
+
+
+# CLOSED LOOP
+
+def regwrites(folder, band, halves, window):
+    entries = [
+        (REG_LOCK_WINDOW, window),
+        (REG_LOCK_THRESHOLD, window // 4),
+        (REG_COUNT_WINDOW, int(np.log2(window))),
+        (REG_BAND_PRESET, band),
+        (REG_FINE_PRESET, halves),
+        (REG_CONTROL, CONTROL_PRESET_GO),
+    ]
+    words = [f"{address:02x}{data & 0xff:02x}" for address, data in entries] + ["ff00"]
+    (folder / "regwrites.hex").write_text("\n".join(words) + "\n")
+
+
+def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, divider_ics):
+    text = deck_head(run, f"doglock closed loop {name}", behavioural)
+    text += behavioural_params(params) if behavioural else []
+    text += core_instance() + bench_sources(run["vdd"], reference_delay, stop) + cosim_lines(run["vdd"])
+    text += ics(run["vdd"], divider_ics)
+    text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)", "v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw")
+    log = folder / "ctrl_log.txt"
+    if log.exists():
+        log.unlink()
+    cpu = ngspice(folder, name, "\n".join(text) + "\n")
+    shutil.copy(log, folder / f"{name}_ctrl_log.txt") if log.exists() else None
+    return cpu
+
+
+def edges(folder, name, vdd):
+    wave = measure.read_raw(folder / f"{name}.raw")
+    reference = measure.crossings(wave["time"], wave["v(clk_ref)"], vdd / 2)
+    feedback = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
+    return wave, reference, feedback
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true",
+                        help="oscillator and dividers as the stand-ins of bench/behav.sp")
+    parser.add_argument("--cycles", type=int, default=140, help="reference cycles of the closed-loop run")
+    parser.add_argument("--window", type=int, default=32, help="lock window written to the logic")
+    args = parser.parse_args()
+
+    run = corner()
+    folder = run["dir"]
+    prepare(folder)
+    params = {"f0": 4.27e9, "kband": 8.5e6, "kfine": 0.25e6, "theta16": 0.0}
+
+    point = lock_point(run, folder, args.behavioural, params)
+    print(f"lock_band = {point['band']}")
+    print(f"lock_fine_halves = {point['halves']}")
+    print(f"fine_lsb_mhz = {point['lsb_hz'] / 1e6:.4f}")
+    regwrites(folder, point["band"], point["halves"], args.window)
+
+    # timing run: open loop over the first two decisions, gives the start error and the CPU rate
+    short = 50e-9
+    trial_delay = FIRST_REFERENCE_EDGE
+    cpu_short = closed_loop(run, folder, "loop_50ns", args.behavioural, params, trial_delay, short, [])
+    wave, reference, feedback = edges(folder, "loop_50ns", run["vdd"])
+    if reference.size < 2:
+        raise LoopError("the reference buffer gave fewer than two edges in 50 ns")
+    start = measure.phase_errors(reference[:1], feedback)[0]
+    print(f"cpu_min_per_us_50ns = {cpu_short / 60 / (short * 1e6):.3f}")
+
+    # shift the reference so that the first decision sees the feedback edge START_ERROR late
+    delay = trial_delay + start - START_ERROR
+    while delay < 0.5e-9:
+        delay += 1 / REFERENCE_HZ
+    stop = delay + args.cycles / REFERENCE_HZ
+    cpu = closed_loop(run, folder, "loop", args.behavioural, params, delay, stop, [])
+    wave, reference, feedback = edges(folder, "loop", run["vdd"])
+    errors = measure.phase_errors(reference, feedback)
+    log = measure.read_ctrl_log(folder / "loop_ctrl_log.txt")
+
+    last = args.window
+    held = measure.held_lock(log, last)
+    settled = bool(errors.size >= last and np.all(np.abs(errors[-last:]) <= 10e-12))
+    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"last_error_max_ps = {np.max(np.abs(errors[-last:])) * 1e12:.2f}")
+    settle = measure.settle_time(log)
+    print(f"settle_ns = {settle / 1e3 if settle is not None else -1:.2f}")
+    window_start = reference[-last - 1] if reference.size > last else wave["time"][0]
+    current = measure.mean_over(wave["time"], -wave["i(vdd)"], window_start, wave["time"][-1])
+    print(f"power_mw = {current * run['vdd'] * 1e3:.3f}")
+    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min_per_us = {cpu / 60 / (stop * 1e6):.3f}")
+    print(f"locked = {int(held and settled)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,147 @@
+"""Waveform measurements shared by the loop benches."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Read an ngspice binary or ASCII raw file with one real plot; returns {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file at {path}")
+    data = path.read_bytes()
+    names, points, header_end, binary = [], None, None, None
+    offset = 0
+    while offset < len(data):
+        end = data.find(b"\n", offset)
+        if end < 0:
+            break
+        line = data[offset:end].decode("latin-1").strip()
+        offset = end + 1
+        if line.lower().startswith("no. points:"):
+            points = int(line.split(":")[1])
+        elif line.lower().startswith("no. variables:"):
+            count = int(line.split(":")[1])
+        elif line.lower() == "variables:":
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                names.append(fields[1].lower())
+        elif line.lower() in ("binary:", "values:"):
+            header_end, binary = offset, line.lower() == "binary:"
+            break
+    if header_end is None or not names or points is None:
+        raise MeasureError(f"{path} is not an ngspice raw file")
+    if binary:
+        values = np.frombuffer(data[header_end:], dtype="<f8")
+        if values.size < points * len(names):
+            raise MeasureError(f"{path} holds {values.size} values, short of {points} points")
+        table = values[: points * len(names)].reshape(points, len(names))
+    else:
+        numbers = [float(word) for word in re.split(r"\s+", data[header_end:].decode("latin-1").strip())[: points * (len(names) + 1)]]
+        table = np.array(numbers).reshape(points, len(names) + 1)[:, 1:]
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+# EDGES
+
+def crossings(time, signal, level, rising=True):
+    """Times where signal crosses level in the given direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be arrays of the same length, at least 2")
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """For each reference edge, feedback edge time minus reference edge time, to the nearest
+    feedback edge. Positive means the feedback edge came late (the oscillator is slow)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if feedback_edges.size == 0 or reference_edges.size == 0:
+        raise MeasureError("no edges to compare")
+    index = np.searchsorted(feedback_edges, reference_edges)
+    before = feedback_edges[np.clip(index - 1, 0, feedback_edges.size - 1)]
+    after = feedback_edges[np.clip(index, 0, feedback_edges.size - 1)]
+    nearest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
+    return nearest - reference_edges
+
+
+def frequency(time, signal, level, start, stop):
+    """Mean frequency from the rising crossings between start and stop."""
+    edges = crossings(time, signal, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError(f"fewer than two rising edges between {start:g} and {stop:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a sampled signal between start and stop (trapezoidal)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+# CONTROL LOG
+
+LOG_FIELDS = ("time_ps", "early", "integrator", "integrator_lsb", "thermometer", "half", "prop", "gear", "lock", "lol", "band")
+
+
+def read_ctrl_log(path):
+    """Read the logic's per-cycle log: one line a reference edge, whitespace-separated fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no control log at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) < len(LOG_FIELDS):
+            raise MeasureError(f"{path}:{number}: {len(words)} fields, expected {len(LOG_FIELDS)}")
+        try:
+            rows.append([float(word) for word in words[: len(LOG_FIELDS)]])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no cycles")
+    table = np.array(rows)
+    return {name: table[:, column] for column, name in enumerate(LOG_FIELDS)}
+
+
+def held_lock(log, cycles, tracking_gear=1):
+    """True when lock is high and the gear is tracking on each of the last `cycles` log lines."""
+    if log["lock"].size < cycles:
+        return False
+    return bool(np.all(log["lock"][-cycles:] == 1) and np.all(log["gear"][-cycles:] == tracking_gear))
+
+
+def settle_time(log):
+    """Time (ps) of the first log line from which lock stays high to the end, or None."""
+    lock = log["lock"]
+    if lock.size == 0 or lock[-1] != 1:
+        return None
+    low = np.nonzero(lock != 1)[0]
+    first = 0 if low.size == 0 else low[-1] + 1
+    return float(log["time_ps"][first])

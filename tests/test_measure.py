@@ -1,0 +1,109 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sine(frequency, stop, step=1e-12, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+# EDGES
+
+def test_frequency_of_a_known_sine():
+    time, signal = sine(4.0e9, 5e-9, step=2.5e-12)
+    assert measure.frequency(time, signal, 0.0, 0.5e-9, 4.9e-9) == pytest.approx(4.0e9, rel=1e-5)
+
+
+def test_frequency_catches_a_factor_of_two():
+    time, signal = sine(2.0e9, 5e-9, step=2.5e-12)
+    assert measure.frequency(time, signal, 0.0, 0.5e-9, 4.9e-9) == pytest.approx(2.0e9, rel=1e-5)
+
+
+def test_rising_and_falling_crossings_differ():
+    time, signal = sine(1e9, 2e-9, phase=np.pi / 4)
+    rising = measure.crossings(time, signal, 0.0, rising=True)
+    falling = measure.crossings(time, signal, 0.0, rising=False)
+    assert rising[0] == pytest.approx(0.875e-9, abs=1e-15)
+    assert falling[0] == pytest.approx(0.375e-9, abs=1e-15)
+
+
+def test_phase_error_sign_late_feedback_is_positive():
+    reference = np.array([8e-9, 16e-9, 24e-9])
+    assert measure.phase_errors(reference, reference + 100e-12) == pytest.approx([100e-12] * 3)
+    assert measure.phase_errors(reference, reference - 30e-12) == pytest.approx([-30e-12] * 3)
+
+
+def test_phase_error_takes_the_nearest_edge_in_both_orders():
+    reference = np.array([10e-9])
+    assert measure.phase_errors(reference, np.array([9.9e-9, 10.3e-9]))[0] == pytest.approx(-0.1e-9)
+    assert measure.phase_errors(reference, np.array([9.7e-9, 10.1e-9]))[0] == pytest.approx(0.1e-9)
+
+
+def test_frequency_without_edges_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.zeros_like(time), 0.5, 0, 1e-9)
+
+
+def test_mean_over_a_known_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.mean_over(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, 0.5e-6, 2e-6)
+
+
+# RAW FILES
+
+def test_raw_ascii_case():
+    wave = measure.read_raw(CASES / "tiny_ascii.raw")
+    assert list(wave) == ["time", "v(a)"]
+    assert wave["v(a)"] == pytest.approx([0.0, 0.6, 1.2])
+
+
+def test_raw_binary_round_trip(tmp_path):
+    values = np.array([[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]])
+    header = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+              "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(b)\tvoltage\nBinary:\n")
+    path = tmp_path / "b.raw"
+    path.write_bytes(header.encode() + values.astype("<f8").tobytes())
+    wave = measure.read_raw(path)
+    assert wave["v(b)"] == pytest.approx([1.0, 2.0, 3.0])
+
+
+def test_raw_missing_and_garbled_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
+    (tmp_path / "bad.raw").write_text("this is not a raw file\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "bad.raw")
+
+
+# CONTROL LOG
+
+def test_lock_held_and_settle_time():
+    log = measure.read_ctrl_log(CASES / "ctrl_log_locked.txt")
+    assert measure.held_lock(log, 4)
+    assert not measure.held_lock(log, 6)
+    assert measure.settle_time(log) == pytest.approx(16000)
+
+
+def test_lock_lost_at_the_end_is_not_held():
+    log = measure.read_ctrl_log(CASES / "ctrl_log_lost.txt")
+    assert not measure.held_lock(log, 2)
+    assert measure.settle_time(log) is None
+
+
+def test_garbled_log_fails(tmp_path):
+    (tmp_path / "log.txt").write_text("8000 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_ctrl_log(tmp_path / "log.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.read_ctrl_log(tmp_path / "absent.txt")
