@@ -22,12 +22,15 @@ bphase vss phase_dco i = 1e-9*(behav_f0
 + v(fine56)+v(fine57)+v(fine58)+v(fine59)+v(fine60)+v(fine61)+v(fine62)+v(fine63)+
 + 0.5*v(half)+0.5*v(prop))/v(vdd))
 cphase phase_dco vss 1n
+* The deck holds phase_dco at 0 through the operating point with .ic; the resistor only
+* gives the node a DC path and leaks 1e-21 of the phase a second.
+rphase phase_dco vss 1e12
 
 * TANK VOLTAGES
 btp tp_drive vss v = 0.6 + 0.45*sin(2*pi*v(phase_dco))
 btn tn_drive vss v = 0.6 - 0.45*sin(2*pi*v(phase_dco))
-rtp tp_drive tp 20
-rtn tn_drive tn 20
+rtp tp_drive tp 1
+rtn tn_drive tn 1
 .ends dco
 
 .subckt div2 ckp ckn ip in qp qn vbn vdd vss

@@ -30,19 +30,20 @@ FIRST_REFERENCE_EDGE = 2e-9
 BANDS = [f"band{i}" for i in range(6)]
 FINES = [f"fine{i}" for i in range(64)]
 
-# ctrl_cosim output vector, LSB first as d_cosim lists it
-OUTPUTS = ["gear", "cal_fail", "lol", "lock", "div_en", "dco_en", "bias_en", "div_rstn", "prop", "half"] + BANDS + FINES
-INPUTS = ["rst_n", "clk_ref", "early", "fdiv"]
+# ctrl_cosim's vectors in the order that d_cosim lists them, most significant bit first
+OUTPUTS = FINES[::-1] + BANDS[::-1] + ["half", "prop", "div_rstn", "bias_en", "dco_en", "div_en", "lock", "lol", "cal_fail", "gear", "done"]
+INPUTS = ["fdiv", "early", "clk_ref", "rst_n"]
 CORE_PORTS = ["ref_in", "clk_out", "early", "late", "fdiv", "fdivb", "clk_ref"] + BANDS + FINES + [
     "half", "prop", "bias_en", "dco_en", "div_rstn", "vdd", "0"]
 
-# ctrl registers written before the run (address, data)
-REG_LOCK_WINDOW = 0x5
-REG_LOCK_THRESHOLD = 0x6
-REG_COUNT_WINDOW = 0x8
+# ctrl registers written before the run (doc/ctrl.md)
+REG_CONTROL = 0x0
 REG_BAND_PRESET = 0x1
 REG_FINE_PRESET = 0x2
-REG_CONTROL = 0x0
+REG_LOCK_WINDOW = 0x5
+REG_LOCK_THRESHOLD = 0x6
+REG_COUNT_WINDOWS = 0x8
+SEARCH_WINDOW_LOG2 = 9
 CONTROL_PRESET_GO = 0x03
 
 
@@ -140,14 +141,13 @@ def bench_sources(vdd, reference_delay, stop):
 def fixed_codes(vdd, schedule):
     """Code lines from PWL sources through the driver resistance; schedule is [(t, band, fine_halves)]."""
     lines = []
+
     def pwl(levels):
-        points = []
-        for (start, level), following in zip(levels, levels[1:] + [None]):
-            points.append(f"{start:.6g} {level}")
-            if following is not None and following[1] != level:
-                points.append(f"{following[0]:.6g} {level}")
-                points.append(f"{following[0] + EDGE:.6g} {following[1]}")
+        points = [f"0 {levels[0][1]}"]
+        for (_, before), (moment, after) in zip(levels, levels[1:]):
+            points += [f"{moment:.6g} {before}", f"{moment + EDGE:.6g} {after}"]
         return " ".join(points)
+
     nets = {}
     for moment, band, halves in schedule:
         integer, half = divmod(halves, 2)
@@ -169,9 +169,10 @@ def cosim_lines(vdd):
         "* logic through d_cosim, each line through the driver resistance of a kit buffer",
         f".model to_logic adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=1e-12 fall_delay=1e-12)",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={half:.4g} t_rise={EDGE:.3g} t_fall={EDGE:.3g})",
-        ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_cosim.vvp\"]",
+        "* d_cosim delays its outputs by 1 ns unless told otherwise",
+        ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_cosim.vvp\"] delay=1e-12",
         f"vrst rst_source 0 pwl(0 0 50p 0 {50e-12 + EDGE:.4g} {vdd})",
-        "aresetin [rst_source clk_ref early fdiv] [d_rst_n d_clk_ref d_early d_fdiv] to_logic",
+        "aresetin [fdiv early clk_ref rst_source] [d_fdiv d_early d_clk_ref d_rst_n] to_logic",
     ]
     inputs = " ".join(f"d_{name}" for name in INPUTS)
     outputs = " ".join(f"d_{name}" for name in OUTPUTS)
@@ -186,14 +187,14 @@ def cosim_lines(vdd):
     return lines
 
 
-def ics(vdd, extra):
-    lines = [f".ic v(xcore.tp)={0.6 + 0.3:.3g} v(xcore.tn)={0.6 - 0.3:.3g}"]
-    lines += extra
-    return lines
+def ics(behavioural, extra):
+    """A differential kick starts the tank; the stand-in tank needs none."""
+    return ([".ic v(phase_dco)=0"] if behavioural else [".ic v(xcore.tp)=0.9 v(xcore.tn)=0.3"]) + extra
 
 
-def control(signals, raw):
-    return [".control", "set filetype=binary", "run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"]
+def control(signals, raw, stop_on_done=False):
+    stop = ["stop when v(done_drive) > 0.6"] if stop_on_done else []
+    return [".control", "set filetype=binary"] + stop + ["run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"]
 
 
 # LOCK POINT
@@ -207,7 +208,7 @@ def lock_point(run, folder, behavioural, params, dwell=2.5e-9):
         text = deck_head(run, f"doglock lock point {name}", behavioural)
         text += behavioural_params(params) if behavioural else []
         text += core_instance() + bench_sources(run["vdd"], 1.0, stop) + fixed_codes(run["vdd"], schedule)
-        text += ics(run["vdd"], [])
+        text += ics(behavioural, [])
         text += control(["v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw")
         ngspice(folder, name, "\n".join(text) + "\n")
         wave = measure.read_raw(folder / f"{name}.raw")
@@ -240,8 +241,8 @@ def lock_point(run, folder, behavioural, params, dwell=2.5e-9):
 def regwrites(folder, band, halves, window):
     entries = [
         (REG_LOCK_WINDOW, window),
-        (REG_LOCK_THRESHOLD, window // 4),
-        (REG_COUNT_WINDOW, int(np.log2(window))),
+        (REG_LOCK_THRESHOLD, window // 8),
+        (REG_COUNT_WINDOWS, SEARCH_WINDOW_LOG2 << 4 | int(np.log2(window))),
         (REG_BAND_PRESET, band),
         (REG_FINE_PRESET, halves),
         (REG_CONTROL, CONTROL_PRESET_GO),
@@ -254,8 +255,8 @@ def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, d
     text = deck_head(run, f"doglock closed loop {name}", behavioural)
     text += behavioural_params(params) if behavioural else []
     text += core_instance() + bench_sources(run["vdd"], reference_delay, stop) + cosim_lines(run["vdd"])
-    text += ics(run["vdd"], divider_ics)
-    text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)", "v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw")
+    text += ics(behavioural, divider_ics)
+    text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)", "v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw", stop_on_done=True)
     log = folder / "ctrl_log.txt"
     if log.exists():
         log.unlink()
@@ -275,7 +276,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true",
                         help="oscillator and dividers as the stand-ins of bench/behav.sp")
-    parser.add_argument("--cycles", type=int, default=140, help="reference cycles of the closed-loop run")
+    parser.add_argument("--cycles", type=int, default=260, help="longest closed-loop run in reference cycles; it stops once lock has held")
     parser.add_argument("--window", type=int, default=32, help="lock window written to the logic")
     args = parser.parse_args()
 

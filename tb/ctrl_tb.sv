@@ -1,0 +1,400 @@
+`timescale 1ps/1fs
+module ctrl_tb;
+
+  // DUT
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        early = 1'b0;
+  logic        fdiv = 1'b0;
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'h0;
+  logic [7:0]  reg_wdata = 8'h00;
+  logic [7:0]  reg_rdata;
+  logic [5:0]  band;
+  logic [63:0] fine;
+  logic        half, prop, bias_en, dco_en, div_en, div_rstn, lock, lol, cal_fail, gear;
+
+  ctrl dut (.*);
+
+  // MODEL
+  // The DCO is a linear capacitance-code table, the divider a phase accumulator with a
+  // fixed delay, and the detector samples fdiv at each reference edge.
+  localparam real TREF_PS  = 8000.0;
+  localparam real TARGET   = 4.0e9;
+  localparam real KBAND    = 8.5e6;
+  localparam real KFINE    = 0.25e6;
+  localparam real DELAY_PS = 60.0;      // divider delay after realignment
+  // 4.0 GHz sits at band 31 and fine code 36.3 LSB
+  localparam real F0_NOMINAL = TARGET + 31.0 * KBAND + 36.3 * KFINE;
+
+  real    f0 = F0_NOMINAL;
+  real    theta = 5.3;                  // divider phase in DCO cycles, modulo 32
+  real    freq = 0.0;                   // DCO frequency of the last period
+  real    phase_error = 0.0;            // fdiv rising edge minus clk_ref rising edge, ps
+  real    noise_ps = 0.0;
+  integer seed = 7;
+  bit     running = 1'b0;
+  bit     model_drives_early = 1'b1;
+  bit     phase_request = 1'b0;
+  real    phase_request_ps = 0.0;
+  integer cycle = 0;
+
+  initial begin
+    void'($value$plusargs("noise_ps=%f", noise_ps));
+    forever begin
+      #(TREF_PS / 2.0) clk_ref = 1'b1;
+      #(TREF_PS / 2.0) clk_ref = 1'b0;
+    end
+  end
+
+  function automatic real dco_frequency();
+    return f0 - KBAND * band - KFINE * ($countones(fine) + 0.5 * half + 0.5 * prop);
+  endfunction
+
+  always @(posedge clk_ref) begin : model
+    real    phi, f, theta_end, crossing, elapsed, noise;
+    integer m;
+    cycle++;
+
+    // detector
+    if (phase_request && freq > 0.0) begin
+      theta = 32.0 - phase_request_ps * 1.0e-12 * freq;
+      phase_request = 1'b0;
+    end
+    phi = theta - 32.0 * $floor(theta / 32.0);
+    if (running) begin
+      phase_error = (phi < 16.0) ? -phi / freq * 1.0e12 : (32.0 - phi) / freq * 1.0e12;
+      noise = (noise_ps > 0.0) ? noise_ps * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+      if (model_drives_early)
+        early <= #300 (phase_error + noise < 0.0);
+    end else if (model_drives_early) begin
+      early <= #300 fdiv;
+    end
+
+    // codes registered at this edge
+    #0.001;
+    f = (bias_en && dco_en) ? dco_frequency() : 0.0;
+    freq = f;
+    if (f <= 0.0 || !div_en || !div_rstn) begin
+      running = 1'b0;
+      // the divider resets with fdiv high, so it falls after 16 cycles and rises after 32
+      if (!div_rstn) begin
+        fdiv = 1'b1;
+        if (f > 0.0)
+          theta = 32.0 - f * DELAY_PS * 1.0e-12;
+      end
+    end else begin
+      running = 1'b1;
+      theta_end = theta + f * TREF_PS * 1.0e-12;
+      m = $rtoi($floor(theta / 16.0)) + 1;
+      elapsed = 0.001;
+      while (16.0 * m < theta_end) begin
+        crossing = (16.0 * m - theta) / f * 1.0e12;
+        if (crossing > elapsed) begin
+          #(crossing - elapsed);
+          elapsed = crossing;
+        end
+        fdiv = (m % 2 == 0);
+        m++;
+      end
+      theta = theta_end - 32.0 * $floor(theta_end / 32.0);
+    end
+  end
+
+  // CHECKS
+  integer failures = 0;
+  integer cases = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
+    end
+  endtask
+
+  // thermometer shape of the fine code
+  always @(negedge clk_ref)
+    if (rst_n && fine !== (64'hFFFF_FFFF_FFFF_FFFF >> (64 - $countones(fine))) && $countones(fine) != 0)
+      check(1'b0, $sformatf("fine code not a thermometer: %h", fine));
+
+  // STIMULUS
+  task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+    @(negedge clk_ref);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+    reg_addr = address;
+    #1 data = reg_rdata;
+  endtask
+
+  task automatic reset_dut(input real start_theta);
+    @(negedge clk_ref);
+    rst_n = 1'b0;
+    fdiv = 1'b0;
+    theta = start_theta;
+    freq = 0.0;
+    running = 1'b0;
+    repeat (2) @(negedge clk_ref);
+    rst_n = 1'b1;
+  endtask
+
+  localparam integer GEAR_HIGH = 0, LOCK_HIGH = 1, FAIL_HIGH = 2, LOL_HIGH = 3, ALIGN_LOW = 4;
+
+  // cycles until the condition holds, or -1 after the limit
+  task automatic wait_for(input integer limit, output integer cycles, input integer what);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge clk_ref);
+      #1;
+      if ((what == GEAR_HIGH && gear) || (what == LOCK_HIGH && lock) ||
+          (what == FAIL_HIGH && cal_fail) || (what == LOL_HIGH && lol) ||
+          (what == ALIGN_LOW && !div_rstn)) begin
+        cycles = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  // tracking statistics over a number of cycles in lock
+  task automatic track(input integer cycles, input string name);
+    real    peak_high, peak_low;
+    integer changes, lost;
+    logic   last;
+    peak_high = -1.0e9;
+    peak_low = 1.0e9;
+    changes = 0;
+    lost = 0;
+    last = early;
+    repeat (cycles) begin
+      @(posedge clk_ref);
+      #1;
+      if (phase_error > peak_high) peak_high = phase_error;
+      if (phase_error < peak_low) peak_low = phase_error;
+      if (!lock || lol) lost++;
+      #500;
+      if (early != last) changes++;
+      last = early;
+    end
+    $display("%s: phase error %0.2f to %0.2f ps (%0.2f ps peak to peak), %0.3f sign changes a cycle",
+             name, peak_low, peak_high, peak_high - peak_low, changes / real'(cycles));
+    check(peak_high <= 10.0 && peak_low >= -10.0, $sformatf("%s: phase error beyond 10 ps", name));
+    check(lost == 0, $sformatf("%s: lock dropped in %0d cycles", name, lost));
+  endtask
+
+  // CASES
+  task automatic case_preset(input logic [7:0] window, input logic [7:0] threshold,
+                             input logic [7:0] count_log, input integer limit, input string name);
+    integer to_shift, to_lock, start;
+    $display("case %s", name);
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h1, 8'd31);
+    write_reg(4'h2, 8'd72);
+    write_reg(4'h5, window);
+    write_reg(4'h6, threshold);
+    write_reg(4'h8, count_log);
+    write_reg(4'h0, 8'h03);
+    @(posedge clk_ref);
+    #1;
+    check(gear == 1'b0 && dco_en && div_rstn && band == 6'd31, "preset start in the acquisition gear");
+    phase_request_ps = 100.0;
+    phase_request = 1'b1;
+    start = cycle;
+    wait_for(limit, to_shift, GEAR_HIGH);
+    check(to_shift > 0 && !lock, "gear shift before lock");
+    wait_for(limit, to_lock, LOCK_HIGH);
+    check(to_lock > 0 && gear, "lock in the tracking gear");
+    $display("%s: gear shift after %0d cycles, lock %0d cycles later, %0d cycles in all",
+             name, to_shift, to_lock, cycle - start);
+    if (to_lock > 0)
+      track(2000, name);
+  endtask
+
+  task automatic case_cold_start();
+    integer t, to_lock, start, first_dco, first_div, search_band;
+    $display("case cold start");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    start = cycle;
+    first_dco = -1;
+    first_div = -1;
+    for (int i = 0; i < 300; i++) begin
+      @(posedge clk_ref);
+      #1;
+      if (dco_en && first_dco < 0) first_dco = cycle - start;
+      if (div_en && first_div < 0) first_div = cycle - start;
+      if (i == 0) check(bias_en && !dco_en && !div_en, "bias first");
+    end
+    check(first_dco > 1 && first_div > first_dco && first_div < 256, "DCO then divider enables");
+    wait_for(5000, t, ALIGN_LOW);
+    search_band = band;
+    $display("cold start: band %0d after search, %0d cycles from reset", search_band, cycle - start);
+    check(search_band == 30 || search_band == 31, $sformatf("search result %0d", search_band));
+    check(!lock && !gear, "acquisition after search");
+    repeat (4) @(posedge clk_ref);
+    #1 check(div_rstn, "divider released after four cycles");
+    wait_for(12500 - (cycle - start), to_lock, LOCK_HIGH);
+    $display("cold start: lock at %0.2f us from reset release, band %0d, fine %0d",
+             (cycle - start) * TREF_PS / 1.0e6, band, $countones(fine));
+    check(to_lock > 0, "lock within 100 us");
+    check(band == 6'd31, "locked on band 31");
+    if (to_lock > 0)
+      track(2000, "cold start");
+  endtask
+
+  task automatic case_loss_of_lock();
+    integer t, start;
+    $display("case loss of lock");
+    cases++;
+    // 3 MHz jump at the DCO, 12 fine LSB, too fast for the tracking gear
+    f0 = F0_NOMINAL - 3.0e6;
+    start = cycle;
+    wait_for(2000, t, LOL_HIGH);
+    check(t > 0 && !lock, "loss of lock after a 3 MHz jump");
+    $display("loss of lock: lol after %0d cycles", t);
+    wait_for(12500, t, LOCK_HIGH);
+    check(t > 0 && lol, "relock with lol held");
+    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, $countones(fine));
+    write_reg(4'h0, 8'h04);
+    @(posedge clk_ref);
+    #1 check(!lol && lock, "lol cleared by a write");
+    f0 = F0_NOMINAL;
+  endtask
+
+  task automatic case_outside(input real new_f0, input logic [5:0] end_band, input string name);
+    integer t;
+    logic [63:0] held_fine;
+    logic [5:0] held_band;
+    $display("case %s", name);
+    cases++;
+    f0 = new_f0;
+    reset_dut(11.0);
+    wait_for(12500, t, FAIL_HIGH);
+    check(t > 0, $sformatf("%s: cal_fail within 100 us", name));
+    $display("%s: cal_fail after %0d cycles at band %0d", name, t, band);
+    check(band == end_band, $sformatf("%s: stopped at band %0d", name, band));
+    held_fine = fine;
+    held_band = band;
+    repeat (500) begin
+      @(posedge clk_ref);
+      #1 check(!lock && cal_fail && fine == held_fine && band == held_band,
+               $sformatf("%s: codes held and lock low after cal_fail", name));
+    end
+    f0 = F0_NOMINAL;
+  endtask
+
+  task automatic case_band_step();
+    integer t;
+    $display("case band step at saturation");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    // band 30 needs 70.3 LSB, beyond the fine range
+    write_reg(4'h1, 8'd30);
+    write_reg(4'h2, 8'd100);
+    write_reg(4'h0, 8'h03);
+    phase_request_ps = 100.0;
+    phase_request = 1'b1;
+    wait_for(5000, t, LOCK_HIGH);
+    check(t > 0, "lock after the band step");
+    check(band == 6'd31 && !cal_fail, $sformatf("stepped to band 31, band %0d", band));
+    $display("band step: lock after %0d cycles on band %0d, fine %0d", t, band, $countones(fine));
+  endtask
+
+  task automatic case_latency();
+    logic [12:0] integ_then;
+    $display("case decision latency");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h0, 8'h03);
+    model_drives_early = 1'b0;
+    early = 1'b0;
+    repeat (4) @(posedge clk_ref);
+    #1 integ_then = dut.integ;
+    // early rises after edge n, the code moves at edge n+2
+    #300 early = 1'b1;
+    @(posedge clk_ref);
+    #1 check(dut.integ < integ_then, "code still falling one edge after the decision");
+    integ_then = dut.integ;
+    @(posedge clk_ref);
+    #1 check(dut.integ == integ_then + 13'd16 && $countones(fine) == dut.integ[12:6] + 4,
+             "code raised two edges after the decision");
+    model_drives_early = 1'b1;
+  endtask
+
+  task automatic case_registers();
+    logic [7:0] data;
+    logic [95:0] written, mask, defaults;
+    $display("case register access");
+    cases++;
+    written  = {8'h33, 8'h40, 8'hFF, 8'h59, 8'h10, 8'h08, 8'h20, 8'hFF, 8'h5A, 8'hA5, 8'hFF, 8'h01};
+    mask     = {8'hFF, 8'hFF, 8'h7F, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'h3F, 8'hFF, 8'hFF, 8'h3F, 8'h01};
+    defaults = {8'h40, 8'h80, 8'h22, 8'h9B, 8'h10, 8'h10, 8'h80, 8'h21, 8'h90, 8'h40, 8'h20, 8'h00};
+    reset_dut(5.3);
+    for (int a = 0; a < 12; a++) begin
+      read_reg(4'(a), data);
+      check(data == defaults[8*a +: 8], $sformatf("reset value of register %0d: %h", a, data));
+    end
+    for (int a = 1; a < 12; a++)
+      write_reg(4'(a), written[8*a +: 8]);
+    for (int a = 1; a < 12; a++) begin
+      read_reg(4'(a), data);
+      check(data == (written[8*a +: 8] & mask[8*a +: 8]), $sformatf("read back register %0d: %h", a, data));
+    end
+    // status is read only and shows the current band
+    write_reg(4'hC, 8'hFF);
+    write_reg(4'hD, 8'hFF);
+    read_reg(4'hC, data);
+    check(data[3:0] == 4'b0000, $sformatf("status after writes: %h", data));
+    read_reg(4'hD, data);
+    check(data == {2'b0, band}, $sformatf("band read back: %h", data));
+    read_reg(4'hF, data);
+    check(data == 8'h00, "unused address reads zero");
+    // control keeps the mode only
+    write_reg(4'h0, 8'h07);
+    repeat (2) @(posedge clk_ref);
+    read_reg(4'h0, data);
+    check(data == 8'h01, $sformatf("control read back: %h", data));
+    read_reg(4'hC, data);
+    check(data[6:4] == 3'd4, $sformatf("go in preset mode enters the loop: %h", data));
+  endtask
+
+  // +case=NAME runs one case alone
+  initial begin
+    string only;
+    if (!$value$plusargs("case=%s", only))
+      only = "all";
+    if (only == "all" || only == "preset")
+      case_preset(8'd128, 8'd16, 8'h9B, 20000, "preset, default windows");
+    if (only == "all" || only == "short")
+      case_preset(8'd32, 8'd4, 8'h05, 2000, "preset, transistor-run windows");
+    if (only == "all" || only == "latency")
+      case_latency();
+    if (only == "all" || only == "cold")
+      case_cold_start();
+    if (only == "all" || only == "cold")
+      case_loss_of_lock();
+    if (only == "all" || only == "above")
+      case_outside(F0_NOMINAL - 330.0e6, 6'd0, "reference above every band");
+    if (only == "all" || only == "below")
+      case_outside(F0_NOMINAL + 330.0e6, 6'd63, "reference below every band");
+    if (only == "all" || only == "step")
+      case_band_step();
+    if (only == "all" || only == "registers")
+      case_registers();
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    if (failures != 0)
+      $fatal(1, "ctrl_tb failed");
+    $finish;
+  end
+
+endmodule

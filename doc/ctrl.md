@@ -1,0 +1,96 @@
+# ctrl
+
+ctrl is the logic of doglock. It runs on clk_ref (125 MHz) with an asynchronous active-low reset and holds the start-up sequencer, the band search, the PI loop filter with its two gears, lock and loss-of-lock detection and a small register block. Every code it drives is a capacitance code, so the logic raises the fine code when early is high (DCO fast).
+
+## Decision path
+
+early settles 0.05 to 1.0 ns after a rising edge of clk_ref, while the clock tree is still delivering that edge to the flops. We therefore capture it on the falling edge, register it on the next rising edge and register the new code on the rising edge after that. The latency is exactly two reference cycles, in both gears and for the proportional and integral paths alike.
+
+## Loop filter
+
+The integrator holds the fine code in units of 1/64 LSB from 0 to 64 LSB, with an anti-windup clamp at both ends. The thermometer fine[i] is high for i below the integer part, and half carries the first fractional bit, so the DCO sees the integrator resolved to half an LSB.
+
+| Gear | Thermometer | prop | Integral gain |
+|---|---|---|---|
+| acquisition (gear = 0) | integer part ± 4 LSB on early, clipped to 0..64 | low | 1/4 LSB a cycle |
+| tracking (gear = 1) | integer part | early (±1/4 LSB about its mean) | 1/64 LSB a cycle |
+
+The filter keeps the last 16 integrator values and their running sum. At the gear shift the integrator takes their mean, so tracking starts within about one LSB of the lock point. Any jump of the integrator (a load or a band step) refills the history with the new value.
+
+## Lock and loss of lock
+
+Over a window of W cycles the lock detector counts sign changes of early and notes whether the integrator touched either clamp. A window passes when the count reaches the threshold with the integrator off both clamps throughout. The lock condition also needs the last fdiv count window to be within one count of its length.
+
+With two cycles of latency the steady limit cycle is about 12 cycles long and holds two sign changes, so a held loop gives about W/6 changes. Detector noise raises that toward W/2, and a slewing loop gives almost none. The default threshold is therefore W/8 (16 of 128). A threshold of W/4 is never reached by a noiseless loop, which matters for the transistor run.
+
+The first passing window in acquisition shifts the gear. lock is asserted only when a window passes again in the tracking gear. Loss of lock is armed from then on and is either a run of equal decisions of at least the run limit (256 cycles) or an fdiv count window off by two or more. It sets the sticky lol bit, drops lock and restarts calibration from the band search. In preset mode it restarts from the presets instead.
+
+fdiv is counted by a 12-bit Gray counter in its own domain and synchronised into clk_ref by two flops. A count window restarts at every entry to the loop and at every band step, and its first snapshot waits four cycles so that a divider started or realigned at the restart is counted over a whole window.
+
+## Calibration
+
+In reset every enable is low, div_rstn is high, the band is 32 and the fine code is 32 LSB. After reset in normal mode the sequencer asserts bias_en, then dco_en after 64 cycles and div_en after 128, and starts the band search at 256 cycles. The search sets the band bits MSB first with the fine code at 32 LSB. For each bit it waits 32 cycles, counts fdiv over 512 cycles and keeps the bit while the count exceeds 512 (DCO still fast). The divider is then held in reset by div_rstn for four cycles and released on a reference edge, and acquisition starts.
+
+- A band is stepped when the integrator has sat at a clamp for 128 cycles. At the top clamp the band goes up (more capacitance) and the integrator moves down by the band step (34 LSB), and the other way at the bottom clamp.
+- If acquisition has not locked after 4096 cycles, the band steps toward the sign of the last count error, or nothing happens when that error is within one.
+- A step that would leave band 0 or 63 asserts cal_fail. The logic then holds every code and keeps lock low until the next go or reset, so a reference outside every band ends in cal_fail rather than a false lock.
+- A band step in the tracking gear clears the run counter, runs 64 cycles with the acquisition gains and then repeats the gear shift with its averaging. lock stays asserted meanwhile, and gear reads 0 for those 64 cycles.
+
+## Preset mode
+
+With control mode set, a go strobe starts straight in the acquisition gear from the band and fine presets, with every enable and div_rstn high and no realignment. The transistor run uses it after presetting every divider node. The control write with go must be the last write, because the presets are loaded on the edge that follows it.
+
+## Registers
+
+Writes take effect on the rising edge with reg_we high. reg_rdata is combinational from reg_addr.
+
+| Address | Field | Reset | Meaning |
+|---|---|---|---|
+| 0x0 | [0] mode | 0 | 0 normal start with band search, 1 preset start |
+| 0x0 | [1] go | 0 | strobe, restarts in the selected mode, reads 0 |
+| 0x0 | [2] lol_clear | 0 | strobe, clears lol, reads 0 |
+| 0x1 | [5:0] band_preset | 32 | band of the preset start |
+| 0x2 | [7:0] fine_preset | 64 | integrator of the preset start in half LSB, values above 128 load 128 |
+| 0x3 | [7:5] acq_prop | 4 | acquisition proportional step in LSB |
+| 0x3 | [4:0] acq_int | 16 | acquisition integral gain in 1/64 LSB a cycle |
+| 0x4 | [5] trk_prop_en | 1 | proportional unit on in tracking |
+| 0x4 | [4:0] trk_int | 1 | tracking integral gain in 1/64 LSB a cycle |
+| 0x5 | [7:0] lock_window | 128 | lock window W in cycles, 0 means 256 |
+| 0x6 | [7:0] lock_threshold | 16 | sign changes a window needs |
+| 0x7 | [7:0] run_limit | 16 | loss-of-lock run in units of 16 cycles, 0 disables |
+| 0x8 | [3:0] check_log2 | 11 | lock and loss-of-lock count window, log2 of cycles |
+| 0x8 | [7:4] search_log2 | 9 | band-search count window, log2 of cycles |
+| 0x9 | [6:0] band_step | 34 | integrator jump at a band step in LSB |
+| 0xA | [7:0] clamp_wait | 128 | cycles at a clamp before a band step |
+| 0xB | [7:0] acq_timeout | 64 | acquisition timeout in units of 64 cycles, 0 disables |
+| 0xC | status, read only | 0x00 | [0] lock, [1] lol, [2] cal_fail, [3] gear, [6:4] state |
+| 0xD | band, read only | 32 | current band |
+| 0xE | fine, read only | 0x20 | [6:0] integer part of the integrator, [7] half |
+| 0xF | unused | 0x00 | reads 0 |
+
+Both count-window fields read as 11 when written above 11. A preset run can write the lock window alone (0x05 gives 32 cycles), because the search window is not used there. The state field reads 0 start-up, 1 settle, 2 count, 3 realign, 4 loop and 5 failed.
+
+## Cosimulation
+
+bench/ctrl_cosim.sv places ctrl in ngspice's d_cosim through Icarus. It takes din = {fdiv, early, clk_ref, rst_n} from MSB to LSB and gives the 80-bit dout below. The Icarus shim holds at most 32 bits a port, so dout leaves as three ports (dout[79:48], dout[47:16], dout[15:0]) in that order. The deck lists the 80 output nodes from dout[79] down to dout[0], as it would for one vector.
+
+| dout bits | Signal |
+|---|---|
+| 79:16 | fine[63:0] |
+| 15:10 | band[5:0] |
+| 9, 8 | half, prop |
+| 7, 6, 5, 4 | div_rstn, bias_en, dco_en, div_en |
+| 3, 2, 1, 0 | lock, lol, cal_fail, gear |
+
+When rst_n rises the wrapper applies regwrites.hex from the run folder. Each line holds one word {address padded to 8 bits, data}, and an address of FF ends the list. The writes run on an internal 50 ps clock with one more edge after the last write, and the clock is then handed to clk_ref while both are low. With rst_n released at 50 ps, six writes end by about 0.4 ns, so the codes sit at their presets well before the first reference edge at 2 ns. The wrapper gives ctrl its own falling edge of reset at 1 ps, because the shim sets din before the processes wait on it. Note that d_cosim (delay) and adc_bridge (rise_delay, fall_delay) default to 1 ns of delay, so the deck must set them.
+
+ctrl_log.txt has one line per rising edge of clk_ref after the writes:
+
+| Column | Content |
+|---|---|
+| time_ps | time of the edge |
+| early | decision taken on the falling edge before this edge |
+| integ, integ_lsb | integrator in 1/64 LSB and in LSB |
+| thermometer, half, prop | fine code after this edge |
+| gear, lock, lol, band, state | status after this edge |
+| fdiv_count | count of the window that ended at this edge, or "-" |
