@@ -1,19 +1,21 @@
 .subckt bbpd ck inp inn early late vdd vss
 
 * DATA DELAY
-* Two inverters on each input delay the data by about the latch's own aperture delay, so the
-* decision flips with fdiv at the 50% crossing of ck. The first inverter sets the delay.
-xbp1 ip inp vdd vdd sg13_lv_pmos w=1.4u l=0.13u   ; 1.4/0.7 centres the switching point at typical
-xbn1 ip inp vss vss sg13_lv_nmos w=0.7u l=0.13u
-xbp2 dp ip vdd vdd sg13_lv_pmos w=1u l=0.13u      ; sharp edge into the input pair
-xbn2 dp ip vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp3 in inn vdd vdd sg13_lv_pmos w=1.4u l=0.13u
-xbn3 in inn vss vss sg13_lv_nmos w=0.7u l=0.13u
-xbp4 dn in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn4 dn in vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Two inverters on each input delay the data by the latch's own aperture delay, so the decision
+* flips with fdiv at the 50% crossing of ck. The tail width trims the aperture: with the tail at
+* 1.6u the switching point stays within about 1 ps of zero at typical, slow and fast, where a wider
+* tail samples earlier and drifts with the corner.
+xbp1 ip inp vdd vdd sg13_lv_pmos w=2.4u l=0.13u   ; fast first stage, little of the delay
+xbn1 ip inp vss vss sg13_lv_nmos w=1.2u l=0.13u
+xbp2 dp ip vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; sharp edge into the input pair
+xbn2 dp ip vss vss sg13_lv_nmos w=0.6u l=0.13u
+xbp3 in inn vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xbn3 in inn vss vss sg13_lv_nmos w=1.2u l=0.13u
+xbp4 dn in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xbn4 dn in vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * STRONGARM LATCH
-xtail tail ck vss vss sg13_lv_nmos w=3u l=0.13u   ; pulls the tail down within the ck edge
+xtail tail ck vss vss sg13_lv_nmos w=1.6u l=0.13u ; trims the aperture delay
 xin1 x1 dp tail vss sg13_lv_nmos w=2u l=0.13u
 xin2 x2 dn tail vss sg13_lv_nmos w=2u l=0.13u
 * The input pair swaps within the aperture when fdiv moves at the ck edge, which can strand the
@@ -30,12 +32,14 @@ xpx1 x1 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; resets the x nodes, no memor
 xpx2 x2 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * NAND SR LATCH
+* o1 and o2 drive the bottom of each NMOS stack, so their load does not depend on the state held.
+* With them on top the held state shifted the switching point by 4 ps.
 xsp1 early o1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; drives a flop input and wire
 xsp2 early late vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsn1 early o1 s1 vss sg13_lv_nmos w=1u l=0.13u
-xsn2 s1 late vss vss sg13_lv_nmos w=1u l=0.13u
+xsn1 early late s1 vss sg13_lv_nmos w=1u l=0.13u
+xsn2 s1 o1 vss vss sg13_lv_nmos w=1u l=0.13u
 xrp1 late o2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrp2 late early vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrn1 late o2 r1 vss sg13_lv_nmos w=1u l=0.13u
-xrn2 r1 early vss vss sg13_lv_nmos w=1u l=0.13u
+xrn1 late early r1 vss sg13_lv_nmos w=1u l=0.13u
+xrn2 r1 o2 vss vss sg13_lv_nmos w=1u l=0.13u
 .ends bbpd

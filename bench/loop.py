@@ -43,6 +43,7 @@ REG_FINE_PRESET = 0x2
 REG_LOCK_WINDOW = 0x5
 REG_LOCK_THRESHOLD = 0x6
 REG_COUNT_WINDOWS = 0x8
+REG_TRACK_THRESHOLD = 0xF
 SEARCH_WINDOW_LOG2 = 9
 CONTROL_PRESET_GO = 0x03
 
@@ -99,10 +100,26 @@ def ngspice(folder, name, text):
 
 # DECK
 
+def stand_ins(folder, names):
+    """The stand-ins of bench/behav.sp for the named cells, with the file's global lines."""
+    kept, inside = [], None
+    for line in (ROOT / "bench/behav.sp").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1]
+        if inside is None or inside in names:
+            kept.append(line)
+        if words[:1] == [".ends"]:
+            inside = None
+    path = folder / "stand_ins.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def deck_head(run, title, behavioural):
     lines = [title, f".include {run['header']}"]
     if behavioural:
-        lines.append(f".include {ROOT / 'bench/behav.sp'}")
+        lines.append(f".include {stand_ins(run['dir'], behavioural)}")
     lines += [f".include {run['netlist']}", f".include {ROOT / 'analog/coil.sp'}", f".include {ROOT / 'analog/core.sp'}"]
     return lines
 
@@ -189,7 +206,7 @@ def cosim_lines(vdd):
 
 def ics(behavioural, extra):
     """A differential kick starts the tank; the stand-in tank needs none."""
-    return ([".ic v(phase_dco)=0"] if behavioural else [".ic v(xcore.tp)=0.9 v(xcore.tn)=0.3"]) + extra
+    return ([".ic v(phase_dco)=0"] if "dco" in behavioural else [".ic v(xcore.tp)=0.9 v(xcore.tn)=0.3"]) + extra
 
 
 def control(signals, raw, stop_on_done=False):
@@ -242,6 +259,7 @@ def regwrites(folder, band, halves, window):
     entries = [
         (REG_LOCK_WINDOW, window),
         (REG_LOCK_THRESHOLD, window // 8),
+        (REG_TRACK_THRESHOLD, max(1, window // 64)),
         (REG_COUNT_WINDOWS, SEARCH_WINDOW_LOG2 << 4 | int(np.log2(window))),
         (REG_BAND_PRESET, band),
         (REG_FINE_PRESET, halves),
@@ -274,18 +292,24 @@ def edges(folder, name, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", action="store_true",
-                        help="oscillator and dividers as the stand-ins of bench/behav.sp")
+    parser.add_argument("--behavioural", default="", help="cells to replace by the stand-ins of bench/behav.sp, "
+                        "comma-separated (dco, div2, c2c, tspc16)")
     parser.add_argument("--cycles", type=int, default=260, help="longest closed-loop run in reference cycles; it stops once lock has held")
     parser.add_argument("--window", type=int, default=32, help="lock window written to the logic")
     args = parser.parse_args()
 
     run = corner()
     folder = run["dir"]
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    unknown = set(behavioural) - {"dco", "div2", "c2c", "tspc16"}
+    if unknown:
+        raise LoopError(f"no stand-in for {', '.join(sorted(unknown))}")
+    if "dco" not in behavioural and {"div2", "tspc16"} & set(behavioural):
+        raise LoopError("the div2 and tspc16 stand-ins follow the stand-in oscillator's phase, so they need it")
     prepare(folder)
     params = {"f0": 4.27e9, "kband": 8.5e6, "kfine": 0.25e6, "theta16": 0.0}
 
-    point = lock_point(run, folder, args.behavioural, params)
+    point = lock_point(run, folder, behavioural, params)
     print(f"lock_band = {point['band']}")
     print(f"lock_fine_halves = {point['halves']}")
     print(f"fine_lsb_mhz = {point['lsb_hz'] / 1e6:.4f}")
@@ -294,7 +318,7 @@ def main():
     # timing run: open loop over the first two decisions, gives the start error and the CPU rate
     short = 50e-9
     trial_delay = FIRST_REFERENCE_EDGE
-    cpu_short = closed_loop(run, folder, "loop_50ns", args.behavioural, params, trial_delay, short, [])
+    cpu_short = closed_loop(run, folder, "loop_50ns", behavioural, params, trial_delay, short, [])
     wave, reference, feedback = edges(folder, "loop_50ns", run["vdd"])
     if reference.size < 2:
         raise LoopError("the reference buffer gave fewer than two edges in 50 ns")
@@ -306,7 +330,7 @@ def main():
     while delay < 0.5e-9:
         delay += 1 / REFERENCE_HZ
     stop = delay + args.cycles / REFERENCE_HZ
-    cpu = closed_loop(run, folder, "loop", args.behavioural, params, delay, stop, [])
+    cpu = closed_loop(run, folder, "loop", behavioural, params, delay, stop, [])
     wave, reference, feedback = edges(folder, "loop", run["vdd"])
     errors = measure.phase_errors(reference, feedback)
     log = measure.read_ctrl_log(folder / "loop_ctrl_log.txt")

@@ -45,7 +45,7 @@ module ctrl (
   // REGISTERS
   logic        mode_preset, go, lol_clear, trk_prop_en;
   logic [5:0]  band_preset;
-  logic [7:0]  fine_preset, lock_threshold, run_limit, clamp_wait, acq_timeout;
+  logic [7:0]  fine_preset, lock_threshold, track_threshold, run_limit, clamp_wait, acq_timeout;
   logic [2:0]  acq_prop;
   logic [4:0]  acq_int, trk_int;
   logic [8:0]  lock_window;
@@ -59,7 +59,7 @@ module ctrl (
     .lock, .lol, .cal_fail, .gear, .state, .band, .integ(integ[12:5]),
     .mode_preset, .go, .lol_clear, .band_preset, .fine_preset,
     .acq_prop, .acq_int, .trk_prop_en, .trk_int,
-    .lock_window, .lock_threshold, .run_limit, .search_log2, .check_log2,
+    .lock_window, .lock_threshold, .track_threshold, .run_limit, .search_log2, .check_log2,
     .band_step, .clamp_wait, .acq_timeout
   );
 
@@ -95,7 +95,7 @@ module ctrl (
   ctrl_lock u_lock (
     .clk_ref, .rst_n, .decision,
     .enable(lock_enable), .clear(lock_clear), .at_clamp(at_top || at_bottom),
-    .window(lock_window), .threshold(lock_threshold), .run_limit,
+    .window(lock_window), .threshold(gear ? track_threshold : lock_threshold), .run_limit,
     .window_done, .window_pass, .run_long
   );
 

@@ -26,6 +26,7 @@ module ctrl_regs (
   output logic [4:0]  trk_int,
   output logic [8:0]  lock_window,
   output logic [7:0]  lock_threshold,
+  output logic [7:0]  track_threshold,
   output logic [7:0]  run_limit,
   output logic [3:0]  search_log2,
   output logic [3:0]  check_log2,
@@ -50,9 +51,10 @@ module ctrl_regs (
   localparam logic [3:0] ADDR_STATUS    = 4'hC;
   localparam logic [3:0] ADDR_BAND_NOW  = 4'hD;
   localparam logic [3:0] ADDR_FINE_NOW  = 4'hE;
+  localparam logic [3:0] ADDR_TRK_LOCK  = 4'hF;
 
   logic [7:0] control_q, band_q, fine_q, acq_gain_q, trk_gain_q, window_q, threshold_q;
-  logic [7:0] run_limit_q, count_log_q, band_step_q, clamp_q, timeout_q;
+  logic [7:0] run_limit_q, count_log_q, band_step_q, clamp_q, timeout_q, track_threshold_q;
 
   // WRITE PORT
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -67,6 +69,10 @@ module ctrl_regs (
       // sign changes, so a held loop gives W/6 changes, detector noise raises that toward
       // W/2 and a slewing loop gives almost none. W/8 sits below the limit cycle with margin.
       threshold_q <= 8'd16;
+      // In the tracking gear the half-LSB code and the 1/64 LSB integral step stretch the
+      // noiseless limit cycle to about 64 cycles, two sign changes, so the tracking gear
+      // needs a threshold of its own.
+      track_threshold_q <= 8'd2;
       run_limit_q <= 8'd16;
       count_log_q <= {4'd9, 4'd11};
       band_step_q <= 8'd34;
@@ -91,6 +97,7 @@ module ctrl_regs (
           ADDR_BAND_STEP: band_step_q <= {1'b0, reg_wdata[6:0]};
           ADDR_CLAMP:     clamp_q     <= reg_wdata;
           ADDR_TIMEOUT:   timeout_q   <= reg_wdata;
+          ADDR_TRK_LOCK:  track_threshold_q <= reg_wdata;
           default: ;
         endcase
       end
@@ -107,6 +114,7 @@ module ctrl_regs (
   assign trk_int        = trk_gain_q[4:0];
   assign lock_window    = (window_q == 8'd0) ? 9'd256 : {1'b0, window_q};
   assign lock_threshold = threshold_q;
+  assign track_threshold = track_threshold_q;
   assign run_limit      = run_limit_q;
   assign check_log2     = (count_log_q[3:0] > 4'd11) ? 4'd11 : count_log_q[3:0];
   assign search_log2    = (count_log_q[7:4] > 4'd11) ? 4'd11 : count_log_q[7:4];
@@ -136,6 +144,7 @@ module ctrl_regs (
       ADDR_STATUS:    reg_rdata = {1'b0, state, gear, cal_fail, lol, lock};
       ADDR_BAND_NOW:  reg_rdata = {2'b0, band};
       ADDR_FINE_NOW:  reg_rdata = fine_now;
+      ADDR_TRK_LOCK:  reg_rdata = track_threshold_q;
       default:        reg_rdata = 8'h00;
     endcase
   end

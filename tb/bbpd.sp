@@ -49,8 +49,11 @@ vfbp fbsrc fba pwl(0 {(1-search)*vdd}
 + {t1+4*period+half-dhold+lag} 0 {t1+4*period+half-dhold+lag+tr} {(1-search)*vdd}
 + {t1+5*period+dhold+lag} {(1-search)*vdd} {t1+5*period+dhold+lag+tr} 0
 + {t1+5*period+half+dhold+lag} 0 {t1+5*period+half+dhold+lag+tr} {(1-search)*vdd})
-xfd inp fbsrc vdrv 0 sg13g2_inv_1
-xfb inn fsrc vdrv 0 sg13g2_inv_1
+* Output inverters as in tspc16
+xfdp inp fbsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xfdn inp fbsrc 0 0 sg13_lv_nmos w=1u l=0.13u
+xfbp inn fsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xfbn inn fsrc 0 0 sg13_lv_nmos w=1u l=0.13u
 xcount count inp vdrv 0 sg13g2_buf_2               ; logic counter input
 cwp inp 0 10f                                      ; wire estimate
 cwn inn 0 10f                                      ; wire estimate
@@ -111,7 +114,7 @@ let tck = 0
 let tin = 0
 meas tran tck when v(ck)=$&vh rise=2
 meas tran tin when v(inp)=$&vh rise=1 td=2n
-if tck = 0 | tin = 0
+if (tck = 0) | (tin = 0)
   let ok = 0
 end
 let skew = tck - tin
@@ -164,11 +167,11 @@ while k < 4
   let eend = v(early)[length(v(early)) - 1]
   let lend = v(late)[length(v(late)) - 1]
   if want = 1
-    if eend < vhigh | lend > vlow
+    if (eend < vhigh) | (lend > vlow)
       let decision_ok = 0
     end
   else
-    if eend > vlow | lend < vhigh
+    if (eend > vlow) | (lend < vhigh)
       let decision_ok = 0
     end
   end
@@ -176,7 +179,7 @@ while k < 4
   let te = 0
   meas tran tck when v(ck)=$&vh rise=2
   meas tran te when v(early)=$&vh cross=last
-  if te < tck | tck = 0
+  if (te < tck) | (tck = 0)
     let decision_ok = 0
   end
   let delays[k] = te - tck
@@ -205,7 +208,7 @@ while k < 2
   let k = k + 1
 end
 let tau = (tmeta[1] - tmeta[0]) / ln(10)
-if tau > 0 & tmeta[1] < 1e-9
+if (tau > 0) & (tmeta[1] < 1e-9)
   let meta_window_fs = 2e15 * steps[0] * exp(-(1e-9 - tmeta[0]) / tau)
   let tau_ps = 1e12 * tau
   echo "meta_tau_ps = $&tau_ps"
@@ -236,7 +239,7 @@ while k < 6
       let hold_ok = 0
     end
   else
-    if emax > vlow | emax < 0
+    if (emax > vlow) | (emax < 0)
       let hold_ok = 0
     end
   end

@@ -188,7 +188,8 @@ module ctrl_tb;
 
   // CASES
   task automatic case_preset(input logic [7:0] window, input logic [7:0] threshold,
-                             input logic [7:0] count_log, input integer limit, input string name);
+                             input logic [7:0] track_threshold, input logic [7:0] count_log,
+                             input integer limit, input string name);
     integer to_shift, to_lock, start;
     $display("case %s", name);
     cases++;
@@ -198,6 +199,7 @@ module ctrl_tb;
     write_reg(4'h2, 8'd72);
     write_reg(4'h5, window);
     write_reg(4'h6, threshold);
+    write_reg(4'hF, track_threshold);
     write_reg(4'h8, count_log);
     write_reg(4'h0, 8'h03);
     @(posedge clk_ref);
@@ -357,7 +359,10 @@ module ctrl_tb;
     read_reg(4'hD, data);
     check(data == {2'b0, band}, $sformatf("band read back: %h", data));
     read_reg(4'hF, data);
-    check(data == 8'h00, "unused address reads zero");
+    check(data == 8'h02, $sformatf("reset value of the tracking lock threshold: %h", data));
+    write_reg(4'hF, 8'h07);
+    read_reg(4'hF, data);
+    check(data == 8'h07, $sformatf("read back of the tracking lock threshold: %h", data));
     // control keeps the mode only
     write_reg(4'h0, 8'h07);
     repeat (2) @(posedge clk_ref);
@@ -373,9 +378,9 @@ module ctrl_tb;
     if (!$value$plusargs("case=%s", only))
       only = "all";
     if (only == "all" || only == "preset")
-      case_preset(8'd128, 8'd16, 8'h9B, 20000, "preset, default windows");
+      case_preset(8'd128, 8'd16, 8'd2, 8'h9B, 20000, "preset, default windows");
     if (only == "all" || only == "short")
-      case_preset(8'd32, 8'd4, 8'h05, 2000, "preset, transistor-run windows");
+      case_preset(8'd32, 8'd4, 8'd1, 8'h05, 2000, "preset, transistor-run windows");
     if (only == "all" || only == "latency")
       case_latency();
     if (only == "all" || only == "cold")
