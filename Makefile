@@ -38,8 +38,9 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # ONE BENCH OR THE LOOP AT ONE CORNER
+# The whole transistor loop takes hours of CPU, so it runs outside sign-off and CI.
 loop: rtl
-	signoff sim signoff/doglock.toml loop --corner $(CORNER)
+	$(PYTHON) bench/outside.py $(CORNER) $(BUILD)/loop/$(CORNER) $(PYTHON) bench/loop.py
 
 bench: 
 	for bench in dco div2 duty; do signoff sim signoff/doglock.toml $$bench --corner $(CORNER) || exit 1; done

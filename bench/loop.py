@@ -23,9 +23,14 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 MAX_STEP = 5e-12            # 50 steps a DCO cycle, the step of every run that feeds the loop
 DRIVER_OHMS = 1400          # sg13g2_buf_2 output resistance, from its 10-90% edges into 50 fF
+BAND_DRIVER_OHMS = 160      # sg13g2_buf_16, from its edges into 500 fF; a band line carries up to 10 pF of switch gates
 EDGE = 30e-12
 START_ERROR = 100e-12       # feedback edge this much late at the first decision
 FIRST_REFERENCE_EDGE = 2e-9
+# The reference buffer's coupling node settles with a 100 ns time constant. The closed-loop runs
+# start it at its steady state for a 50% square, its own threshold less half the supply, because
+# otherwise the clk_ref edges drift by several hundred ps over the first microsecond.
+REFBUF_INPUT = "xcore.xrefbuf.a"
 
 BANDS = [f"band{i}" for i in range(6)]
 FINES = [f"fine{i}" for i in range(64)]
@@ -91,11 +96,18 @@ def ngspice(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace") if log.exists() else ""
-    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+    # The Icarus shim reports a rejected analog step after a digital event as a time reversal;
+    # the logic cannot step back, so each one is counted and printed rather than hidden.
+    reversals = sum("time reversal" in line for line in text.splitlines())
+    failed = [line for line in text.splitlines() if (line.lower().startswith(("error", "fatal")) and "time reversal" not in line)
               or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
     if result.returncode or failed:
         raise LoopError(f"ngspice failed on {deck}: rc {result.returncode}\n" + "\n".join(failed[:10]) + result.stderr[-2000:])
+    TIME_REVERSALS[name] = reversals
     return cpu
+
+
+TIME_REVERSALS = {}
 
 
 # DECK
@@ -150,9 +162,13 @@ def bench_sources(vdd, reference_delay, stop):
         "cearly early 0 3f",
         "ccount fdiv 0 3f",
         "cload clk_out 0 100f",
-        f".option method=trap",
+        ".option method=trap klu",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
     ]
+
+
+def driver(name):
+    return BAND_DRIVER_OHMS if name in BANDS else DRIVER_OHMS
 
 
 def fixed_codes(vdd, schedule):
@@ -176,7 +192,7 @@ def fixed_codes(vdd, schedule):
     for name, levels in nets.items():
         merged = [levels[0]] + [point for previous, point in zip(levels, levels[1:]) if point[1] != previous[1]]
         lines.append(f"vcode_{name} {name}_drive 0 pwl({pwl(merged)})")
-        lines.append(f"rcode_{name} {name}_drive {name} {DRIVER_OHMS}")
+        lines.append(f"rcode_{name} {name}_drive {name} {driver(name)}")
     return lines
 
 
@@ -198,7 +214,7 @@ def cosim_lines(vdd):
     lines.append(f"aout [{outputs}] [{drives}] from_logic")
     for name in OUTPUTS:
         if name in BANDS + FINES + ["half", "prop", "bias_en", "dco_en", "div_rstn"]:
-            lines.append(f"rdrive_{name} {name}_drive {name} {DRIVER_OHMS}")
+            lines.append(f"rdrive_{name} {name}_drive {name} {driver(name)}")
         else:
             lines.append(f"rdrive_{name} {name}_drive {name} 1meg")
     return lines
@@ -209,6 +225,13 @@ def ics(behavioural, extra):
     return ([".ic v(phase_dco)=0"] if "dco" in behavioural else [".ic v(xcore.tp)=0.9 v(xcore.tn)=0.3"]) + extra
 
 
+def enabled(vdd):
+    """The operating point of a closed-loop run is taken with the bias and the DCO enabled.
+    ctrl drives both enables low from reset until the go of its preset start, 0.4 ns later,
+    which the bias's gate nodes and the tail mirror ride through."""
+    return [f".ic v(bias_en)={vdd} v(dco_en)={vdd}"]
+
+
 def control(signals, raw, stop_on_done=False):
     stop = ["stop when v(done_drive) > 0.6"] if stop_on_done else []
     return [".control", "set filetype=binary"] + stop + ["run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"]
@@ -216,9 +239,10 @@ def control(signals, raw, stop_on_done=False):
 
 # LOCK POINT
 
-def lock_point(run, folder, behavioural, params, dwell=2.5e-9):
+def lock_point(run, folder, behavioural, params, dwell=6e-9):
     """Measure the DCO frequency at a few codes, at the loop's own step, and return the band and
-    fine preset (in half LSB) that put it nearest 4.0 GHz."""
+    fine preset (in half LSB) that put it nearest 4.0 GHz, with the reference buffer's threshold."""
+    threshold = []
     def sweep(name, points):
         schedule = [(index * dwell, band, halves) for index, (band, halves) in enumerate(points)]
         stop = len(points) * dwell
@@ -226,18 +250,20 @@ def lock_point(run, folder, behavioural, params, dwell=2.5e-9):
         text += behavioural_params(params) if behavioural else []
         text += core_instance() + bench_sources(run["vdd"], 1.0, stop) + fixed_codes(run["vdd"], schedule)
         text += ics(behavioural, [])
-        text += control(["v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw")
+        text += control(["v(xcore.tp)", "v(xcore.tn)", f"v({REFBUF_INPUT})"], f"{name}.raw")
         ngspice(folder, name, "\n".join(text) + "\n")
         wave = measure.read_raw(folder / f"{name}.raw")
+        threshold.append(float(wave[f"v({REFBUF_INPUT})"][0]))
         differential = wave["v(xcore.tp)"] - wave["v(xcore.tn)"]
-        return [measure.frequency(wave["time"], differential, 0.0, (index + 0.4) * dwell, (index + 1) * dwell - 0.05e-9)
+        # the band lines settle within about 2 ns; the last 2 ns of each point are measured
+        return [measure.frequency(wave["time"], differential, 0.0, (index + 1) * dwell - 2.05e-9, (index + 1) * dwell - 0.05e-9)
                 for index in range(len(points))]
 
-    coarse_bands = [0, 16, 32, 48, 63]
+    coarse_bands = [0, 32, 63]
     coarse = sweep("lockpoint_coarse", [(band, 64) for band in coarse_bands])
     order = np.argsort(coarse)
     guess = int(round(np.interp(TARGET_HZ, np.array(coarse)[order], np.array(coarse_bands)[order])))
-    bands = [band for band in range(guess - 2, guess + 3) if 0 <= band <= 63]
+    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 63]
     fine = sweep("lockpoint_fine", [(band, halves) for band in bands for halves in (32, 96)])
     best = None
     for index, band in enumerate(bands):
@@ -250,7 +276,8 @@ def lock_point(run, folder, behavioural, params, dwell=2.5e-9):
     band, halves, margin, slope = best
     if margin < 8:
         raise LoopError(f"4.0 GHz lies outside the fine range of every band measured: {fine}")
-    return {"band": band, "halves": int(round(halves)), "lsb_hz": -2 * slope, "coarse": coarse, "fine": fine}
+    return {"band": band, "halves": int(round(halves)), "lsb_hz": -2 * slope, "coarse": coarse, "fine": fine,
+            "threshold": threshold[0]}
 
 
 # CLOSED LOOP
@@ -269,11 +296,11 @@ def regwrites(folder, band, halves, window):
     (folder / "regwrites.hex").write_text("\n".join(words) + "\n")
 
 
-def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, divider_ics):
+def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, presets):
     text = deck_head(run, f"doglock closed loop {name}", behavioural)
     text += behavioural_params(params) if behavioural else []
     text += core_instance() + bench_sources(run["vdd"], reference_delay, stop) + cosim_lines(run["vdd"])
-    text += ics(behavioural, divider_ics)
+    text += ics(behavioural, presets) + enabled(run["vdd"])
     text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)", "v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw", stop_on_done=True)
     log = folder / "ctrl_log.txt"
     if log.exists():
@@ -318,7 +345,8 @@ def main():
     # timing run: open loop over the first two decisions, gives the start error and the CPU rate
     short = 50e-9
     trial_delay = FIRST_REFERENCE_EDGE
-    cpu_short = closed_loop(run, folder, "loop_50ns", behavioural, params, trial_delay, short, [])
+    presets = [f".ic v({REFBUF_INPUT})={point['threshold'] - run['vdd'] / 2:.4f}"]
+    cpu_short = closed_loop(run, folder, "loop_50ns", behavioural, params, trial_delay, short, presets)
     wave, reference, feedback = edges(folder, "loop_50ns", run["vdd"])
     if reference.size < 2:
         raise LoopError("the reference buffer gave fewer than two edges in 50 ns")
@@ -330,7 +358,7 @@ def main():
     while delay < 0.5e-9:
         delay += 1 / REFERENCE_HZ
     stop = delay + args.cycles / REFERENCE_HZ
-    cpu = closed_loop(run, folder, "loop", behavioural, params, delay, stop, [])
+    cpu = closed_loop(run, folder, "loop", behavioural, params, delay, stop, presets)
     wave, reference, feedback = edges(folder, "loop", run["vdd"])
     errors = measure.phase_errors(reference, feedback)
     log = measure.read_ctrl_log(folder / "loop_ctrl_log.txt")
@@ -345,6 +373,7 @@ def main():
     window_start = reference[-last - 1] if reference.size > last else wave["time"][0]
     current = measure.mean_over(wave["time"], -wave["i(vdd)"], window_start, wave["time"][-1])
     print(f"power_mw = {current * run['vdd'] * 1e3:.3f}")
+    print(f"cosim_time_reversals = {TIME_REVERSALS.get('loop', 0)}")
     print(f"cpu_min = {cpu / 60:.2f}")
     print(f"cpu_min_per_us = {cpu / 60 / (stop * 1e6):.3f}")
     print(f"locked = {int(held and settled)}")

@@ -49,11 +49,11 @@ vfbp fbsrc fba pwl(0 {(1-search)*vdd}
 + {t1+4*period+half-dhold+lag} 0 {t1+4*period+half-dhold+lag+tr} {(1-search)*vdd}
 + {t1+5*period+dhold+lag} {(1-search)*vdd} {t1+5*period+dhold+lag+tr} 0
 + {t1+5*period+half+dhold+lag} 0 {t1+5*period+half+dhold+lag+tr} {(1-search)*vdd})
-* Output inverters as in tspc16
-xfdp inp fbsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xfdn inp fbsrc 0 0 sg13_lv_nmos w=1u l=0.13u
-xfbp inn fsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xfbn inn fsrc 0 0 sg13_lv_nmos w=1u l=0.13u
+* Output inverters of tspc16
+xfdp inp fbsrc vdrv vdrv sg13_lv_pmos w=6u l=0.13u
+xfdn inp fbsrc 0 0 sg13_lv_nmos w=3u l=0.13u
+xfbp inn fsrc vdrv vdrv sg13_lv_pmos w=6u l=0.13u
+xfbn inn fsrc 0 0 sg13_lv_nmos w=3u l=0.13u
 xcount count inp vdrv 0 sg13g2_buf_2               ; logic counter input
 cwp inp 0 10f                                      ; wire estimate
 cwn inn 0 10f                                      ; wire estimate
@@ -77,6 +77,7 @@ let found = vector(2)
 let upper = vector(2)
 let targets = vector(4)
 let delays = vector(4)
+let right = vector(4)
 let tmeta = vector(2)
 let steps = vector(2)
 let k = 0
@@ -94,7 +95,8 @@ let from = 0
 let to = 0
 let offset_ps = 0
 let hysteresis_ps = 0
-let decision_ok = 1
+let decision_2_ok = 0
+let decision_20_ok = 0
 let delay_2_ps = 0
 let delay_20_ps = 0
 let tau = 0
@@ -114,7 +116,7 @@ let tck = 0
 let tin = 0
 meas tran tck when v(ck)=$&vh rise=2
 meas tran tin when v(inp)=$&vh rise=1 td=2n
-if (tck = 0) | (tin = 0)
+if (tck eq 0) or (tin eq 0)
   let ok = 0
 end
 let skew = tck - tin
@@ -122,19 +124,19 @@ let skew = tck - tin
 * SWITCHING POINT
 * Bisection on the offset, once after a late decision and once after an early one.
 let k = 0
-while k < 2
+while k lt 2
   alterparam pre = $&k
   let lo = -40e-12
   let hi = 40e-12
   let n = 0
-  while n < 16
+  while n lt 16
     let mid = (lo + hi) / 2
     let sh = mid - skew
     alterparam shift = $&sh
     reset
     tran 2p 4n
     let eend = v(early)[length(v(early)) - 1]
-    if eend > vh
+    if eend gt vh
       let hi = mid
     else
       let lo = mid
@@ -155,9 +157,13 @@ let targets[1] = -2e-12
 let targets[2] = 2e-12
 let targets[3] = 20e-12
 let k = 0
-while k < 4
+while k lt 4
+  let right[k] = 1
   let target = targets[k]
-  let want = target > 0
+  let want = 0
+  if target gt 0
+    let want = 1
+  end
   let pset = 1 - want
   let sh = target - skew
   alterparam pre = $&pset
@@ -166,25 +172,27 @@ while k < 4
   tran 2p 4n
   let eend = v(early)[length(v(early)) - 1]
   let lend = v(late)[length(v(late)) - 1]
-  if want = 1
-    if (eend < vhigh) | (lend > vlow)
-      let decision_ok = 0
+  if want eq 1
+    if (eend lt vhigh) or (lend gt vlow)
+      let right[k] = 0
     end
   else
-    if (eend > vlow) | (lend < vhigh)
-      let decision_ok = 0
+    if (eend gt vlow) or (lend lt vhigh)
+      let right[k] = 0
     end
   end
   let tck = 0
   let te = 0
   meas tran tck when v(ck)=$&vh rise=2
-  meas tran te when v(early)=$&vh cross=last
-  if (te < tck) | (tck = 0)
-    let decision_ok = 0
+  meas tran te when v(early)=$&vh cross=1 td=2n
+  if (te lt tck) or (tck eq 0)
+    let right[k] = 0
   end
   let delays[k] = te - tck
   let k = k + 1
 end
+let decision_20_ok = right[0] * right[3]
+let decision_2_ok = right[1] * right[2]
 let delay_2_ps = 1e12 * max(delays[1], delays[2])
 let delay_20_ps = 1e12 * max(delays[0], delays[3])
 
@@ -195,7 +203,7 @@ let steps[0] = 1e-12
 let steps[1] = 0.1e-12
 alterparam pre = 0
 let k = 0
-while k < 2
+while k lt 2
   let sh = upper[0] + steps[k] - skew
   alterparam shift = $&sh
   reset
@@ -203,12 +211,12 @@ while k < 2
   let tck = 0
   let te = 0
   meas tran tck when v(ck)=$&vh rise=2
-  meas tran te when v(early)=$&vh cross=last
+  meas tran te when v(early)=$&vh cross=1 td=2n
   let tmeta[k] = te - tck
   let k = k + 1
 end
 let tau = (tmeta[1] - tmeta[0]) / ln(10)
-if (tau > 0) & (tmeta[1] < 1e-9)
+if (tau gt 0) and (tmeta[1] lt 1e-9)
   let meta_window_fs = 2e15 * steps[0] * exp(-(1e-9 - tmeta[0]) / tau)
   let tau_ps = 1e12 * tau
   echo "meta_tau_ps = $&tau_ps"
@@ -227,19 +235,19 @@ reset
 tran 5p 48n
 let hold_ok = 1
 let k = 1
-while k < 6
+while k lt 6
   let from = 0.5e-9 + k * 8e-9 + 1e-9
   let to = 0.5e-9 + (k + 1) * 8e-9
   let emin = -1
   let emax = -1
   meas tran emin min v(early) from=$&from to=$&to
   meas tran emax max v(early) from=$&from to=$&to
-  if k % 2 = 0
-    if emin < vhigh
+  if k % 2 eq 0
+    if emin lt vhigh
       let hold_ok = 0
     end
   else
-    if (emax > vlow) | (emax < 0)
+    if (emax gt vlow) or (emax lt 0)
       let hold_ok = 0
     end
   end
@@ -249,10 +257,11 @@ meas tran idd avg i(vdd) from=8.5n to=48.5n
 let power_uw = -1e6 * idd * v(vdd)[0]
 
 * FIGURES
-if ok = 1
+if ok eq 1
   echo "offset_ps = $&offset_ps"
   echo "hysteresis_ps = $&hysteresis_ps"
-  echo "decision_ok = $&decision_ok"
+  echo "decision_20_ok = $&decision_20_ok"
+  echo "decision_2_ok = $&decision_2_ok"
   echo "delay_2_ps = $&delay_2_ps"
   echo "delay_20_ps = $&delay_20_ps"
   echo "meta_window_fs = $&meta_window_fs"

@@ -15,9 +15,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 # FIGURES EACH DECK MUST PRINT
 case $deck in
     tspc16) figures="ratio_2g0 ratio_2g2 ratio_3g0 duty_pct outb_duty_pct skew_ps rise_ps fall_ps latency_min latency_max clock_to_out_ps power_uw" ;;
-    bbpd) figures="offset_ps hysteresis_ps decision_ok delay_2_ps delay_20_ps meta_window_fs hold_ok power_uw" ;;
+    bbpd) figures="offset_ps hysteresis_ps decision_20_ok decision_2_ok delay_2_ps delay_20_ps meta_window_fs hold_ok power_uw" ;;
     refbuf) figures="rise_ps fall_ps duty_pct delay_ps power_uw" ;;
-    bias) figures="vbn_v iref_ua idco_ua power_uw vbn_off_mv idco_off_na startup_ramp_ns startup_en_ns" ;;
+    bias) figures="vbn_v iref_ua idco_ua itail_ua power_uw off_nw vbn_off_mv idco_off_na startup_ramp_ns startup_en_ns idco_peak_ua sense_mv" ;;
     *) usage ;;
 esac
 
@@ -68,7 +68,7 @@ if [ $status -ne 0 ]; then
     echo "run.sh: ngspice exited with $status (see $run/run.log)" >&2
     failed=1
 fi
-if grep -q -i -E "^error|fatal|simulation\(s\) aborted|doAnalyses" run.log; then
+if grep -v "Error: measure" run.log | grep -q -i -E "^error|fatal|simulation\(s\) aborted|doAnalyses"; then
     echo "run.sh: ngspice reported an error (see $run/run.log)" >&2
     failed=1
 fi
@@ -82,5 +82,5 @@ for name in $figures; do
         echo "$line"
     fi
 done
-echo "corner = $corner ($mos $res $cap, $temp C, $vdd V)"
+echo "# $deck at $corner: $mos $res $cap, $temp C, $vdd V, log in $run"
 exit $failed

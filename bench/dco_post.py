@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Frequency, band overlap and level figures of the DCO bench from its waveform files."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+BANDS = 64
+FINE_UNITS = 64
+WINDOW = 0.6e-9          # s, measured before every code change, as the deck schedules it
+UNIT_WINDOW = 1.2e-9     # s, for the half and prop steps, where the deck holds codes longer
+SETTLE = 0.8e-9          # s, least settling left before a unit window
+TARGET = 4.0e9           # Hz, the loop's lock frequency
+BAND_LINES = [f"v(db{bit})" for bit in range(6)]
+CODE_LINES = BAND_LINES + ["v(dfine)", "v(dhalf)", "v(dprop)"]
+COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)"] + CODE_LINES
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable data ({error})") from None
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    if rows.shape[0] < 100 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns, header names {len(names)}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: values that are not finite")
+    data = {name: rows[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(data["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data
+
+
+def crossings(time, value, rising):
+    """Zero crossings, each placed by a cubic through the four samples around it."""
+    if rising:
+        index = np.where((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.where((value[:-1] > 0) & (value[1:] <= 0))[0]
+    index = index[(index >= 1) & (index <= len(time) - 3)]
+    result = np.empty(len(index))
+    for position, k in enumerate(index):
+        span = time[k + 1] - time[k]
+        coefficients = np.polyfit(time[k - 1:k + 3] - time[k], value[k - 1:k + 3], 3)
+        roots = np.roots(coefficients)
+        roots = roots[np.abs(roots.imag) < 1e-3 * span].real
+        roots = roots[(roots >= 0) & (roots <= span)]
+        if len(roots):
+            result[position] = time[k] + roots[0]
+        else:
+            result[position] = time[k] - value[k] * span / (value[k + 1] - value[k])
+    return result
+
+
+def frequency(time, value, begin, end):
+    """Mean frequency over whole periods between rising and between falling crossings."""
+    mask = (time >= begin) & (time <= end)
+    if np.count_nonzero(mask) < 8:
+        raise MeasureError(f"too few samples in {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+    segment_time, segment_value = time[mask], value[mask]
+    periods = 0
+    duration = 0.0
+    for rising in (True, False):
+        edges = crossings(segment_time, segment_value, rising)
+        if len(edges) >= 2:
+            periods += len(edges) - 1
+            duration += edges[-1] - edges[0]
+    if periods < 2:
+        raise MeasureError(f"no oscillation in {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+    return periods / duration
+
+
+def code_states(data):
+    """Band, fine end, half and prop as driven, from the ideal driver nodes against half the supply."""
+    supply = np.mean(data["v(vdd_dco)"])
+    if supply < 0.5:
+        raise MeasureError(f"supply at {supply:.3f} V")
+    bits = {name: data[name] > supply / 2 for name in CODE_LINES}
+    band = sum(bits[name].astype(int) << bit for bit, name in enumerate(BAND_LINES))
+    return np.stack([band, bits["v(dfine)"], bits["v(dhalf)"], bits["v(dprop)"]], axis=1).astype(int)
+
+
+def segments(data, window):
+    """Every stretch of constant code, measured over its last window."""
+    time = data["time"]
+    states = code_states(data)
+    change = np.where(np.any(states[1:] != states[:-1], axis=1))[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(time)]))
+    vd = data["v(tp)"] - data["v(tn)"]
+    result = []
+    for start, stop in zip(starts, ends):
+        begin, end = time[start], time[stop - 1]
+        if end - begin < window:
+            continue
+        mask = (time >= end - window) & (time <= end)
+        result.append({
+            "state": tuple(int(x) for x in states[start]),
+            "begin": begin,
+            "end": end,
+            "frequency": frequency(time, vd, end - window, end),
+            "amplitude": (np.max(vd[mask]) - np.min(vd[mask])) / 4,
+            "common_mode": np.mean((data["v(tp)"][mask] + data["v(tn)"][mask]) / 2),
+            "current": -np.mean(data["i(vdco)"][mask]),
+            "power": -np.mean(data["i(vdco)"][mask] * data["v(vdd_dco)"][mask]),
+        })
+    return result
+
+
+def band_table(records):
+    """f[band, end], end 0 for every fine line low and 1 for every line high."""
+    table = np.full((BANDS, 2), np.nan)
+    for record in records:
+        band, fine, half, prop = record["state"]
+        if half == 0 and prop == 0 and np.isnan(table[band, fine]):
+            table[band, fine] = record["frequency"]
+    missing = [f"{band}/{FINE_UNITS * end}" for band, end in zip(*np.where(np.isnan(table)))]
+    if missing:
+        raise MeasureError(f"no measurement of band/fine {', '.join(missing[:8])}"
+                           + (" ..." if len(missing) > 8 else ""))
+    return table
+
+
+def overlaps(table):
+    """Overlap of bands b and b+1 as a share of the narrower band's fine range, in %."""
+    span = table[:, 0] - table[:, 1]
+    if np.any(span <= 0):
+        band = int(np.argmin(span))
+        raise MeasureError(f"band {band}: the fine code does not lower the frequency")
+    overlap = table[1:, 0] - table[:-1, 1]
+    return 100 * overlap / np.minimum(span[1:], span[:-1])
+
+
+def lock_point(table):
+    """Band whose fine range holds the target nearest its middle, and the fine code there."""
+    inside = np.where((table[:, 1] <= TARGET) & (table[:, 0] >= TARGET))[0]
+    if len(inside) == 0:
+        return None, None
+    middle = (table[inside, 0] + table[inside, 1]) / 2
+    band = int(inside[np.argmin(np.abs(middle - TARGET))])
+    code = FINE_UNITS * (table[band, 0] - TARGET) / (table[band, 0] - table[band, 1])
+    return band, code
+
+
+def unit_steps(records, data):
+    """Frequency drop when the half or the prop unit turns on, against the plain code around it."""
+    time, vd = data["time"], data["v(tp)"] - data["v(tn)"]
+
+    def measured(record):
+        window = UNIT_WINDOW if record["end"] - record["begin"] >= UNIT_WINDOW + SETTLE else WINDOW
+        return frequency(time, vd, record["end"] - window, record["end"])
+
+    steps = {}
+    for name, state_index in (("half", 2), ("prop", 3)):
+        tagged = [k for k, record in enumerate(records) if record["state"][state_index] == 1]
+        if len(tagged) != 1:
+            raise MeasureError(f"expected one {name} measurement, found {len(tagged)}")
+        k = tagged[0]
+        plain = (*records[k]["state"][:2], 0, 0)
+        before = [j for j in range(k - 1, -1, -1) if records[j]["state"] == plain][:1]
+        after = [j for j in range(k + 1, len(records)) if records[j]["state"] == plain][:1]
+        if not before or not after:
+            raise MeasureError(f"no plain code on both sides of the {name} measurement")
+        reference = np.mean([measured(records[j]) for j in before + after])
+        steps[name] = reference - measured(records[k])
+    return steps
+
+
+def figures(main, half):
+    records = segments(main, WINDOW)
+    table = band_table(records)
+    share = overlaps(table)
+    worst = int(np.argmin(share))
+    band, code = lock_point(table)
+    if band is None:
+        raise MeasureError(f"no band holds {TARGET / 1e9:.3f} GHz")
+    upper = band if band < BANDS - 1 else band - 1
+    step = table[upper, :] - table[upper + 1, :]
+    units = unit_steps(records, main)
+    plain = [record for record in records if record["state"][2:] == (0, 0)]
+    first = records[0]
+    if first["state"] != (0, 0, 0, 0):
+        raise MeasureError("the run does not start on band 0 with the fine code low")
+    finer = segments(half, WINDOW)
+    if not finer or finer[0]["state"] != first["state"]:
+        raise MeasureError("the half-step run does not repeat the first code")
+    return {
+        "f_low_ghz": np.min(table) / 1e9,
+        "f_high_ghz": np.max(table) / 1e9,
+        "overlap_min_pct": share[worst],
+        "overlap_min_band": worst,
+        "overlap_max_pct": np.max(share),
+        "band_step_mhz": np.mean(step) / 1e6,
+        "band_step_max_mhz": np.max(table[:-1, 0] - table[1:, 0]) / 1e6,
+        "fine_lsb_khz": (table[band, 0] - table[band, 1]) / FINE_UNITS / 1e3,
+        "kdco_half_khz": units["half"] / 1e3,
+        "kdco_prop_khz": units["prop"] / 1e3,
+        "lock_band": band,
+        "lock_fine": code,
+        "amp_min_mv": 1e3 * min(record["amplitude"] for record in plain),
+        "amp_max_mv": 1e3 * max(record["amplitude"] for record in plain),
+        "cm_min_v": min(record["common_mode"] for record in plain),
+        "cm_max_v": max(record["common_mode"] for record in plain),
+        "idd_ma": 1e3 * np.mean([record["current"] for record in plain]),
+        "power_mw": 1e3 * np.mean([record["power"] for record in plain]),
+        "halfstep_diff_mhz": (finer[0]["frequency"] - first["frequency"]) / 1e6,
+        "halfstep_diff_ppm": 1e6 * (finer[0]["frequency"] / first["frequency"] - 1),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="folder holding dco_wave.txt and dco_half.txt")
+    arguments = parser.parse_args(argv)
+    folder = pathlib.Path(arguments.dir)
+    try:
+        result = figures(load(folder / "dco_wave.txt"), load(folder / "dco_half.txt"))
+    except MeasureError as error:
+        print(f"dco_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,173 @@
+"""Known-answer and failure tests of the DCO bench's measurement script."""
+
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "bench" / "dco_post.py"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(SCRIPT.parent))
+import dco_post  # noqa: E402
+
+STEP = 4e-12             # s, sample spacing of the synthetic waveforms
+VDD = 1.2
+START = 3e-9             # s, first code held before its window ends
+HOLD = 0.9e-9            # s, every later code
+UNIT_HOLD = 2.0e-9       # s, the half and prop codes and the plain codes between them
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def schedule():
+    """Codes in the deck's order: Gray bands, alternating fine ends, then half and prop between plain codes."""
+    codes = []
+    for index in range(64):
+        fine_first = index % 2
+        codes.append((gray(index), fine_first, 0, 0))
+        codes.append((gray(index), 1 - fine_first, 0, 0))
+    band, fine = codes[-1][:2]
+    codes += [(band, fine, 1, 0), (band, fine, 0, 0), (band, fine, 0, 1), (band, fine, 0, 0)]
+    return codes
+
+
+def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current=3e-3, first_offset=0.0):
+    """Writes a wrdata-style file of a sine whose frequency follows the code schedule."""
+    durations = [START] + [UNIT_HOLD if code[2] or code[3] or k > 128 else HOLD
+                           for k, code in enumerate(codes[1:], start=1)]
+    time = np.arange(0, sum(durations), STEP)
+    bounds = np.cumsum(durations)
+    which = np.minimum(np.searchsorted(bounds, time, side="right"), len(codes) - 1)
+    freq = np.array([frequency_of(code) for code in codes])
+    freq[0] += first_offset
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(freq[which][:-1] * STEP)))
+    vd = 2 * amplitude * np.sin(phase + 0.3)
+    columns = {
+        "time": time,
+        "v(tp)": common_mode + vd / 2,
+        "v(tn)": common_mode - vd / 2,
+        "i(vdco)": np.full_like(time, -current),
+        "v(vdd_dco)": np.full_like(time, VDD),
+    }
+    states = np.array(codes)[which]
+    for bit in range(6):
+        columns[f"v(db{bit})"] = VDD * ((states[:, 0] >> bit) & 1)
+    columns["v(dfine)"] = VDD * states[:, 1]
+    columns["v(dhalf)"] = VDD * states[:, 2]
+    columns["v(dprop)"] = VDD * states[:, 3]
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+
+
+def linear_dco(top=4.30e9, step=7e6, span=16e6, wide=None, half=120e3, prop=130e3):
+    """f = top - band*step - fine*span; wide = (band, extra step below that band)."""
+    def frequency_of(code):
+        band, fine, half_on, prop_on = code
+        f = top - band * step - fine * span - half_on * half - prop_on * prop
+        if wide is not None and band > wide[0]:
+            f -= wide[1]
+        return f
+    return frequency_of
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), "--dir", str(folder)],
+                          capture_output=True, text=True)
+
+
+def figures_of(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
+
+
+def make_case(folder, frequency_of, half_offset=0.0, **options):
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = schedule()
+    write_run(folder / "dco_wave.txt", codes, frequency_of, **options)
+    write_run(folder / "dco_half.txt", codes[:1], frequency_of, first_offset=half_offset, **options)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def plain_case(tmp_path_factory):
+    return make_case(tmp_path_factory.mktemp("plain"), linear_dco(), half_offset=0.4e6)
+
+
+def test_known_frequencies_and_overlap(plain_case):
+    result = run_script(plain_case)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["f_high_ghz"] == pytest.approx(4.30, rel=2e-5)
+    assert figures["f_low_ghz"] == pytest.approx(4.30 - 0.063 * 7 - 0.016, rel=2e-5)
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (16 - 7) / 16, abs=0.2)
+    assert figures["band_step_mhz"] == pytest.approx(7.0, abs=0.02)
+    assert figures["fine_lsb_khz"] == pytest.approx(250, abs=1)
+    assert figures["kdco_half_khz"] == pytest.approx(120, abs=5)
+    assert figures["kdco_prop_khz"] == pytest.approx(130, abs=5)
+    assert figures["halfstep_diff_mhz"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_levels(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    assert figures["amp_min_mv"] == pytest.approx(400, rel=0.01)
+    assert figures["cm_min_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["idd_ma"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_lock_point(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    # Band 42 spans 4.006 to 3.990 GHz, the range centred nearest 4.000 GHz, at code 24.
+    assert figures["lock_band"] == 42
+    assert figures["lock_fine"] == pytest.approx(24, abs=0.1)
+
+
+@pytest.mark.parametrize("worst", [10, 50])
+def test_worst_overlap_in_either_half(tmp_path, worst):
+    case = make_case(tmp_path / f"wide{worst}", linear_dco(wide=(worst, 4e6)))
+    figures = figures_of(run_script(case).stdout)
+    assert figures["overlap_min_band"] == worst
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (16 - 11) / 16, abs=0.2)
+    assert figures["overlap_max_pct"] == pytest.approx(100 * (16 - 7) / 16, abs=0.2)
+
+
+def test_narrower_band_sets_the_share():
+    # Band 1 is the narrower (12 MHz against 16 MHz); then band 0 is.
+    first = dco_post.overlaps(np.array([[4.300e9, 4.284e9], [4.292e9, 4.280e9]]))
+    second = dco_post.overlaps(np.array([[4.300e9, 4.288e9], [4.292e9, 4.276e9]]))
+    assert first[0] == pytest.approx(100 * 8 / 12)
+    assert second[0] == pytest.approx(100 * 4 / 12)
+
+
+def test_missing_band_fails(tmp_path):
+    case = tmp_path / "gap"
+    case.mkdir()
+    codes = [code for code in schedule() if code[0] != 17]
+    write_run(case / "dco_wave.txt", codes, linear_dco())
+    write_run(case / "dco_half.txt", codes[:1], linear_dco())
+    result = run_script(case)
+    assert result.returncode != 0
+    assert "17/0" in result.stderr
+
+
+def test_missing_file_fails(tmp_path, plain_case):
+    shutil.copy(plain_case / "dco_wave.txt", tmp_path / "dco_wave.txt")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "dco_half.txt" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["dco_wave_garbled.txt", "dco_wave_columns.txt", "dco_wave_flat.txt"])
+def test_bad_input_fails(tmp_path, plain_case, name):
+    shutil.copy(CASES / name, tmp_path / "dco_wave.txt")
+    shutil.copy(plain_case / "dco_half.txt", tmp_path / "dco_half.txt")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("dco_post:")
