@@ -23,8 +23,8 @@ is not built yet, the row says so, and the part is on the pending list.
      - The integrator drives a half-size unit (``half``) with its first fractional bit, and the
        tracking gear's proportional path switches its own half-size unit (``prop``, ±¼ LSB). Both
        units are in the dco netlist and in the logic.
-     - Row dj_limit_cycle, model bench (not built yet). The loop bench runs the tracking gear with
-       both units on transistors.
+     - Row dj_limit_cycle, model bench (not built yet). tb/ctrl_tb.sv checks that half and prop
+       follow the integrator and the decision.
    * - 2
      - A start anywhere in ±4 ns saturates the fine code in the acquisition gear and steps the
        band away from the right one; 28% of starts at typical and 77% at slow did not lock.
@@ -38,11 +38,13 @@ is not built yet, the row says so, and the part is on the pending list.
        ±4 ns of starting error.
      - blocks the lock rows as planned
      - The loop deck writes 32-cycle lock windows, presets the integrator to the lock point
-       measured at the run's own step and every divider node, and starts about 100 ps off. The run
-       length follows the loop's own settling (see doc/loop.md). The settling and ten-cycle runs
-       hold the other corners.
-     - Bench loop (row lock_tt); rows lock_settle, lock_cycles_count and lock_cycles_sign (not
-       built yet).
+       measured at the run's own step, starts the operating point with the IP enabled and the
+       reference buffer settled, and places the reference so that the first decision sees the
+       feedback edge 100 ps late. It stops once lock has held for 34 edges in the tracking gear.
+       The timed 50 ns run reads 192 CPU minutes a simulated µs, over six times the plan's
+       estimate, so the whole run does not fit in CI and lock_tt stays pending.
+     - make loop, outside CI (lock_tt pending); rows lock_settle, lock_cycles_count and
+       lock_cycles_sign (not built yet).
    * - 4
      - early moves 50 to 300 ps after a clk_ref edge while the logic's flops see that edge up to
        0.45 ns later, so the latency can become one cycle or the integrator can go metastable.
@@ -57,15 +59,15 @@ is not built yet, the row says so, and the part is on the pending list.
      - risks the lock rows and lock_time
      - At the shift the integrator takes its mean over the last 16 cycles. Loss of lock is armed
        only once lock is declared again in the tracking gear, with a run limit of at least 256.
-     - Bench loop (the shift happens in every run); loss-of-lock case of the logic bench (not built
-       yet).
+     - tb/ctrl_tb.sv, preset cases (the shift happens in each); make loop on transistors
+       (outside CI); loss-of-lock case of the logic bench around the loop model (not built yet).
    * - 6
      - The trapezoidal rule runs the tank 0.13% slow at 50 steps a cycle, 21 fine LSB, so a preset
        measured at another step misses the lock point and the model's step response by 43 to 55%.
      - risks model_agreement, lock_tt
      - The loop bench measures its lock point at its own maximum step (5 ps). The dco bench runs at
        2.5 ps and repeats one code at half that step, printing the difference.
-     - Bench loop (lock point run); bench dco.
+     - make loop (its lock-point runs); bench dco.
    * - 7
      - The band step follows cap_cmim (+10% at wcs) and the fine step follows Cox (-4% at ss), so
        the overlap of adjacent bands is least at the slow corner.
@@ -94,14 +96,16 @@ is not built yet, the row says so, and the part is on the pending list.
      - Lock also needs the fdiv count over the count window to lie within one of its length. An
        acquisition that has not locked by a timeout steps the band toward the count error, or
        asserts cal_fail at band 0 or 63.
-     - Logic bench case "reference above every band" (not built yet).
+     - tb/ctrl_tb.sv, cases "reference above every band" and "below every band", with the DCO
+       330 MHz beyond the end band: cal_fail at band 0 and 63, lock low, codes held.
    * - 11
      - In lock, a frequency step over about 8 MHz at the DCO gives runs of equal decisions of only
        about 50 cycles, so the run-length detector never reports loss of lock.
      - blocks loss-of-lock detection
      - While locked, the fdiv count over the count window is checked as well. A count off by two or
        more declares loss of lock and restarts the band search.
-     - Logic bench case "loss of lock and relock" with a large frequency step (not built yet).
+     - tb/ctrl_tb.sv, case "loss of lock after a large frequency step" (40 MHz at the DCO): lol
+       after 1795 cycles from the count check, relock after a new search.
    * - 12
      - A band step in the tracking gear moves the integrator by the register's 34 LSB, while the
        real step is about 39 LSB at slow and 29 at fast. The 5 LSB error takes the tracking gear
@@ -109,5 +113,7 @@ is not built yet, the row says so, and the part is on the pending list.
      - risks lock at the extreme corners
      - After a band step in tracking, the run counter is cleared and the acquisition gains act for
        64 cycles before the gear shift is repeated with its averaging. Lock stays asserted.
-     - Logic bench case "fine-code saturation band step" at both extreme corners' band steps (not
-       built yet).
+     - tb/ctrl_tb.sv, case "band step in the tracking gear" (slow drift, band step register 5 LSB
+       short). It is a listed miss: a 2048-cycle fdiv count reads 2046 during the drift, so loss
+       of lock is declared and the search restarts before the band step. The cause is not found
+       yet, and the case stays on the pending list.

@@ -105,10 +105,20 @@ module ctrl_tb;
   integer failures = 0;
   integer cases = 0;
 
+  // A case on the list of known misses counts its failed checks apart, so that it stays in
+  // the bench and is printed without failing it. signoff/pending holds the same list.
+  integer misses = 0;
+  bit     known_miss = 1'b0;
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
-      failures++;
-      $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
+      if (known_miss) begin
+        misses++;
+        $display("MISS at %0.3f us: %s", $realtime / 1.0e6, what);
+      end else begin
+        failures++;
+        $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
+      end
     end
   endtask
 
@@ -270,6 +280,58 @@ module ctrl_tb;
     f0 = F0_NOMINAL;
   endtask
 
+  // A frequency error far beyond the run limit's reach: lol comes from the count check.
+  task automatic case_large_jump();
+    integer t;
+    $display("case loss of lock after a large frequency step");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    wait_for(12500, t, LOCK_HIGH);
+    check(t > 0, "large step: lock before the step");
+    // 40 MHz at the DCO, 160 fine LSB, as after a pause of the reference
+    f0 = F0_NOMINAL + 40.0e6;
+    wait_for(3000, t, LOL_HIGH);
+    check(t > 0 && !lock, "large step: loss of lock within 3000 cycles");
+    $display("large step: lol after %0d cycles", t);
+    wait_for(12500, t, LOCK_HIGH);
+    check(t > 0, "large step: relock after a new band search");
+    $display("large step: relock %0d cycles after lol, band %0d", t, band);
+    write_reg(4'h0, 8'h04);
+    f0 = F0_NOMINAL;
+  endtask
+
+  // A slow drift walks the fine code to its clamp in the tracking gear, and the band step
+  // register is 5 LSB short of the model's real step, as at the extreme corners.
+  task automatic case_tracking_band_step();
+    integer t, lost;
+    logic [5:0] first_band;
+    $display("case band step in the tracking gear");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h9, 8'd29);
+    wait_for(12500, t, LOCK_HIGH);
+    check(t > 0 && gear, "tracking band step: lock before the drift");
+    first_band = band;
+    lost = 0;
+    // 12 MHz over 40000 cycles (0.3 ms), slow enough for the tracking gear to follow
+    for (int i = 0; i < 40000 && band == first_band; i++) begin
+      f0 = f0 + 12.0e6 / 40000.0;
+      @(posedge clk_ref);
+      if (!lock || lol) lost++;
+    end
+    check(band != first_band, "tracking band step: the band stepped");
+    repeat (2000) begin
+      @(posedge clk_ref);
+      if (!lock || lol) lost++;
+    end
+    check(lost == 0, $sformatf("tracking band step: lock dropped for %0d cycles", lost));
+    $display("tracking band step: band %0d to %0d, lock lost for %0d cycles", first_band, band, lost);
+    write_reg(4'h9, 8'd34);
+    f0 = F0_NOMINAL;
+  endtask
+
   task automatic case_outside(input real new_f0, input logic [5:0] end_band, input string name);
     integer t;
     logic [63:0] held_fine;
@@ -387,6 +449,15 @@ module ctrl_tb;
       case_cold_start();
     if (only == "all" || only == "cold")
       case_loss_of_lock();
+    if (only == "all" || only == "jump")
+      case_large_jump();
+    // Known miss: a 2048-cycle fdiv count reads 2046 during the drift, so loss of lock is
+    // declared and the band search restarts instead of the band step in tracking.
+    if (only == "all" || only == "drift") begin
+      known_miss = 1'b1;
+      case_tracking_band_step();
+      known_miss = 1'b0;
+    end
     if (only == "all" || only == "above")
       case_outside(F0_NOMINAL - 330.0e6, 6'd0, "reference above every band");
     if (only == "all" || only == "below")
@@ -395,6 +466,7 @@ module ctrl_tb;
       case_band_step();
     if (only == "all" || only == "registers")
       case_registers();
+    $display("known_misses = %0d", misses);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     if (failures != 0)

@@ -19,7 +19,24 @@ devices, and the logic is synthesisable SystemVerilog.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) or from the RTL, and names the
+run that made it. The sign-off figures of the last `make check` are in
+build/signoff/doglock/spec/table.md after a run.
+
+| Figure | Value | Run | From |
+|---|---|---|---|
+| div2 highest input that divides | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `signoff sim signoff/doglock.toml div2` at each corner | schematic |
+| div2 regeneration gain, swing at typical | 1.71, 352 mV | the same | schematic |
+| output duty cycle at typical, slow, fast | 50.08%, 50.68%, 50.23% | `signoff sim signoff/doglock.toml duty` at each corner | schematic |
+| output duty cycle, 30 mismatch samples at typical | 48.58% to 52.53% | `signoff sim signoff/doglock.toml duty --samples 30` | schematic |
+| block power at typical | div2 2.88 mW, each c2c 0.34 mW, obuf 0.65 mW with its 100 fF, bias 0.24 mW, tspc16 0.09 mW, refbuf 0.03 mW, bbpd 0.01 mW | the duty bench and tb/run.sh decks | schematic |
+| bbpd offset at typical, slow, fast | -0.06 ps, -0.63 ps, +0.57 ps | `tb/run.sh bbpd CORNER` | schematic |
+| DCO lock point at typical, 5 ps step | band 35, fine code 30.5 LSB, 0.265 MHz a fine LSB | `make loop`, its lock-point runs | schematic |
+| CPU time of the whole transistor loop | 192 minutes a simulated µs at typical | `make loop`, its timed 50 ns run | schematic |
+| whole transistor loop at typical | not locked in any recorded run (see signoff/pending) | `make loop` | schematic |
+| logic outputs unknown after reset | 0 | tb/logic.sh (Icarus) | RTL |
+| logic bench around a reference-edge model | 11 cases, 0 failures, 1 listed miss | `make test` | RTL |
+| logic cells after synthesis | 2888 | `make synth` (Yosys) | RTL |
 
 ## Commands
 

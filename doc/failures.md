@@ -2,6 +2,34 @@
 
 Each failure met while building doglock, with its cause and the fix that was kept.
 
+## Detector, divider, reference buffer and bias
+
+- **bbpd stuck at half swing.** When fdiv switched inside the latch's sampling window, the input
+  pair swapped and the half-discharged side lost its path to ground, so one output stayed at
+  0.52 V for the whole cycle. A ck-driven NMOS switch between the input-pair drains now gives both
+  sides a path, and the latch always regenerates to full swing.
+- **bbpd timing offset of -65 to -75 ps.** With raw inputs the latch samples well after the clk_ref
+  crossing. Two inverters on each input and a trimmed tail bring the offset within 0.7 ps at
+  typical, slow and fast.
+- **bbpd hysteresis of 4 ps.** The latch outputs drove the top of the NAND stacks, so their load
+  depended on the held state. They now drive the bottom of the stacks (0.5 ps).
+- **bbpd offset moved to -8.7 ps (-12.7 ps at slow) with fdiv edges as fast as tspc16's.** The
+  decision follows the falling input. The first inverter now has equal widths (a low threshold) and
+  the tail is 2 µm. The -4.5 ps left at slow and cold is listed, not mended.
+- **tspc16 duty of 48.7%.** In the last stage the output rise went through two gates and the fall
+  through one. The rise path was upsized and the fall stack shrunk (50.0% at typical).
+- **tspc16 edges of 92 ps.** The output inverters were too small for the bbpd and counter load. They
+  are now 6 µm and 3 µm, with the transmission gate sized to balance the out and outb crossing.
+- **refbuf edges of 78 ps.** The 300 ps input edge limits the first stage's gain. The first and
+  second stages were upsized to a fanout under 3.
+- **The bias start-up device stayed on.** The sense pull-up was too strong for a short sense
+  device, leaving the sense node at 0.85 V. A long weak pull-up and a long-channel sense device
+  copied from the core NMOS fixed it.
+- **The bias took 100 ns to start from en, so the DCO of the closed-loop run never started.** The
+  kick device pulled the PMOS gates toward the NMOS gate line, which rises with the core itself.
+  It now pulls them to vss, and the core settles 27 to 52 ns after en at every corner and crossing,
+  at the cost of an idco overshoot of up to 200 µA at fast.
+
 ## CML path
 
 - **div2 did not divide at slow with a 0.5 V, 0.35 V peak tank.** With 0.13 µm clock devices both
@@ -52,3 +80,17 @@ Each failure met while building doglock, with its cause and the fix that was kep
 
 - **The stand-in oscillator's phase node made the operating point singular.** The node had no DC
   path. It now has a 1 TΩ resistor and is held at 0 through the operating point by `.ic`.
+- **With the transistor reference buffer, the loop walked 23 LSB away from its preset.** The
+  buffer's coupling node settles with a 100 ns time constant, so the clk_ref period started 63 ps
+  short and the edges drifted by several hundred ps over the first microsecond. The closed-loop
+  runs now preset that node to its steady state for a 50% square.
+- **The lock-point sweep read band steps of 0.5 to 10 MHz.** A band line carries up to 10 pF of
+  switch gates, and through a buf_2's 1.4 kΩ it had not settled in a 2.5 ns dwell. The band lines
+  are driven through the 160 Ω of sg13g2_buf_16, and every sweep point dwells 6 ns and is measured
+  over its last 2 ns.
+- **The whole transistor loop costs 192 CPU minutes per simulated µs at typical.** This is the
+  loop bench's timed 50 ns run, with 323 PSP devices and 128 MIM capacitors at 50 steps a DCO
+  cycle, against the plan's estimate of about 30 minutes a µs. A 20 ns trial with the DCO not
+  oscillating had read 52 minutes a µs. KLU saved about 20% and is kept. The run of 130 to 200
+  reference cycles that lock_tt needs therefore takes 3.5 to 5 hours of CPU, beyond CI's
+  120 minutes, so the loop bench runs outside sign-off (make loop) and lock_tt stays pending.
