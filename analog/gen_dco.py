@@ -18,35 +18,39 @@ HEADER = """\
 + half prop idco en vdd vss
 
 * CROSS-COUPLED PAIRS
-* The NMOS pair is wide so that it runs near threshold (0.42 V at 1.7 mA) and leaves the tail
-* 0.15 V at the slow corner. Its gate capacitance is also the largest fixed part of the tank.
+* The NMOS pair is wide so that it runs near threshold and leaves the tail about 0.15 V. Its
+* gate capacitance is also the largest fixed part of the tank, and it falls at the slow corner
+* while the bank's cap_cmim rises, which keeps the band edges within 1.5% over the corners.
 xmn1 tp tn tail vss sg13_lv_nmos w=420u l=0.13u ng=84
 xmn2 tn tp tail vss sg13_lv_nmos w=420u l=0.13u ng=84
-* The PMOS pair sets the tank common mode: 0.52 V slow, 0.57 V typical, 0.63 V fast.
+* The PMOS pair sets the tank common mode: 0.52 V slow, 0.59 V typical, 0.63 V fast.
 xmp1 tp tn vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
 xmp2 tn tp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
 
 * TAIL MIRROR, 1:48
 * L = 0.26 um keeps the mirror gate's own time constant near 1 ns. At 0.5 um its 3.5 pF
 * settled in 3.5 ns and dragged the frequency for 10 ns after every code change.
-xmref idco idco vss vss sg13_lv_nmos w=5u l=0.26u          $ 83 uA in
-xmtail tail idco vss vss sg13_lv_nmos w=240u l=0.26u ng=48 $ 48 reference fingers, 4 mA nominal
+xmref idco idco vss vss sg13_lv_nmos w=5u l=0.26u          $ 89 uA in at typical
+xmtail tail idco vss vss sg13_lv_nmos w=240u l=0.26u ng=48 $ 48 reference fingers, 3.2 mA out at a 0.15 V tail
 
 * ENABLE
 * en low grounds the mirror gate, which stops the tail and the oscillation with it.
 xmeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmepi enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmoff idco enb vss vss sg13_lv_nmos w=2u l=0.13u           $ sinks the whole idco at 0.1 V
+xmoff idco enb vss vss sg13_lv_nmos w=2u l=0.13u           $ sinks the whole idco at 60 mV
 
 * COARSE BANK
 * Unit cell: 28 fF cap_cmim from the tank node to a switch node, a 100 um NMOS switch to vss,
-* on each side. Bit b repeats the unit 2^b times, the MSB included. The switch junction is
-* 1.6 times the unit capacitor, so the off cell keeps 17 fF in series with it and the bank
-* holds the tank's fixed capacitance without a fixed cap_cmim.
-* The off switch node is pulled to vdd by one 2 um PMOS a bit and side. Without it the
-* charge that the switch injects at turn-off leaves the node below ground, where it recovers
-* through subthreshold conduction over microseconds. Every bit gets the same pull-up, so every
-* bit costs the same Q (5% of the tank at band 0) and bit b settles in about 0.07 ns times 2^b.
+* on each side. Bit b repeats the unit 2^b times, the MSB included, and its switch has four
+* 25 um fingers a unit, so every bit has the same shared-drain geometry. The switch junction
+* is 1.6 times the unit capacitor, so the off cell keeps 17 fF in series and the bank holds
+* much of the tank's fixed capacitance without a fixed cap_cmim.
+* The off switch node is pulled to vdd by a PMOS a bit and side. Without it the charge that
+* the switch injects at turn-off leaves the node below ground, where it recovers through
+* subthreshold conduction over microseconds. Bits 0 to 3 share one pull-up size, so each costs
+* the same Q; bits 4 and 5 get two and four times as much so that they settle like bit 3.
+* With every bit off the pull-ups take about 15% of the tank's Q, at band 0, where the
+* amplitude is largest.
 """
 
 FOOTER = """\
@@ -83,7 +87,8 @@ def fine_array():
         "",
         "* HALF-SIZE UNITS",
         "* The rf model gives no smaller capacitor than the fine unit's, so each half-size unit is",
-        "* that capacitor on one side only, which moves the differential capacitance by half as much.",
+        "* that capacitor on one side only, which moves the differential capacitance about half as much",
+        "* (0.56 LSB on tp and 0.46 LSB on tn at typical).",
         "xhalf tp half tp vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1",
         "xprop tn prop tn vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1",
     ]

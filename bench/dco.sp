@@ -136,7 +136,7 @@ let edge = 40p
 let tstart = 6n                                    $ start-up of the first band
 let fsettle = 0.8n                                 $ after a fine-code toggle
 compose onsettle values 1.2n 1.2n 2.0n 2.6n 3.5n 4.5n    $ after a band bit turns on
-compose offsettle values 1.4n 2.2n 3.0n 4.0n 5.0n 5.0n   $ after a band bit turns off
+compose offsettle values 1.4n 2.2n 3.0n 5.0n 7.0n 7.0n   $ after a band bit turns off
 let tband = vector(64)
 let tfine = vector(64)
 let t = tstart - window
@@ -163,7 +163,7 @@ end
 * The last band (32) then measures the half and the prop unit, each between two plain codes,
 * over 1.2 ns windows.
 let unit = fsettle + 2*window
-let thalf = t
+let thalf = t + unit
 let tref = thalf + unit
 let tprop = tref + unit
 let tend = tprop + unit

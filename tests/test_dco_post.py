@@ -39,7 +39,7 @@ def schedule():
 
 def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current=3e-3, first_offset=0.0):
     """Writes a wrdata-style file of a sine whose frequency follows the code schedule."""
-    durations = [START] + [UNIT_HOLD if code[2] or code[3] or k > 128 else HOLD
+    durations = [START] + [UNIT_HOLD if code[2] or code[3] or k >= 127 else HOLD
                            for k, code in enumerate(codes[1:], start=1)]
     time = np.arange(0, sum(durations), STEP)
     bounds = np.cumsum(durations)
@@ -171,3 +171,16 @@ def test_bad_input_fails(tmp_path, plain_case, name):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert result.stderr.startswith("dco_post:")
+
+
+@pytest.mark.parametrize("low_band, high_band", [(20, 45), (45, 20)])
+def test_extremes_found_anywhere(tmp_path, low_band, high_band):
+    plain = linear_dco()
+
+    def frequency_of(code):
+        shift = {low_band: -500e6, high_band: +400e6}.get(code[0], 0.0)
+        return plain(code) + shift
+
+    figures = figures_of(run_script(make_case(tmp_path / "extremes", frequency_of)).stdout)
+    assert figures["f_low_ghz"] == pytest.approx((4.30e9 - low_band * 7e6 - 16e6 - 500e6) / 1e9, rel=2e-5)
+    assert figures["f_high_ghz"] == pytest.approx((4.30e9 - high_band * 7e6 + 400e6) / 1e9, rel=2e-5)
