@@ -72,7 +72,8 @@ is not built yet, the row says so, and the part is on the pending list.
      - The band step follows cap_cmim (+10% at wcs) and the fine step follows Cox (-4% at ss), so
        the overlap of adjacent bands is least at the slow corner.
      - risks dco_band_overlap and range
-     - The dco is sized at the slow corner first, with no fixed cap_cmim in the tank.
+     - The dco is sized at the slow corner first, with no fixed cap_cmim in the tank, and the band
+       step was lowered to about 6.5 MHz at typical. The least overlap is 39.1%, at slow.
      - Bench dco at every corner (rows dco_f_low, dco_f_high, dco_band_overlap).
    * - 8
      - The constant-gm bias holds the regeneration gain, so ISS·RD leaves 300 to 400 mV over the

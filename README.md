@@ -25,10 +25,13 @@ build/signoff/doglock/spec/table.md after a run.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| div2 highest input that divides | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `signoff sim signoff/doglock.toml div2` at each corner | schematic |
-| div2 regeneration gain, swing at typical | 1.71, 352 mV | the same | schematic |
-| output duty cycle at typical, slow, fast | 50.08%, 50.68%, 50.23% | `signoff sim signoff/doglock.toml duty` at each corner | schematic |
-| output duty cycle, 30 mismatch samples at typical | 48.58% to 52.53% | `signoff sim signoff/doglock.toml duty --samples 30` | schematic |
+| DCO lowest and highest frequency over the corners | 3.8314 to 3.8355 GHz, 4.207 (fast) to 4.325 GHz (slow) | `make check`, bench dco | schematic |
+| DCO least band overlap | 39.1% at slow, 54.2% typical, 62.6% fast | `make check`, bench dco | schematic |
+| DCO power at typical | 3.89 mW, 478 mV least amplitude a side | `make check`, bench dco | schematic |
+| div2 highest input that divides | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `make check`, bench div2 | schematic |
+| div2 regeneration gain, swing at typical | 1.71, 352 mV | `make check`, bench div2 | schematic |
+| output duty cycle over the corners | 50.08% to 50.68% | `make check`, bench duty | schematic |
+| output duty cycle, 30 mismatch samples at typical | 48.58% to 52.53% | `make check`, bench duty | schematic |
 | block power at typical | div2 2.88 mW, each c2c 0.34 mW, obuf 0.65 mW with its 100 fF, bias 0.24 mW, tspc16 0.09 mW, refbuf 0.03 mW, bbpd 0.01 mW | the duty bench and tb/run.sh decks | schematic |
 | bbpd offset at typical, slow, fast | -0.06 ps, -0.63 ps, +0.57 ps | `tb/run.sh bbpd CORNER` | schematic |
 | DCO lock point at typical, 5 ps step | band 35, fine code 30.5 LSB, 0.265 MHz a fine LSB | `make loop`, its lock-point runs | schematic |

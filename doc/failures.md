@@ -2,6 +2,31 @@
 
 Each failure met while building doglock, with its cause and the fix that was kept.
 
+## Oscillator
+
+- **The first tank ran at 10 GHz.** Device parasitics gave only 0.25 pF differential against the
+  1.39 pF needed with no fixed cap_cmim. The NMOS pair is now 420 µm, and the band switches have a
+  junction 1.6 times the unit capacitor, so the off cells hold the fixed capacitance. The MOS part
+  falls at slow while cap_cmim rises, which keeps the band edges within 1.5% over the corners.
+- **rf-mode MOS devices as fixed capacitors had a Q of 1 to 9 at 4 GHz.** The rf model's bulk and
+  well resistance loaded the tank, and the slow corner did not oscillate. They were dropped.
+- **Floating switch nodes made the band frequencies depend on history.** Charge injected at turn-off
+  left the node at -0.3 to -0.5 V for microseconds. One PMOS pull-up to vdd a bit and side now holds
+  it, at about 15% of the tank Q at band 0.
+- **The frequency dragged for 10 ns after every code change.** The 0.5 µm mirror gate had a 3.5 ns
+  time constant. L = 0.26 µm brought it near 1 ns.
+- **No true half-size unit is possible.** The rf model's smallest capacitor is the fine unit itself,
+  so half and prop are one device on one side of the tank, giving 0.46 to 0.56 LSB.
+- **The overlap at slow was too thin.** At slow the band step rises 20% and the fine range falls
+  14%. The band step was lowered to about 6.5 MHz at typical, which leaves 39.1% at slow. A carry
+  DNL remains at bit 3, about 20% less than the neighbouring steps.
+- **The frequency follows amplitude and bias for nanoseconds after each band change.** The dco bench
+  waits a settling time set per bit and direction, up to 7 ns when bit 4 turns off.
+- **rf-mode capacitors cost four times a plain device.** rfmode=1 turns on the model's
+  non-quasi-static mode, about 120 µs a step against 27 to 30 µs. The 130 fine, half and prop
+  capacitors are most of the dco's cost, in its bench (21 CPU minutes a corner) and in the whole
+  loop.
+
 ## Detector, divider, reference buffer and bias
 
 - **bbpd stuck at half swing.** When fdiv switched inside the latch's sampling window, the input

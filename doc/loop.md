@@ -1,10 +1,13 @@
 # Closed-loop bench
 
-The loop bench (bench/loop.py, bench `loop` in signoff/doglock.toml) runs the whole doglock loop in
-ngspice: every analog block as transistors from analog/core.sp, the coil beside the DCO, and the
-ctrl RTL in Icarus through d_cosim. It runs as a signoff command bench, so it takes the corner's
-models from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST, and it works in its own run
-folder.
+The loop bench (bench/loop.py) runs the whole doglock loop in ngspice: every analog block as
+transistors from analog/core.sp, the coil beside the DCO, and the ctrl RTL in Icarus through
+d_cosim. It is written as a signoff command bench, taking the corner's models from
+$SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST in its own run folder. Its timed 50 ns run
+reads 192 CPU minutes a simulated µs at typical, so a whole run takes hours and does not fit in
+CI. It therefore runs outside sign-off: `make loop` calls bench/outside.py, which writes the
+corner's header and cells from the locked limits file and the configuration's cell list and sets
+the same variables, and lock_tt stays on the pending list.
 
 ## Sequence
 
@@ -55,5 +58,8 @@ that of clk_ref, so a positive error means the DCO is slow.
 
 bench/behav.sp holds behavioural stand-ins for dco, div2, c2c and tspc16 with the cells' own
 ports. They share one oscillator phase, so any mix of stand-ins and transistor cells stays
-consistent. `bench/loop.py --behavioural` places them ahead of the transistor netlists. The loop
-was closed on them first, and each block was then swapped for its transistors in the same deck.
+consistent. `bench/loop.py --behavioural dco,div2,c2c,tspc16` places the named stand-ins ahead of the
+transistor netlists. The div2 and tspc16 stand-ins follow the stand-in oscillator's phase, so they
+need it. The loop was closed on all four stand-ins first, with the refbuf, bbpd, bias and obuf
+transistors in the deck. It shifted gear and held lock in the tracking gear after about 1.3 µs, at
+about 10 CPU minutes a simulated µs. The whole transistor deck is the next step of that swap.
