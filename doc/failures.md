@@ -119,3 +119,11 @@ Each failure met while building doglock, with its cause and the fix that was kep
   oscillating had read 52 minutes a µs. KLU saved about 20% and is kept. The run of 130 to 200
   reference cycles that lock_tt needs therefore takes 3.5 to 5 hours of CPU, beyond CI's
   120 minutes, so the loop bench runs outside sign-off (make loop) and lock_tt stays pending.
+- **The whole transistor run at typical started far from its preset and had not locked after 55
+  reference cycles.** Its operating point is taken before ctrl's outputs reach the code lines, so
+  the DCO starts in band 0 at 4.27 GHz and only settles near the preset, at 4.004 GHz, about 25 ns
+  after the codes arrive at 0.4 ns (the timed 50 ns run). The settled frequency is also about
+  4 LSB above the lock point measured with fixed codes, whose run has fewer digital edges and so
+  longer steps. The loop then slews for many cycles in the acquisition gear. Not fixed yet: the
+  operating point should be taken with the code lines held at the preset, as the enables already
+  are, and the lock point measured in a run with the reference and the logic's edges present.
