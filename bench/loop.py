@@ -7,7 +7,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -306,7 +305,8 @@ def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, p
     if log.exists():
         log.unlink()
     cpu = ngspice(folder, name, "\n".join(text) + "\n")
-    shutil.copy(log, folder / f"{name}_ctrl_log.txt") if log.exists() else None
+    if log.exists():
+        shutil.copy(log, folder / f"{name}_ctrl_log.txt")
     return cpu
 
 

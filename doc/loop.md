@@ -4,7 +4,7 @@ The loop bench (bench/loop.py) runs the whole doglock loop in ngspice: every ana
 transistors from analog/core.sp, the coil beside the DCO, and the ctrl RTL in Icarus through
 d_cosim. It is written as a signoff command bench, taking the corner's models from
 $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST in its own run folder. Its timed 50 ns run
-reads 192 CPU minutes a simulated µs at typical, so a whole run takes hours and does not fit in
+reads 192 CPU minutes a simulated µs at typical on the schematic, so a whole run takes hours and does not fit in
 CI. It therefore runs outside sign-off: `make loop` calls bench/outside.py, which writes the
 corner's header and cells from the locked limits file and the configuration's cell list and sets
 the same variables, and lock_tt stays on the pending list.
