@@ -41,8 +41,9 @@ module ctrl_cosim (
   end
 
   // CLOCK
-  // The register writes run on a 50 ps clock of their own, so the codes reach their presets
-  // before the first reference edge. The clock is handed to clk_ref while both are low.
+  // The register writes run on a 2 ps clock of their own, so they end before the enable lines
+  // can move. In reset ctrl drives every enable low, and a 2.7 ns dip stopped the bias, which
+  // then took 20 ns to restart. The clock is handed to clk_ref while both are low.
   logic fast_clk = 1'b0;
   logic use_ref = 1'b0;
   logic ctrl_clk;
@@ -76,14 +77,15 @@ module ctrl_cosim (
     end
 
   task automatic fast_cycle();
-    #25 fast_clk = 1'b1;
-    #25 fast_clk = 1'b0;
+    #1 fast_clk = 1'b1;
+    #1 fast_clk = 1'b0;
   endtask
 
   always @(posedge ctrl_rst_n) begin : register_writes
     integer applied;
     logic   ended;
-    wait (!clk_ref);
+    // No wait for clk_ref to fall here: clk_ref starts high, and waiting held every enable low
+    // until the first reference edge. A switch to the idle fast clock gives only a falling edge.
     use_ref = 1'b0;
     applied = 0;
     ended = 1'b0;

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,11 @@ REFERENCE_HZ = 125e6
 DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 MAX_STEP = 5e-12            # 50 steps a DCO cycle, the step of every run that feeds the loop
+# XSPICE devices force trtol to 1 unless xtrtol is set, and a deck without them keeps the default
+# of 7. Every deck here runs at the same trtol, so the lock point is measured with the numerics of
+# the closed loop (at one code the two defaults read about 10 fine LSB apart).
+TRTOL = 3
+PROGRESS_SECONDS = 60
 DRIVER_OHMS = 1400          # sg13g2_buf_2 output resistance, from its 10-90% edges into 50 fF
 BAND_DRIVER_OHMS = 160      # sg13g2_buf_16, from its edges into 500 fF; a band line carries up to 10 pF of switch gates
 EDGE = 30e-12
@@ -75,7 +81,7 @@ def corner():
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nset ngbehavior=hsa\nset xtrtol={TRTOL}\n")
     vvp = folder / "ctrl_cosim.vvp"
     sources = [str(ROOT / "bench/ctrl_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources, capture_output=True, text=True)
@@ -84,14 +90,52 @@ def prepare(folder):
     return vvp
 
 
-def ngspice(folder, name, text):
+def cpu_seconds(pid):
+    """CPU time of a running child from /proc, user and system."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def progress(folder, name, pid):
+    """One line from the last record of the logic's log: simulated time, CPU so far, gear, lock, codes."""
+    log = folder / "ctrl_log.txt"
+    last = ""
+    if log.exists():
+        lines = [line for line in log.read_text(errors="replace").splitlines() if line and not line.startswith("#")]
+        last = lines[-1] if lines else ""
+    cpu = cpu_seconds(pid) / 60
+    words = last.split()
+    if len(words) >= len(measure.LOG_FIELDS):
+        record = dict(zip(measure.LOG_FIELDS, words))
+        print(f"progress {name}: {float(record['time_ps']) / 1e3:.1f} ns simulated, {cpu:.1f} CPU min, "
+              f"gear {record['gear']}, lock {record['lock']}, band {record['band']}, "
+              f"fine {record['integrator_lsb']} LSB", flush=True)
+    else:
+        print(f"progress {name}: {cpu:.1f} CPU min, no reference cycle logged yet", flush=True)
+
+
+def ngspice(folder, name, text, watch=False):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=env,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    started = time.monotonic()
+    with subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=env,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True) as child:
+        if watch:
+            # The progress line is only a report; the run's length is set by its stop time and done.
+            while child.poll() is None:
+                time.sleep(1)
+                if time.monotonic() - started >= PROGRESS_SECONDS:
+                    started = time.monotonic()
+                    progress(folder, name, child.pid)
+        stdout, stderr = child.communicate()
+        result = subprocess.CompletedProcess(child.args, child.returncode, stdout, stderr)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -161,7 +205,7 @@ def bench_sources(vdd, reference_delay, stop):
         "cearly early 0 3f",
         "ccount fdiv 0 3f",
         "cload clk_out 0 100f",
-        ".option method=trap klu",
+        f".option method=trap klu trtol={TRTOL}",
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
     ]
 
@@ -203,7 +247,7 @@ def cosim_lines(vdd):
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={half:.4g} t_rise={EDGE:.3g} t_fall={EDGE:.3g})",
         "* d_cosim delays its outputs by 1 ns unless told otherwise",
         ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_cosim.vvp\"] delay=1e-12",
-        f"vrst rst_source 0 pwl(0 0 50p 0 {50e-12 + EDGE:.4g} {vdd})",
+        f"vrst rst_source 0 pwl(0 0 5p 0 10p {vdd})",
         "aresetin [fdiv early clk_ref rst_source] [d_fdiv d_early d_clk_ref d_rst_n] to_logic",
     ]
     inputs = " ".join(f"d_{name}" for name in INPUTS)
@@ -224,6 +268,16 @@ def ics(behavioural, extra):
     return ([".ic v(phase_dco)=0"] if "dco" in behavioural else [".ic v(xcore.tp)=0.9 v(xcore.tn)=0.3"]) + extra
 
 
+def code_presets(vdd, band, halves):
+    """The code lines are held at the preset through the operating point, so the DCO starts in the
+    preset band rather than in the band of ctrl's reset, which the run would first have to leave."""
+    integer, half = divmod(halves, 2)
+    values = {name: (band >> bit) & 1 for bit, name in enumerate(BANDS)}
+    values.update({name: int(index < integer) for index, name in enumerate(FINES)})
+    values.update(half=half, prop=0)
+    return [f".ic v({name})={vdd * value:.4g}" for name, value in values.items()]
+
+
 def enabled(vdd):
     """The operating point of a closed-loop run is taken with the bias and the DCO enabled.
     ctrl drives both enables low from reset until the go of its preset start, 0.4 ns later,
@@ -232,8 +286,12 @@ def enabled(vdd):
 
 
 def control(signals, raw, stop_on_done=False):
+    """Only the written signals are kept: without .save the whole loop deck stores every unknown
+    at every step, about 35 GB a simulated us."""
     stop = ["stop when v(done_drive) > 0.6"] if stop_on_done else []
-    return [".control", "set filetype=binary"] + stop + ["run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"]
+    saved = signals + (["v(done_drive)"] if stop_on_done else [])
+    return ([".save " + " ".join(saved), ".control", "set filetype=binary"] + stop +
+            ["run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"])
 
 
 # LOCK POINT
@@ -300,11 +358,11 @@ def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, p
     text += behavioural_params(params) if behavioural else []
     text += core_instance() + bench_sources(run["vdd"], reference_delay, stop) + cosim_lines(run["vdd"])
     text += ics(behavioural, presets) + enabled(run["vdd"])
-    text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)", "v(xcore.tp)", "v(xcore.tn)"], f"{name}.raw", stop_on_done=True)
+    text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)"], f"{name}.raw", stop_on_done=True)
     log = folder / "ctrl_log.txt"
     if log.exists():
         log.unlink()
-    cpu = ngspice(folder, name, "\n".join(text) + "\n")
+    cpu = ngspice(folder, name, "\n".join(text) + "\n", watch=True)
     if log.exists():
         shutil.copy(log, folder / f"{name}_ctrl_log.txt")
     return cpu
@@ -346,11 +404,21 @@ def main():
     short = 50e-9
     trial_delay = FIRST_REFERENCE_EDGE
     presets = [f".ic v({REFBUF_INPUT})={point['threshold'] - run['vdd'] / 2:.4f}"]
+    presets += code_presets(run["vdd"], point["band"], point["halves"])
     cpu_short = closed_loop(run, folder, "loop_50ns", behavioural, params, trial_delay, short, presets)
     wave, reference, feedback = edges(folder, "loop_50ns", run["vdd"])
     if reference.size < 2:
         raise LoopError("the reference buffer gave fewer than two edges in 50 ns")
+    # The start error is only known if the divider ran at its preset from the first edge on.
+    periods = np.diff(feedback)
+    if feedback.size < 5 or feedback[0] > reference[0] + 4e-9 or np.any(np.abs(periods * REFERENCE_HZ - 1) > 0.01):
+        raise LoopError(f"fdiv did not run within 1% of the reference period from the first reference edge in the "
+                        f"timed run: edges at {np.round(feedback * 1e9, 3).tolist()} ns")
     start = measure.phase_errors(reference[:1], feedback)[0]
+    # the first correction reaches the DCO two reference edges after the first
+    at_preset = periods[feedback[1:] <= reference[0] + 2 / REFERENCE_HZ]
+    if at_preset.size:
+        print(f"preset_error_mhz = {(DIVIDE / np.mean(at_preset) - TARGET_HZ) / 1e6:.3f}")
     print(f"cpu_min_per_us_50ns = {cpu_short / 60 / (short * 1e6):.3f}")
 
     # shift the reference so that the first decision sees the feedback edge START_ERROR late
