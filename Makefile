@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl synth test logic-reset loop bench check clean
+.PHONY: all rtl synth test logic-reset loop standin offset bench check clean
 
 all: rtl synth test
 
@@ -38,9 +38,14 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # ONE BENCH OR THE LOOP AT ONE CORNER
-# The whole transistor loop takes hours of CPU, so it runs outside sign-off and CI.
-loop: rtl
-	$(PYTHON) bench/outside.py $(CORNER) $(BUILD)/loop/$(CORNER) $(PYTHON) bench/loop.py
+loop:
+	signoff sim signoff/doglock.toml loop --corner $(CORNER)
+
+standin:
+	signoff sim bench/outside.toml standin --corner $(CORNER)
+
+offset:
+	signoff sim bench/outside.toml bbpd_offset --corner $(CORNER)
 
 bench: 
 	for bench in dco div2 duty; do signoff sim signoff/doglock.toml $$bench --corner $(CORNER) || exit 1; done

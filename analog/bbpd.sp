@@ -2,20 +2,21 @@
 
 * DATA DELAY
 * Two inverters on each input delay the data by the latch's own aperture delay, so the decision
-* flips with fdiv at the 50% crossing of ck. The first inverter has a low threshold, so the
-* rising input is seen early and the falling one late. The tail width then trims the aperture,
-* which leaves the switching point within 1 ps of zero at typical, slow and fast.
-xbp1 ip inp vdd vdd sg13_lv_pmos w=1.2u l=0.13u   ; equal to the NMOS, threshold below mid-supply
+* flips with fdiv at the 50% crossing of ck. The decision follows the falling input, which the
+* first inverter's high threshold sees early. The tail width then trims the aperture. Sized
+* between the reference buffer and tspc16 as they drive it in the loop (make offset), not on
+* stand-in edges, which had left the switching point 10 ps early there.
+xbp1 ip inp vdd vdd sg13_lv_pmos w=2.4u l=0.13u   ; twice the NMOS, threshold above mid-supply
 xbn1 ip inp vss vss sg13_lv_nmos w=1.2u l=0.13u
 xbp2 dp ip vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; sharp edge into the input pair
 xbn2 dp ip vss vss sg13_lv_nmos w=0.6u l=0.13u
-xbp3 in inn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xbp3 in inn vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xbn3 in inn vss vss sg13_lv_nmos w=1.2u l=0.13u
 xbp4 dn in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xbn4 dn in vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * STRONGARM LATCH
-xtail tail ck vss vss sg13_lv_nmos w=2u l=0.13u   ; trims the aperture delay
+xtail tail ck vss vss sg13_lv_nmos w=1.6u l=0.13u ; trims the aperture delay, about 2 ps a 0.4 um
 xin1 x1 dp tail vss sg13_lv_nmos w=2u l=0.13u
 xin2 x2 dn tail vss sg13_lv_nmos w=2u l=0.13u
 * The input pair swaps within the aperture when fdiv moves at the ck edge, which can strand the

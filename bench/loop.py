@@ -409,14 +409,11 @@ def main():
     wave, reference, feedback = edges(folder, "loop_50ns", run["vdd"])
     if reference.size < 2:
         raise LoopError("the reference buffer gave fewer than two edges in 50 ns")
-    # The start error is only known if the divider ran at its preset from the first edge on.
+    start = measure.start_error(reference, feedback, 1 / REFERENCE_HZ)
     periods = np.diff(feedback)
-    if feedback.size < 5 or feedback[0] > reference[0] + 4e-9 or np.any(np.abs(periods * REFERENCE_HZ - 1) > 0.01):
-        raise LoopError(f"fdiv did not run within 1% of the reference period from the first reference edge in the "
-                        f"timed run: edges at {np.round(feedback * 1e9, 3).tolist()} ns")
-    start = measure.phase_errors(reference[:1], feedback)[0]
-    # the first correction reaches the DCO two reference edges after the first
-    at_preset = periods[feedback[1:] <= reference[0] + 2 / REFERENCE_HZ]
+    # The first period holds the tank's start from its kick, and the first correction reaches the
+    # DCO two reference edges after the first, so the periods in between are at the preset.
+    at_preset = periods[1:][feedback[2:] <= reference[0] + 2 / REFERENCE_HZ]
     if at_preset.size:
         print(f"preset_error_mhz = {(DIVIDE / np.mean(at_preset) - TARGET_HZ) / 1e6:.3f}")
     print(f"cpu_min_per_us_50ns = {cpu_short / 60 / (short * 1e6):.3f}")

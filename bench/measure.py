@@ -83,6 +83,43 @@ def phase_errors(reference_edges, feedback_edges):
     return nearest - reference_edges
 
 
+def start_error(reference_edges, feedback_edges, period, tolerance=0.01, least=5):
+    """Phase error at the first reference edge, known only once the divider runs: at least
+    `least` feedback edges, the first within half a period after that reference edge, and every
+    feedback period within `tolerance` of the reference period."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size == 0:
+        raise MeasureError("no reference edge")
+    if feedback_edges.size < least:
+        raise MeasureError(f"{feedback_edges.size} feedback edges, fewer than {least}")
+    if feedback_edges[0] > reference_edges[0] + period / 2:
+        raise MeasureError(f"the first feedback edge at {feedback_edges[0]:.4g} s comes over half a period "
+                           f"after the first reference edge at {reference_edges[0]:.4g} s")
+    periods = np.diff(feedback_edges)
+    if np.any(np.abs(periods / period - 1) > tolerance):
+        raise MeasureError(f"feedback periods {periods.min():.5g} to {periods.max():.5g} s stray over "
+                           f"{tolerance:.0%} from {period:.5g} s")
+    return phase_errors(reference_edges[:1], feedback_edges)[0]
+
+
+def decision_threshold(errors, decisions):
+    """Phase error at which the detector's decision flips, with the gap that brackets it. early (1)
+    must be the decision for every error below the flip and late (0) for every error above it."""
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.size == 0 or errors.size != decisions.size:
+        raise MeasureError("errors and decisions must be non-empty and of one length")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    early, late = errors[decisions == 1], errors[decisions == 0]
+    if early.size == 0 or late.size == 0:
+        raise MeasureError("the sweep never crossed the detector's threshold")
+    if early.max() >= late.min():
+        raise MeasureError(f"decisions overlap: early up to {early.max():.4g}, late from {late.min():.4g}")
+    return (early.max() + late.min()) / 2, late.min() - early.max()
+
+
 def frequency(time, signal, level, start, stop):
     """Mean frequency from the rising crossings between start and stop."""
     edges = crossings(time, signal, level)

@@ -38,12 +38,12 @@ is not built yet, the row says so, and the part is on the pending list.
        ±4 ns of starting error.
      - blocks the lock rows as planned
      - The loop deck writes 32-cycle lock windows, presets the integrator to the lock point
-       measured at the run's own step, starts the operating point with the IP enabled and the
-       reference buffer settled, and places the reference so that the first decision sees the
-       feedback edge 100 ps late. It stops once lock has held for 34 edges in the tracking gear.
-       The timed 50 ns run reads 192 CPU minutes a simulated µs, over six times the plan's
-       estimate, so the whole run does not fit in CI and lock_tt stays pending.
-     - make loop, outside CI (lock_tt pending); rows lock_settle, lock_cycles_count and
+       measured at the run's own step and trtol, takes the operating point with the IP enabled,
+       the code lines at the preset and the reference buffer settled, and places the reference so
+       that the first decision sees the feedback edge 100 ps late. It stops once lock has held for
+       34 edges in the tracking gear. The fine units moved to the plain MOS card, which brought
+       the run from 192 to about 44 CPU minutes a simulated µs, so it runs in CI.
+     - Bench loop at typical (row lock_tt); rows lock_settle, lock_cycles_count and
        lock_cycles_sign (not built yet).
    * - 4
      - early moves 50 to 300 ps after a clk_ref edge while the logic's flops see that edge up to
@@ -59,15 +59,18 @@ is not built yet, the row says so, and the part is on the pending list.
      - risks the lock rows and lock_time
      - At the shift the integrator takes its mean over the last 16 cycles. Loss of lock is armed
        only once lock is declared again in the tracking gear, with a run limit of at least 256.
-     - tb/ctrl_tb.sv, preset cases (the shift happens in each); make loop on transistors
-       (outside CI); loss-of-lock case of the logic bench around the loop model (not built yet).
+     - tb/ctrl_tb.sv, preset cases (the shift happens in each); bench loop on transistors at
+       typical (row lock_tt); loss-of-lock case of the logic bench around the loop model (not
+       built yet).
    * - 6
      - The trapezoidal rule runs the tank 0.13% slow at 50 steps a cycle, 21 fine LSB, so a preset
        measured at another step misses the lock point and the model's step response by 43 to 55%.
      - risks model_agreement, lock_tt
-     - The loop bench measures its lock point at its own maximum step (5 ps). The dco bench runs at
-       2.5 ps and repeats one code at half that step, printing the difference.
-     - make loop (its lock-point runs); bench dco.
+     - The loop bench measures its lock point at its own maximum step (5 ps) and trtol (3, which
+       XSPICE would otherwise force to 1 in the closed loop only), and prints the DCO's frequency
+       error at the preset from the closed-loop deck itself. The dco bench runs at 2.5 ps and
+       repeats one code at half that step, printing the difference.
+     - Bench loop (its lock-point runs and preset_error_mhz); bench dco.
    * - 7
      - The band step follows cap_cmim (+10% at wcs) and the fine step follows Cox (-4% at ss), so
        the overlap of adjacent bands is least at the slow corner.

@@ -47,6 +47,46 @@ def test_phase_error_takes_the_nearest_edge_in_both_orders():
     assert measure.phase_errors(reference, np.array([9.7e-9, 10.1e-9]))[0] == pytest.approx(0.1e-9)
 
 
+def test_start_error_of_a_running_divider():
+    reference = 6.3e-9 + 8e-9 * np.arange(6)
+    assert measure.start_error(reference, reference + 100e-12, 8e-9) == pytest.approx(100e-12)
+    assert measure.start_error(reference, reference - 250e-12, 8e-9) == pytest.approx(-250e-12)
+    assert measure.start_error(reference, reference + 200e-12, 8e-9) == pytest.approx(200e-12)
+
+
+def test_start_error_fails_on_a_divider_that_starts_late_or_runs_off():
+    reference = 6.3e-9 + 8e-9 * np.arange(6)
+    with pytest.raises(measure.MeasureError):
+        measure.start_error(reference, 27.5e-9 + 8e-9 * np.arange(5), 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.start_error(reference, 6.4e-9 + 7.84e-9 * np.arange(6), 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.start_error(reference, reference[:3], 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.start_error([], reference, 8e-9)
+
+
+def test_decision_threshold_of_a_known_offset():
+    errors = np.linspace(20e-12, -20e-12, 41)
+    threshold, gap = measure.decision_threshold(errors, (errors < -5.5e-12).astype(int))
+    assert threshold == pytest.approx(-5.5e-12, abs=1e-15)
+    assert gap == pytest.approx(1e-12)
+    threshold, _ = measure.decision_threshold(errors[::-1], (errors[::-1] < 7.5e-12).astype(int))
+    assert threshold == pytest.approx(7.5e-12, abs=1e-15)
+
+
+def test_decision_threshold_fails_on_a_swapped_or_uncrossed_sweep():
+    errors = np.linspace(20e-12, -20e-12, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_threshold(errors, (errors > -5e-12).astype(int))
+    with pytest.raises(measure.MeasureError):
+        measure.decision_threshold(errors, np.zeros(errors.size, dtype=int))
+    with pytest.raises(measure.MeasureError):
+        measure.decision_threshold(errors, np.full(errors.size, 2))
+    with pytest.raises(measure.MeasureError):
+        measure.decision_threshold(errors[:5], np.ones(4, dtype=int))
+
+
 def test_frequency_without_edges_fails():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(measure.MeasureError):

@@ -25,9 +25,10 @@ build/signoff/doglock/spec/table.md after a run.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| DCO lowest and highest frequency over the corners | 3.8314 to 3.8355 GHz, 4.207 (fast) to 4.325 GHz (slow) | `make check`, bench dco | schematic |
-| DCO least band overlap | 39.1% at slow, 54.2% typical, 62.6% fast | `make check`, bench dco | schematic |
-| DCO power at typical | 3.89 mW, 478 mV least amplitude a side | `make check`, bench dco | schematic |
+| DCO lowest and highest frequency over the corners | 3.8434 (slow) to 3.8463 GHz (typical), 4.2229 (fast) to 4.3403 GHz (slow) | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
+| DCO least band overlap | 49.0% at slow, 56.5% typical, 61.6% fast | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
+| DCO fine step, half and prop units at typical | 255 kHz a fine LSB, half unit 124.5 kHz, prop unit 138 kHz | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
+| DCO power at typical | 3.88 mW, 481 mV least amplitude a side | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
 | div2 highest input that divides | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `make check`, bench div2 | schematic |
 | div2 regeneration gain, swing at typical | 1.71, 352 mV | `make check`, bench div2 | schematic |
 | output duty cycle over the corners | 50.08% to 50.68% | `make check`, bench duty | schematic |
@@ -45,7 +46,8 @@ build/signoff/doglock/spec/table.md after a run.
 
 | Command | What it does |
 |---|---|
-| `make loop` | the whole closed loop on transistors at the typical corner (`CORNER=slow` or `fast` for the others), printing its figures |
+| `make loop` | the whole closed loop on transistors at the typical corner through `signoff sim` (`CORNER=slow` or `fast` for the others), printing its figures |
+| `make standin` | the same loop with behavioural stand-ins for the DCO and the dividers |
 | `make bench` | the dco, div2 and duty benches at one corner |
 | `make test` | the logic's Icarus benches and the tests of the measurement scripts |
 | `make check` | builds everything from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |

@@ -15,8 +15,10 @@ Each failure met while building doglock, with its cause and the fix that was kep
   it, at about 15% of the tank Q at band 0.
 - **The frequency dragged for 10 ns after every code change.** The 0.5 µm mirror gate had a 3.5 ns
   time constant. L = 0.26 µm brought it near 1 ns.
-- **No true half-size unit is possible.** The rf model's smallest capacitor is the fine unit itself,
-  so half and prop are one device on one side of the tank, giving 0.46 to 0.56 LSB.
+- **No true half-size unit was possible on the rf card.** Its smallest capacitor is the fine unit
+  itself, so half and prop were one device on one side of the tank, giving 0.46 to 0.56 LSB. On the
+  plain card the half-size unit is the fine cell with a 0.22 µm gate on both sides (0.49 LSB at
+  typical in the dco bench).
 - **The overlap at slow was too thin.** At slow the band step rises 20% and the fine range falls
   14%. The band step was lowered to about 6.5 MHz at typical, which leaves 39.1% at slow. A carry
   DNL remains at bit 3, about 20% less than the neighbouring steps.
@@ -24,8 +26,10 @@ Each failure met while building doglock, with its cause and the fix that was kep
   waits a settling time set per bit and direction, up to 7 ns when bit 4 turns off.
 - **rf-mode capacitors cost four times a plain device.** rfmode=1 turns on the model's
   non-quasi-static mode, about 120 µs a step against 27 to 30 µs. The 130 fine, half and prop
-  capacitors are most of the dco's cost, in its bench (21 CPU minutes a corner) and in the whole
-  loop.
+  capacitors were most of the dco's cost, in its bench (21 CPU minutes a corner) and in the whole
+  loop (192 CPU minutes a simulated µs). The fine array now uses the plain card. Its unit is sized
+  on that card for the same step, W 0.15 µm and L 0.35 µm (0.45 fF a side at the tank's swing,
+  against 0.45 fF for the minimum rf device), and the dco bench takes 9 CPU minutes a corner.
 
 ## Detector, divider, reference buffer and bias
 
@@ -41,6 +45,13 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **bbpd offset moved to -8.7 ps (-12.7 ps at slow) with fdiv edges as fast as tspc16's.** The
   decision follows the falling input. The first inverter now has equal widths (a low threshold) and
   the tail is 2 µm. The -4.5 ps left at slow and cold is listed, not mended.
+- **In the whole transistor loop the detector held the phase error at -10.4 ps.** The loop locked
+  and held in the tracking gear, but its limit cycle of ±0.6 ps sat around -10.4 ps, outside the
+  ±10 ps of the locked figure. tb/bbpd.sp drives the detector from stand-in inverters with ideal
+  ramps, where it read -0.06 ps. Between the real reference buffer and tspc16 (make offset) it read
+  -10.27 ps, so that bench stands in for the loop when trimming. Doubling the second data
+  inverters moved it further negative, a first inverter with twice the PMOS (a high threshold)
+  moved it to -3.52 ps, and the tail at 1.6 µm to -2.07 ps, which was kept.
 - **tspc16 duty of 48.7%.** In the last stage the output rise went through two gates and the fall
   through one. The rise path was upsized and the fall stack shrunk (50.0% at typical).
 - **tspc16 edges of 92 ps.** The output inverters were too small for the bbpd and counter load. They
@@ -113,17 +124,21 @@ Each failure met while building doglock, with its cause and the fix that was kep
   switch gates, and through a buf_2's 1.4 kΩ it had not settled in a 2.5 ns dwell. The band lines
   are driven through the 160 Ω of sg13g2_buf_16, and every sweep point dwells 6 ns and is measured
   over its last 2 ns.
-- **The whole transistor loop costs 192 CPU minutes per simulated µs at typical.** This is the
+- **The whole transistor loop cost 192 CPU minutes per simulated µs at typical.** This was the
   loop bench's timed 50 ns run, with 323 PSP devices and 128 MIM capacitors at 50 steps a DCO
-  cycle, against the plan's estimate of about 30 minutes a µs. A 20 ns trial with the DCO not
-  oscillating had read 52 minutes a µs. KLU saved about 20% and is kept. The run of 130 to 200
-  reference cycles that lock_tt needs therefore takes 3.5 to 5 hours of CPU, beyond CI's
-  120 minutes, so the loop bench runs outside sign-off (make loop) and lock_tt stays pending.
+  cycle, against the plan's estimate of about 30 minutes a µs. The fine units' rf card held the
+  step near 1.4 ps. With the fine array on the plain card the step stays at its 5 ps maximum, and
+  the timed run reads 44 CPU minutes a µs (36 to 39 over the closed-loop run), with trtol 3 and
+  only the read signals saved. The loop bench is back in sign-off.
 - **The whole transistor run at typical started far from its preset and had not locked after 55
-  reference cycles.** Its operating point is taken before ctrl's outputs reach the code lines, so
-  the DCO starts in band 0 at 4.27 GHz and only settles near the preset, at 4.004 GHz, about 25 ns
-  after the codes arrive at 0.4 ns (the timed 50 ns run). The settled frequency is also about
-  4 LSB above the lock point measured with fixed codes, whose run has fewer digital edges and so
-  longer steps. The loop then slews for many cycles in the acquisition gear. Not fixed yet: the
-  operating point should be taken with the code lines held at the preset, as the enables already
-  are, and the lock point measured in a run with the reference and the logic's edges present.
+  reference cycles.** Its operating point was taken before ctrl's outputs reached the code lines,
+  so the DCO started in band 0 at 4.27 GHz. The code lines are now held at the preset through the
+  operating point.
+- **The closed-loop run stopped and restarted the bias.** The cosimulation wrapper waited for
+  clk_ref to fall before its register writes, and clk_ref starts high, so ctrl held every enable
+  low in reset for 2.7 ns. The bias stopped and took 20 ns to restart, fdiv gave its first edge at
+  27.5 ns, and the DCO came back about 7 MHz fast. The start error read from the timed run paired
+  the first reference edge with an fdiv edge 21 ns away, and the loop slewed with early high for
+  40 cycles. The writes now start at reset release on a 2 ps clock, so the enables stay high, and
+  the timed run fails unless fdiv runs within 1% of the reference period from the first reference
+  edge on (measure.start_error).
