@@ -440,7 +440,7 @@ def main():
     print(f"power_mw = {current * run['vdd'] * 1e3:.3f}")
     print(f"cosim_time_reversals = {TIME_REVERSALS.get('loop', 0)}")
     print(f"cpu_min = {cpu / 60:.2f}")
-    print(f"cpu_min_per_us = {cpu / 60 / (stop * 1e6):.3f}")
+    print(f"cpu_min_per_us = {cpu / 60 / (wave['time'][-1] * 1e6):.3f}")
     print(f"locked = {int(held and settled)}")
 
 

@@ -34,10 +34,12 @@ build/signoff/doglock/spec/table.md after a run.
 | output duty cycle over the corners | 50.08% to 50.68% | `make check`, bench duty | schematic |
 | output duty cycle, 30 mismatch samples at typical | 48.58% to 52.53% | `make check`, bench duty | schematic |
 | block power at typical | div2 2.88 mW, each c2c 0.34 mW, obuf 0.65 mW with its 100 fF, bias 0.24 mW, tspc16 0.09 mW, refbuf 0.03 mW, bbpd 0.01 mW | the duty bench and tb/run.sh decks | schematic |
-| bbpd offset at typical, slow, fast | -0.06 ps, -0.63 ps, +0.57 ps | `tb/run.sh bbpd CORNER` | schematic |
-| DCO lock point at typical, 5 ps step | band 35, fine code 30.5 LSB, 0.265 MHz a fine LSB | `make loop`, its lock-point runs | schematic |
-| CPU time of the whole transistor loop | 192 minutes a simulated µs at typical | `make loop`, its timed 50 ns run | schematic |
-| whole transistor loop at typical | not locked in any recorded run (see signoff/pending) | `make loop` | schematic |
+| bbpd switching point between the reference buffer and tspc16, typical | -1.96 ps (0.45 ps resolution, 8.2 CPU minutes) | `make offset` | schematic |
+| DCO lock point at typical, 5 ps step, trtol 3 | band 37, fine preset 25.5 LSB, 0.2685 MHz a fine LSB, 0.177 MHz slow at the preset in the closed-loop deck | `make check`, bench loop (its lock-point and timed runs) | schematic |
+| whole transistor loop at typical | locked: 91 ps start error, lock from 1.04 µs, held in the tracking gear to the end of the run at 1.31 µs, phase error within 4.19 ps over the last 32 cycles | `make check`, bench loop | schematic |
+| power of the analog blocks in lock at typical | 8.65 mW, with 100 fF on the output | `make check`, bench loop | schematic |
+| CPU time of the whole transistor loop | 56.5 CPU minutes for the 1.31 µs closed-loop run (43 a simulated µs); 57 a µs in the timed 50 ns run, with the other benches running beside it | `make check`, bench loop | schematic |
+| CI on 8 cores | 65 minutes of wall time, the loop bench setting it | `.ci/run` in a fresh clone | |
 | logic outputs unknown after reset | 0 | tb/logic.sh (Icarus) | RTL |
 | logic bench around a reference-edge model | 11 cases, 0 failures, 1 listed miss | `make test` | RTL |
 | logic cells after synthesis | 2888 | `make synth` (Yosys) | RTL |
@@ -48,6 +50,7 @@ build/signoff/doglock/spec/table.md after a run.
 |---|---|
 | `make loop` | the whole closed loop on transistors at the typical corner through `signoff sim` (`CORNER=slow` or `fast` for the others), printing its figures |
 | `make standin` | the same loop with behavioural stand-ins for the DCO and the dividers |
+| `make offset` | the detector's switching point between the reference buffer and tspc16 at one corner |
 | `make bench` | the dco, div2 and duty benches at one corner |
 | `make test` | the logic's Icarus benches and the tests of the measurement scripts |
 | `make check` | builds everything from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
@@ -67,7 +70,7 @@ signoff/pending with its reason, and `make check` prints that list.
 |---|---|
 | analog/ | one subcircuit a block, the coil's pi model and the core netlist above the blocks |
 | rtl/ | ctrl, the logic |
-| bench/ | the sign-off benches, the loop bench script, the stand-ins and the cosimulation wrapper |
+| bench/ | the sign-off benches, the loop bench script, the stand-ins, the cosimulation wrapper, the detector's offset bench and the configuration of the runs kept outside sign-off (outside.toml) |
 | tb/ | the logic's Icarus benches and the small blocks' verification decks |
 | tests/ | tests of the measurement scripts, with their cases |
 | doc/ | design notes, the review table and the failure notes |
