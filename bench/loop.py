@@ -124,9 +124,11 @@ def ngspice(folder, name, text, watch=False):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     started = time.monotonic()
-    with subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=env,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True) as child:
+    # The console goes to a file, because a pipe that nobody reads while the run is watched
+    # would stall ngspice once it filled.
+    console = folder / f"{name}.console"
+    with open(console, "w") as sink, subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=env,
+                                                      stdin=subprocess.DEVNULL, stdout=sink, stderr=subprocess.STDOUT) as child:
         if watch:
             # The progress line is only a report; the run's length is set by its stop time and done.
             while child.poll() is None:
@@ -134,8 +136,8 @@ def ngspice(folder, name, text, watch=False):
                 if time.monotonic() - started >= PROGRESS_SECONDS:
                     started = time.monotonic()
                     progress(folder, name, child.pid)
-        stdout, stderr = child.communicate()
-        result = subprocess.CompletedProcess(child.args, child.returncode, stdout, stderr)
+        child.wait()
+    result = subprocess.CompletedProcess(child.args, child.returncode, "", console.read_text(errors="replace"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -280,7 +282,7 @@ def code_presets(vdd, band, halves):
 
 def enabled(vdd):
     """The operating point of a closed-loop run is taken with the bias and the DCO enabled.
-    ctrl drives both enables low from reset until the go of its preset start, 0.4 ns later,
+    ctrl drives both enables low from reset until the go of its preset start, about 25 ps later,
     which the bias's gate nodes and the tail mirror ride through."""
     return [f".ic v(bias_en)={vdd} v(dco_en)={vdd}"]
 
