@@ -65,13 +65,13 @@ module ctrl (
 
   // FDIV COUNTER
   logic        counter_restart, count_done, count_valid;
-  logic [3:0]  counter_log2;
+  logic [3:0]  counter_log2, counter_first_log2, count_log2;
   logic [11:0] count;
 
   ctrl_counter u_counter (
     .clk_ref, .rst_n, .fdiv,
-    .restart(counter_restart), .length_log2(counter_log2),
-    .done(count_done), .count, .valid(count_valid)
+    .restart(counter_restart), .length_log2(counter_log2), .first_log2(counter_first_log2),
+    .done(count_done), .count, .count_log2, .valid(count_valid)
   );
 
   // LOOP FILTER
@@ -104,13 +104,13 @@ module ctrl (
     .clk_ref, .rst_n,
     .mode_preset, .go, .lol_clear, .band_preset, .fine_preset,
     .search_log2, .check_log2, .clamp_wait, .acq_timeout,
-    .at_top, .at_bottom, .count_done, .count, .count_valid,
+    .at_top, .at_bottom, .count_done, .count, .count_log2, .count_valid,
     .window_done, .window_pass, .run_long,
     .state, .band, .bias_en, .dco_en, .div_en, .div_rstn,
     .gear, .lock, .lol, .cal_fail,
     .filter_run, .filter_freeze, .filter_load, .filter_load_value,
     .filter_step_down, .filter_step_up, .filter_shift,
-    .counter_restart, .counter_log2, .lock_enable, .lock_clear
+    .counter_restart, .counter_log2, .counter_first_log2, .lock_enable, .lock_clear
   );
 
 endmodule

@@ -5,8 +5,10 @@ module ctrl_counter (
   input  logic        fdiv,
   input  logic        restart,
   input  logic [3:0]  length_log2,    // 0 to 11
+  input  logic [3:0]  first_log2,     // first window after a restart
   output logic        done,
   output logic [11:0] count,
+  output logic [3:0]  count_log2,     // window of the last count
   output logic        valid           // a whole window has ended since restart
 );
 
@@ -63,31 +65,39 @@ module ctrl_counter (
   logic [11:0] start;
   logic [10:0] last;
   logic [2:0]  settle;
+  logic        first;
+  logic [3:0]  window_log2;
 
-  assign last = 11'((12'd1 << length_log2) - 12'd1);
+  assign window_log2 = first ? first_log2 : length_log2;
+  assign last        = 11'((12'd1 << window_log2) - 12'd1);
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      settle <= 3'd0;
-      cycle  <= 11'd0;
-      start  <= 12'd0;
-      count  <= 12'd0;
-      done   <= 1'b0;
-      valid  <= 1'b0;
+      settle     <= 3'd0;
+      cycle      <= 11'd0;
+      start      <= 12'd0;
+      count      <= 12'd0;
+      count_log2 <= 4'd0;
+      first      <= 1'b1;
+      done       <= 1'b0;
+      valid      <= 1'b0;
     end else if (restart) begin
       settle <= 3'd4;
       cycle  <= 11'd0;
+      first  <= 1'b1;
       done   <= 1'b0;
       valid  <= 1'b0;
     end else if (settle != 3'd0) begin
       settle <= settle - 3'd1;
       start  <= binary;
     end else if (cycle == last) begin
-      cycle <= 11'd0;
-      start <= binary;
-      count <= binary - start;
-      done  <= 1'b1;
-      valid <= 1'b1;
+      cycle      <= 11'd0;
+      start      <= binary;
+      count      <= binary - start;
+      count_log2 <= window_log2;
+      first      <= 1'b0;
+      done       <= 1'b1;
+      valid      <= 1'b1;
     end else begin
       cycle <= cycle + 11'd1;
       done  <= 1'b0;

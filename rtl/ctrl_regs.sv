@@ -92,7 +92,7 @@ module ctrl_regs (
           ADDR_TRK_GAIN:  trk_gain_q  <= {2'b0, reg_wdata[5:0]};
           ADDR_WINDOW:    window_q    <= reg_wdata;
           ADDR_THRESHOLD: threshold_q <= reg_wdata;
-          ADDR_RUN_LIMIT: run_limit_q <= reg_wdata;
+          ADDR_RUN_LIMIT: run_limit_q <= (reg_wdata != 8'd0 && reg_wdata < 8'd16) ? 8'd16 : reg_wdata;
           ADDR_COUNT_LOG: count_log_q <= reg_wdata;
           ADDR_BAND_STEP: band_step_q <= {1'b0, reg_wdata[6:0]};
           ADDR_CLAMP:     clamp_q     <= reg_wdata;

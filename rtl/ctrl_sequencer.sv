@@ -17,6 +17,7 @@ module ctrl_sequencer (
   input  logic        at_bottom,
   input  logic        count_done,
   input  logic [11:0] count,
+  input  logic [3:0]  count_log2,
   input  logic        count_valid,
   input  logic        window_done,
   input  logic        window_pass,
@@ -42,6 +43,7 @@ module ctrl_sequencer (
   output logic        filter_shift,
   output logic        counter_restart,
   output logic [3:0]  counter_log2,
+  output logic [3:0]  counter_first_log2,
   output logic        lock_enable,
   output logic        lock_clear
 );
@@ -59,6 +61,8 @@ module ctrl_sequencer (
   logic [7:0]  timer;
   logic [2:0]  bit_index;
   logic        reacq;                 // acquisition gains after a band step in tracking
+  logic        armed;                 // loss of lock watched
+  logic [1:0]  hold;                  // filter held after entering the loop
   logic [8:0]  clamp_count;
   logic [13:0] timeout;
 
@@ -67,7 +71,8 @@ module ctrl_sequencer (
   logic [2:0]  bit_next;
   logic [5:0]  band_next;
   logic        bias_next, dco_next, div_next, rstn_next;
-  logic        gear_next, lock_next, lol_next, fail_next, reacq_next;
+  logic        gear_next, lock_next, lol_next, fail_next, reacq_next, armed_next;
+  logic [1:0]  hold_next;
   logic [8:0]  clamp_next;
   logic [13:0] timeout_next;
 
@@ -78,16 +83,22 @@ module ctrl_sequencer (
   logic               too_slow;
   logic               search_fast;
 
-  assign check_error = $signed({1'b0, count}) - $signed(13'd1 << check_log2);
+  assign check_error = $signed({1'b0, count}) - $signed(13'd1 << count_log2);
   assign within_one  = check_error >= -13'sd1 && check_error <= 13'sd1;
   assign too_fast    = check_error > 13'sd1;
   assign too_slow    = check_error < -13'sd1;
-  assign search_fast = {1'b0, count} > (13'd1 << search_log2);
+  assign search_fast = {1'b0, count} >= (13'd1 << search_log2);
 
-  assign filter_run    = state == LOOP;
+  // The two decisions in the pipeline at loop entry were taken before it, while the divider
+  // was still held in reset or before the presets were loaded, so the filter skips them.
+  assign filter_run    = state == LOOP && hold == 2'd0;
   assign filter_freeze = state == FAIL;
   assign counter_log2  = state == LOOP ? check_log2 : search_log2;
-  assign lock_enable   = state == LOOP && !reacq;
+
+  // The first count window after entering the loop or a band step is no longer than the
+  // search window, so the gear shift and lock wait 512 cycles for it rather than 2048.
+  assign counter_first_log2 = (state == LOOP && check_log2 < search_log2) ? check_log2 : search_log2;
+  assign lock_enable   = state == LOOP && !reacq && hold == 2'd0;
 
   // NEXT STATE
   always_comb begin
@@ -107,6 +118,8 @@ module ctrl_sequencer (
     lol_next     = lol && !lol_clear;
     fail_next    = cal_fail;
     reacq_next   = reacq;
+    armed_next   = armed;
+    hold_next    = hold;
     clamp_next   = clamp_count;
     timeout_next = timeout;
 
@@ -127,7 +140,7 @@ module ctrl_sequencer (
 
     at_clamp   = at_top || at_bottom;
     clamp_step = at_clamp && clamp_count + 9'd1 >= {1'b0, clamp_wait};
-    timed_out  = !lock && !reacq && acq_timeout != 8'd0 && timeout + 14'd1 >= {acq_timeout, 6'b0};
+    timed_out  = !armed && !reacq && acq_timeout != 8'd0 && timeout + 14'd1 >= {acq_timeout, 6'b0};
 
     if (go) begin
       if (mode_preset) begin
@@ -144,6 +157,7 @@ module ctrl_sequencer (
         lock_next   = 1'b0;
         fail_next   = 1'b0;
         reacq_next  = 1'b0;
+        armed_next  = 1'b0;
         filter_load = 1'b1;
       end
     end else begin
@@ -166,7 +180,7 @@ module ctrl_sequencer (
           end
         end
 
-        // keep the bit while the DCO still runs fast
+        // keep the bit unless the DCO already runs slow
         MEASURE: begin
           if (count_done) begin
             band_next[bit_index] = search_fast;
@@ -192,12 +206,16 @@ module ctrl_sequencer (
         end
 
         LOOP: begin
+          hold_next    = hold == 2'd0 ? 2'd0 : hold - 2'd1;
           clamp_next   = at_clamp ? (clamp_count == 9'h1FF ? clamp_count : clamp_count + 9'd1) : 9'd0;
-          timeout_next = (!lock && !reacq) ? timeout + 14'd1 : 14'd0;
+          timeout_next = (!armed && !reacq) ? timeout + 14'd1 : 14'd0;
 
-          if (lock && (run_long || (count_done && !within_one))) begin
-            lol_next  = 1'b1;
-            lock_next = 1'b0;
+          // After a band step in tracking lock stays high but is not watched until a window
+          // passes again, and a lock that does not come back within the timeout is lost.
+          if (lock && (armed ? run_long || (count_done && !within_one) : timed_out)) begin
+            lol_next   = 1'b1;
+            lock_next  = 1'b0;
+            armed_next = 1'b0;
             if (mode_preset)
               begin_preset = 1'b1;
             else
@@ -234,7 +252,8 @@ module ctrl_sequencer (
               lock_clear   = 1'b1;
               timeout_next = 14'd0;
             end else begin
-              lock_next = 1'b1;
+              lock_next  = 1'b1;
+              armed_next = 1'b1;
             end
           end
         end
@@ -254,6 +273,7 @@ module ctrl_sequencer (
       timeout_next     = 14'd0;
       if (gear || reacq) begin
         reacq_next = 1'b1;
+        armed_next = 1'b0;
         gear_next  = 1'b0;
         timer_next = 8'd0;
       end
@@ -263,6 +283,7 @@ module ctrl_sequencer (
       state_next = FAIL;
       fail_next  = 1'b1;
       lock_next  = 1'b0;
+      armed_next = 1'b0;
     end
 
     if (begin_search) begin
@@ -273,6 +294,7 @@ module ctrl_sequencer (
       gear_next   = 1'b0;
       lock_next   = 1'b0;
       reacq_next  = 1'b0;
+      armed_next  = 1'b0;
       filter_load = 1'b1;
     end
 
@@ -285,6 +307,7 @@ module ctrl_sequencer (
       rstn_next         = 1'b1;
       fail_next         = 1'b0;
       lock_next         = 1'b0;
+      armed_next        = 1'b0;
     end
 
     if (begin_preset || begin_loop) begin
@@ -294,6 +317,7 @@ module ctrl_sequencer (
       lock_clear      = 1'b1;
       gear_next       = 1'b0;
       reacq_next      = 1'b0;
+      hold_next       = 2'd2;
       clamp_next      = 9'd0;
       timeout_next    = 14'd0;
       timer_next      = 8'd0;
@@ -316,6 +340,8 @@ module ctrl_sequencer (
       lol         <= 1'b0;
       cal_fail    <= 1'b0;
       reacq       <= 1'b0;
+      armed       <= 1'b0;
+      hold        <= 2'd0;
       clamp_count <= 9'd0;
       timeout     <= 14'd0;
     end else begin
@@ -332,6 +358,8 @@ module ctrl_sequencer (
       lol         <= lol_next;
       cal_fail    <= fail_next;
       reacq       <= reacq_next;
+      armed       <= armed_next;
+      hold        <= hold_next;
       clamp_count <= clamp_next;
       timeout     <= timeout_next;
     end

@@ -35,9 +35,14 @@ module ctrl_tb;
   integer seed = 7;
   bit     running = 1'b0;
   bit     model_drives_early = 1'b1;
+  bit     model_drives_fdiv = 1'b1;
   bit     phase_request = 1'b0;
   real    phase_request_ps = 0.0;
-  integer cycle = 0;
+  integer cycle = 0;                   // reference edges the model has handled
+  integer ref_edges = 0;
+
+  always @(posedge clk_ref)
+    ref_edges++;
 
   initial begin
     void'($value$plusargs("noise_ps=%f", noise_ps));
@@ -52,7 +57,7 @@ module ctrl_tb;
   endfunction
 
   always @(posedge clk_ref) begin : model
-    real    phi, f, theta_end, crossing, elapsed, noise;
+    real    phi, f, theta_end, crossing, noise;
     integer m;
     cycle++;
 
@@ -72,6 +77,8 @@ module ctrl_tb;
     end
 
     // codes registered at this edge
+    // The edges of fdiv are scheduled rather than waited for, so the model never misses the
+    // next reference edge when an fdiv edge falls within a femtosecond of it.
     #0.001;
     f = (bias_en && dco_en) ? dco_frequency() : 0.0;
     freq = f;
@@ -79,7 +86,8 @@ module ctrl_tb;
       running = 1'b0;
       // the divider resets with fdiv high, so it falls after 16 cycles and rises after 32
       if (!div_rstn) begin
-        fdiv = 1'b1;
+        if (model_drives_fdiv)
+          fdiv = 1'b1;
         if (f > 0.0)
           theta = 32.0 - f * DELAY_PS * 1.0e-12;
       end
@@ -87,39 +95,43 @@ module ctrl_tb;
       running = 1'b1;
       theta_end = theta + f * TREF_PS * 1.0e-12;
       m = $rtoi($floor(theta / 16.0)) + 1;
-      elapsed = 0.001;
       while (16.0 * m < theta_end) begin
         crossing = (16.0 * m - theta) / f * 1.0e12;
-        if (crossing > elapsed) begin
-          #(crossing - elapsed);
-          elapsed = crossing;
-        end
-        fdiv = (m % 2 == 0);
+        if (model_drives_fdiv)
+          fdiv <= #(crossing > 0.001 ? crossing - 0.001 : 0.0) (m % 2 == 0);
         m++;
       end
       theta = theta_end - 32.0 * $floor(theta_end / 32.0);
     end
   end
 
+  // FDIV FROM THE BENCH
+  // The open-loop cases count an fdiv of exact period, so a count window reads a known error.
+  bit  bench_fdiv = 1'b0;
+  real fdiv_period_ps = TREF_PS;
+
+  always begin
+    wait (bench_fdiv);
+    #(fdiv_period_ps / 2.0);
+    if (bench_fdiv)
+      fdiv = !fdiv;
+  end
+
   // CHECKS
   integer failures = 0;
   integer cases = 0;
 
-  // A case on the list of known misses counts its failed checks apart, so that it stays in
-  // the bench and is printed without failing it. signoff/pending holds the same list.
-  integer misses = 0;
-  bit     known_miss = 1'b0;
-
   task automatic check(input bit condition, input string what);
     if (!condition) begin
-      if (known_miss) begin
-        misses++;
-        $display("MISS at %0.3f us: %s", $realtime / 1.0e6, what);
-      end else begin
-        failures++;
+      failures++;
+      if (failures <= 40)
         $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
-      end
     end
+  endtask
+
+  task automatic check_edges(input string name);
+    @(negedge clk_ref);
+    check(ref_edges == cycle, $sformatf("%s: %0d reference edges, the model handled %0d", name, ref_edges, cycle));
   endtask
 
   // thermometer shape of the fine code
@@ -154,6 +166,13 @@ module ctrl_tb;
   endtask
 
   localparam integer GEAR_HIGH = 0, LOCK_HIGH = 1, FAIL_HIGH = 2, LOL_HIGH = 3, ALIGN_LOW = 4;
+
+  // run limit writes and the cycles from the start of a run to lol, -1 for none
+  logic [7:0] run_writes [4] = '{8'd16, 8'd17, 8'd4, 8'd0};
+  integer     run_lol [4]    = '{258, 274, 258, -1};
+
+  // edges from a loop entry until the first count window has ended, at the reset windows
+  localparam integer FIRST_COUNT = 518;
 
   // cycles until the condition holds, or -1 after the limit
   task automatic wait_for(input integer limit, output integer cycles, input integer what);
@@ -248,14 +267,14 @@ module ctrl_tb;
     wait_for(5000, t, ALIGN_LOW);
     search_band = band;
     $display("cold start: band %0d after search, %0d cycles from reset", search_band, cycle - start);
-    check(search_band == 30 || search_band == 31, $sformatf("search result %0d", search_band));
+    check(search_band == 31, $sformatf("search result %0d", search_band));
     check(!lock && !gear, "acquisition after search");
     repeat (4) @(posedge clk_ref);
     #1 check(div_rstn, "divider released after four cycles");
     wait_for(12500 - (cycle - start), to_lock, LOCK_HIGH);
     $display("cold start: lock at %0.2f us from reset release, band %0d, fine %0d",
              (cycle - start) * TREF_PS / 1.0e6, band, $countones(fine));
-    check(to_lock > 0, "lock within 100 us");
+    check(to_lock > 0 && (cycle - start) * TREF_PS <= 41.0e6, "lock within the planned 41 us");
     check(band == 6'd31, "locked on band 31");
     if (to_lock > 0)
       track(2000, "cold start");
@@ -413,6 +432,20 @@ module ctrl_tb;
       read_reg(4'(a), data);
       check(data == (written[8*a +: 8] & mask[8*a +: 8]), $sformatf("read back register %0d: %h", a, data));
     end
+    // run limit writes under 16 units read back as the floor
+    foreach (run_writes[k]) begin
+      write_reg(4'h7, run_writes[k]);
+      read_reg(4'h7, data);
+      check(data == (run_writes[k] != 8'd0 && run_writes[k] < 8'd16 ? 8'd16 : run_writes[k]),
+            $sformatf("run limit %0d read back as %0d", run_writes[k], data));
+    end
+    write_reg(4'h7, 8'd15);
+    read_reg(4'h7, data);
+    check(data == 8'd16, $sformatf("run limit 15 read back as %0d", data));
+    write_reg(4'h7, 8'd1);
+    read_reg(4'h7, data);
+    check(data == 8'd16, $sformatf("run limit 1 read back as %0d", data));
+
     // status is read only and shows the current band
     write_reg(4'hC, 8'hFF);
     write_reg(4'hD, 8'hFF);
@@ -434,6 +467,378 @@ module ctrl_tb;
     check(data[6:4] == 3'd4, $sformatf("go in preset mode enters the loop: %h", data));
   endtask
 
+  // OPEN LOOP
+  // The bench drives early itself and predicts the integrator and the codes at every edge.
+  integer ref_integ;
+  integer ref_preset;
+  integer ref_history [16];
+  bit     ref_decision;                 // set after the last edge, applied at the next
+  bit     ref_valid;                    // false for the decisions the filter skips at entry
+  integer ref_skip;
+  integer ref_acq_int, ref_acq_prop, ref_trk_int, ref_band_step;
+  bit     ref_trk_prop;
+  integer ref_at_top;                   // edges in a row with the integrator at the top clamp
+  integer ref_at_bottom;
+
+  function automatic integer clamp_integ(input integer value);
+    return value < 0 ? 0 : (value > 4096 ? 4096 : value);
+  endfunction
+
+  function automatic integer history_mean();
+    integer sum;
+    sum = 0;
+    for (int i = 0; i < 16; i++)
+      sum += ref_history[i];
+    return (sum + 8) >> 4;
+  endfunction
+
+  task automatic fill_history(input integer value);
+    for (int i = 0; i < 16; i++)
+      ref_history[i] = value;
+  endtask
+
+  // Preset start with the bench's early and fdiv. The caller writes its registers first.
+  task automatic open_start(input logic [5:0] start_band, input logic [7:0] halves,
+                            input real count_error);
+    model_drives_early = 1'b0;
+    model_drives_fdiv = 1'b0;
+    early = 1'b0;
+    fdiv_period_ps = TREF_PS * 32.0 / (32.0 + count_error);
+    write_reg(4'h1, {2'b0, start_band});
+    write_reg(4'h2, halves);
+    write_reg(4'h0, 8'h03);
+    @(posedge clk_ref);
+    #1;
+    ref_preset = halves > 8'd128 ? 4096 : 32 * halves;
+    ref_integ = ref_preset;
+    fill_history(ref_integ);
+    ref_valid = 1'b0;
+    ref_skip = 1;
+    ref_acq_int = 16;
+    ref_acq_prop = 4;
+    ref_trk_int = 1;
+    ref_trk_prop = 1'b1;
+    ref_band_step = 34;
+    ref_at_top = 0;
+    ref_at_bottom = 0;
+    check(dut.state == 3'd4 && band == start_band && dut.integ == ref_integ,
+          "open loop: preset loaded on the edge after go");
+  endtask
+
+  task automatic open_end();
+    bench_fdiv = 1'b0;
+    model_drives_fdiv = 1'b1;
+    model_drives_early = 1'b1;
+  endtask
+
+  // One reference cycle: early set after this edge, an optional register write on the next
+  // edge, and every code checked after that edge.
+  task automatic step_write(input bit decision, input bit we, input logic [3:0] address,
+                            input logic [7:0] data);
+    bit         applied, valid, gear_before, lol_before;
+    logic [5:0] band_before;
+    integer     gain, code, expect_prop;
+    #299;
+    early = decision;
+    reg_we = we;
+    reg_addr = address;
+    reg_wdata = data;
+    gear_before = gear;
+    band_before = band;
+    lol_before = lol;
+    @(posedge clk_ref);
+    #1;
+    reg_we = 1'b0;
+    applied = ref_decision;
+    valid = ref_valid;
+    ref_decision = decision;
+    ref_valid = ref_skip == 0;
+    if (ref_skip > 0)
+      ref_skip--;
+
+    // a loss of lock restarts from the presets in preset mode
+    if (lol && !lol_before) begin
+      ref_integ = ref_preset;
+      fill_history(ref_integ);
+      ref_valid = 1'b0;
+      ref_skip = 1;
+    end else if (band != band_before) begin
+      ref_integ = clamp_integ(band > band_before ? ref_integ - 64 * ref_band_step
+                                                 : ref_integ + 64 * ref_band_step);
+      fill_history(ref_integ);
+    end else if (gear && !gear_before) begin
+      ref_integ = history_mean();
+      fill_history(ref_integ);
+    end else if (valid) begin
+      gain = gear_before ? ref_trk_int : ref_acq_int;
+      ref_integ = clamp_integ(applied ? ref_integ + gain : ref_integ - gain);
+      for (int i = 15; i > 0; i--)
+        ref_history[i] = ref_history[i-1];
+      ref_history[0] = ref_integ;
+    end
+
+    code = ref_integ >> 6;
+    if (valid && !gear_before)
+      code = applied ? code + ref_acq_prop : code - ref_acq_prop;
+    code = code < 0 ? 0 : (code > 64 ? 64 : code);
+    expect_prop = valid && gear_before && ref_trk_prop && applied;
+    ref_at_top = ref_integ == 4096 ? ref_at_top + 1 : 0;
+    ref_at_bottom = ref_integ == 0 ? ref_at_bottom + 1 : 0;
+
+    check(dut.integ == ref_integ, $sformatf("open loop: integrator %0d, expected %0d", dut.integ, ref_integ));
+    check($countones(fine) == code, $sformatf("open loop: thermometer %0d, expected %0d", $countones(fine), code));
+    check(half == ref_integ[5], $sformatf("open loop: half %b with the integrator at %0d", half, ref_integ));
+    check(prop == expect_prop, $sformatf("open loop: prop %b, expected %b", prop, expect_prop));
+
+    if (we && address == 4'h3) begin
+      ref_acq_prop = data[7:5];
+      ref_acq_int = data[4:0];
+    end
+    if (we && address == 4'h4) begin
+      ref_trk_prop = data[5];
+      ref_trk_int = data[4:0];
+    end
+    if (we && address == 4'h9)
+      ref_band_step = data[6:0];
+  endtask
+
+  task automatic step(input bit decision);
+    step_write(decision, 1'b0, 4'h0, 8'h00);
+  endtask
+
+  // pattern of period 2 * length with equal runs of each decision
+  task automatic steps(input integer count, input integer length, input bit first);
+    for (int i = 0; i < count; i++)
+      step(((i / length) % 2 == 0) ? first : !first);
+  endtask
+
+  // steps of a pattern until a status bit rises, or -1 after the limit
+  task automatic steps_until(input integer limit, input integer length, input integer what,
+                             output integer cycles);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      step(((i / length) % 2 == 0));
+      if ((what == GEAR_HIGH && gear) || (what == LOCK_HIGH && lock) || (what == LOL_HIGH && lol)) begin
+        cycles = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic hold_until(input integer limit, input bit decision, input integer what,
+                            output integer cycles);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      step(decision);
+      if ((what == LOL_HIGH && lol) || (what == GEAR_HIGH && gear)) begin
+        cycles = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  // Acquisition steps and offsets, the gain fields, the gear shift after the first count
+  // window with its averaging, and the tracking steps with half and prop.
+  task automatic case_filter();
+    integer t;
+    $display("case filter codes in both gears");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, 8'd16);
+    write_reg(4'h6, 8'd4);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd72, 0.0);
+    check(ref_skip == 1 && dut.integ == 13'd2304, "filter: integrator at the preset");
+    steps(2, 1, 1'b1);
+    check(dut.integ == 13'd2304, "filter: decisions taken before the loop are skipped");
+    steps(40, 20, 1'b1);
+    step_write(1'b0, 1'b1, 4'h3, 8'h45);
+    steps(24, 12, 1'b1);
+    step_write(1'b1, 1'b1, 4'h3, 8'h90);
+    check(!gear, "filter: no gear shift with one sign change a window");
+    t = -1;
+    // balanced, so the integrator stays off the clamps, and never at the mean of 16 cycles
+    for (int i = 0; i < 700 && t < 0; i++) begin
+      step(8'b0001_0111 >> (i % 8));
+      if (gear)
+        t = i + 69;
+    end
+    $display("filter: gear shift %0d cycles after the loop entry", t);
+    check(t >= FIRST_COUNT && t <= FIRST_COUNT + 16,
+          $sformatf("filter: gear shift %0d cycles after entry, the first count window ends after %0d", t, FIRST_COUNT));
+    steps(40, 40, 1'b1);
+    step_write(1'b0, 1'b1, 4'h4, 8'h03);
+    steps(40, 40, 1'b0);
+    step_write(1'b1, 1'b1, 4'h4, 8'h21);
+    steps(8, 2, 1'b1);
+    open_end();
+  endtask
+
+  // Runs of equal decisions against the run limit, its floor and its off value.
+  task automatic case_run_limit();
+    integer t;
+    $display("case run limit");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, 8'd16);
+    write_reg(4'h6, 8'd4);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd72, 0.0);
+    foreach (run_writes[k]) begin
+      step_write(1'b0, 1'b1, 4'h7, run_writes[k]);
+      steps_until(700, 2, GEAR_HIGH, t);
+      check(t > 0, "run limit: gear shift");
+      steps_until(200, 2, LOCK_HIGH, t);
+      check(t > 0, "run limit: lock");
+      step(1'b0);
+      hold_until(700, 1'b1, LOL_HIGH, t);
+      $display("run limit: register %0d, lol %0d cycles after the run started", run_writes[k], t);
+      check(t == run_lol[k], $sformatf("run limit: register %0d gave lol after %0d cycles, expected %0d",
+                                       run_writes[k], t, run_lol[k]));
+      if (t < 0)
+        step_write(1'b0, 1'b1, 4'h0, 8'h03);
+      else
+        step_write(1'b0, 1'b1, 4'h0, 8'h05);
+    end
+    open_end();
+  endtask
+
+  // The count window must be within one of its length for the gear shift and lock, and a
+  // window off by two drops lock.
+  task automatic case_count_check();
+    integer t;
+    $display("case count tolerance");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, 8'd64);
+    write_reg(4'h6, 8'd8);
+    write_reg(4'h8, 8'h95);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd72, -2.0);
+    steps_until(300, 2, GEAR_HIGH, t);
+    check(t < 0, "count: no gear shift with the count two slow");
+    fdiv_period_ps = TREF_PS * 32.0 / 35.0;
+    steps_until(300, 2, GEAR_HIGH, t);
+    check(t < 0, "count: no gear shift with the count three fast");
+    fdiv_period_ps = TREF_PS * 32.0 / 33.0;
+    steps_until(200, 2, GEAR_HIGH, t);
+    check(t > 0, "count: gear shift with the count one fast");
+    steps_until(300, 2, LOCK_HIGH, t);
+    check(t > 0, "count: lock with the count one fast");
+    steps_until(300, 2, LOL_HIGH, t);
+    check(t < 0, "count: lock held with the count one fast");
+    fdiv_period_ps = TREF_PS * 32.0 / 34.0;
+    steps_until(80, 2, LOL_HIGH, t);
+    check(t > 0, "count: loss of lock with the count two fast");
+    $display("count: lol %0d cycles after the count went two fast", t);
+    open_end();
+  endtask
+
+  // A window with the integrator at a clamp fails however many sign changes it holds.
+  task automatic case_clamp_window();
+    integer t;
+    $display("case lock window at the clamp");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, 8'd16);
+    write_reg(4'h6, 8'd4);
+    write_reg(4'hA, 8'd255);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd128, 0.0);
+    steps_until(700, 4, GEAR_HIGH, t);
+    check(t < 0, "clamp: no gear shift with the integrator touching the top clamp");
+    steps(8, 8, 1'b0);
+    steps_until(100, 4, GEAR_HIGH, t);
+    check(t > 0, "clamp: gear shift with the same pattern 2 LSB below the clamp");
+    open_end();
+  endtask
+
+  // Band steps at both clamps after the clamp wait, with the register's jump.
+  task automatic case_open_band_step();
+    integer at_clamp;
+    $display("case band step jump");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'hA, 8'd8);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd124, 0.0);
+    at_clamp = -1;
+    for (int i = 0; i < 40 && band == 6'd31; i++) begin
+      at_clamp = ref_at_top;
+      step(1'b1);
+    end
+    check(band == 6'd32 && at_clamp == 8, $sformatf("band step: band %0d after %0d cycles at the top", band, at_clamp));
+    step_write(1'b0, 1'b1, 4'h9, 8'd20);
+    for (int i = 0; i < 200 && band == 6'd32; i++) begin
+      at_clamp = ref_at_bottom;
+      step(1'b0);
+    end
+    check(band == 6'd31 && at_clamp == 8, $sformatf("band step: band %0d after %0d cycles at the bottom", band, at_clamp));
+    check(dut.integ == 13'd1280, "band step: integrator moved up by the written step");
+    open_end();
+  endtask
+
+  // After a band step in tracking lock stays high and is not watched until a window passes
+  // again. With a short timeout a lock that does not come back is lost.
+  task automatic case_tracking_rearm(input bit relock, input string name);
+    logic [7:0] timeout;
+    integer t, lost;
+    $display("case %s", name);
+    cases++;
+    timeout = relock ? 8'd64 : 8'd2;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, 8'd16);
+    write_reg(4'h6, 8'd4);
+    write_reg(4'hA, 8'd8);
+    write_reg(4'hB, timeout);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd126, 0.0);
+    steps_until(700, 2, GEAR_HIGH, t);
+    steps_until(200, 2, LOCK_HIGH, t);
+    check(t > 0 && band == 6'd31, $sformatf("%s: lock before the band step", name));
+    step(1'b0);
+    for (int i = 0; i < 200 && gear; i++)
+      step(1'b1);
+    check(band == 6'd32 && lock && !lol, $sformatf("%s: band step in tracking with lock held", name));
+    hold_until(100, 1'b1, GEAR_HIGH, t);
+    check(t == 64, $sformatf("%s: acquisition gains for %0d cycles after the band step", name, t));
+    if (relock) begin
+      lost = 0;
+      repeat (300) begin
+        step(1'b1);
+        if (!lock || lol)
+          lost++;
+      end
+      check(lost == 0, $sformatf("%s: lock dropped for %0d cycles before it was declared again", name, lost));
+      steps(300, 2, 1'b1);
+      step(1'b0);
+      hold_until(400, 1'b1, LOL_HIGH, t);
+      check(t == run_lol[0], $sformatf("%s: lol %0d cycles into a run after lock came back", name, t));
+    end else begin
+      hold_until(400, 1'b1, LOL_HIGH, t);
+      check(t == 64 * timeout, $sformatf("%s: lol %0d cycles after the gear shift", name, t));
+    end
+    open_end();
+  endtask
+
+  // The search ends on the last band that does not count slow at fine code 32.
+  task automatic case_search(input integer target_band, input real target_fine, input integer expect_band);
+    integer t;
+    $display("case band search, 4.0 GHz at band %0d fine %0.1f", target_band, target_fine);
+    cases++;
+    f0 = TARGET + target_band * KBAND + target_fine * KFINE;
+    reset_dut(5.3);
+    wait_for(5000, t, ALIGN_LOW);
+    check(t > 0 && band == expect_band, $sformatf("search: band %0d, expected %0d", band, expect_band));
+    f0 = F0_NOMINAL;
+  endtask
+
   // +case=NAME runs one case alone
   initial begin
     string only;
@@ -445,19 +850,32 @@ module ctrl_tb;
       case_preset(8'd32, 8'd4, 8'd1, 8'h05, 2000, "preset, transistor-run windows");
     if (only == "all" || only == "latency")
       case_latency();
-    if (only == "all" || only == "cold")
-      case_cold_start();
-    if (only == "all" || only == "cold")
-      case_loss_of_lock();
+    if (only == "all" || only == "filter")
+      case_filter();
+    if (only == "all" || only == "run")
+      case_run_limit();
+    if (only == "all" || only == "count")
+      case_count_check();
+    if (only == "all" || only == "clamp")
+      case_clamp_window();
     if (only == "all" || only == "jump")
-      case_large_jump();
-    // Known miss: a 2048-cycle fdiv count reads 2046 during the drift, so loss of lock is
-    // declared and the band search restarts instead of the band step in tracking.
-    if (only == "all" || only == "drift") begin
-      known_miss = 1'b1;
-      case_tracking_band_step();
-      known_miss = 1'b0;
+      case_open_band_step();
+    if (only == "all" || only == "rearm") begin
+      case_tracking_rearm(1'b1, "band step in tracking, lock declared again");
+      case_tracking_rearm(1'b0, "band step in tracking, lock not restored");
     end
+    if (only == "all" || only == "search") begin
+      case_search(20, 33.0, 20);
+      case_search(45, 0.5, 44);
+    end
+    if (only == "all" || only == "cold") begin
+      case_cold_start();
+      case_loss_of_lock();
+    end
+    if (only == "all" || only == "large")
+      case_large_jump();
+    if (only == "all" || only == "drift")
+      case_tracking_band_step();
     if (only == "all" || only == "above")
       case_outside(F0_NOMINAL - 330.0e6, 6'd0, "reference above every band");
     if (only == "all" || only == "below")
@@ -466,7 +884,7 @@ module ctrl_tb;
       case_band_step();
     if (only == "all" || only == "registers")
       case_registers();
-    $display("known_misses = %0d", misses);
+    check_edges("end of the bench");
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     if (failures != 0)

@@ -1,0 +1,381 @@
+`timescale 1ps/1fs
+module logic_tb;
+
+  logic        rst_n = 1'b1;
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'hC;
+  logic [7:0]  reg_wdata = 8'h00;
+  logic [7:0]  reg_rdata;
+  logic        clk_ref, early, fdiv;
+  logic [5:0]  band;
+  logic [63:0] fine;
+  logic        half, prop, bias_en, dco_en, div_en, div_rstn, lock, lol, cal_fail, gear;
+
+  doglock_model u_model (.*);
+
+  localparam real TREF_PS = 8000.0;
+  localparam integer LIMIT_CYCLES = 12500;      // 100 us, the specification's lock time
+
+  // CHECKS
+  integer failures = 0;
+  integer cases = 0;
+  integer cycles_run = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      if (failures <= 40)
+        $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
+    end
+  endtask
+
+  // progress and the thermometer shape of the fine code
+  always @(posedge clk_ref) begin
+    cycles_run++;
+    if (cycles_run % 8192 == 0)
+      $display("logic_tb: cycle %0d, %0.1f us, state %0d, band %0d, fine %0d, lock %b",
+               cycles_run, $realtime / 1.0e6, u_model.u_ctrl.state, band, $countones(fine), lock);
+  end
+
+  always @(negedge clk_ref)
+    if (rst_n && fine !== (64'hFFFF_FFFF_FFFF_FFFF >> (64 - $countones(fine))) && $countones(fine) != 0)
+      check(1'b0, $sformatf("fine code not a thermometer: %h", fine));
+
+  // STIMULUS
+  task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+    @(negedge clk_ref);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+    reg_addr = 4'hC;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+    reg_addr = address;
+    #1 data = reg_rdata;
+    reg_addr = 4'hC;
+  endtask
+
+  task automatic reset_ctrl();
+    @(negedge clk_ref);
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk_ref);
+    rst_n = 1'b1;
+  endtask
+
+  // the model's table and detector back at the stand-in values
+  task automatic restore_model();
+    u_model.dco_offset_hz = 0.0;
+    u_model.early_delay_s = 0.3e-9;
+  endtask
+
+  localparam integer GEAR_HIGH = 0, LOCK_HIGH = 1, FAIL_HIGH = 2, LOL_HIGH = 3, LOOP_STATE = 4;
+
+  // cycles until the condition holds, or -1 after the limit
+  task automatic wait_for(input integer limit, output integer cycles, input integer what);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge clk_ref);
+      #1;
+      if ((what == GEAR_HIGH && gear) || (what == LOCK_HIGH && lock) ||
+          (what == FAIL_HIGH && cal_fail) || (what == LOL_HIGH && lol) ||
+          (what == LOOP_STATE && u_model.u_ctrl.state == 3'd4)) begin
+        cycles = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  // Lock held with the detector error bounded and the two-cycle latency exact: in the tracking
+  // gear each edge moves the integrator by the gain, signed by the decision of two edges back.
+  task automatic hold_lock(input integer cycles, input string name);
+    integer lost, wrong_step, previous_integ, step;
+    real    peak_high, peak_low;
+    bit     decisions [2];
+    lost = 0;
+    wrong_step = 0;
+    peak_high = -1.0e9;
+    peak_low = 1.0e9;
+    @(posedge clk_ref);
+    #1 decisions[1] = u_model.decision;
+    @(posedge clk_ref);
+    #1 decisions[0] = u_model.decision;
+    previous_integ = u_model.u_ctrl.integ;
+    repeat (cycles) begin
+      @(posedge clk_ref);
+      #1;
+      if (!lock || lol || !gear)
+        lost++;
+      if (u_model.error_valid) begin
+        if (u_model.error_s * 1.0e12 > peak_high) peak_high = u_model.error_s * 1.0e12;
+        if (u_model.error_s * 1.0e12 < peak_low) peak_low = u_model.error_s * 1.0e12;
+      end
+      step = u_model.u_ctrl.integ - previous_integ;
+      if (step != (decisions[1] ? 1 : -1))
+        wrong_step++;
+      previous_integ = u_model.u_ctrl.integ;
+      decisions[1] = decisions[0];
+      decisions[0] = u_model.decision;
+    end
+    $display("%s: detector error %0.2f to %0.2f ps over %0d cycles in lock", name, peak_low, peak_high, cycles);
+    check(lost == 0, $sformatf("%s: lock, gear or lol wrong for %0d cycles", name, lost));
+    check(wrong_step == 0, $sformatf("%s: %0d integrator steps not set by the decision of two edges back", name, wrong_step));
+    check(peak_high < 20.0 && peak_low > -20.0, $sformatf("%s: detector error beyond 20 ps in lock", name));
+  endtask
+
+  // Cold start from reset release: the enables in order, a search, lock within 100 us.
+  task automatic cold_start(input string name, output integer lock_cycles);
+    integer t, start, first_dco, first_div;
+    reset_ctrl();
+    start = cycles_run;
+    first_dco = -1;
+    first_div = -1;
+    lock_cycles = -1;
+    for (int i = 0; i < LIMIT_CYCLES && lock_cycles < 0; i++) begin
+      @(posedge clk_ref);
+      #1;
+      if (i == 0)
+        check(bias_en && !dco_en && !div_en, $sformatf("%s: bias first", name));
+      if (dco_en && first_dco < 0) first_dco = i + 1;
+      if (div_en && first_div < 0) first_div = i + 1;
+      check(!cal_fail, $sformatf("%s: cal_fail", name));
+      if (lock)
+        lock_cycles = i + 1;
+    end
+    check(first_dco == 64 && first_div == 128, $sformatf("%s: dco_en after %0d cycles, div_en after %0d", name, first_dco, first_div));
+    check(lock_cycles > 0 && gear, $sformatf("%s: lock in the tracking gear within 100 us", name));
+    $display("%s: lock %0.2f us after reset release, band %0d, fine %0d", name,
+             lock_cycles * TREF_PS / 1.0e6, band, $countones(fine));
+  endtask
+
+  // CASES
+  task automatic case_cold_start();
+    integer t;
+    $display("case cold start");
+    cases++;
+    restore_model();
+    cold_start("cold start", t);
+    check(band == 6'd37, $sformatf("cold start: locked on band %0d, the table holds 4.0 GHz in band 37", band));
+    if (t > 0)
+      hold_lock(2000, "cold start");
+  endtask
+
+  // A 3 MHz step at the DCO outruns the tracking gear and ends in a run of equal decisions;
+  // a 40 MHz step is caught by the count window. Each relock runs a new search.
+  task automatic case_loss_of_lock();
+    integer t;
+    $display("case loss of lock and relock");
+    cases++;
+    check(lock && !lol, "loss of lock: locked at the start");
+    u_model.dco_offset_hz = -3.0e6;
+    wait_for(2000, t, LOL_HIGH);
+    check(t > 0 && !lock, "loss of lock: lol after a 3 MHz step");
+    $display("loss of lock: lol %0d cycles after a 3 MHz step", t);
+    wait_for(LIMIT_CYCLES, t, LOCK_HIGH);
+    check(t > 0 && lol, "loss of lock: relock with lol held");
+    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, $countones(fine));
+    write_reg(4'h0, 8'h04);
+    @(posedge clk_ref);
+    #1 check(!lol && lock, "loss of lock: lol cleared by a write");
+    if (t > 0)
+      hold_lock(500, "relock after 3 MHz");
+    u_model.dco_offset_hz = 40.0e6;
+    wait_for(3000, t, LOL_HIGH);
+    check(t > 0 && !lock, "loss of lock: lol after a 40 MHz step");
+    $display("loss of lock: lol %0d cycles after a 40 MHz step", t);
+    wait_for(LIMIT_CYCLES, t, LOCK_HIGH);
+    check(t > 0, "loss of lock: relock after a 40 MHz step");
+    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, $countones(fine));
+    write_reg(4'h0, 8'h04);
+    if (t > 0)
+      hold_lock(500, "relock after 40 MHz");
+    restore_model();
+  endtask
+
+  // The DCO stays beyond the reference at every code: the search and the clamp steps run into
+  // the end band, where cal_fail holds every code with lock low.
+  task automatic case_outside(input real offset_hz, input logic [5:0] end_band, input string name);
+    integer t, locked;
+    logic [63:0] held_fine;
+    logic [5:0]  held_band;
+    logic        held_half;
+    $display("case %s", name);
+    cases++;
+    restore_model();
+    u_model.dco_offset_hz = offset_hz;
+    reset_ctrl();
+    locked = 0;
+    t = -1;
+    for (int i = 0; i < LIMIT_CYCLES && t < 0; i++) begin
+      @(posedge clk_ref);
+      #1;
+      if (lock) locked++;
+      if (cal_fail) t = i + 1;
+    end
+    check(t > 0 && locked == 0, $sformatf("%s: cal_fail within 100 us with no lock before it", name));
+    check(band == end_band, $sformatf("%s: stopped at band %0d", name, band));
+    $display("%s: cal_fail after %0d cycles at band %0d", name, t, band);
+    held_fine = fine;
+    held_band = band;
+    held_half = half;
+    repeat (500) begin
+      @(posedge clk_ref);
+      #1 check(!lock && cal_fail && fine == held_fine && band == held_band && half == held_half && !prop,
+               $sformatf("%s: codes held and lock low after cal_fail", name));
+    end
+    restore_model();
+  endtask
+
+  // A preset band whose lock code lies beyond the fine range: the integrator saturates, the
+  // band steps once, and the loop locks on the next band.
+  task automatic case_saturation();
+    integer t, steps;
+    logic [5:0] last_band;
+    $display("case fine-code saturation");
+    cases++;
+    restore_model();
+    u_model.place_lock_point(37, 36.0);
+    reset_ctrl();
+    write_reg(4'h1, 8'd36);
+    write_reg(4'h2, 8'd64);
+    write_reg(4'h0, 8'h03);
+    steps = 0;
+    last_band = 6'd36;
+    t = -1;
+    for (int i = 0; i < LIMIT_CYCLES && t < 0; i++) begin
+      @(posedge clk_ref);
+      #1;
+      if (band != last_band) begin
+        steps++;
+        last_band = band;
+      end
+      if (lock) t = i + 1;
+    end
+    check(t > 0 && band == 6'd37 && steps == 1 && !cal_fail,
+          $sformatf("saturation: lock on band %0d after %0d band steps", band, steps));
+    $display("saturation: lock after %0d cycles on band %0d, fine %0d, %0d band steps", t, band, $countones(fine), steps);
+    if (t > 0)
+      hold_lock(500, "saturation");
+    restore_model();
+  endtask
+
+  task automatic case_registers();
+    logic [7:0]  data;
+    logic [95:0] written, mask, defaults;
+    $display("case register access");
+    cases++;
+    written  = {8'h33, 8'h40, 8'hFF, 8'h59, 8'h10, 8'h08, 8'h20, 8'hFF, 8'h5A, 8'hA5, 8'hFF, 8'h01};
+    mask     = {8'hFF, 8'hFF, 8'h7F, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'h3F, 8'hFF, 8'hFF, 8'h3F, 8'h01};
+    defaults = {8'h40, 8'h80, 8'h22, 8'h9B, 8'h10, 8'h10, 8'h80, 8'h21, 8'h90, 8'h40, 8'h20, 8'h00};
+    restore_model();
+    reset_ctrl();
+    for (int a = 0; a < 12; a++) begin
+      read_reg(4'(a), data);
+      check(data == defaults[8*a +: 8], $sformatf("registers: reset value of register %0d: %h", a, data));
+    end
+    read_reg(4'hF, data);
+    check(data == 8'h02, $sformatf("registers: reset value of the tracking lock threshold: %h", data));
+    for (int a = 1; a < 12; a++)
+      write_reg(4'(a), written[8*a +: 8]);
+    write_reg(4'hF, 8'h07);
+    for (int a = 1; a < 12; a++) begin
+      read_reg(4'(a), data);
+      check(data == (written[8*a +: 8] & mask[8*a +: 8]), $sformatf("registers: read back register %0d: %h", a, data));
+    end
+    read_reg(4'hF, data);
+    check(data == 8'h07, $sformatf("registers: read back of the tracking lock threshold: %h", data));
+    write_reg(4'h7, 8'h05);
+    read_reg(4'h7, data);
+    check(data == 8'h10, $sformatf("registers: a run limit under 256 cycles reads back %h", data));
+    write_reg(4'hC, 8'hFF);
+    write_reg(4'hD, 8'hFF);
+    write_reg(4'hE, 8'hFF);
+    read_reg(4'hC, data);
+    check(data[3:0] == 4'b0000, $sformatf("registers: status after writes: %h", data));
+    read_reg(4'hD, data);
+    check(data == {2'b0, band}, $sformatf("registers: band read back: %h", data));
+    read_reg(4'hE, data);
+    check(data == {half, 7'($countones(fine))}, $sformatf("registers: fine read back: %h", data));
+    write_reg(4'h0, 8'h07);
+    repeat (2) @(posedge clk_ref);
+    read_reg(4'h0, data);
+    check(data == 8'h01, $sformatf("registers: control read back: %h", data));
+    read_reg(4'hC, data);
+    check(data[6:4] == 3'd4, $sformatf("registers: go in preset mode enters the loop: %h", data));
+  endtask
+
+  // Reset asserted between edges in the acquisition gear: every output at its reset value at
+  // once, then a whole cold start from the new release.
+  task automatic case_reset_in_acquisition();
+    integer t;
+    $display("case reset in mid-acquisition");
+    cases++;
+    restore_model();
+    reset_ctrl();
+    wait_for(LIMIT_CYCLES, t, LOOP_STATE);
+    repeat (20) @(posedge clk_ref);
+    check(t > 0 && !gear && !lock, "reset in acquisition: in the loop's acquisition gear");
+    #3300 rst_n = 1'b0;
+    #1 check(band == 6'd32 && fine == {32'h0, 32'hFFFF_FFFF} && !half && !prop &&
+             !bias_en && !dco_en && !div_en && div_rstn && !lock && !lol && !cal_fail && !gear,
+             "reset in acquisition: outputs at their reset values at once");
+    repeat (3) @(negedge clk_ref);
+    check(!bias_en && band == 6'd32, "reset in acquisition: held in reset across edges");
+    rst_n = 1'b1;
+    cold_start("reset in acquisition", t);
+    reset_ctrl();
+  endtask
+
+  // early settling at the ends of its window after clk_ref, from a preset start at the lock point
+  task automatic case_early_delay(input real delay_s);
+    integer t;
+    string  name;
+    name = $sformatf("early at %0.2f ns", delay_s * 1.0e9);
+    $display("case %s", name);
+    cases++;
+    restore_model();
+    u_model.early_delay_s = delay_s;
+    reset_ctrl();
+    write_reg(4'h1, 8'd37);
+    write_reg(4'h2, 8'd51);
+    write_reg(4'h0, 8'h03);
+    wait_for(5000, t, LOCK_HIGH);
+    check(t > 0, $sformatf("%s: lock from a preset start", name));
+    $display("%s: lock after %0d cycles, band %0d, fine %0d", name, t, band, $countones(fine));
+    if (t > 0)
+      hold_lock(1000, name);
+    restore_model();
+  endtask
+
+  initial begin
+    string only;
+    if (!$value$plusargs("case=%s", only))
+      only = "all";
+    wait (u_model.params_loaded);
+    if (only == "all" || only == "cold") begin
+      case_cold_start();
+      case_loss_of_lock();
+    end
+    if (only == "all" || only == "above")
+      case_outside(-610.0e6, 6'd0, "reference above every band");
+    if (only == "all" || only == "below")
+      case_outside(484.0e6, 6'd63, "reference below every band");
+    if (only == "all" || only == "saturation")
+      case_saturation();
+    if (only == "all" || only == "registers")
+      case_registers();
+    if (only == "all" || only == "reset")
+      case_reset_in_acquisition();
+    if (only == "all" || only == "early") begin
+      case_early_delay(0.05e-9);
+      case_early_delay(1.0e-9);
+    end
+    $display("cycles = %0d", cycles_run);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

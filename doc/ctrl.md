@@ -17,24 +17,45 @@ The integrator holds the fine code in units of 1/64 LSB from 0 to 64 LSB, with a
 
 The filter keeps the last 16 integrator values and their running sum. At the gear shift the integrator takes their mean, so tracking starts within about one LSB of the lock point. Any jump of the integrator (a load or a band step) refills the history with the new value.
 
+The filter and the lock detector hold for the first two edges after every entry to the loop (from the realignment, a preset start or a restart after loss of lock). The two decisions in the pipeline then were taken before the entry, while the divider was held in reset or before the presets were loaded. The first update therefore comes at the third edge and uses the decision of the first edge after the entry, so the codes stay at their loaded values for two cycles.
+
 ## Lock and loss of lock
 
-Over a window of W cycles the lock detector counts sign changes of early and notes whether the integrator touched either clamp. A window passes when the count reaches the threshold with the integrator off both clamps throughout. The lock condition also needs the last fdiv count window to be within one count of its length.
+Over a window of W cycles the lock detector counts sign changes of early and notes whether the integrator touched either clamp. A window passes when the count reaches the threshold with the integrator off both clamps throughout.
 
-With two cycles of latency the steady limit cycle is about 12 cycles long and holds two sign changes, so a held loop gives about W/6 changes. Detector noise raises that toward W/2, and a slewing loop gives almost none. The default threshold is therefore W/8 (16 of 128). A threshold of W/4 is never reached by a noiseless loop, which matters for the transistor run.
+With two cycles of latency the steady limit cycle is about 12 cycles long and holds two sign changes, so a held loop gives about W/6 changes. Detector noise raises that toward W/2, and a slewing loop gives almost none. The default threshold is therefore W/8 (16 of 128). A threshold of W/4 is never reached by a noiseless loop, which matters for the transistor run. In the tracking gear the half-LSB code and the 1/64 LSB step stretch the noiseless limit cycle to about 64 cycles, so that gear has its own threshold (register 0xF, 2 by default).
 
-The first passing window in acquisition shifts the gear. lock is asserted only when a window passes again in the tracking gear. Loss of lock is armed from then on and is either a run of equal decisions of at least the run limit (256 cycles) or an fdiv count window off by two or more. It sets the sticky lol bit, drops lock and restarts calibration from the band search. In preset mode it restarts from the presets instead.
+The first passing window in acquisition shifts the gear. lock is asserted only when a window passes again in the tracking gear, and that also arms loss of lock. Both also need the last fdiv count window since the count's restart to be within one count of its length. This rejects the false lock of a reference outside every band, where the divider slips every few cycles and early changes sign as often as in lock.
 
-fdiv is counted by a 12-bit Gray counter in its own domain and synchronised into clk_ref by two flops. A count window restarts at every entry to the loop and at every band step, and its first snapshot waits four cycles so that a divider started or realigned at the restart is counted over a whole window.
+The count restarts at every entry to the loop and at every band step. Its first window after a restart is the shorter of the search window and the check window (512 cycles at the reset values), and the windows after it take the check window (2048 cycles). A whole 2048-cycle window would hold the gear shift for 16 µs after every entry. One count over 512 cycles is 7.8 MHz at the DCO, and a loop that slips cycles at that error changes sign only twice in 512 cycles, far below any lock threshold, so the short first window loses nothing as a guard.
+
+Once armed, loss of lock is either a run of equal decisions of at least the run limit (256 cycles) or an fdiv count window off by two or more. It sets the sticky lol bit, drops lock and restarts calibration from the band search. In preset mode it restarts from the presets instead.
+
+fdiv is counted by a 12-bit Gray counter in its own domain and synchronised into clk_ref by two flops. The first snapshot of a count window waits four cycles after a restart, so that a divider started or realigned at the restart is counted over a whole window.
 
 ## Calibration
 
-In reset every enable is low, div_rstn is high, the band is 32 and the fine code is 32 LSB. After reset in normal mode the sequencer asserts bias_en, then dco_en after 64 cycles and div_en after 128, and starts the band search at 256 cycles. The search sets the band bits MSB first with the fine code at 32 LSB. For each bit it waits 32 cycles, counts fdiv over 512 cycles and keeps the bit while the count exceeds 512 (DCO still fast). The divider is then held in reset by div_rstn for four cycles and released on a reference edge, and acquisition starts.
+In reset every enable is low, div_rstn is high, the band is 32 and the fine code is 32 LSB. After reset in normal mode the sequencer asserts bias_en, then dco_en after 64 cycles and div_en after 128, and starts the band search at 256 cycles. The search sets the band bits MSB first with the fine code at 32 LSB. For each bit it waits 32 cycles, counts fdiv over 512 cycles and keeps the bit unless the count is below 512 (DCO already slow). The divider is then held in reset by div_rstn for four cycles and released on a reference edge, and acquisition starts.
+
+One count over 512 cycles is 7.8 MHz at the DCO, about one band step. Keeping the bit only on a count above 512 would end the search on a band at least a count fast at 32 LSB, whose lock code lies between 32 and 95 LSB, so the cold start would usually need a band step. Keeping it on a count of 512 or more puts the lock code between about 1 and 63 LSB.
 
 - A band is stepped when the integrator has sat at a clamp for 128 cycles. At the top clamp the band goes up (more capacitance) and the integrator moves down by the band step (34 LSB), and the other way at the bottom clamp.
 - If acquisition has not locked after 4096 cycles, the band steps toward the sign of the last count error, or nothing happens when that error is within one.
 - A step that would leave band 0 or 63 asserts cal_fail. The logic then holds every code and keeps lock low until the next go or reset, so a reference outside every band ends in cal_fail rather than a false lock.
-- A band step in the tracking gear clears the run counter, runs 64 cycles with the acquisition gains and then repeats the gear shift with its averaging. lock stays asserted meanwhile, and gear reads 0 for those 64 cycles.
+- A band step in the tracking gear runs 64 cycles with the acquisition gains and then repeats the gear shift with its averaging. lock stays asserted meanwhile, and gear reads 0 for those 64 cycles. Loss of lock is disarmed at the step and armed again only when a window passes in the tracking gear. If that has not happened within the acquisition timeout after the repeated shift, lock is treated as lost (lol, restart), so a band step that lands badly cannot leave lock high and unwatched.
+
+### Cold-start timing
+
+The times below are from reset release at ctrl's reset values, taken from tb/ctrl_tb.sv's cold-start case. Its loop is the bench's own noiseless reference-edge model with a linear DCO table (4.0 GHz at band 31, 36.3 LSB), not the loop model or a transistor run.
+
+| Step | Reference cycles | Time |
+|---|---|---|
+| start-up waits | 256 | 2.0 µs |
+| band search, 6 × (32 settle + 4 + 512 count + 1) | 3294 | 26.4 µs |
+| realignment, first count window, gear shift, lock in tracking | 776 | 6.2 µs |
+| total | 4326 | 34.6 µs |
+
+The gear shift comes at the first passing lock window after the first count window has ended, 518 cycles after the loop entry, and lock one window later. Before the search and count-window changes above, the same case ended the search on band 30, stepped the band after 128 cycles at the clamp and waited for a whole 2048-cycle count before the gear shift, and locked at 49.0 µs.
 
 ## Preset mode
 
@@ -57,8 +78,8 @@ Writes take effect on the rising edge with reg_we high. reg_rdata is combination
 | 0x4 | [4:0] trk_int | 1 | tracking integral gain in 1/64 LSB a cycle |
 | 0x5 | [7:0] lock_window | 128 | lock window W in cycles, 0 means 256 |
 | 0x6 | [7:0] lock_threshold | 16 | sign changes a window needs |
-| 0x7 | [7:0] run_limit | 16 | loss-of-lock run in units of 16 cycles, 0 disables |
-| 0x8 | [3:0] check_log2 | 11 | lock and loss-of-lock count window, log2 of cycles |
+| 0x7 | [7:0] run_limit | 16 | loss-of-lock run in units of 16 cycles, 0 disables, writes of 1 to 15 store 16 |
+| 0x8 | [3:0] check_log2 | 11 | lock and loss-of-lock count window, log2 of cycles (the first window after a restart is at most the search window) |
 | 0x8 | [7:4] search_log2 | 9 | band-search count window, log2 of cycles |
 | 0x9 | [6:0] band_step | 34 | integrator jump at a band step in LSB |
 | 0xA | [7:0] clamp_wait | 128 | cycles at a clamp before a band step |
@@ -66,9 +87,25 @@ Writes take effect on the rising edge with reg_we high. reg_rdata is combination
 | 0xC | status, read only | 0x00 | [0] lock, [1] lol, [2] cal_fail, [3] gear, [6:4] state |
 | 0xD | band, read only | 32 | current band |
 | 0xE | fine, read only | 0x20 | [6:0] integer part of the integrator, [7] half |
-| 0xF | unused | 0x00 | reads 0 |
+| 0xF | [7:0] track_threshold | 2 | sign changes a window needs in the tracking gear |
 
-Both count-window fields read as 11 when written above 11. A preset run can write the lock window alone (0x05 gives 32 cycles), because the search window is not used there. The state field reads 0 start-up, 1 settle, 2 count, 3 realign, 4 loop and 5 failed.
+Both count-window fields read as 11 when written above 11. The run limit has a floor of 256 cycles, because the runs of equal decisions that follow a gear shift can approach that length. A write below the floor is stored as the floor and reads back as such. A preset run can write the lock window alone (0x05 gives 32 cycles), because the search window is not used there. The state field reads 0 start-up, 1 settle, 2 count, 3 realign, 4 loop and 5 failed.
+
+## Verification
+
+We check ctrl in two Icarus benches. tb/ctrl_tb.sv closes the loop around its own linear reference-edge model, and in its open-loop cases it drives early and fdiv itself and predicts the integrator, thermometer, half and prop at every edge. tb/logic_tb.sv closes the loops around the loop model (model/doglock_model.sv) with the hand-written typical parameters, and tb/logic.sh runs it beside the reset test as the sign-off bench logic, which prints failures, cases and reset_unknowns.
+
+| logic_tb case | Checked |
+|---|---|
+| cold start | enables at 0, 64 and 128 cycles, lock on the band that holds 4.0 GHz within 100 µs, 2000 cycles held |
+| loss of lock and relock | lol after a 3 MHz step (run limit) and a 40 MHz step (count), relock with lol held, lol cleared by a write |
+| reference above and below every band | cal_fail at band 0 and 63 within 100 µs, no lock before it, codes held and lock low for 500 cycles |
+| fine-code saturation | preset one band off with its lock code beyond the range, exactly one band step, lock |
+| register access | reset values, read back, read-only fields, the run-limit floor |
+| reset in mid-acquisition | every output at its reset value as soon as rst_n falls, then a whole cold start |
+| early at 0.05 ns and 1.0 ns | lock from a preset start |
+
+Every held lock also checks that each integrator step in tracking is set by the decision of exactly two edges before, and that the detector error stays within 20 ps. `make mutants` applies each mutant in tests/faults to a copy of the tree, runs ctrl_tb there and lists every mutant as caught or missed.
 
 ## Cosimulation
 
@@ -82,7 +119,7 @@ bench/ctrl_cosim.sv places ctrl in ngspice's d_cosim through Icarus. It takes di
 | 7, 6, 5, 4 | div_rstn, bias_en, dco_en, div_en |
 | 3, 2, 1, 0 | lock, lol, cal_fail, gear |
 
-When rst_n rises the wrapper applies regwrites.hex from the run folder. Each line holds one word {address padded to 8 bits, data}, and an address of FF ends the list. The writes run on an internal 50 ps clock with one more edge after the last write, and the clock is then handed to clk_ref while both are low. With rst_n released at 50 ps, six writes end by about 0.4 ns, so the codes sit at their presets well before the first reference edge at 2 ns. The wrapper gives ctrl its own falling edge of reset at 1 ps, because the shim sets din before the processes wait on it. Note that d_cosim (delay) and adc_bridge (rise_delay, fall_delay) default to 1 ns of delay, so the deck must set them.
+When rst_n rises the wrapper applies regwrites.hex from the run folder. Each line holds one word {address padded to 8 bits, data}, and an address of FF ends the list. The writes run on an internal clock of 2 ps period with one more edge after the last write, and the clock is then handed to clk_ref while both are low. Seven writes end within 20 ps of reset release, so the codes sit at their presets well before the first reference edge at 2 ns. The filter then holds for the first two reference edges, as after any entry to the loop. The wrapper gives ctrl its own falling edge of reset at 1 ps, because the shim sets din before the processes wait on it. Note that d_cosim (delay) and adc_bridge (rise_delay, fall_delay) default to 1 ns of delay, so the deck must set them.
 
 ctrl_log.txt has one line per rising edge of clk_ref after the writes:
 

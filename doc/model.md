@@ -1,0 +1,207 @@
+# Loop model
+
+The model (model/doglock_model.sv) is the doglock loop at the level of reference edges, with real
+arithmetic around the ctrl RTL itself. It runs in Icarus (`iverilog -g2012`, `vvp`). The
+reference, the DCO, the dividers and the detector are written as their equations, and ctrl closes
+the loop exactly as it does on silicon, through early, fdiv and its code outputs. The model reads
+its parameters from a params.txt, which the model bench writes from the block simulations of a
+corner. tests/cases/model_params_typical.txt is a hand-written stand-in for the typical corner.
+
+## Equations
+
+**Reference.** ref_in is a 125 MHz square wave (ref_hz) and clk_ref follows it after ref_delay_s.
+Both ctrl and the detector run on clk_ref, so ref_delay_s moves only the time stamps and nothing
+in the loop.
+
+**DCO.** Every code is a capacitance code, so a high line lowers the frequency. The band frequency
+F(b) is linear between the listed bands, and
+
+    f(b, n, h, p) = F(b) + (F(b) / dco_fine_ref_hz)^3 (n dco_fine_hz + h dco_half_hz + p dco_prop_hz)
+
+where n is the number of high thermometer lines and h, p are the half and prop lines. The
+unit steps scale with f^3 because df/dC does at a fixed inductance. The codes are read just after
+each clk_ref rising edge, and the frequency settles to the new value with a first-order response,
+
+    f(s) = f1 + (f0 - f1) exp(-s / dco_settle_s)
+    phi(s) = phi0 + f1 s + (f0 - f1) dco_settle_s (1 - exp(-s / dco_settle_s))
+
+so the phase phi (DCO cycles) is exact between code changes. The DCO runs while bias_en and dco_en
+are both high and starts at once at its frequency. Its analog start-up is not modelled, because
+ctrl's own waits (64 cycles to dco_en, 128 to div_en) cover it.
+
+**Dividers.** The divider is a delay. Its own phase is chi = phi - origin, and fdiv at the
+detector rises div_delay_s after chi passes a multiple of 32 (divide) and falls at the odd
+multiples of 16. The same fdiv feeds ctrl's counter. While div_rstn is low the TSPC stages hold
+fdiv low, and the first div2 edge after release (the next even DCO cycle) sets them, so fdiv rises
+on it. A divider that starts from div_en alone starts in an arbitrary state, which the case sets
+(start_error_s, below).
+
+**Detector.** At each clk_ref rising edge the model takes the error e = t(fdiv rising at the
+detector) - t(clk_ref rising), the nearer of the last and the next fdiv edge. The decision is
+
+    early = (e + n - bbpd_offset_s < 0),   n ~ N(0, bbpd_sigma_s^2 + refbuf_sigma_s^2)
+
+and inside |e + n - bbpd_offset_s| < bbpd_window_s it is a fair coin. Both random streams are
+seeded. early settles early_delay_s (0.3 ns) after the edge, as the StrongARM's output does, and
+ctrl takes it on the falling edge. A divider that is stopped or starts on that edge gives early = 0,
+as a low fdiv does.
+
+## Parameters
+
+The parameter file holds one `name value` a line in SI units, with `#` comments. A missing,
+unknown, repeated or garbled entry stops both the model and model/run.py.
+
+| Name | Meaning |
+|---|---|
+| ref_hz, divide | reference frequency, DCO cycles a fdiv cycle |
+| dco_band B F | frequency of band B with every fine, half and prop line low; at least 4 bands, 0 and 63 among them |
+| dco_fine_hz, dco_half_hz, dco_prop_hz | change for one high unit (negative), measured at dco_fine_ref_hz |
+| dco_settle_s | time constant of the frequency after a code change |
+| div_delay_s, ref_delay_s | DCO phase to fdiv at the detector, ref_in to clk_ref |
+| bbpd_offset_s, bbpd_sigma_s, bbpd_window_s | detector switching point, rms timing noise, resolving window |
+| refbuf_sigma_s | reference buffer rms timing noise at the detector, optional (0) |
+
+## Interface
+
+doglock_model holds ctrl and the models. A testbench drives reset and the register port, and reads
+the codes and status at the ports.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| rst_n | in | ctrl's asynchronous reset; it must fall once after time 0, because the fdiv counter sees only its edge |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write, taken on the rising edge of clk_ref |
+| reg_rdata[7:0] | out | register read, combinational |
+| clk_ref | out | the reference at the detector and ctrl |
+| early, fdiv | out | detector decision, divided clock |
+| band[5:0], fine[63:0], half, prop | out | DCO codes |
+| bias_en, dco_en, div_en, div_rstn | out | start-up and realignment |
+| lock, lol, cal_fail, gear | out | status |
+
+The case is chosen by plusargs, and a testbench may also write the variables below through the
+hierarchy. A write takes effect at the next clk_ref edge.
+
+| Plusarg or variable | Default | Meaning |
+|---|---|---|
+| +params=PATH | params.txt | parameter file |
+| +seed=N (noise_seed) | 1 | seed of the detector noise and of the window's coin |
+| +noiseless (noiseless) | off | no detector noise and no random decisions |
+| +early_delay_s=S (early_delay_s) | 0.3 ns | early after the clk_ref edge |
+| +ref_phase=X | 0 | reference phase, in periods, against the divider when it starts |
+| +start_error_s=S (start_error_s) | from ref_phase | error at the first decision after a divider start; overrides ref_phase |
+| +lock_band=B +lock_code=C | none | moves the table so that 4.0 GHz falls at fine code C (LSB) in band B |
+| +dco_offset_hz=F (dco_offset_hz) | 0 | added to every band |
+
+Every analog start in the model follows ctrl's edges, so the phase of the reference at reset
+release matters only through the state in which the divider starts, and ref_phase sets that
+state.
+
+| Observable | Meaning |
+|---|---|
+| cycle, edge_s | clk_ref rising edges so far, time of the last |
+| error_s, error_valid | noiseless detector error of the last edge |
+| noise_s, decision | detector noise and decision of the last edge |
+| frequency_hz | DCO frequency that the present codes settle to |
+| deviation_s | DCO phase less its ideal, in time (t - phi / (32 ref_hz)), at the last edge |
+| deviation_peak_s | the same at its extreme inside the cycle that just ended |
+| updated | event, after the model has taken the codes of an edge |
+
+## Runner
+
+model/doglock_run.sv runs one case. It releases reset at 20.1 ns, applies the register writes of
+`+writes=FILE` (the format of regwrites.hex, one a cycle on falling edges of clk_ref) and, with
+`+mode=preset +preset_band=B +preset_halves=H`, the presets and a go in preset mode after them.
+Without writes ctrl starts from its reset values in normal mode. The run ends after `+cycles=N`
+reference cycles from release, or once lock has been high in the tracking gear for `+hold=M`
+edges. It prints a progress line every 2048 cycles and writes `+log=PATH` with one line a
+reference cycle after release:
+
+| Column | Content |
+|---|---|
+| cycle, time_ps | edge count from release, edge time |
+| early | detector decision at this edge |
+| error_ps, noise_ps | noiseless detector error and detector noise (nan while the divider is stopped) |
+| deviation_ps, deviation_peak_ps | DCO phase deviation in time at the edge and at its extreme in the cycle |
+| frequency_hz | DCO frequency of the codes of this edge |
+| integ, thermometer, half, prop | integrator (1/64 LSB) and fine code after this edge |
+| gear, lock, lol, cal_fail, band, state | status after this edge |
+
+The log starts with `# release_ps` and ends with `# end cycle N lock_cycle L cal_fail F`, and
+model/run.py rejects a log without either.
+
+## Figures
+
+`python3 model/run.py PARAMS --out DIR` builds the model once and runs its cases, two vvp
+processes at a time, each in its own folder under DIR.
+
+- **dj_pp_ps.** The table is moved so that 4.0 GHz falls at 24 evenly spaced positions from fine
+  code n to n + 1 in the band whose lock code is nearest mid-range. Each noiseless run starts in
+  preset mode at the nearest half LSB, 20 ps late, with the loop bench's registers, and runs until
+  lock has been held in the tracking gear for 1024 cycles. The output's edges sit on every second
+  DCO cycle, so their deviation from the ideal grid is the DCO phase deviation in time. Its peak
+  to peak over the last 768 cycles, taken at each edge and at the extreme inside each cycle, is
+  the position's figure, and the worst position is reported. A run that does not hold lock stops
+  the script.
+- **lock_time_us.** Sixteen cold starts in normal mode with ctrl's reset values, reference phases
+  k/16 and seeds k + 1, with the noise of the parameter file. The figure is the worst time from
+  reset release to the first edge with lock high (lock is only asserted in the tracking gear). A
+  run that has not locked after 25000 cycles counts as 200 µs and is counted in
+  lock_unlocked_runs.
+- **bw_acq_mhz, bw_trk_mhz.** Seeded noisy runs hold each gear in its steady state at 4
+  positions of 4.0 GHz between the same two codes: the acquisition gear with a lock threshold that
+  no window can reach and no timeout, the tracking gear for 2048 cycles after lock. sigma is the
+  rms of e + n about the offset over the last 1024 cycles. It follows the limit cycle, which
+  moves with the position, so the position with the highest bandwidth is reported. With the
+  decision of edge n on the code at edge n + 2 the open loop is
+
+      L(z) = sqrt(2/pi)/sigma * z^-2 (Kp + Ki / (1 - z^-1)) * T / (f0 (z - 1))
+
+  with T = 1/ref_hz and f0 = 4.0 GHz. From ctrl's reset values, the acquisition gear has
+  Kp = 4 fine LSB through the thermometer and Ki = 1/4 LSB a cycle, and the tracking gear has
+  Kp = half the prop unit (it is on for early and off for late) and Ki = 1/64 LSB a cycle, each
+  unit scaled to 4.0 GHz. The figure is the unity-gain frequency of L. The -3 dB frequency and
+  the peaking of L / (1 + L) are printed beside it and gate nothing.
+- **step_response(params, folder, band, halves, start_error_s, cycles).** A noiseless preset start
+  with the loop bench's registers (lock window 32, threshold 4, tracking threshold 1, a 32-cycle
+  check window) returns the detector error of each cycle from the first decision on, for the
+  comparison with the whole transistor run.
+
+The loop's latency and gain are checked against the limit-cycle case of the design review: a
+proportional loop with 0.53 a cycle and two cycles of latency crosses unity at 10.67 MHz with 13.2°
+of phase margin and peaks by 17.3 dB with its -3 dB point at 19.7 MHz (tests/test_model.py).
+
+## Results at typical
+
+These figures are from the model with the hand-written parameters of
+tests/cases/model_params_typical.txt, not from block simulations. Its detector noise is the
+0.3 ps budget, and its settle time and delays are estimates.
+
+The run was `python3 model/run.py tests/cases/model_params_typical.txt --out DIR`, which took
+1.2 CPU minutes of vvp in all.
+
+| Figure | Value | Limit of the specification |
+|---|---|---|
+| dj_pp_ps | 1.89 ps, the worst of 24 positions from fine code 25 to 26 in band 37 (best 1.11 ps) | at most 3 ps |
+| lock_time_us | 33.9 µs, the worst of 16 phases (13 of them at 32.6 µs, none unlocked) | at most 100 µs |
+| bw_acq_mhz | 10.5 MHz (sigma 3.42 ps), -3 dB at 19.2 MHz with 20.7 dB of peaking | at most 12.5 MHz |
+| bw_trk_mhz | 5.4 MHz (sigma 0.45 ps), -3 dB at 12.9 MHz with 3.5 dB of peaking | at most 12.5 MHz |
+
+The limit cycle is settled well inside the measured window. In every position the peak to peak
+of the last 384 cycles is within 0.05 ps of the 384 before, apart from one position whose
+quasi-periodic cycle gave 1.22 and 1.62 ps. The first 256 cycles after lock, which the window
+leaves out, reach 6.4 ps while the tracking gear takes over from the acquisition gear's mean.
+
+## Cold start
+
+The search keeps a bit unless the count over 512 cycles falls short of 512, so it ends on the last
+band that still runs at 4.0 GHz or faster at a fine code of 32 LSB. In 13 of the 16 phases that was
+band 37 (lock code 25.5 LSB), and the loop locked 4070 cycles after release. In the other three
+the count at band 37 read one short, the search kept band 36 (lock code 57 LSB), the acquisition
+transient took the integrator to its top clamp, and the band stepped to 37 after 128 cycles there.
+
+A band whose lock code lies beyond the fine range steps much later. With a preset start in band 35
+(`+mode=preset +preset_band=35 +preset_halves=64`, 6.4 MHz fast at the top clamp) and eight start
+errors from -4 to 3 ns, only the start at 0 ns stepped the band on the clamp, at cycle 265. The
+other seven stepped at the 4096-cycle acquisition timeout and locked after 5690 to 5903 cycles,
+because at that error the phase slips a whole reference period every few hundred cycles. Each
+slip reverses the decisions and pulls the integrator off the clamp before 128 cycles have passed
+there, so the clamp wait never completes.
