@@ -63,7 +63,8 @@ module ctrl_sequencer (
   logic        reacq;                 // acquisition gains after a band step in tracking
   logic        armed;                 // loss of lock watched
   logic [1:0]  hold;                  // filter held after entering the loop
-  logic [8:0]  clamp_count;
+  logic [8:0]  clamp_count;           // cycles at the clamp named by clamp_top
+  logic        clamp_top;
   logic [13:0] timeout;
 
   logic [2:0]  state_next;
@@ -74,6 +75,7 @@ module ctrl_sequencer (
   logic        gear_next, lock_next, lol_next, fail_next, reacq_next, armed_next;
   logic [1:0]  hold_next;
   logic [8:0]  clamp_next;
+  logic        clamp_top_next;
   logic [13:0] timeout_next;
 
   // FREQUENCY CHECKS
@@ -102,7 +104,8 @@ module ctrl_sequencer (
 
   // NEXT STATE
   always_comb begin
-    logic at_clamp, clamp_step, timed_out;
+    logic at_clamp, clamp_same, clamp_step, timed_out;
+    logic [8:0] clamp_run;
     logic begin_search, begin_preset, begin_loop, band_up, band_down, fail;
 
     state_next   = state;
@@ -122,6 +125,7 @@ module ctrl_sequencer (
     hold_next    = hold;
     clamp_next   = clamp_count;
     timeout_next = timeout;
+    clamp_top_next = clamp_top;
 
     filter_load       = 1'b0;
     filter_load_value = MID;
@@ -139,7 +143,9 @@ module ctrl_sequencer (
     fail         = 1'b0;
 
     at_clamp   = at_top || at_bottom;
-    clamp_step = at_clamp && clamp_count + 9'd1 >= {1'b0, clamp_wait};
+    clamp_same = at_top ? clamp_top : !clamp_top;
+    clamp_run  = (at_clamp && clamp_same) ? clamp_count : 9'd0;
+    clamp_step = at_clamp && clamp_run + 9'd1 >= {1'b0, clamp_wait};
     timed_out  = !armed && !reacq && acq_timeout != 8'd0 && timeout + 14'd1 >= {acq_timeout, 6'b0};
 
     if (go) begin
@@ -207,8 +213,19 @@ module ctrl_sequencer (
 
         LOOP: begin
           hold_next    = hold == 2'd0 ? 2'd0 : hold - 2'd1;
-          clamp_next   = at_clamp ? (clamp_count == 9'h1FF ? clamp_count : clamp_count + 9'd1) : 9'd0;
           timeout_next = (!armed && !reacq) ? timeout + 14'd1 : 14'd0;
+
+          // CLAMP COUNT
+          // A band whose lock code lies beyond the fine range makes the loop slip cycles, and
+          // each slip pulls the integrator off the clamp for a few hundred cycles. The count
+          // therefore holds while the integrator is off the clamp and clears only on a passing
+          // lock window, at the other clamp, a band step or a loop entry.
+          if (at_clamp) begin
+            clamp_next     = clamp_run == 9'h1FF ? clamp_run : clamp_run + 9'd1;
+            clamp_top_next = at_top;
+          end else if (window_done && window_pass) begin
+            clamp_next = 9'd0;
+          end
 
           // After a band step in tracking lock stays high but is not watched until a window
           // passes again, and a lock that does not come back within the timeout is lost.
@@ -343,6 +360,7 @@ module ctrl_sequencer (
       armed       <= 1'b0;
       hold        <= 2'd0;
       clamp_count <= 9'd0;
+      clamp_top   <= 1'b0;
       timeout     <= 14'd0;
     end else begin
       state       <= state_next;
@@ -361,6 +379,7 @@ module ctrl_sequencer (
       armed       <= armed_next;
       hold        <= hold_next;
       clamp_count <= clamp_next;
+      clamp_top   <= clamp_top_next;
       timeout     <= timeout_next;
     end
   end

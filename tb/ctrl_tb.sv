@@ -783,6 +783,91 @@ module ctrl_tb;
     open_end();
   endtask
 
+  // cycles with the integrator seen at each clamp, while the band stays
+  integer top_seen, bottom_seen;
+
+  task automatic slip_step(input bit decision);
+    logic [5:0] band_then;
+    band_then = band;
+    step(decision);
+    if (band == band_then && ref_integ == 4096)
+      top_seen++;
+    if (band == band_then && ref_integ == 0)
+      bottom_seen++;
+  endtask
+
+  task automatic slip_steps(input integer count, input bit decision);
+    repeat (count)
+      slip_step(decision);
+  endtask
+
+  // decisions toward the top clamp until the integrator has been seen there times in all,
+  // or until the band moves
+  task automatic press_top(input integer times);
+    logic [5:0] band_then;
+    band_then = band;
+    while (top_seen < times && band == band_then)
+      slip_step(1'b1);
+  endtask
+
+  // Clamp stays of a slipping loop, cut short by excursions of 100 cycles. The clamp count
+  // holds across them, restarts after a passing lock window and at the other clamp, and the
+  // band steps on the 128th cycle at one clamp. fdiv runs 34 periods to 32 of the reference,
+  // so no count is within one of its window and no window shifts the gear. The timeout is off.
+  task automatic case_clamp_slips();
+    $display("case band step under cycle slips");
+    cases++;
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, 8'd16);
+    write_reg(4'h6, 8'd4);
+    write_reg(4'hB, 8'd0);
+    #1234 bench_fdiv = 1'b1;
+    open_start(6'd31, 8'd124, 2.0);
+
+    // held across excursions
+    top_seen = 0;
+    press_top(50);
+    slip_steps(100, 1'b0);
+    press_top(100);
+    slip_steps(100, 1'b0);
+    press_top(128);
+    check(band == 6'd31 && top_seen == 128,
+          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp in three stays", band, top_seen));
+    step(1'b1);
+    check(band == 6'd32, $sformatf("clamp slips: band %0d on the 128th cycle at the top clamp", band));
+
+    // cleared by a passing window
+    top_seen = 0;
+    press_top(100);
+    slip_steps(100, 1'b0);
+    steps(48, 1, 1'b1);
+    top_seen = 0;
+    press_top(50);
+    slip_steps(100, 1'b0);
+    press_top(100);
+    slip_steps(100, 1'b0);
+    press_top(128);
+    check(band == 6'd32 && top_seen == 128,
+          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp since a passing window", band, top_seen));
+    step(1'b1);
+    check(band == 6'd33, $sformatf("clamp slips: band %0d after a passing window and 128 more cycles", band));
+
+    // restarted at the other clamp
+    top_seen = 0;
+    bottom_seen = 0;
+    press_top(100);
+    while (bottom_seen < 5 && band == 6'd33)
+      slip_step(1'b0);
+    top_seen = 0;
+    press_top(128);
+    check(band == 6'd33 && bottom_seen >= 5 && bottom_seen < 10 && top_seen == 128,
+          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp since the bottom one", band, top_seen));
+    step(1'b1);
+    check(band == 6'd34, $sformatf("clamp slips: band %0d after the bottom clamp and 128 cycles at the top", band));
+    open_end();
+  endtask
+
   // After a band step in tracking lock stays high and is not watched until a window passes
   // again. With a short timeout a lock that does not come back is lost.
   task automatic case_tracking_rearm(input bit relock, input string name);
@@ -860,6 +945,8 @@ module ctrl_tb;
       case_clamp_window();
     if (only == "all" || only == "jump")
       case_open_band_step();
+    if (only == "all" || only == "slips")
+      case_clamp_slips();
     if (only == "all" || only == "rearm") begin
       case_tracking_rearm(1'b1, "band step in tracking, lock declared again");
       case_tracking_rearm(1'b0, "band step in tracking, lock not restored");

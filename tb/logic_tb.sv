@@ -261,6 +261,54 @@ module logic_tb;
     restore_model();
   endtask
 
+  // The stand-in table puts band 35 about 5 MHz fast at the top clamp, so the loop slips a
+  // cycle every few hundred cycles and each slip pulls the integrator off the clamp. Over
+  // start errors across the whole reference period the band must still step from the clamp,
+  // before the acquisition timeout, and only upward to bands 36 (lock code 57 LSB) and 37.
+  task automatic case_saturation_slips();
+    integer t, first_step, steps, down_steps, worst;
+    logic [5:0] last_band;
+    $display("case fine-code saturation under cycle slips");
+    cases++;
+    worst = 0;
+    for (int k = -4; k < 4; k++) begin
+      restore_model();
+      reset_ctrl();
+      u_model.start_error_s = k * 1.0e-9;
+      write_reg(4'h1, 8'd35);
+      write_reg(4'h2, 8'd64);
+      write_reg(4'h0, 8'h03);
+      first_step = -1;
+      steps = 0;
+      down_steps = 0;
+      last_band = 6'd35;
+      t = -1;
+      for (int i = 0; i < LIMIT_CYCLES && t < 0; i++) begin
+        @(posedge clk_ref);
+        #1;
+        if (band != last_band) begin
+          if (first_step < 0) first_step = i + 1;
+          if (band < last_band) down_steps++;
+          steps++;
+          last_band = band;
+        end
+        if (lock) t = i + 1;
+      end
+      $display("saturation, start error %0d ns: first band step after %0d cycles, lock after %0d on band %0d, %0d band steps",
+               k, first_step, t, band, steps);
+      check(first_step > 0 && first_step < 4096,
+            $sformatf("saturation at %0d ns: first band step after %0d cycles, not from the clamp", k, first_step));
+      check(t > 0 && (band == 6'd36 || band == 6'd37) && down_steps == 0 && !cal_fail,
+            $sformatf("saturation at %0d ns: lock on band %0d with %0d steps down", k, band, down_steps));
+      if (t > worst) worst = t;
+      if (t > 0)
+        hold_lock(500, $sformatf("saturation at %0d ns", k));
+    end
+    $display("saturation under cycle slips: worst lock after %0d cycles", worst);
+    u_model.start_error_s = 0.0;
+    restore_model();
+  endtask
+
   task automatic case_registers();
     logic [7:0]  data;
     logic [95:0] written, mask, defaults;
@@ -364,6 +412,8 @@ module logic_tb;
       case_outside(484.0e6, 6'd63, "reference below every band");
     if (only == "all" || only == "saturation")
       case_saturation();
+    if (only == "all" || only == "slips")
+      case_saturation_slips();
     if (only == "all" || only == "registers")
       case_registers();
     if (only == "all" || only == "reset")

@@ -1,5 +1,5 @@
 # MUTANTS OF THE LOGIC
-# A listed run outside the sign-off rows, about seven minutes on one core.
+# A listed run outside the sign-off rows, about ten minutes.
 .PHONY: mutants
 
 mutants:

@@ -39,10 +39,21 @@ In reset every enable is low, div_rstn is high, the band is 32 and the fine code
 
 One count over 512 cycles is 7.8 MHz at the DCO, about one band step. Keeping the bit only on a count above 512 would end the search on a band at least a count fast at 32 LSB, whose lock code lies between 32 and 95 LSB, so the cold start would usually need a band step. Keeping it on a count of 512 or more puts the lock code between about 1 and 63 LSB.
 
-- A band is stepped when the integrator has sat at a clamp for 128 cycles. At the top clamp the band goes up (more capacitance) and the integrator moves down by the band step (34 LSB), and the other way at the bottom clamp.
+- A band is stepped when the integrator has been at one clamp for 128 cycles, which need not be consecutive (see below). At the top clamp the band goes up (more capacitance) and the integrator moves down by the band step (34 LSB), and the other way at the bottom clamp.
 - If acquisition has not locked after 4096 cycles, the band steps toward the sign of the last count error, or nothing happens when that error is within one.
 - A step that would leave band 0 or 63 asserts cal_fail. The logic then holds every code and keeps lock low until the next go or reset, so a reference outside every band ends in cal_fail rather than a false lock.
 - A band step in the tracking gear runs 64 cycles with the acquisition gains and then repeats the gear shift with its averaging. lock stays asserted meanwhile, and gear reads 0 for those 64 cycles. Loss of lock is disarmed at the step and armed again only when a window passes in the tracking gear. If that has not happened within the acquisition timeout after the repeated shift, lock is treated as lost (lol, restart), so a band step that lands badly cannot leave lock high and unwatched.
+
+### Band step under cycle slips
+
+When the lock code lies beyond the fine range, the DCO is still off frequency at the clamp, and the phase error grows there until the loop slips a reference cycle. The slip reverses the decisions, and the integrator leaves the clamp for an excursion of about 340 cycles before it comes back. With the stand-in table of the loop model and a preset start in band 35 (5.3 MHz fast at the top clamp), the integrator stayed at the clamp for 56 to 62 cycles between slips. A count that cleared whenever the integrator left the clamp therefore never reached 128, and 7 of 8 start errors from -4 to 3 ns stepped the band only at the 4096-cycle acquisition timeout.
+
+The clamp count now holds while the integrator is away from the clamp. It clears when a lock window passes, and it restarts when the integrator reaches the other clamp, at a band step and at every entry to the loop. A passing window needs the decisions to change sign often with the integrator off both clamps, which a slipping loop never shows, while a loop that has settled near the end of the range passes windows between its touches of the clamp, so those touches do not add up to a step. We kept the other two candidates out for these reasons:
+
+- A shorter acquisition timeout steps by the sign of the fdiv count. A loop that slips once in about 400 cycles reads only one or two counts off over the first 512-cycle window, which is within the tolerance or just beyond it, and the timeout must also leave room for the transient of a start that needs no band step.
+- The integrator's mean over a slip period sat near 46 LSB in the band 35 runs, a value that a band holding its lock code also reaches, so the mean cannot tell the two cases apart.
+
+In the loop model's bench (logic_tb, fine-code saturation under cycle slips) every start error from -4 to 3 ns now steps the band from the clamp, the first step after 261 to 2496 cycles, and locks after 2011 to 4295 cycles. Before the change the same case locked after 5686 to 5899 cycles in the seven starts that waited for the timeout. Every start there steps twice, from band 35 to 36 and then to 37. The first step lands the integrator at 30 LSB while band 36 holds 4.0 GHz at 57 LSB, and the acquisition transient overshoots into the top clamp for 128 cycles, as in the cold starts whose search ends on band 36. Both bands hold the lock code, so this costs time only.
 
 ### Cold-start timing
 
@@ -82,7 +93,7 @@ Writes take effect on the rising edge with reg_we high. reg_rdata is combination
 | 0x8 | [3:0] check_log2 | 11 | lock and loss-of-lock count window, log2 of cycles (the first window after a restart is at most the search window) |
 | 0x8 | [7:4] search_log2 | 9 | band-search count window, log2 of cycles |
 | 0x9 | [6:0] band_step | 34 | integrator jump at a band step in LSB |
-| 0xA | [7:0] clamp_wait | 128 | cycles at a clamp before a band step |
+| 0xA | [7:0] clamp_wait | 128 | cycles at one clamp before a band step, counted since the last passing lock window |
 | 0xB | [7:0] acq_timeout | 64 | acquisition timeout in units of 64 cycles, 0 disables |
 | 0xC | status, read only | 0x00 | [0] lock, [1] lol, [2] cal_fail, [3] gear, [6:4] state |
 | 0xD | band, read only | 32 | current band |
@@ -101,9 +112,12 @@ We check ctrl in two Icarus benches. tb/ctrl_tb.sv closes the loop around its ow
 | loss of lock and relock | lol after a 3 MHz step (run limit) and a 40 MHz step (count), relock with lol held, lol cleared by a write |
 | reference above and below every band | cal_fail at band 0 and 63 within 100 µs, no lock before it, codes held and lock low for 500 cycles |
 | fine-code saturation | preset one band off with its lock code beyond the range, exactly one band step, lock |
+| fine-code saturation under cycle slips | preset in band 35 (lock code about 20 LSB beyond the range) at start errors -4 to 3 ns, first band step from the clamp before the acquisition timeout, steps only upward, lock on band 36 or 37 within 100 µs, 500 cycles held |
 | register access | reset values, read back, read-only fields, the run-limit floor |
 | reset in mid-acquisition | every output at its reset value as soon as rst_n falls, then a whole cold start |
 | early at 0.05 ns and 1.0 ns | lock from a preset start |
+
+ctrl_tb's open-loop case for band steps under cycle slips drives stays at the top clamp between excursions of 100 cycles. It checks that the band steps on exactly the 128th cycle at the clamp, that a passing lock window clears the count and that a visit to the bottom clamp restarts it.
 
 Every held lock also checks that each integrator step in tracking is set by the decision of exactly two edges before, and that the detector error stays within 20 ps. `make mutants` applies each mutant in tests/faults to a copy of the tree, runs ctrl_tb there and lists every mutant as caught or missed.
 

@@ -175,33 +175,57 @@ These figures are from the model with the hand-written parameters of
 tests/cases/model_params_typical.txt, not from block simulations. Its detector noise is the
 0.3 ps budget, and its settle time and delays are estimates.
 
-The run was `python3 model/run.py tests/cases/model_params_typical.txt --out DIR`, which took
-1.2 CPU minutes of vvp in all.
+The run was `python3 model/run.py tests/cases/model_params_typical.txt --out DIR` on ctrl with
+the clamp count that holds across cycle slips (see the ctrl note, Band step under cycle slips).
+It took 1.36 CPU minutes of vvp in all. The same run on ctrl before that change gave the same
+figures to the last digit, because the only band steps of these cold starts come from one unbroken
+stay of 128 cycles at the clamp, which both rules count alike.
 
 | Figure | Value | Limit of the specification |
 |---|---|---|
 | dj_pp_ps | 1.89 ps, the worst of 24 positions from fine code 25 to 26 in band 37 (best 1.11 ps) | at most 3 ps |
-| lock_time_us | 33.9 µs, the worst of 16 phases (13 of them at 32.6 µs, none unlocked) | at most 100 µs |
+| lock_time_us | 37.0 µs, the worst of 16 phases (13 of them at 34.6 µs, none unlocked) | at most 100 µs |
 | bw_acq_mhz | 10.5 MHz (sigma 3.42 ps), -3 dB at 19.2 MHz with 20.7 dB of peaking | at most 12.5 MHz |
-| bw_trk_mhz | 5.4 MHz (sigma 0.45 ps), -3 dB at 12.9 MHz with 3.5 dB of peaking | at most 12.5 MHz |
+| bw_trk_mhz | 5.8 MHz (sigma 0.42 ps), -3 dB at 13.7 MHz with 4.2 dB of peaking | at most 12.5 MHz |
 
 The limit cycle is settled well inside the measured window. In every position the peak to peak
-of the last 384 cycles is within 0.05 ps of the 384 before, apart from one position whose
-quasi-periodic cycle gave 1.22 and 1.62 ps. The first 256 cycles after lock, which the window
-leaves out, reach 6.4 ps while the tracking gear takes over from the acquisition gear's mean.
+of the last 384 cycles is within 0.05 ps of the 384 before, apart from two positions whose
+quasi-periodic cycles gave 1.22 against 1.62 ps and 1.57 against 1.73 ps. The first 256 cycles
+after lock, which the window leaves out, reach at most 2.1 ps.
 
 ## Cold start
 
 The search keeps a bit unless the count over 512 cycles falls short of 512, so it ends on the last
-band that still runs at 4.0 GHz or faster at a fine code of 32 LSB. In 13 of the 16 phases that was
-band 37 (lock code 25.5 LSB), and the loop locked 4070 cycles after release. In the other three
-the count at band 37 read one short, the search kept band 36 (lock code 57 LSB), the acquisition
-transient took the integrator to its top clamp, and the band stepped to 37 after 128 cycles there.
+band that still runs at 4.0 GHz or faster at a fine code of 32 LSB. Every search ends 3550 cycles
+after release, and the loop starts four cycles later from the realigned divider.
 
-A band whose lock code lies beyond the fine range steps much later. With a preset start in band 35
-(`+mode=preset +preset_band=35 +preset_halves=64`, 6.4 MHz fast at the top clamp) and eight start
-errors from -4 to 3 ns, only the start at 0 ns stepped the band on the clamp, at cycle 265. The
-other seven stepped at the 4096-cycle acquisition timeout and locked after 5690 to 5903 cycles,
-because at that error the phase slips a whole reference period every few hundred cycles. Each
-slip reverses the decisions and pulls the integrator off the clamp before 128 cycles have passed
-there, so the clamp wait never completes.
+| Phases | Band after the search | Band steps | Gear shift | Lock |
+|---|---|---|---|---|
+| 13 of 16 | 37 (lock code 25.5 LSB) | none | cycle 4197 | cycle 4326 (34.6 µs) |
+| k = 10, 11, 12 | 36 (lock code 56.6 LSB) | to 37 at cycle 3856 | cycle 4497 | cycle 4626 (37.0 µs) |
+
+At a fine code of 32 LSB band 37 runs about 1.7 MHz slow, a fifth of a count over 512 cycles, so
+its count reads 511 or 512 with the phase. Where it read 511 the search kept band 36. The
+acquisition transient from 32 LSB toward 56.6 LSB overshoots into the top clamp, and the band
+steps to 37 after 128 cycles there. Both bands hold 4.0 GHz, so the step costs 300 cycles only.
+
+## Saturation under cycle slips
+
+A band whose lock code lies beyond the fine range keeps the DCO off frequency at the clamp, so
+the loop slips a reference period every few hundred cycles. Each slip reverses the decisions and
+pulls the integrator off the clamp for about 340 cycles. We ran a preset start in band 35 (lock
+code 83 LSB, 5.3 MHz fast at the top clamp) with eight start errors from -4 to 3 ns:
+
+    vvp -n doglock_model.vvp +params=tests/cases/model_params_typical.txt +mode=preset \
+        +preset_band=35 +preset_halves=64 +start_error_s=E +hold=1 +cycles=12500
+
+| ctrl | First band step | Lock |
+|---|---|---|
+| clamp count cleared on leaving the clamp | cycle 265 at 0 ns, cycle 4101 (the acquisition timeout) at the other seven | cycle 2015 at 0 ns, cycles 5690 to 5903 at the other seven |
+| clamp count held across slips | cycles 265 to 2500, all from the clamp | cycles 2015 to 4299 |
+
+Between slips the integrator stays 56 to 62 cycles at the clamp, so the count that cleared on
+leaving the clamp never reached 128. The count that holds reaches it within four stays. The
+start error sets how long the loop slips before its first stay and how long that stay is, which
+is why the first step spreads from 265 to 2500 cycles. Every start then steps a second time, from
+band 36 to 37, for the same overshoot as the cold starts that end the search on band 36.
