@@ -3,12 +3,26 @@
 CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-PYTHON ?= python3
 BUILD := build
+SIM := $(BUILD)/sim
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+BLOCKS := bbpd refbuf bias
 
-.PHONY: all rtl synth test logic-reset loop standin offset bench check clean
+# The benches that signoff starts call python3, so the project's environment comes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl synth test loop standin offset bench blocks check clean
 
 all: rtl synth test
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --progress-bar off -r requirements.txt
+	touch $@
 
 # LOGIC
 rtl: $(BUILD)/rtl/ctrl_cosim.vvp $(BUILD)/rtl/ctrl_tb.vvp $(BUILD)/rtl/ctrl_reset_tb.vvp
@@ -32,29 +46,55 @@ $(BUILD)/rtl/ctrl_synth.json: $(wildcard rtl/*.sv)
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert; stat; write_json $@" > $(BUILD)/rtl/synth.log
 
 # TESTS OF OUR OWN SCRIPTS AND LOGIC
-test: rtl
+test: rtl venv
 	cd $(BUILD)/rtl && vvp -n ctrl_reset_tb.vvp
 	cd $(BUILD)/rtl && vvp -n ctrl_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
-# ONE BENCH OR THE LOOP AT ONE CORNER
-loop:
-	signoff sim signoff/doglock.toml loop --corner $(CORNER)
+# ONE BENCH AT ONE CORNER
+# signoff sim keeps a bench's output, stderr too, in its run folder until the bench ends. The
+# recipe follows that log so that the progress lines show while it runs, and prints the verdict
+# of signoff sim after the log.
+define sim
+	rm -rf $(SIM)/$(2)-$(CORNER) $(SIM)/$(2)-$(CORNER).txt
+	mkdir -p $(SIM)
+	signoff sim $(1) $(2) --corner $(CORNER) --out $(SIM)/$(2)-$(CORNER) > $(SIM)/$(2)-$(CORNER).txt 2>&1 & run=$$!; \
+	tail -n +1 -F --pid=$$run $(SIM)/$(2)-$(CORNER)/spec/$(2)/$(CORNER)/$(3) 2>/dev/null; \
+	wait $$run; status=$$?; cat $(SIM)/$(2)-$(CORNER).txt; exit $$status
+endef
 
-standin:
-	signoff sim bench/outside.toml standin --corner $(CORNER)
+loop: venv
+	$(call sim,signoff/doglock.toml,loop,command.log)
 
-offset:
-	signoff sim bench/outside.toml bbpd_offset --corner $(CORNER)
+standin: venv
+	$(call sim,bench/outside.toml,standin,command.log)
 
-bench: 
-	for bench in dco div2 duty; do signoff sim signoff/doglock.toml $$bench --corner $(CORNER) || exit 1; done
+offset: venv
+	$(call sim,bench/outside.toml,bbpd_offset,command.log)
+
+bench: venv
+	$(call sim,signoff/doglock.toml,dco,run.log)
+	$(call sim,signoff/doglock.toml,div2,run.log)
+	$(call sim,signoff/doglock.toml,duty,run.log)
+
+blocks: $(addprefix block-,$(BLOCKS))
+
+block-%:
+	$(call sim,bench/outside.toml,$*,run.log)
 
 # SIGN-OFF
+# Only the loop bench runs for long, so its progress lines are shown while signoff runs.
 check: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config & run=$$!; \
+	  tail -n 0 -F --pid=$$run $(BUILD)/signoff/$$name/spec/loop/typical/command.log 2>/dev/null | grep --line-buffered '^progress'; \
+	  wait $$run || exit 1; \
+	done
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 clean:
 	rm -rf $(BUILD)
+
+-include tests/mutants.mk

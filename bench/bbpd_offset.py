@@ -2,7 +2,6 @@
 """Switching point of the bang-bang detector between its own drivers: clk_ref from the reference
 buffer, fdiv and fdivb from tspc16 clocked through a converter, the phase sweeping slowly."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -24,8 +23,13 @@ CYCLES = 64
 DECISION_WAIT = 3e-9        # early is read this long after the clk_ref edge
 
 
-def deck(run, name, delay, stop, preset=None):
+def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, watch=False, saved=(), start_high=False,
+         extra=()):
+    """clock_hz and clock_delay set the converter input's frequency and start, watch prints
+    progress lines, and saved adds signals to the raw file. With start_high the reference source
+    starts high and its first edge, at delay, falls. extra lines are added to the deck."""
     vdd = run["vdd"]
+    clock_hz = clock_hz or CLOCK_HZ
     lines = [
         f"doglock bbpd offset {name}",
         f".include {run['header']}",
@@ -33,12 +37,13 @@ def deck(run, name, delay, stop, preset=None):
         ".include sg13g2_stdcell.spice",
         f"vdd vdd 0 {vdd}",
         "* reference: 0 to vdd square, 300 ps edges, through 50 ohm",
+        f"vref ref_source 0 pulse({vdd} 0 {delay:.6g} 300p 300p 3.7n 8n)" if start_high else
         f"vref ref_source 0 pulse(0 {vdd} {delay:.6g} 300p 300p 3.7n 8n)",
         "rref ref_source ref_in 50",
         "xrefbuf ref_in clk_ref vdd 0 refbuf",
         "* converter input as div2 drives it",
-        f"vckp qp_source 0 sin({CML_COMMON} {CML_PEAK} {CLOCK_HZ})",
-        f"vckn qn_source 0 sin({CML_COMMON} {-CML_PEAK} {CLOCK_HZ})",
+        f"vckp qp_source 0 sin({CML_COMMON} {CML_PEAK} {clock_hz} {clock_delay:.6g})",
+        f"vckn qn_source 0 sin({CML_COMMON} {-CML_PEAK} {clock_hz} {clock_delay:.6g})",
         f"rckp qp_source qp {CML_OHMS}",
         f"rckn qn_source qn {CML_OHMS}",
         "cqp qp 0 2f         $ wire estimate: div2 to c2c, 20 um",
@@ -66,20 +71,23 @@ def deck(run, name, delay, stop, preset=None):
     # square holds it: its own threshold, read at the operating point, less half the supply.
     if preset is not None:
         lines.append(f".ic v(xrefbuf.a)={preset:.4f}")
-    lines += loop.control(["v(clk_ref)", "v(fdiv)", "v(early)", "v(xrefbuf.a)"], f"{name}.raw")
-    cpu = loop.ngspice(run["dir"], name, "\n".join(lines) + "\n")
+    lines += list(extra)
+    lines += loop.control(["v(clk_ref)", "v(fdiv)", "v(early)", "v(xrefbuf.a)"] + list(saved), f"{name}.raw")
+    cpu = loop.ngspice(run["dir"], name, "\n".join(lines) + "\n", watch=watch, report=progress if watch else None)
     wave = measure.read_raw(run["dir"] / f"{name}.raw")
     reference = measure.crossings(wave["time"], wave["v(clk_ref)"], vdd / 2)
     feedback = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
     return cpu, wave, reference, feedback
 
 
+def progress(folder, name, pid):
+    """Progress line of a sweep, which has no logic log: the CPU time so far."""
+    print(f"progress {name}: {loop.cpu_seconds(pid) / 60:.1f} CPU min", flush=True)
+
+
 def main():
     run = loop.corner()
-    folder = run["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    init = (loop.KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset ngbehavior=hsa\n")
+    loop.spiceinit(run["dir"])
 
     cpu_start, wave, _, _ = deck(run, "start", loop.FIRST_REFERENCE_EDGE, 20e-12)
     preset = float(wave["v(xrefbuf.a)"][0]) - run["vdd"] / 2
@@ -95,7 +103,7 @@ def main():
     starts = feedback[1:] + 3 * period - 3 / loop.REFERENCE_HZ - START_ERROR - lead
     delay = float(starts[starts >= loop.FIRST_REFERENCE_EDGE][0])
     stop = delay + lead + (CYCLES + 0.5) / loop.REFERENCE_HZ
-    cpu_sweep, wave, reference, feedback = deck(run, "sweep", delay, stop, preset)
+    cpu_sweep, wave, reference, feedback = deck(run, "sweep", delay, stop, preset, watch=True)
 
     errors = measure.phase_errors(reference, feedback)
     moments = reference + DECISION_WAIT
@@ -111,7 +119,6 @@ def main():
 
 
 if __name__ == "__main__":
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
         main()
     except (loop.LoopError, measure.MeasureError) as error:

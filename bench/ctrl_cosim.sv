@@ -61,20 +61,25 @@ module ctrl_cosim (
   // regwrites.hex: one word a line, {address padded to 8 bits, data}, ended by address FF
   logic [15:0] writes [0:255];
   integer      log_file;
-  integer      first_edge_seen = 0;
+  integer      hex_file;
 
   initial begin
     log_file = $fopen("ctrl_log.txt", "w");
-    $readmemh("regwrites.hex", writes);
     $fdisplay(log_file, "# time_ps early integ integ_lsb thermometer half prop gear lock lol band state fdiv_count");
   end
 
+  // Once Icarus has finished, d_cosim runs on with the outputs frozen. A fault is therefore
+  // logged and raises done before $fatal, so the deck stops and the log reader fails the run.
+  task automatic fail(input string message);
+    $fdisplay(log_file, "# error: %s", message);
+    $fflush(log_file);
+    done = 1'b1;
+    #1 $fatal(1, "ctrl_cosim: %s", message);
+  endtask
+
   always @(posedge clk_ref)
-    if (!use_ref && first_edge_seen == 0 && $time > 2) begin
-      first_edge_seen = 1;
-      $display("ctrl_cosim: warning: clk_ref rose at %0d ps before the register writes ended", $time);
-      $fdisplay(log_file, "# warning: clk_ref rose at %0d ps before the register writes ended", $time);
-    end
+    if (!use_ref && $time > 2)
+      fail($sformatf("clk_ref rose at %0d ps before the register writes ended", $time));
 
   task automatic fast_cycle();
     #1 fast_clk = 1'b1;
@@ -90,18 +95,22 @@ module ctrl_cosim (
     applied = 0;
     ended = 1'b0;
 
+    hex_file = $fopen("regwrites.hex", "r");
+    if (hex_file == 0)
+      fail("regwrites.hex is missing");
+    $fclose(hex_file);
+    for (int i = 0; i < 256; i++)
+      writes[i] = 16'hxxxx;
+    $readmemh("regwrites.hex", writes);
+
     for (int i = 0; i < 256 && !ended; i++) begin
-      if ($isunknown(writes[i])) begin
-        $display("ctrl_cosim: error: regwrites.hex is missing or has no FF end entry");
-        $fdisplay(log_file, "# error: regwrites.hex is missing or has no FF end entry");
+      if ($isunknown(writes[i]))
+        fail($sformatf("regwrites.hex entry %0d is unreadable, or the FF end entry is missing", i));
+      else if (writes[i][15:8] == 8'hFF)
         ended = 1'b1;
-      end else if (writes[i][15:8] == 8'hFF) begin
-        ended = 1'b1;
-      end else if (writes[i][15:8] > 8'h0F) begin
-        $display("ctrl_cosim: error: regwrites.hex entry %0d has address %h", i, writes[i][15:8]);
-        $fdisplay(log_file, "# error: regwrites.hex entry %0d has address %h", i, writes[i][15:8]);
-        ended = 1'b1;
-      end else begin
+      else if (writes[i][15:8] > 8'h0F)
+        fail($sformatf("regwrites.hex entry %0d has address %h", i, writes[i][15:8]));
+      else begin
         reg_we = 1'b1;
         reg_addr = writes[i][11:8];
         reg_wdata = writes[i][7:0];
@@ -109,6 +118,8 @@ module ctrl_cosim (
         applied++;
       end
     end
+    if (!ended)
+      fail("regwrites.hex has no FF end entry");
     reg_we = 1'b0;
 
     // One more edge lets a go strobe written last load the presets. A further edge would

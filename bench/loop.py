@@ -78,10 +78,14 @@ def corner():
     }
 
 
-def prepare(folder):
+def spiceinit(folder):
     folder.mkdir(parents=True, exist_ok=True)
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nset ngbehavior=hsa\nset xtrtol={TRTOL}\n")
+
+
+def prepare(folder):
+    spiceinit(folder)
     vvp = folder / "ctrl_cosim.vvp"
     sources = [str(ROOT / "bench/ctrl_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources, capture_output=True, text=True)
@@ -117,7 +121,7 @@ def progress(folder, name, pid):
         print(f"progress {name}: {cpu:.1f} CPU min, no reference cycle logged yet", flush=True)
 
 
-def ngspice(folder, name, text, watch=False):
+def ngspice(folder, name, text, watch=False, report=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -135,7 +139,7 @@ def ngspice(folder, name, text, watch=False):
                 time.sleep(1)
                 if time.monotonic() - started >= PROGRESS_SECONDS:
                     started = time.monotonic()
-                    progress(folder, name, child.pid)
+                    (report or progress)(folder, name, child.pid)
         child.wait()
     result = subprocess.CompletedProcess(child.args, child.returncode, "", console.read_text(errors="replace"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -182,8 +186,10 @@ def deck_head(run, title, behavioural):
 
 
 def behavioural_params(params):
+    """Any key past the first four replaces a default of bench/behav.sp (bench/settle.py fits them)."""
+    further = [f".param behav_{key}={params[key]:.10g}" for key in sorted(params) if key not in ("f0", "kband", "kfine", "theta16")]
     return [f".param behav_f0={params['f0']:.6g} behav_kband={params['kband']:.6g} "
-            f"behav_kfine={params['kfine']:.6g} behav_theta16={params['theta16']:.6g}"]
+            f"behav_kfine={params['kfine']:.6g} behav_theta16={params['theta16']:.6g}"] + further
 
 
 def core_instance():
@@ -197,7 +203,7 @@ def core_instance():
     return lines + [line]
 
 
-def bench_sources(vdd, reference_delay, stop):
+def bench_sources(vdd, reference_delay, stop, step=MAX_STEP):
     return [
         f"vdd vdd 0 {vdd}",
         "* reference: 0 to vdd square, 300 ps edges, through 50 ohm",
@@ -208,7 +214,7 @@ def bench_sources(vdd, reference_delay, stop):
         "ccount fdiv 0 3f",
         "cload clk_out 0 100f",
         f".option method=trap klu trtol={TRTOL}",
-        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
     ]
 
 
@@ -216,8 +222,9 @@ def driver(name):
     return BAND_DRIVER_OHMS if name in BANDS else DRIVER_OHMS
 
 
-def fixed_codes(vdd, schedule):
-    """Code lines from PWL sources through the driver resistance; schedule is [(t, band, fine_halves)]."""
+def fixed_codes(vdd, schedule, prop=None):
+    """Code lines from PWL sources through the driver resistance; schedule is [(t, band, fine_halves)],
+    and prop, where given, the prop level (0 or 1) of each entry."""
     lines = []
 
     def pwl(levels):
@@ -227,11 +234,11 @@ def fixed_codes(vdd, schedule):
         return " ".join(points)
 
     nets = {}
-    for moment, band, halves in schedule:
+    for entry, (moment, band, halves) in enumerate(schedule):
         integer, half = divmod(halves, 2)
         values = {name: (band >> bit) & 1 for bit, name in enumerate(BANDS)}
         values.update({name: int(index < integer) for index, name in enumerate(FINES)})
-        values.update(half=half, prop=0, bias_en=1, dco_en=1, div_rstn=1)
+        values.update(half=half, prop=prop[entry] if prop else 0, bias_en=1, dco_en=1, div_rstn=1)
         for name, value in values.items():
             nets.setdefault(name, []).append((moment, vdd * value))
     for name, levels in nets.items():
@@ -298,9 +305,10 @@ def control(signals, raw, stop_on_done=False):
 
 # LOCK POINT
 
-def lock_point(run, folder, behavioural, params, dwell=6e-9):
+def lock_point(run, folder, behavioural, params, dwell=6e-9, neighbours=1):
     """Measure the DCO frequency at a few codes, at the loop's own step, and return the band and
-    fine preset (in half LSB) that put it nearest 4.0 GHz, with the reference buffer's threshold."""
+    fine preset (in half LSB) that put it nearest 4.0 GHz, with the reference buffer's threshold.
+    The fine codes are measured in the guessed band and `neighbours` bands either side of it."""
     threshold = []
     def sweep(name, points):
         schedule = [(index * dwell, band, halves) for index, (band, halves) in enumerate(points)]
@@ -310,7 +318,7 @@ def lock_point(run, folder, behavioural, params, dwell=6e-9):
         text += core_instance() + bench_sources(run["vdd"], 1.0, stop) + fixed_codes(run["vdd"], schedule)
         text += ics(behavioural, [])
         text += control(["v(xcore.tp)", "v(xcore.tn)", f"v({REFBUF_INPUT})"], f"{name}.raw")
-        ngspice(folder, name, "\n".join(text) + "\n")
+        ngspice(folder, name, "\n".join(text) + "\n", watch=True)
         wave = measure.read_raw(folder / f"{name}.raw")
         threshold.append(float(wave[f"v({REFBUF_INPUT})"][0]))
         differential = wave["v(xcore.tp)"] - wave["v(xcore.tn)"]
@@ -322,7 +330,7 @@ def lock_point(run, folder, behavioural, params, dwell=6e-9):
     coarse = sweep("lockpoint_coarse", [(band, 64) for band in coarse_bands])
     order = np.argsort(coarse)
     guess = int(round(np.interp(TARGET_HZ, np.array(coarse)[order], np.array(coarse_bands)[order])))
-    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 63]
+    bands = [band for band in range(guess - neighbours, guess + neighbours + 1) if 0 <= band <= 63]
     fine = sweep("lockpoint_fine", [(band, halves) for band in bands for halves in (32, 96)])
     best = None
     for index, band in enumerate(bands):
@@ -353,12 +361,13 @@ def regwrites(folder, band, halves, window):
     ]
     words = [f"{address:02x}{data & 0xff:02x}" for address, data in entries] + ["ff00"]
     (folder / "regwrites.hex").write_text("\n".join(words) + "\n")
+    return len(entries)
 
 
-def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, presets):
+def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, presets, step=MAX_STEP):
     text = deck_head(run, f"doglock closed loop {name}", behavioural)
     text += behavioural_params(params) if behavioural else []
-    text += core_instance() + bench_sources(run["vdd"], reference_delay, stop) + cosim_lines(run["vdd"])
+    text += core_instance() + bench_sources(run["vdd"], reference_delay, stop, step) + cosim_lines(run["vdd"])
     text += ics(behavioural, presets) + enabled(run["vdd"])
     text += control(["v(clk_ref)", "v(fdiv)", "v(early)", "i(vdd)"], f"{name}.raw", stop_on_done=True)
     log = folder / "ctrl_log.txt"
@@ -400,7 +409,7 @@ def main():
     print(f"lock_band = {point['band']}")
     print(f"lock_fine_halves = {point['halves']}")
     print(f"fine_lsb_mhz = {point['lsb_hz'] / 1e6:.4f}")
-    regwrites(folder, point["band"], point["halves"], args.window)
+    written = regwrites(folder, point["band"], point["halves"], args.window)
 
     # timing run: open loop over the first two decisions, gives the start error and the CPU rate
     short = 50e-9
@@ -429,6 +438,8 @@ def main():
     wave, reference, feedback = edges(folder, "loop", run["vdd"])
     errors = measure.phase_errors(reference, feedback)
     log = measure.read_ctrl_log(folder / "loop_ctrl_log.txt")
+    if log["writes"] != written:
+        raise LoopError(f"the logic applied {log['writes']} register writes of the {written} in regwrites.hex")
 
     last = args.window
     held = measure.held_lock(log, last)

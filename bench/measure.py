@@ -146,13 +146,23 @@ LOG_FIELDS = ("time_ps", "early", "integrator", "integrator_lsb", "thermometer",
 
 
 def read_ctrl_log(path):
-    """Read the logic's per-cycle log: one line a reference edge, whitespace-separated fields."""
+    """Read the logic's per-cycle log: one line a reference edge, whitespace-separated fields. The
+    count of register writes that the wrapper applied is returned as "writes"."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no control log at {path}")
-    rows = []
+    rows, writes = [], None
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#"):
+            note = text.lstrip("#").strip()
+            if note.lower().startswith(("error", "warning")):
+                raise MeasureError(f"{path}:{number}: {note}")
+            applied = re.match(r"(\d+) register writes applied\b", note)
+            if applied:
+                writes = int(applied[1])
             continue
         words = line.split()
         if len(words) < len(LOG_FIELDS):
@@ -161,10 +171,14 @@ def read_ctrl_log(path):
             rows.append([float(word) for word in words[: len(LOG_FIELDS)]])
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
+    if writes is None:
+        raise MeasureError(f"{path} does not say how many register writes were applied")
     if not rows:
         raise MeasureError(f"{path} holds no cycles")
     table = np.array(rows)
-    return {name: table[:, column] for column, name in enumerate(LOG_FIELDS)}
+    log = {name: table[:, column] for column, name in enumerate(LOG_FIELDS)}
+    log["writes"] = writes
+    return log
 
 
 def held_lock(log, cycles, tracking_gear=1):

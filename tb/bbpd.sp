@@ -212,6 +212,9 @@ while k lt 2
   let te = 0
   meas tran tck when v(ck)=$&vh rise=2
   meas tran te when v(early)=$&vh cross=1 td=2n
+  if (te eq 0) or (tck eq 0)
+    let ok = 0
+  end
   let tmeta[k] = te - tck
   let k = k + 1
 end
@@ -232,7 +235,7 @@ alterparam lag = $&skew
 alterparam pre = 0
 alterparam shift = 0
 reset
-tran 5p 48n
+tran 5p 48.5n
 let hold_ok = 1
 let k = 1
 while k lt 6

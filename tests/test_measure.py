@@ -130,6 +130,7 @@ def test_raw_missing_and_garbled_fail(tmp_path):
 
 def test_lock_held_and_settle_time():
     log = measure.read_ctrl_log(CASES / "ctrl_log_locked.txt")
+    assert log["writes"] == 7
     assert measure.held_lock(log, 4)
     assert not measure.held_lock(log, 6)
     assert measure.settle_time(log) == pytest.approx(16000)
@@ -147,3 +148,13 @@ def test_garbled_log_fails(tmp_path):
         measure.read_ctrl_log(tmp_path / "log.txt")
     with pytest.raises(measure.MeasureError):
         measure.read_ctrl_log(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ctrl_log_bad_address.txt", "entry 1 has address 20"),
+    ("ctrl_log_warning.txt", "clk_ref rose at 9000 ps"),
+    ("ctrl_log_no_writes.txt", "register writes"),
+])
+def test_log_with_an_error_a_warning_or_no_write_count_fails(case, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.read_ctrl_log(CASES / case)
