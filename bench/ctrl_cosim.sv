@@ -122,8 +122,7 @@ module ctrl_cosim (
       fail("regwrites.hex has no FF end entry");
     reg_we = 1'b0;
 
-    // One more edge lets a go strobe written last load the presets. A further edge would
-    // already run the loop filter on a decision taken before the first reference edge.
+    // One more edge lets a go strobe written last load the presets.
     fast_cycle();
 
     wait (!clk_ref);

@@ -135,6 +135,8 @@ bench/ctrl_cosim.sv places ctrl in ngspice's d_cosim through Icarus. It takes di
 
 When rst_n rises the wrapper applies regwrites.hex from the run folder. Each line holds one word {address padded to 8 bits, data}, and an address of FF ends the list. The writes run on an internal clock of 2 ps period with one more edge after the last write, and the clock is then handed to clk_ref while both are low. Seven writes end within 20 ps of reset release, so the codes sit at their presets well before the first reference edge at 2 ns. The filter then holds for the first two reference edges, as after any entry to the loop. The wrapper gives ctrl its own falling edge of reset at 1 ps, because the shim sets din before the processes wait on it. Note that d_cosim (delay) and adc_bridge (rise_delay, fall_delay) default to 1 ns of delay, so the deck must set them.
 
+The wrapper stops with $fatal when regwrites.hex is missing, holds an unreadable entry or an address above 0F other than FF, has no FF end, or when clk_ref rises before the writes end. Because d_cosim keeps running with frozen outputs once Icarus finishes, it first writes `# error: ...` to ctrl_log.txt and raises done, so the deck stops. After the writes it logs `# N register writes applied`, which the loop bench compares with the number it wrote.
+
 ctrl_log.txt has one line per rising edge of clk_ref after the writes:
 
 | Column | Content |
