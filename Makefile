@@ -12,7 +12,7 @@ BLOCKS := bbpd refbuf bias
 # The benches that signoff starts call python3, so the project's environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth test loop standin offset bench blocks check clean
+.PHONY: all venv rtl synth test loop model standin offset bench blocks check clean
 
 all: rtl synth test
 
@@ -65,6 +65,9 @@ endef
 
 loop: venv
 	$(call sim,signoff/doglock.toml,loop,command.log)
+
+model: venv
+	$(call sim,signoff/doglock.toml,model,command.log)
 
 standin: venv
 	$(call sim,bench/outside.toml,standin,command.log)

@@ -50,7 +50,7 @@ def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, wa
         "cqn qn 0 2f         $ wire estimate: div2 to c2c, 20 um",
         "* bias with its enable through a kit buffer and the DCO mirror's diode as its idco load",
         f"ven en_drive 0 {vdd}",
-        "xenable en_drive en vdd 0 sg13g2_buf_1",
+        "xenable en en_drive vdd 0 sg13g2_buf_1",
         "xbias vbn idco en vdd 0 bias",
         f"ridco idco 0 {IDCO_OHMS}",
         "cvbn vbn 0 10f      $ wire estimate: bias line to three tails, 100 um",

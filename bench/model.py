@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+import importlib.util
+import math
+import numbers
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bbpd_offset  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+COARSE_BANDS = [0, 32, 40, 63]  # each adds bits to the last, so no band line turns off
+START_DWELL = 6e-9              # tank start-up from its kick, then the first window
+BAND_ON_DWELL = 4e-9
+BAND_OFF_DWELL = 7e-9           # bit 4 or 5 turning off drags the frequency for about 5 ns
+SLOW_BITS = 0b110000
+CODE_DWELL = 3e-9               # fine steps settle within a few cycles
+UNIT_DWELL = 4e-9               # half and prop steps are a tenth of a MHz, so they get longer windows
+BAND_WINDOW = 1.5e-9            # last part of a band point that is measured
+SKIP_CYCLES = 2                 # cycles after a fine, half or prop edge left out of its level
+FINE_SPAN = 8                   # units either side of the code nearest 4.0 GHz
+NOMINAL_LSB_HZ = 0.27e6         # only places the fine steps near 4.0 GHz
+
+TANK = ["v(xcore.tp)", "v(xcore.tn)"]
+# fdiv traced back to the tank one stage at a time, each stage's edge by the last edge of its input
+DIVIDER_CHAIN = ["v(xcore.qp)", "v(xcore.qn)", "v(xcore.ck16)", "v(xcore.xtspc16.q1)", "v(xcore.xtspc16.q2)",
+                 "v(xcore.xtspc16.q3)", "v(xcore.xtspc16.q4)", "v(fdiv)"]
+
+CLOCK_HZ = 2e9                  # converter input exactly 16 times the reference, so fdiv holds its phase
+PROBE = 19e-9                   # at least two fdiv edges, the second already on the reference's grid
+COARSE_START = 7.5e-12
+COARSE_RATE = 3e-12
+COARSE_COUNT = 6
+FINE_COUNT = 6                  # spread evenly over the coarse bracket
+CAPTURE = 4e-9                  # ctrl takes early on the falling clk_ref edge, half a period on
+EARLY_WAIT = 1.5e-9             # early settles within 1 ns of the clk_ref edge
+DETECTOR = ["v(xbbpd.o1)", "v(xbbpd.o2)"]
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+# PARAMETER FILE
+
+SCALARS = ["ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz", "dco_half_hz", "dco_prop_hz", "dco_settle_s",
+           "div_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_sigma_s", "bbpd_window_s"]
+
+
+def write_params(path, params, notes=()):
+    missing = [name for name in SCALARS if name not in params]
+    bands = params.get("dco_band", {})
+    if missing or len(bands) < 4 or 0 not in bands or 63 not in bands:
+        raise ModelBenchError(f"incomplete parameters: missing {missing}, bands {sorted(bands)}")
+    lines = [f"# {note}" for note in notes] + [f"ref_hz {params['ref_hz']:.10g}", f"divide {params['divide']:d}", ""]
+    lines += [f"dco_band {band} {bands[band]:.10g}" for band in sorted(bands)] + [""]
+    lines += [f"{name} {params[name]:.8g}" for name in SCALARS[2:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_run():
+    """model/run.py, loaded under a name of its own because its file name is a common word."""
+    spec = importlib.util.spec_from_file_location("model_run", ROOT / "model" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# DCO MEASUREMENTS
+
+def smooth_crossings(time, signal, rising=True):
+    """Zero crossings on the cubic through the two points either side. At 50 points a cycle,
+    straight-line crossings scatter the tank's periods by about 55 kHz, the cubic by 22 kHz."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    linear = measure.crossings(time, signal, 0.0, rising)
+    above = signal > 0
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    inner = (index >= 1) & (index + 2 < time.size)
+    result = linear.copy()
+    for slot in np.nonzero(inner)[0]:
+        window = slice(index[slot] - 1, index[slot] + 3)
+        knots, values = time[window], signal[window]
+        origin = knots[1]
+        polynomial = np.polyfit(knots - origin, values, 3)
+        derivative = np.polyder(polynomial)
+        moment = linear[slot] - origin
+        for _ in range(4):
+            moment -= np.polyval(polynomial, moment) / np.polyval(derivative, moment)
+        if 0.0 <= moment <= knots[2] - origin:
+            result[slot] = moment + origin
+    return result
+
+
+def tank_edges(wave):
+    time = wave["time"]
+    differential = wave[TANK[0]] - wave[TANK[1]]
+    return smooth_crossings(time, differential), smooth_crossings(time, differential, rising=False)
+
+
+def consecutive(edges, name):
+    periods = np.diff(edges)
+    if periods.size and np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+        raise measure.MeasureError(f"{name}: edges missing or doubled (periods {periods.min():.4g} to {periods.max():.4g} s)")
+
+
+def window_frequency(rising, falling, start, stop):
+    """Frequency from a straight-line fit of edge time against cycle count. Rising and falling
+    edges share the slope and keep offsets of their own, because the two crossings of a
+    distorted sine are not half a period apart."""
+    counts, offsets, times = [], [], []
+    for column, edges in enumerate((rising, falling)):
+        kept = np.asarray(edges)[(edges >= start) & (edges <= stop)]
+        if kept.size < 3:
+            raise measure.MeasureError(f"fewer than three edges between {start:.4g} and {stop:.4g} s")
+        consecutive(kept, "tank")
+        counts += list(range(kept.size))
+        offsets += [column] * kept.size
+        times += list(kept)
+    design = np.column_stack([counts, np.equal(offsets, 0), np.equal(offsets, 1)]).astype(float)
+    solution = np.linalg.lstsq(design, np.array(times), rcond=None)[0]
+    return 1.0 / solution[0]
+
+
+def settling(rising, switch, before, after, stop):
+    """First-order time constant with the same phase lag as the frequency's response to a step
+    at `switch`. The cycle holding the switch is left out, because the code edge kicks the tank's
+    phase there. The rest is fitted as after + B exp(-t / tau), averaged over each cycle; the slow
+    part's share of the step times tau is the equivalent first-order time constant."""
+    rising = np.asarray(rising, dtype=float)
+    first = np.searchsorted(rising, switch)
+    edges = rising[first:]
+    edges = edges[edges <= stop]
+    if edges.size < 6:
+        raise measure.MeasureError("too few cycles after the code change to fit its settling")
+    starts, ends = edges[:-1], edges[1:]
+    measured = 1.0 / (ends - starts)
+    origin = starts[0]
+    step = before - after
+    if abs(step) <= 0:
+        raise measure.MeasureError("no frequency step to fit")
+
+    def shape(tau):
+        return tau * (np.exp(-(starts - origin) / tau) - np.exp(-(ends - origin) / tau)) / (ends - starts)
+
+    def residual(tau):
+        basis = shape(tau)
+        amplitude = float(np.dot(basis, measured - after) / np.dot(basis, basis))
+        return float(np.sum((measured - after - amplitude * basis) ** 2)), amplitude
+
+    # A tail slower than the fit's own window is a drift, and is taken as the window.
+    grid = np.geomspace(5e-12, stop - switch, 200)
+    errors = [residual(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(60):
+        middle_low, middle_high = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if residual(middle_low)[0] < residual(middle_high)[0]:
+            high = middle_high
+        else:
+            low = middle_low
+    tau = (low + high) / 2
+    amplitude = residual(tau)[1]
+    share = amplitude * math.exp((origin - switch) / tau) / step
+    return {"tau": tau, "share": share, "equivalent": max(share, 0.0) * tau}
+
+
+def last_edge_before(inputs, outputs, longest):
+    """For each output edge, the delay from the last input edge before it; each must be shorter
+    than `longest`, or the stage's edge is not the one that caused it."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    index = np.searchsorted(inputs, outputs) - 1
+    valid = index >= 0
+    if not np.any(valid):
+        raise measure.MeasureError("no input edge before any output edge")
+    delays = outputs[valid] - inputs[index[valid]]
+    if np.any(delays > longest):
+        raise measure.MeasureError(f"a stage delay of {delays.max():.4g} s exceeds {longest:.4g} s")
+    return outputs[valid], delays
+
+
+def chain_delay(stages, start):
+    """Delay from the tank to fdiv, summed stage by stage from fdiv back. stages holds the edge
+    arrays of the tank (both crossings), div2's q, ck16, q1 to q4 and fdiv, in that order."""
+    tank, quadrature, *clocked = stages
+    total = []
+    for edge in clocked[-1][clocked[-1] >= start]:
+        delay, moment = 0.0, np.array([edge])
+        for upstream in reversed([quadrature] + clocked[:-1]):
+            spacing = np.median(np.diff(upstream)) if upstream.size > 1 else np.inf
+            moment, stage = last_edge_before(upstream, moment, spacing)
+            delay += stage[0]
+            moment = moment - stage
+        spacing = np.median(np.diff(tank))
+        moment, stage = last_edge_before(tank, moment, spacing)
+        total.append(delay + stage[0])
+    if not total:
+        raise measure.MeasureError("no fdiv edge after the start")
+    return float(np.mean(total))
+
+
+def divider_edges(wave, vdd):
+    time = wave["time"]
+    differential = wave[TANK[0]] - wave[TANK[1]]
+    tank = np.sort(np.concatenate([measure.crossings(time, differential, 0.0),
+                                   measure.crossings(time, differential, 0.0, rising=False)]))
+    quadrature = measure.crossings(time, wave["v(xcore.qp)"] - wave["v(xcore.qn)"], 0.0)
+    clocked = [measure.crossings(time, wave[name], vdd / 2) for name in DIVIDER_CHAIN[2:]]
+    return [tank, quadrature] + clocked
+
+
+# DETECTOR MEASUREMENTS
+
+def decisions(wave, reference, vdd, wait):
+    """early at `wait` after each clk_ref edge, and the time the StrongARM took to decide: from
+    the edge until its two outputs part by half the supply."""
+    time = wave["time"]
+    split = np.abs(wave[DETECTOR[0]] - wave[DETECTOR[1]])
+    moments = np.asarray(reference) + wait
+    if moments.size == 0 or moments[-1] > time[-1]:
+        raise measure.MeasureError("the run ends before the last decision is read")
+    values = (np.interp(moments, time, wave["v(early)"]) > vdd / 2).astype(int)
+    delays = []
+    for edge in reference:
+        after = (time > edge) & (time < edge + wait)
+        parted = measure.crossings(time[after], split[after], vdd / 2)
+        if parted.size == 0:
+            raise measure.MeasureError(f"the detector did not decide within {wait:.3g} s of {edge:.4g} s")
+        delays.append(parted[0] - edge)
+    return values, np.array(delays)
+
+
+def resolving_window(errors, delays, offset, capture, span=3e-12):
+    """Regeneration fitted as delay = a - tau ln|error - offset| over the errors within span of
+    the offset; the window is the distance from the offset inside which the decision would come
+    later than capture."""
+    distance = np.abs(np.asarray(errors, dtype=float) - offset)
+    delays = np.asarray(delays, dtype=float)
+    near = (distance < span) & (distance > 0)
+    if np.count_nonzero(near) < 3:
+        raise measure.MeasureError("fewer than three decisions near the offset to fit the regeneration")
+    slope, intercept = np.polyfit(np.log(distance[near]), delays[near], 1)
+    tau = -slope
+    if tau <= 0:
+        raise measure.MeasureError(f"decisions near the offset are not slower ({tau:.3g} s a neper)")
+    return math.exp((intercept - capture) / tau), tau
+
+
+# DECKS
+
+def dco_deck(run, name, points, signals, cpu):
+    """points: (band, fine halves, prop, dwell). Returns the wave and the switch times."""
+    schedule, prop, moment = [], [], 0.0
+    for band, halves, level, dwell in points:
+        schedule.append((moment, band, halves))
+        prop.append(level)
+        moment += dwell
+    text = loop.deck_head(run, f"doglock model {name}", [])
+    text += loop.core_instance() + loop.bench_sources(run["vdd"], 1.0, moment)
+    text += loop.fixed_codes(run["vdd"], schedule, prop)
+    text += loop.ics([], [])
+    text += loop.control(signals, f"{name}.raw")
+    cpu[name] = loop.ngspice(run["dir"], name, "\n".join(text) + "\n", watch=True, report=bbpd_offset.progress)
+    wave = measure.read_raw(run["dir"] / f"{name}.raw")
+    switches = [when + loop.EDGE / 2 for when, _, _ in schedule] + [moment]
+    return wave, switches
+
+
+def slow_change(before, after):
+    return bool(before & ~after & SLOW_BITS)
+
+
+def band_points(bands):
+    """(band, halves, prop, dwell) at fine 0; the first point also holds the tank's start."""
+    points = [(bands[0], 0, 0, START_DWELL)]
+    for before, after in zip(bands, bands[1:]):
+        points.append((after, 0, 0, BAND_OFF_DWELL if slow_change(before, after) else BAND_ON_DWELL))
+    return points
+
+
+def step_points(coarse):
+    """Points of the second DCO deck from the coarse bands: the band expected to hold 4.0 GHz
+    mid-range and its neighbours at fine 0, then in that band the fine code expected nearest
+    4.0 GHz and FINE_SPAN units either side, half and prop."""
+    listed = sorted(coarse)
+    frequencies = np.array([coarse[band] for band in listed])
+    order = np.argsort(frequencies)
+    guess = float(np.interp(loop.TARGET_HZ + 32 * NOMINAL_LSB_HZ, frequencies[order], np.array(listed)[order]))
+    band = min(max(int(round(guess)), 1), 62)
+    expected = float(np.interp(band, listed, frequencies))
+    centre = min(max(int(round((expected - loop.TARGET_HZ) / NOMINAL_LSB_HZ)), FINE_SPAN), 64 - FINE_SPAN)
+    orders = [[band - 1, band + 1, band], [band + 1, band - 1, band]]
+    points = min((band_points(order) for order in orders), key=lambda points: sum(point[3] for point in points))
+    points += [(band, 2 * (centre - FINE_SPAN), 0, CODE_DWELL), (band, 2 * (centre + FINE_SPAN), 0, CODE_DWELL)]
+    points += [(band, 2 * centre + half, prop, UNIT_DWELL) for half, prop in ((0, 0), (1, 0), (0, 1), (0, 0))]
+    return points
+
+
+def band_frequencies(rising, falling, points, switches, count):
+    return {points[index][0]: window_frequency(rising, falling, switches[index + 1] - BAND_WINDOW, switches[index + 1])
+            for index in range(count)}
+
+
+def code_levels(rising, falling, switches, first):
+    """Frequency of each point from `first` on, leaving out the kicked cycles after its edge."""
+    levels = []
+    for index in range(first, len(switches) - 1):
+        start = rising[np.searchsorted(rising, switches[index]) + SKIP_CYCLES]
+        levels.append(window_frequency(rising, falling, start, switches[index + 1]))
+    return levels
+
+
+def unit_steps(low, high, middle, half, prop, again):
+    """Unit steps from the levels of step_points: the fine unit from the 2 FINE_SPAN step, scaled
+    to the middle code by the cube of the frequency, and half and prop against the middle code's
+    level drawn straight between its two points, which takes out a steady drift."""
+    reference = (middle + again) / 2
+    fine = (high - low) / (2 * FINE_SPAN) * (reference / ((low + high) / 2)) ** 3
+    return {"dco_fine_hz": fine, "dco_fine_ref_hz": reference, "dco_half_hz": half - (2 * middle + again) / 3,
+            "dco_prop_hz": prop - (middle + 2 * again) / 3}
+
+
+def measure_dco(run, cpu):
+    points = band_points(COARSE_BANDS)
+    wave, switches = dco_deck(run, "dco_bands", points, TANK, cpu)
+    rising, falling = tank_edges(wave)
+    coarse = band_frequencies(rising, falling, points, switches, len(points))
+
+    points = step_points(coarse)
+    wave, switches = dco_deck(run, "dco_steps", points, TANK + DIVIDER_CHAIN, cpu)
+    rising, falling = tank_edges(wave)
+    bands = dict(coarse)
+    bands.update(band_frequencies(rising, falling, points, switches, 3))
+    levels = code_levels(rising, falling, switches, 3)
+    result = unit_steps(*levels)
+    settle = settling(rising, switches[4], levels[0], levels[1], switches[5])
+    if settle["equivalent"] > CODE_DWELL / 6:
+        raise ModelBenchError(f"the DCO settles with {settle['equivalent']:.3g} s, too slow for the {CODE_DWELL:.3g} s dwell")
+    result.update(dco_band=bands, dco_settle_s=settle["equivalent"], settle=settle, repeat_hz=levels[5] - levels[2],
+                  div_delay_s=chain_delay(divider_edges(wave, run["vdd"]), switches[3]))
+    return result
+
+
+def reference_start(fall, probe_fall, period):
+    """Start of a reference square whose source falls at `fall`, as a copy of the probe's steady
+    square, whose source falls at probe_fall and 8 ns after. Returns the pulse delay, whether the
+    source starts high, and the probe time at the same point of the cycle, where the coupling
+    node's preset is read. The copy starts within half a period of its first edge, at a point of
+    the cycle that the probe's own second cycle holds."""
+    rise = probe_fall + period / 2
+    moment = rise - period / 2 + (probe_fall - fall - (rise - period / 2)) % period
+    if moment < rise:
+        return rise - moment, False, moment
+    return probe_fall + period - moment, True, moment
+
+
+def fine_plan(planned, threshold, gap):
+    """Start and rate to ask of the fine sweep, so that it spreads FINE_COUNT decisions over the
+    coarse bracket. The buffer's threshold still drifts a little from its preset, so the coarse
+    sweep's own miss of its plan, at its start and in its rate, is taken off."""
+    miss = planned[0] - COARSE_START
+    drift = COARSE_RATE + float(np.mean(np.diff(planned)))
+    rate = gap / FINE_COUNT
+    return threshold + gap / 2 - rate / 2 - miss, rate + drift
+
+
+def measure_detector(run, cpu):
+    vdd = run["vdd"]
+    period = 1 / loop.REFERENCE_HZ
+
+    def deck(name, stop, delay=loop.FIRST_REFERENCE_EDGE, preset=None, clock_hz=CLOCK_HZ, start_high=False, saved=()):
+        result = bbpd_offset.deck(run, name, delay, stop, preset, clock_hz=clock_hz, watch=True, saved=saved,
+                                  start_high=start_high)
+        cpu[name] = result[0]
+        return result[1:]
+
+    wave, _, _ = deck("bbpd_start", 20e-12)
+    preset = float(wave["v(xrefbuf.a)"][0]) - vdd / 2
+    probe, reference, feedback = deck("bbpd_probe", PROBE, preset=preset, saved=["v(ref_in)"])
+    if reference.size < 1 or feedback.size < 2:
+        raise ModelBenchError("the detector probe gave too few clk_ref or fdiv edges")
+    ref_in = measure.crossings(probe["time"], probe["v(ref_in)"], vdd / 2, rising=False)
+    ref_delay = float(reference[0] - ref_in[ref_in < reference[0]][-1])
+    probe_fall = loop.FIRST_REFERENCE_EDGE + 4e-9
+    source_delay = reference[0] - probe_fall
+
+    def sweep(name, start_error, rate, count):
+        """A copy of the probe's reference, moved so that the error at the detector is start_error
+        at the second fdiv edge, with the converter input a little fast so that the error falls by
+        `rate` a reference cycle. A decision before the planned ones comes too soon after the
+        start to trust (the first at the fast corner went early at +5.7 ps), so it is dropped."""
+        clock_hz = 16 / (period - rate)
+        edge = feedback[1] * (1 + CLOCK_HZ * (1 / clock_hz - 1 / CLOCK_HZ))
+        fall = edge - start_error - source_delay
+        delay, start_high, moment = reference_start(fall, probe_fall, period)
+        node = float(np.interp(moment, probe["time"], probe["v(xrefbuf.a)"]))
+        stop = fall + (count - 1) * period + source_delay + EARLY_WAIT + 0.2e-9
+        wave, edges, fdiv = deck(name, stop, delay, node, clock_hz, start_high, DETECTOR)
+        edges = edges[edges < stop - EARLY_WAIT]
+        if edges.size < count:
+            raise ModelBenchError(f"{name}: {edges.size} clk_ref edges for {count} decisions")
+        edges = edges[-count:]
+        errors = measure.phase_errors(edges, fdiv)
+        values, delays = decisions(wave, edges, vdd, EARLY_WAIT)
+        return errors, values, delays
+
+    errors, values, delays = sweep("bbpd_coarse", COARSE_START, COARSE_RATE, COARSE_COUNT)
+    threshold, gap = measure.decision_threshold(errors, values)
+
+    start, rate = fine_plan(errors, threshold, gap)
+    fine_errors, fine_values, fine_delays = sweep("bbpd_fine", start, rate, FINE_COUNT)
+    errors = np.concatenate([errors, fine_errors])
+    values = np.concatenate([values, fine_values])
+    delays = np.concatenate([delays, fine_delays])
+    offset, resolution = measure.decision_threshold(errors, values)
+    window, tau = resolving_window(errors, delays, offset, CAPTURE)
+    return {"bbpd_offset_s": offset, "resolution": resolution, "bbpd_window_s": window, "regeneration": tau,
+            "ref_delay_s": ref_delay, "errors": errors, "values": values, "delays": delays}
+
+
+# MAIN
+
+def main():
+    run = loop.corner()
+    folder = run["dir"]
+    loop.spiceinit(folder)
+    cpu = {}
+
+    dco = measure_dco(run, cpu)
+    detector = measure_detector(run, cpu)
+    params = {"ref_hz": loop.REFERENCE_HZ, "divide": loop.DIVIDE, "bbpd_sigma_s": 0.0}
+    params.update({key: value for key, value in dco.items() if key in SCALARS or key == "dco_band"})
+    params.update({key: value for key, value in detector.items() if key in SCALARS})
+    notes = [f"doglock model parameters at the {run['name']} corner, measured on transistors by bench/model.py",
+             "bbpd_sigma_s is 0: the detector's noise is left to the noise budget",
+             "ref_delay_s runs from the falling ref_in edge, because the reference buffer inverts"]
+    path = folder / "params.txt"
+    write_params(path, params, notes)
+
+    for band, frequency in sorted(params["dco_band"].items()):
+        print(f"dco_band{band}_ghz = {frequency / 1e9:.6f}")
+    print(f"dco_fine_mhz = {params['dco_fine_hz'] / 1e6:.5f}")
+    print(f"dco_fine_ref_ghz = {params['dco_fine_ref_hz'] / 1e9:.6f}")
+    print(f"dco_half_lsb = {params['dco_half_hz'] / params['dco_fine_hz']:.3f}")
+    print(f"dco_prop_lsb = {params['dco_prop_hz'] / params['dco_fine_hz']:.3f}")
+    print(f"dco_settle_ns = {params['dco_settle_s'] * 1e9:.4f}")
+    print(f"dco_settle_slow_ns = {dco['settle']['tau'] * 1e9:.4f}")
+    print(f"dco_settle_slow_share = {dco['settle']['share']:.4f}")
+    print(f"dco_repeat_khz = {dco['repeat_hz'] / 1e3:.2f}")
+    print(f"div_delay_ps = {params['div_delay_s'] * 1e12:.2f}")
+    print(f"ref_delay_ps = {params['ref_delay_s'] * 1e12:.2f}")
+    print(f"bbpd_offset_ps = {params['bbpd_offset_s'] * 1e12:.3f}")
+    print(f"bbpd_resolution_ps = {detector['resolution'] * 1e12:.3f}")
+    print(f"bbpd_regeneration_ps = {detector['regeneration'] * 1e12:.3f}")
+    print(f"bbpd window {params['bbpd_window_s']:.3g} s: the decision would come after ctrl takes it only that near the offset")
+    print("bbpd_sigma_s is 0: the detector's noise waits for the noise budget")
+    for name, seconds in cpu.items():
+        print(f"cpu_min_{name} = {seconds / 60:.2f}")
+    print(f"cpu_min_blocks = {sum(cpu.values()) / 60:.2f}", flush=True)
+
+    # MODEL
+    runner = model_run()
+    runner.read_params(path)
+    for name, value in runner.figures(path, folder / "model").items():
+        short = name.split(".", 1)[1] if name.startswith("model.") else name
+        if isinstance(value, numbers.Real):
+            print(f"{short} = {value:.6g}")
+        else:
+            print(f"model {short}: {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelBenchError, loop.LoopError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

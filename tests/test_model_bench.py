@@ -1,0 +1,266 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+model_run = model.model_run()
+
+
+def parameters():
+    return {
+        "ref_hz": 125e6, "divide": 32,
+        "dco_band": {0: 4.2699e9, 36: 4.0151e9, 37: 4.0069e9, 38: 3.9987e9, 63: 3.8487e9},
+        "dco_fine_hz": -0.2704e6, "dco_fine_ref_hz": 3.9979e9, "dco_half_hz": -0.1337e6,
+        "dco_prop_hz": -0.1416e6, "dco_settle_s": 19e-12, "div_delay_s": 854e-12, "ref_delay_s": 172e-12,
+        "bbpd_offset_s": -1.9e-12, "bbpd_sigma_s": 0.0, "bbpd_window_s": 1e-60,
+    }
+
+
+# TANK WAVEFORMS
+
+def tank(frequency_of, stop, step=5e-12):
+    """Differential tank voltage with a third harmonic, its phase the integral of frequency_of."""
+    time = np.arange(0, stop, step)
+    fine = np.linspace(0, stop, 200001)
+    phase = np.concatenate([[0], np.cumsum(frequency_of(fine[1:]) * np.diff(fine))])
+    phase = np.interp(time, fine, phase)
+    return time, 0.9 * np.sin(2 * np.pi * phase) + 0.08 * np.sin(6 * np.pi * phase + 0.7)
+
+
+def edges(time, signal):
+    return model.smooth_crossings(time, signal), model.smooth_crossings(time, signal, rising=False)
+
+
+# PARAMETER FILE
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_params(path, parameters(), ["a note"])
+    read = model_run.read_params(path)
+    for name, value in parameters().items():
+        if name == "dco_band":
+            assert read[name] == pytest.approx(value, rel=1e-9)
+        else:
+            assert read[name] == pytest.approx(value, rel=1e-5, abs=1e-300)
+
+
+@pytest.mark.parametrize("change", [{"dco_half_hz": None}, {"dco_band": {0: 4.27e9, 37: 4.0e9, 63: 3.85e9}},
+                                    {"dco_band": {0: 4.27e9, 30: 4.1e9, 37: 4.0e9, 62: 3.85e9}}])
+def test_params_incomplete_refused(tmp_path, change):
+    values = parameters()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(model.ModelBenchError):
+        model.write_params(tmp_path / "params.txt", values)
+
+
+@pytest.mark.parametrize("case", ["model_bench_params_garbled.txt", "model_bench_params_missing.txt",
+                                  "model_bench_params_repeated.txt"])
+def test_params_bad_files_fail(case):
+    with pytest.raises(model_run.ParamsError):
+        model_run.read_params(CASES / case)
+
+
+# DCO
+
+def test_window_frequency_known_sine():
+    time, signal = tank(lambda t: np.full_like(t, 3.9979e9), 4e-9)
+    rising, falling = edges(time, signal)
+    found = model.window_frequency(rising, falling, 0.5e-9, 4e-9)
+    assert found == pytest.approx(3.9979e9, rel=2e-6)
+
+
+def test_unit_step_sign_and_size():
+    step = -0.1337e6
+    time, signal = tank(lambda t: 3.9979e9 + step * (t > 3e-9), 6e-9)
+    rising, falling = edges(time, signal)
+    before = model.window_frequency(rising, falling, 0.5e-9, 3e-9)
+    after = model.window_frequency(rising, falling, 3.5e-9, 6e-9)
+    assert after - before == pytest.approx(step, rel=0.1)
+
+
+def test_window_frequency_too_few_edges():
+    time, signal = tank(lambda t: np.full_like(t, 4e9), 2e-9)
+    rising, falling = edges(time, signal)
+    with pytest.raises(measure.MeasureError):
+        model.window_frequency(rising, falling, 1.0e-9, 1.4e-9)
+
+
+@pytest.mark.parametrize("tau", [0.4e-9, 1.1e-9])
+def test_settling_first_order(tau):
+    switch, before, after = 2e-9, 4.0022e9, 3.9979e9
+    time, signal = tank(lambda t: after + (before - after) * np.exp(-np.clip(t - switch, 0, None) / tau), 2e-9 + 8 * tau)
+    rising, _ = edges(time, signal)
+    result = model.settling(rising, switch, before, after, time[-1])
+    assert result["tau"] == pytest.approx(tau, rel=0.1)
+    assert result["equivalent"] == pytest.approx(tau, rel=0.1)
+
+
+def test_settling_instant_step():
+    switch, before, after = 2e-9, 4.0022e9, 3.9979e9
+    time, signal = tank(lambda t: np.where(t > switch, after, before), 5e-9)
+    rising, _ = edges(time, signal)
+    assert model.settling(rising, switch, before, after, time[-1])["equivalent"] < 30e-12
+
+
+# DIVIDER DELAY
+
+def test_chain_delay_known_stages():
+    tank_period = 250e-12
+    tank_edges = np.arange(0, 40e-9, tank_period / 2)
+    stages = [tank_edges]
+    delays = [40e-12, 215e-12, 60e-12, 70e-12, 80e-12, 90e-12, 45e-12]
+    # each stage toggles on every second rising edge of the one before, after its own delay
+    current = tank_edges[::2] + delays[0]
+    stages.append(current)
+    current = current + delays[1]
+    stages.append(current)
+    for delay in delays[2:-1]:
+        current = current[::2] + delay
+        stages.append(current)
+    stages.append(current + delays[-1])
+    assert model.chain_delay(stages, 0.0) == pytest.approx(sum(delays), abs=1e-15)
+
+
+def test_chain_delay_stage_too_slow():
+    inputs = np.arange(0, 10e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        model.last_edge_before(inputs, inputs[3:] + 1.2e-9, 1e-9)
+
+
+# DETECTOR
+
+def detector_wave(errors, offset, tau, vdd=1.2):
+    """clk_ref edges every 8 ns, the StrongARM outputs parting after a - tau ln|error - offset|,
+    early high for errors below the offset."""
+    period, step = 8e-9, 5e-12
+    time = np.arange(0, period * (len(errors) + 1), step)
+    reference = period * (np.arange(len(errors)) + 0.5)
+    o1, o2, early = np.full_like(time, vdd), np.full_like(time, vdd), np.zeros_like(time)
+    for edge, error in zip(reference, errors):
+        delay = 20e-12 - tau * math.log(abs(error - offset) / 1e-12)
+        falling = np.clip((time - edge - delay) / 40e-12 + 0.5, 0, 1) * ((time > edge) & (time < edge + 4e-9))
+        if error < offset:
+            o1 = o1 - vdd * falling
+        else:
+            o2 = o2 - vdd * falling
+        early = np.where(time > edge + delay + 50e-12, float(error < offset) * vdd, early)
+    wave = {"time": time, model.DETECTOR[0]: o1, model.DETECTOR[1]: o2, "v(early)": early}
+    return wave, reference
+
+
+@pytest.mark.parametrize("offset", [-1.9e-12, 2.3e-12])
+def test_offset_and_window(offset):
+    errors = np.array([6, 3, 0, -3, -6, 2.5, 2, 1.5, 1, 0.5, -0.5, -1.5, -2.5]) * 1e-12 + offset + 0.2e-12
+    tau = 8e-12
+    wave, reference = detector_wave(errors, offset, tau)
+    values, delays = model.decisions(wave, reference, 1.2, 3e-9)
+    assert list(values) == [int(e < offset) for e in errors]
+    found, gap = measure.decision_threshold(errors, values)
+    assert found == pytest.approx(offset, abs=0.3e-12)
+    window, regeneration = model.resolving_window(errors, delays, found, model.CAPTURE)
+    assert regeneration == pytest.approx(tau, rel=0.15)
+    assert window < 1e-100
+
+
+def test_window_needs_slower_decisions():
+    errors = np.array([2, 1, 0.5, -0.5, -1, -2]) * 1e-12
+    delays = 50e-12 + np.abs(errors) * 5
+    with pytest.raises(measure.MeasureError):
+        model.resolving_window(errors, delays, 0.0, model.CAPTURE)
+
+
+def test_no_decision_fails():
+    wave, reference = detector_wave([1e-12, -1e-12], 0.0, 8e-12)
+    wave[model.DETECTOR[0]] = np.full_like(wave["time"], 1.2)
+    wave[model.DETECTOR[1]] = np.full_like(wave["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        model.decisions(wave, reference, 1.2, 3e-9)
+
+
+# DCO PLAN AND STEPS
+
+def test_unit_steps_known_levels():
+    fine, half, prop, reference = -0.27e6, -0.133e6, -0.145e6, 3.9979e9
+    low, high = reference - 8 * fine, reference + 8 * fine
+    steps = model.unit_steps(low, high, reference, reference + half, reference + prop, reference)
+    assert steps["dco_fine_hz"] == pytest.approx(fine, rel=1e-3)
+    assert steps["dco_half_hz"] == pytest.approx(half, rel=1e-6)
+    assert steps["dco_prop_hz"] == pytest.approx(prop, rel=1e-6)
+    assert steps["dco_fine_ref_hz"] == pytest.approx(reference)
+
+
+def test_unit_steps_swapped_order_changes_sign():
+    reference = 3.9979e9
+    steps = model.unit_steps(reference - 2.16e6, reference + 2.16e6, reference, reference, reference, reference)
+    assert steps["dco_fine_hz"] > 0
+
+
+def test_band_points_dwell():
+    points = model.band_points([0, 32, 40, 63, 37])
+    assert [point[3] for point in points] == [model.START_DWELL] + [model.BAND_ON_DWELL] * 3 + [model.BAND_OFF_DWELL]
+    assert all(point[1:3] == (0, 0) for point in points)
+
+
+@pytest.mark.parametrize("shift", [-20e6, 0.0, 25e6])
+def test_step_points_near_target(shift):
+    coarse = {band: 4.27e9 - 6.6e6 * band + shift for band in (0, 32, 40, 63)}
+    points = model.step_points(coarse)
+    band = points[2][0]
+    assert sorted(point[0] for point in points[:3]) == [band - 1, band, band + 1]
+    centre = points[-1][1] // 2
+    frequency = coarse[0] - 6.6e6 * band - 0.27e6 * centre
+    assert abs(frequency - 4.0e9) < 1.5e6
+    assert [point[1:3] for point in points[3:]] == [(2 * centre - 16, 0), (2 * centre + 16, 0), (2 * centre, 0),
+                                                    (2 * centre + 1, 0), (2 * centre, 1), (2 * centre, 0)]
+
+
+@pytest.mark.parametrize("fall, expected", [(14e-9, (2e-9, False, 8e-9)), (7e-9, (3e-9, False, 7e-9)),
+                                            (10e-9, (2e-9, True, 12e-9)), (16e-9, (4e-9, False, 6e-9))])
+def test_reference_start_copies_probe_phase(fall, expected):
+    delay, start_high, moment = model.reference_start(fall, 6e-9, 8e-9)
+    assert (delay, start_high, moment) == pytest.approx(expected, abs=1e-18)
+    first_fall = delay if start_high else delay + 4e-9
+    assert (first_fall - fall) % 8e-9 == pytest.approx(0, abs=1e-18) or \
+        (first_fall - fall) % 8e-9 == pytest.approx(8e-9, abs=1e-18)
+
+
+def test_unit_steps_steady_drift_taken_out():
+    reference, drift, half, prop = 3.9979e9, -2.4e3, -0.133e6, -0.145e6
+    levels = [reference + 2.16e6, reference - 2.16e6, reference, reference + drift + half,
+              reference + 2 * drift + prop, reference + 3 * drift]
+    steps = model.unit_steps(*levels)
+    assert steps["dco_half_hz"] == pytest.approx(half, abs=1.0)
+    assert steps["dco_prop_hz"] == pytest.approx(prop, abs=1.0)
+
+
+def test_settling_drift_bounded_by_window():
+    switch, before, after = 2e-9, 4.0022e9, 3.9979e9
+    time, signal = tank(lambda t: np.where(t > switch, after + 5e3 * (t - switch) / 1e-9, before), 5e-9)
+    rising, _ = edges(time, signal)
+    result = model.settling(rising, switch, before, after, time[-1])
+    assert result["tau"] <= time[-1] - switch
+    assert result["equivalent"] < 30e-12
+
+
+def test_fine_plan_takes_off_the_coarse_miss():
+    # coarse sweep that landed 0.47 ps high and fell 2.87 ps a cycle where 3 were asked
+    planned = (np.array([7.5, 4.5, 1.5, -1.5, -4.5, -7.5]) + 0.47 + 0.13 * np.arange(6)) * 1e-12
+    threshold, gap = 0.8e-12, 2.9e-12
+    start, rate = model.fine_plan(planned, threshold, gap)
+    step = gap / model.FINE_COUNT
+    assert rate == pytest.approx(step + 0.13e-12, rel=1e-6)
+    assert start == pytest.approx(threshold + gap / 2 - step / 2 - 0.47e-12, rel=1e-6)
+    realized = start + 0.47e-12 - (rate - 0.13e-12) * np.arange(model.FINE_COUNT)
+    assert realized.max() < threshold + gap / 2 and realized.min() > threshold - gap / 2
