@@ -1,33 +1,64 @@
-DCO bench: all 64 coarse bands at both fine-code ends in one transient, with the div2 load
+DCO bench: all 64 coarse bands at both fine-code ends in one transient, fed by the bias block, with the div2 load
 
 .include analog/dco.sp
 .include analog/coil.sp
 .include analog/div2.sp
-.options method=trap klu
+.include analog/bias.sp
+.include sg13g2_stdcell.spice
+.options method=trap
+.option trtol=3
 .csparam vddc={vdd}
 
 * SUPPLIES
 vdco vdd_dco 0 {vdd}                               $ the DCO alone, for its current
-vsup vdd 0 {vdd}                                   $ div2, bias stand-ins and code drivers
+vsup vdd 0 {vdd}                                   $ bias, dividers and code drivers
 
-* BIAS STAND-INS
-xridco vdd idco vdd rppd w=1u l=31u b=0            $ 8 kohm, 89 uA into the tail mirror at typical
-xrbn vdd vbn vdd rppd w=1u l=62u b=0               $ 16 kohm, 40 uA into one div2 bias unit
-xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u          $ div2 bias unit
-cwvbn vbn 0 10f                                    $ wire estimate: bias line to the div2 tails, 100 um
+* BIAS
+ven den 0 {vdd}
+xbiasen bias_en den vdd 0 sg13g2_buf_1
+xdcoen dco_en den vdd 0 sg13g2_buf_1
+xbias vbn idco bias_en vdd 0 bias
+cwvbn vbn 0 10f                                    $ wire estimate: bias line to three tails, 100 um
 cwidco idco 0 5f                                   $ wire estimate: bias to dco tail mirror, 50 um
+* Both c2c cells load vbn through their tail devices alone, drains at vdd. The whole cells cost a
+* quarter of the bench's CPU time and would load only the divider's outputs here.
+xc2cqtail vdd vbn 0 0 sg13_lv_nmos w=5u l=0.5u
+xc2citail vdd vbn 0 0 sg13_lv_nmos w=5u l=0.5u
 
-* OSCILLATOR AND ITS LOAD
+* TAIL STEP
+* vstep sits near the idco voltage, so the 1 Mohm draws under 0.1 uA in the main run. The two
+* sensitivity runs put it at 0.5 V and at vdd, a step of about 0.7% of idco.
+vstep step 0 0.5
+xrstep step idco 0 rhigh w=0.5u l=340u b=0
+
+* OSCILLATOR AND ITS LOADS
 xdco tp tn band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
 + fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
-+ half prop idco en vdd_dco 0 dco
++ half prop idco dco_en vdd_dco 0 dco
 xcoil tp tn 0 coil
 xdiv2 tp tn ip in qp qn vbn vdd 0 div2
 ctp tp 0 6f                                        $ wire estimate: tank to div2 clock pair, 60 um of M5
 ctn tn 0 6f                                        $ wire estimate: tank to div2 clock pair, 60 um of M5
+cip ip 0 5f                                        $ c2c input gate (3 fF) and 20 um of wire
+cin in 0 5f                                        $ c2c input gate (3 fF) and 20 um of wire
+cqp qp 0 5f                                        $ c2c input gate (3 fF) and 20 um of wire
+cqn qn 0 5f                                        $ c2c input gate (3 fF) and 20 um of wire
+
+* NOISE HOLDS
+* Open in the transients. The noise run closes them, holding the tank nodes and the tail at the
+* tail's mean voltage, so the pairs carry no current and vtailhold takes the mirror's output.
+* ngspice's noise analysis needs an input source with an AC value, hence vnoisein.
+rholdp tp pairhold 1e12
+rholdn tn pairhold 1e12
+rholdt xdco.tail tailhold 1e12
+vpairhold pairhold 0 0
+vtailhold tailhold 0 0
+hsense sense 0 vtailhold 1
+vnoisein noisein 0 dc 0 ac 1
+rnoisein noisein 0 1k
 
 * CODE LINES
 * Each band line carries up to 13 pF of switch gates, so the logic drives it with an
@@ -114,13 +145,15 @@ vhalf dhalf 0 pwl(0 0 1 0)
 rhalf dhalf half 2k
 vprop dprop 0 pwl(0 0 1 0)
 rprop dprop prop 2k
-ven den 0 {vdd}
-ren den en 2k
 
 * A 0.2 V differential start holds in the operating point and is released at time zero.
 .ic v(tp)=0.7 v(tn)=0.5
 
 .control
+set num_threads=1
+* KLU is chosen here rather than in .options, so that the reset before the noise run can go
+* back to Sparse, because ngspice refuses a noise analysis under KLU.
+option klu
 set wr_singlescale
 set wr_vecnames
 define bitof(x, k) floor(x/2^k) - 2*floor(x/2^(k+1))
@@ -130,13 +163,17 @@ define gray(x, k) bitof(x, k) + bitof(x, k+1) - 2*bitof(x, k)*bitof(x, k+1)
 * Bands go in Gray order, so one band bit toggles a step and band5 never turns off. Each band
 * holds both fine-code ends, and the fine code toggles once a band. The post script measures
 * the last 0.6 ns before every code change. A band bit that turns off waits longer than one
-* that turns on, because its switch node must first charge to vdd through the pull-up.
+* that turns on, because its switch node must first charge to vdd through the pull-up. Each
+* wait is the longest settling (to within one fine LSB) that a first run measured at typical and
+* slow, plus 0.3 ns, and never under 1.1 ns. The post script prints the least margin left.
 let window = 0.6n
 let edge = 40p
 let tstart = 6n                                    $ start-up of the first band
-let fsettle = 0.8n                                 $ after a fine-code toggle
-compose onsettle values 1.2n 1.2n 2.0n 2.6n 3.5n 4.5n    $ after a band bit turns on
-compose offsettle values 1.4n 2.2n 3.0n 5.0n 7.0n 7.0n   $ after a band bit turns off
+let ktband = 36                                    $ code of the sensitivity runs
+let ktstop = 8n
+let fsettle = 1.1n                                 $ after a fine-code toggle
+compose onsettle values 1.1n 1.2n 1.4n 1.7n 2.1n 3.4n    $ after a band bit turns on
+compose offsettle values 1.3n 1.4n 2.1n 4.2n 5.1n 5.1n   $ after a band bit turns off
 let tband = vector(64)
 let tfine = vector(64)
 let t = tstart - window
@@ -232,13 +269,70 @@ let pts[8] = tend + edge
 let wave = pts[0,11]
 alter @vprop[pwl] = wave
 
-* RUNS
+* RANGE RUN
+* The run pauses every 20 ns for a progress line. ngspice reports the first pause as "Too many
+* iterations without convergence", and the run goes on unchanged. It expands $ and rewrites = in
+* a shell line, so the CPU time is read from /proc by a one-line Python script.
 save v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
+let tnext = 20n
+stop when time > $&tnext
 tran 2.5p $&tstop
+while tnext < tstop
+  echo "progress: $&tnext s of $&tstop s simulated"
+  shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
+  delete all
+  let tnext = tnext + 20n
+  if tnext < tstop
+    stop when time > $&tnext
+  end
+  resume
+end
 wrdata dco_wave.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
+
 * The first band again at half the step: its difference is the integration error.
 tran 1.25p $&tstart
 wrdata dco_half.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
+
+* TAIL SENSITIVITY
+* Band 36 with the fine code low, near the lock point at every corner, from the operating point
+* twice: once as in the range run and once with the tail step.
+let pts[0] = 0
+let pts[2] = ktstop + 1n
+foreach bit 0 1 2 3 4 5
+  let pts[1] = vddc*bitof(ktband, $bit)
+  let pts[3] = pts[1]
+  let wave = pts[0,3]
+  alter @vb{$bit}[pwl] = wave
+end
+let pts[1] = 0
+let pts[3] = 0
+let wave = pts[0,3]
+alter @vfine[pwl] = wave
+alter @vhalf[pwl] = wave
+alter @vprop[pwl] = wave
+save v(tp) v(tn) i(vdco) v(xdco.tail)
+tran 2.5p $&ktstop
+meas tran tail_mean avg v(xdco.tail) from=6n to=8n
+set tailv = "$&tail_mean"
+wrdata dco_kt_base.txt v(tp) v(tn) i(vdco) v(xdco.tail)
+alter vstep dc = $&vddc
+tran 2.5p $&ktstop
+wrdata dco_kt_step.txt v(tp) v(tn) i(vdco) v(xdco.tail)
+alter vstep dc = 0.5
+
+* TAIL NOISE
+option sparse
+reset
+alter rholdp = 1
+alter rholdn = 1
+alter rholdt = 1
+alter vpairhold dc = $tailv
+alter vtailhold dc = $tailv
+op
+noise v(sense) vnoisein dec 20 1k 100meg
+setplot previous
+wrdata dco_tail_noise.txt onoise_spectrum
+shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('cpu_min', chr(61), '%.2f'%((int(s[13])+int(s[14]))/6000))"
 .endc
 
 .end

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Frequency, band overlap and level figures of the DCO bench from its waveform files."""
-
 import argparse
 import os
 import pathlib
@@ -14,16 +12,21 @@ WINDOW = 0.6e-9          # s, measured before every code change, as the deck sch
 UNIT_WINDOW = 1.2e-9     # s, for the half and prop steps, where the deck holds codes longer
 SETTLE = 0.8e-9          # s, least settling left before a unit window
 TARGET = 4.0e9           # Hz, the loop's lock frequency
+KT_WINDOW = 2e-9         # s, the end of each tail-sensitivity run
+LOOP_CORNER = 4e6        # Hz, tracking bandwidth, the first-order high-pass applied to the tail noise
+JITTER_BAND = (1e4, 62.5e6)
 BAND_LINES = [f"v(db{bit})" for bit in range(6)]
 CODE_LINES = BAND_LINES + ["v(dfine)", "v(dhalf)", "v(dprop)"]
 COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)"] + CODE_LINES
+KT_COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(xdco.tail)"]
+NOISE_COLUMNS = ["frequency", "onoise_spectrum"]
 
 
 class MeasureError(Exception):
     pass
 
 
-def load(path):
+def load(path, columns=COLUMNS, scale="time"):
     """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -34,16 +37,16 @@ def load(path):
             rows = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable data ({error})") from None
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
-    if rows.shape[0] < 100 or rows.shape[1] != len(names):
+    if rows.shape[0] < 20 or rows.shape[1] != len(names):
         raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns, header names {len(names)}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: values that are not finite")
     data = {name: rows[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(data["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(np.diff(data[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return data
 
 
@@ -182,7 +185,78 @@ def unit_steps(records, data):
     return steps
 
 
-def figures(main, half):
+def settling(data, tolerance):
+    """Longest time after a fine-code toggle and after a band change until every later cycle is
+    within tolerance of the frequency the segment ends at, and the least time left between that
+    and the start of the measured window."""
+    time, vd = data["time"], data["v(tp)"] - data["v(tn)"]
+    edges = crossings(time, vd, True)
+    if len(edges) < 3:
+        raise MeasureError("no oscillation in the range run")
+    period = np.diff(edges)
+    middle = edges[:-1] + period / 2
+    cycle = 1 / period
+    states = code_states(data)
+    change = np.where(np.any(states[1:] != states[:-1], axis=1))[0] + 1
+    worst = {"fine": 0.0, "band": 0.0, "margin": np.inf}
+    for index, start in enumerate(change[:-1]):
+        before, after = states[start - 1], states[start]
+        if before[0] != after[0]:
+            kind = "band"
+        elif before[1] != after[1] and not any(before[2:]) and not any(after[2:]):
+            kind = "fine"
+        else:
+            continue
+        begin, end = time[start], time[change[index + 1]]
+        inside = (edges[:-1] > begin) & (edges[1:] < end)
+        final = np.mean(cycle[inside & (middle > end - WINDOW)])
+        late = middle[inside & (np.abs(cycle - final) > tolerance)]
+        settle = late[-1] - begin if len(late) else 0.0
+        worst[kind] = max(worst[kind], settle)
+        worst["margin"] = min(worst["margin"], end - WINDOW - begin - settle)
+    return worst
+
+
+def tail_sensitivity(base, step):
+    """Frequency change for a change of the DCO's supply current (its tail current), in Hz/A."""
+    measured = []
+    for data in (base, step):
+        end = data["time"][-1]
+        vd = data["v(tp)"] - data["v(tn)"]
+        mask = data["time"] >= end - KT_WINDOW
+        measured.append((frequency(data["time"], vd, end - KT_WINDOW, end),
+                         -np.mean(data["i(vdco)"][mask]), np.mean(data["v(xdco.tail)"][mask])))
+    (f0, i0, v0), (f1, i1, _) = measured
+    if abs(i1 - i0) < 1e-3 * abs(i0):
+        raise MeasureError(f"the tail step moved the current by only {1e6 * (i1 - i0):.2f} uA")
+    return (f1 - f0) / (i1 - i0), f0, i0, v0
+
+
+def tail_noise(spectrum, sensitivity, carrier):
+    """Phase noise from the tail current's noise at 1 and 10 MHz, and its jitter over the band
+    after a first-order high-pass at the loop's tracking bandwidth."""
+    offset, density = spectrum["frequency"], spectrum["onoise_spectrum"]
+    low, high = JITTER_BAND
+    if offset[0] > low or offset[-1] < high:
+        raise MeasureError(f"the noise run covers {offset[0]:.3g} to {offset[-1]:.3g} Hz, short of the jitter band")
+    if np.any(density <= 0):
+        raise MeasureError("the noise spectrum holds values that are not positive")
+    grid = np.logspace(np.log10(low), np.log10(high), 4000)
+    current = np.exp(np.interp(np.log(grid), np.log(offset), np.log(density)))
+    phase = (sensitivity * current) ** 2 / (2 * grid ** 2)
+    weighted = phase * grid ** 2 / (grid ** 2 + LOOP_CORNER ** 2)
+    radians = np.sqrt(2 * np.trapezoid(weighted, grid))
+    at = {mark: np.exp(np.interp(np.log(mark), np.log(offset), np.log(density))) for mark in (1e6, 1e7)}
+    return {
+        "tail_noise_1mhz_pa": 1e12 * at[1e6],
+        "tail_noise_10mhz_pa": 1e12 * at[1e7],
+        "tail_pn_1mhz_dbc": 10 * np.log10((sensitivity * at[1e6]) ** 2 / (2 * 1e6 ** 2)),
+        "tail_pn_10mhz_dbc": 10 * np.log10((sensitivity * at[1e7]) ** 2 / (2 * 1e7 ** 2)),
+        "tail_jitter_ps": 1e12 * radians / (2 * np.pi * carrier),
+    }
+
+
+def figures(main, half, kt_base, kt_step, noise):
     records = segments(main, WINDOW)
     table = band_table(records)
     share = overlaps(table)
@@ -200,7 +274,9 @@ def figures(main, half):
     finer = segments(half, WINDOW)
     if not finer or finer[0]["state"] != first["state"]:
         raise MeasureError("the half-step run does not repeat the first code")
-    return {
+    fine_lsb = (table[band, 0] - table[band, 1]) / FINE_UNITS
+    settle = settling(main, fine_lsb)
+    result = {
         "f_low_ghz": np.min(table) / 1e9,
         "f_high_ghz": np.max(table) / 1e9,
         "overlap_min_pct": share[worst],
@@ -208,7 +284,7 @@ def figures(main, half):
         "overlap_max_pct": np.max(share),
         "band_step_mhz": np.mean(step) / 1e6,
         "band_step_max_mhz": np.max(table[:-1, 0] - table[1:, 0]) / 1e6,
-        "fine_lsb_khz": (table[band, 0] - table[band, 1]) / FINE_UNITS / 1e3,
+        "fine_lsb_khz": fine_lsb / 1e3,
         "kdco_half_khz": units["half"] / 1e3,
         "kdco_prop_khz": units["prop"] / 1e3,
         "lock_band": band,
@@ -221,17 +297,31 @@ def figures(main, half):
         "power_mw": 1e3 * np.mean([record["power"] for record in plain]),
         "halfstep_diff_mhz": (finer[0]["frequency"] - first["frequency"]) / 1e6,
         "halfstep_diff_ppm": 1e6 * (finer[0]["frequency"] / first["frequency"] - 1),
+        "fine_settle_ns": 1e9 * settle["fine"],
+        "band_settle_ns": 1e9 * settle["band"],
+        "settle_margin_ns": 1e9 * settle["margin"],
     }
+    sensitivity, carrier, current, tail = tail_sensitivity(kt_base, kt_step)
+    result.update({
+        "kitail_mhz_per_ma": sensitivity / 1e9,
+        "kt_freq_ghz": carrier / 1e9,
+        "kt_idd_ma": 1e3 * current,
+        "kt_tail_v": tail,
+    })
+    result.update(tail_noise(noise, sensitivity, carrier))
+    return result
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Figures of the DCO bench from its data files.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="folder holding dco_wave.txt and dco_half.txt")
+                        help="folder holding the bench's dco_*.txt files")
     arguments = parser.parse_args(argv)
     folder = pathlib.Path(arguments.dir)
     try:
-        result = figures(load(folder / "dco_wave.txt"), load(folder / "dco_half.txt"))
+        result = figures(load(folder / "dco_wave.txt"), load(folder / "dco_half.txt"),
+                         load(folder / "dco_kt_base.txt", KT_COLUMNS), load(folder / "dco_kt_step.txt", KT_COLUMNS),
+                         load(folder / "dco_tail_noise.txt", NOISE_COLUMNS, "frequency"))
     except MeasureError as error:
         print(f"dco_post: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,3 @@
-"""Known-answer and failure tests of the DCO bench's measurement script."""
-
 import pathlib
 import shutil
 import subprocess
@@ -37,16 +35,25 @@ def schedule():
     return codes
 
 
-def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current=3e-3, first_offset=0.0):
-    """Writes a wrdata-style file of a sine whose frequency follows the code schedule."""
-    durations = [START] + [UNIT_HOLD if code[2] or code[3] or k >= 127 else HOLD
+def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current=3e-3, first_offset=0.0,
+              settle_of=None, hold=HOLD):
+    """Writes a wrdata-style file of a sine whose frequency follows the code schedule. settle_of(k)
+    gives the time constant with which code k approaches its frequency from the one before."""
+    durations = [START] + [UNIT_HOLD if code[2] or code[3] or k >= 127 else hold
                            for k, code in enumerate(codes[1:], start=1)]
     time = np.arange(0, sum(durations), STEP)
     bounds = np.cumsum(durations)
     which = np.minimum(np.searchsorted(bounds, time, side="right"), len(codes) - 1)
     freq = np.array([frequency_of(code) for code in codes])
     freq[0] += first_offset
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(freq[which][:-1] * STEP)))
+    instant = freq[which]
+    if settle_of is not None:
+        for k in range(1, len(codes)):
+            tau = settle_of(k)
+            if tau > 0:
+                mask = which == k
+                instant[mask] += (freq[k - 1] - freq[k]) * np.exp(-(time[mask] - bounds[k - 1]) / tau)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(instant[:-1] * STEP)))
     vd = 2 * amplitude * np.sin(phase + 0.3)
     columns = {
         "time": time,
@@ -87,11 +94,33 @@ def figures_of(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
 
 
-def make_case(folder, frequency_of, half_offset=0.0, **options):
+def write_tail_run(path, frequency, current, tail=0.15):
+    time = np.arange(0, 8e-9, STEP)
+    vd = 0.8 * np.sin(2 * np.pi * frequency * time + 0.3)
+    columns = [time, 0.6 + vd / 2, 0.6 - vd / 2, np.full_like(time, -current), np.full_like(time, tail)]
+    with open(path, "w") as handle:
+        handle.write("time v(tp) v(tn) i(vdco) v(xdco.tail)\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+
+
+def write_noise(path, density_of):
+    offset = np.logspace(3, 8, 101)
+    with open(path, "w") as handle:
+        handle.write("frequency onoise_spectrum\n")
+        np.savetxt(handle, np.column_stack([offset, density_of(offset)]), fmt="%.9e")
+
+
+def make_case(folder, frequency_of, half_offset=0.0, tail_step=(4.0013e9, 3.625e-3),
+              density_of=lambda offset: np.full_like(offset, 100e-12), **options):
     folder.mkdir(parents=True, exist_ok=True)
     codes = schedule()
     write_run(folder / "dco_wave.txt", codes, frequency_of, **options)
+    options.pop("settle_of", None)
+    options.pop("hold", None)
     write_run(folder / "dco_half.txt", codes[:1], frequency_of, first_offset=half_offset, **options)
+    write_tail_run(folder / "dco_kt_base.txt", 4.0e9, 3.6e-3)
+    write_tail_run(folder / "dco_kt_step.txt", *tail_step)
+    write_noise(folder / "dco_tail_noise.txt", density_of)
     return folder
 
 
@@ -147,11 +176,9 @@ def test_narrower_band_sets_the_share():
 
 
 def test_missing_band_fails(tmp_path):
-    case = tmp_path / "gap"
-    case.mkdir()
+    case = make_case(tmp_path / "gap", linear_dco())
     codes = [code for code in schedule() if code[0] != 17]
     write_run(case / "dco_wave.txt", codes, linear_dco())
-    write_run(case / "dco_half.txt", codes[:1], linear_dco())
     result = run_script(case)
     assert result.returncode != 0
     assert "17/0" in result.stderr
@@ -184,3 +211,84 @@ def test_extremes_found_anywhere(tmp_path, low_band, high_band):
     figures = figures_of(run_script(make_case(tmp_path / "extremes", frequency_of)).stdout)
     assert figures["f_low_ghz"] == pytest.approx((4.30e9 - low_band * 7e6 - 16e6 - 500e6) / 1e9, rel=2e-5)
     assert figures["f_high_ghz"] == pytest.approx((4.30e9 - high_band * 7e6 + 400e6) / 1e9, rel=2e-5)
+
+
+def test_tail_sensitivity_and_noise(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    # 1.3 MHz for 25 uA, and 100 pA/rtHz of white tail noise through it.
+    assert figures["kitail_mhz_per_ma"] == pytest.approx(52.0, rel=0.01)
+    assert figures["kt_idd_ma"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["tail_noise_1mhz_pa"] == pytest.approx(100, rel=1e-3)
+    assert figures["tail_pn_1mhz_dbc"] == pytest.approx(-108.69, abs=0.1)
+    assert figures["tail_pn_10mhz_dbc"] == pytest.approx(-128.69, abs=0.1)
+    # (K S)^2 / fb * (atan(62.5M/fb) - atan(10k/fb)) rad^2 at 4.0 GHz
+    assert figures["tail_jitter_ps"] == pytest.approx(0.1269, rel=0.01)
+
+
+def test_tail_sensitivity_sign(tmp_path):
+    case = make_case(tmp_path / "falling", linear_dco(), tail_step=(3.9987e9, 3.625e-3))
+    figures = figures_of(run_script(case).stdout)
+    assert figures["kitail_mhz_per_ma"] == pytest.approx(-52.0, rel=0.01)
+
+
+def test_flicker_noise(tmp_path):
+    # 1/f noise through the same sensitivity: (K S)^2 1e6 / (2 fb^2) * ln((1 + (fb/10k)^2) / (1 + (fb/62.5M)^2))
+    case = make_case(tmp_path / "flicker", linear_dco(), density_of=lambda offset: 100e-12 * np.sqrt(1e6 / offset))
+    figures = figures_of(run_script(case).stdout)
+    assert figures["tail_pn_1mhz_dbc"] == pytest.approx(-108.69, abs=0.1)
+    assert figures["tail_pn_10mhz_dbc"] == pytest.approx(-138.69, abs=0.1)
+    assert figures["tail_jitter_ps"] == pytest.approx(0.1266, rel=0.01)
+
+
+def test_tail_step_without_current_change_fails(tmp_path):
+    case = make_case(tmp_path / "nostep", linear_dco(), tail_step=(4.0013e9, 3.6e-3))
+    result = run_script(case)
+    assert result.returncode != 0
+    assert "tail step" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["dco_kt_step.txt", "dco_tail_noise.txt"])
+def test_missing_tail_file_fails(tmp_path, plain_case, name):
+    for path in plain_case.iterdir():
+        if path.name != name:
+            shutil.copy(path, tmp_path / path.name)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+def test_short_noise_run_fails(tmp_path):
+    case = make_case(tmp_path / "short", linear_dco())
+    offset = np.logspace(3, 7, 81)
+    with open(case / "dco_tail_noise.txt", "w") as handle:
+        handle.write("frequency onoise_spectrum\n")
+        np.savetxt(handle, np.column_stack([offset, np.full_like(offset, 1e-10)]), fmt="%.9e")
+    result = run_script(case)
+    assert result.returncode != 0
+    assert "jitter band" in result.stderr
+
+
+def test_settled_codes_read_no_settling(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    assert figures["fine_settle_ns"] < 0.2
+    assert figures["band_settle_ns"] < 0.2
+    assert figures["settle_margin_ns"] == pytest.approx((HOLD - dco_post.WINDOW) * 1e9 - figures["fine_settle_ns"], abs=0.2)
+
+
+@pytest.mark.parametrize("kind, slow", [("fine", 21), ("fine", 101), ("band", 22), ("band", 100)])
+def test_slowest_code_change_found_anywhere(tmp_path, kind, slow):
+    # Code k approaches its frequency with a 0.3 ns time constant, so a step of s is within one
+    # 250 kHz LSB after 0.3 ns * ln(s / 250 kHz): 1.25 ns for a 16 MHz fine step. The figure is the
+    # middle of the last cycle outside, up to one 0.25 ns period earlier.
+    codes = schedule()
+    step = abs(linear_dco()(codes[slow]) - linear_dco()(codes[slow - 1]))
+    assert (codes[slow][0] != codes[slow - 1][0]) == (kind == "band")
+    case = make_case(tmp_path / f"{kind}{slow}", linear_dco(), hold=3e-9,
+                     settle_of=lambda k: 0.3e-9 if k == slow else 0.0)
+    figures = figures_of(run_script(case).stdout)
+    expected = 0.3 * np.log(step / 250e3)
+    other = "band" if kind == "fine" else "fine"
+    assert expected - 0.3 < figures[f"{kind}_settle_ns"] <= expected
+    # The last fine toggle holds for UNIT_HOLD only, so its 1.4 ns is the margin where settling leaves more.
+    assert figures["settle_margin_ns"] == pytest.approx(min(2.4 - figures[f"{kind}_settle_ns"], 1.4), abs=0.01)
+    assert figures[f"{other}_settle_ns"] < 0.2
