@@ -23,11 +23,10 @@ CYCLES = 64
 DECISION_WAIT = 3e-9        # early is read this long after the clk_ref edge
 
 
-def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, watch=False, saved=(), start_high=False,
-         extra=()):
+def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, watch=False, saved=(), start_high=False):
     """clock_hz and clock_delay set the converter input's frequency and start, watch prints
     progress lines, and saved adds signals to the raw file. With start_high the reference source
-    starts high and its first edge, at delay, falls. extra lines are added to the deck."""
+    starts high and its first edge, at delay, falls."""
     vdd = run["vdd"]
     clock_hz = clock_hz or CLOCK_HZ
     lines = [
@@ -71,7 +70,6 @@ def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, wa
     # square holds it: its own threshold, read at the operating point, less half the supply.
     if preset is not None:
         lines.append(f".ic v(xrefbuf.a)={preset:.4f}")
-    lines += list(extra)
     lines += loop.control(["v(clk_ref)", "v(fdiv)", "v(early)", "v(xrefbuf.a)"] + list(saved), f"{name}.raw")
     cpu = loop.ngspice(run["dir"], name, "\n".join(lines) + "\n", watch=watch, report=progress if watch else None)
     wave = measure.read_raw(run["dir"] / f"{name}.raw")
