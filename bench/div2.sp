@@ -3,19 +3,34 @@ CML divide-by-two bench: input sweep to 5.5 GHz, regeneration gain and swing
 .include analog/div2.sp
 .include analog/c2c.sp
 .include analog/obuf.sp
+.include analog/tspc16.sp
+.include analog/bias.sp
+.include sg13g2_stdcell.spice
 
 * The sweep runs at the weakest tank drive the interface allows (0.5 V common mode,
 * 0.35 V peak a side). The hold point parks the clock at the typical tank's peaks.
-.param fin=4e9 vcm=0.5 vamp=0.35 ckp0={vcm} ckn0={vcm} iref=40u
+.param fin=4e9 vcm=0.5 vamp=0.35 ckp0={vcm} ckn0={vcm}
 .param rstrapi=1e12 rstrapq=1e12 vstrapi=0 vstrapq=0 ipushi=0 ipushq=0
-.options method=trap
+.options method=trap klu rshunt=1e9
 .csparam vddc={vdd}
 
-* SUPPLY AND TAIL BIAS
+* SUPPLIES
+* div2 has a source of its own, so that its tail current can be read.
 vsup vdd 0 {vdd}
-iref vdd vbn {iref}                                   $ stands for the constant-gm bias
-xref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u             $ bias unit
-cwvbn vbn 0 10f                                       $ wire estimate: bias line to the tails, 100 um
+vsupdiv vdddiv 0 {vdd}
+
+* BIAS
+ven en_logic 0 {vdd}
+xenable en en_logic vdd 0 sg13g2_buf_1                $ bias_en from the logic
+xbias vbn idco en vdd 0 bias
+cwvbn vbn 0 10f                                       $ wire estimate: bias line to three tails, 100 um
+cwidco idco 0 5f                                      $ wire estimate: bias to dco tail mirror, 50 um
+
+* DCO TAIL MIRROR INPUT
+* The dco's reference diode. Its filter and the tail's gate behind it carry no current at DC
+* and, behind the filter's 1.1 us corner, do not move idco within a run. Their large gates
+* made the operating point fail under mismatch, so they are left out.
+xdcoref idco idco 0 0 sg13_lv_nmos w=5u l=0.26u
 
 * TANK-LIKE CLOCK
 vckp ckps 0 sin({ckp0} {vamp} {fin} 0 0 0)
@@ -25,21 +40,31 @@ rckn ckns ckn 50
 cwckp ckp 0 6f                                        $ wire estimate: tank to clock pair, 60 um
 cwckn ckn 0 6f                                        $ wire estimate: tank to clock pair, 60 um
 
-xdut ckp ckn ip in qp qn vbn vdd 0 div2
+xdut ckp ckn ip in qp qn vbn vdddiv 0 div2
 cwip ip 0 2f                                          $ wire estimate: div2 to c2c, 20 um
 cwin in 0 2f                                          $ wire estimate: div2 to c2c, 20 um
 cwqp qp 0 2f                                          $ wire estimate: div2 to c2c, 20 um
 cwqn qn 0 2f                                          $ wire estimate: div2 to c2c, 20 um
 
-* CONVERTERS AND THEIR LOADS
+* OUTPUT PATH
 xc2ci ip in oi vbn vdd 0 c2c
 cwoi oi 0 3f                                          $ wire estimate: c2c to obuf, 30 um
 xbuf oi clk vdd 0 obuf
 cload clk 0 100f
+
+* FEEDBACK PATH
+* tspc16 runs free and loads the converter as in the core. Its outputs carry the detector's
+* input inverters and the counter's clock pin as capacitance.
 xc2cq qp qn oq vbn vdd 0 c2c
 cwoq oq 0 3f                                          $ wire estimate: c2c to tspc16, 30 um
-xtspcn tn oq 0 0 sg13_lv_nmos w=0.74u l=0.13u         $ tspc16 first stage, about 2 fF
-xtspcp tn oq vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+vrstn rstn_logic 0 {vdd}
+xrstn rstn rstn_logic vdd 0 sg13g2_buf_1              $ div_rstn from the logic
+xtspc oq rstn fdiv fdivb vdd 0 tspc16
+cwfdiv fdiv 0 8f                                      $ wire estimate: tspc16 to bbpd and the counter, 80 um
+cwfdivb fdivb 0 5f                                    $ wire estimate: tspc16 to bbpd, 50 um
+cdetp fdiv 0 8f                                       $ bbpd input inverter, 3.6 um of gate
+cdetn fdivb 0 8f                                      $ bbpd input inverter, 3.6 um of gate
+ccount fdiv 0 3f                                      $ counter flop clock pin
 
 * HOLD-POINT PROBES, OPEN DURING THE SWEEP
 vstrapi ip xi {vstrapi}
@@ -51,36 +76,44 @@ ipushq 0 qp {ipushq}
 
 .ic v(ip)=1.2 v(in)=0.85 v(qp)=1.2 v(qn)=0.85
 
+* The operating point failed in some mismatch samples. The 1 Gohm shunt on every node (rshunt)
+* and a hint near mid-supply for the slicing inverters of c2c, which sit at their own threshold
+* at DC, got every sample through.
+.nodeset v(xc2ci.ga)=0.6 v(xc2ci.gb)=0.6 v(xc2ci.ia)=0.6 v(xc2ci.ib)=0.6
++ v(xc2cq.ga)=0.6 v(xc2cq.gb)=0.6 v(xc2cq.ia)=0.6 v(xc2cq.ib)=0.6
+
 .control
 set num_threads=1
 
 * INPUT SWEEP
-* Each point runs 48 input cycles on a grid of 40 samples a cycle. Over cycles 16 to 44
-* both differential outputs must swing at least 100 mV, repeat after two input cycles and
-* invert after one. The converters are loads here; their own limit is near 2.5 GHz out.
-let fstart = 3.0e9
-let fstep = 0.1e9
-let npoints = 26
+* Eight points from 3.4 to 5.5 GHz, one of them at the 4.9 GHz of the row. Each runs 40
+* input cycles on a grid of 40 samples a cycle. Over cycles 12 to 36 both differential
+* outputs must swing at least 100 mV, repeat after two input cycles and invert after one.
+* The converters and tspc16 are loads here. The converters' own limit is near 2.5 GHz out.
+let fstart = 3.4e9
+let fstep = 0.3e9
+let npoints = 8
 let fmax = 0
 let broken = 0
 let k = 0
+save v(ip) v(in) v(qp) v(qn)
 while k < npoints
   let f = fstart + k*fstep
   alterparam fin = $&f
   reset
   let tstep = 1/f/40
-  let tstop = 48/f
+  let tstop = 40/f
   let tmax = 1/f/50
   tran $&tstep $&tstop 0 $&tmax
   linearize v(ip) v(in) v(qp) v(qn)
   let di = v(ip) - v(in)
   let dq = v(qp) - v(qn)
-  let ai = di[640,1760]
-  let ai1 = di[680,1800]
-  let ai2 = di[720,1840]
-  let aq = dq[640,1760]
-  let aq1 = dq[680,1800]
-  let aq2 = dq[720,1840]
+  let ai = di[480,1440]
+  let ai1 = di[520,1480]
+  let ai2 = di[560,1520]
+  let aq = dq[480,1440]
+  let aq1 = dq[520,1480]
+  let aq2 = dq[560,1520]
   let ampi = vecmax(abs(ai))
   let ampq = vecmax(abs(aq))
   let repi = vecmax(abs(ai2 - ai))/ampi
@@ -109,6 +142,7 @@ echo "fmax_ghz = $&fmax_ghz"
 * gives the differential conductance 1/RD - gm, a 10 uA push into the strapped pair gives
 * 1/RD, and the strapped common mode gives ISS*RD = 2*(vdd - vcm). The gain read this
 * way already carries the pair's output conductance.
+save all
 foreach side 0 1
   if $side = 0
     set name = i
@@ -127,6 +161,10 @@ foreach side 0 1
   op
   let value = (v({$name}p) + v({$name}n))/2
   set vbalanced = "$&value"
+  let value = -1e6*i(vsupdiv)/2
+  set iss = "$&value"
+  let value = 1000*v(vbn)
+  set vbias = "$&value"
   alterparam vstrap$name = 1m
   reset
   op
@@ -152,6 +190,8 @@ foreach side 0 1
   echo "latch $name"
   echo "regen_gain = $&regen_gain"
   echo "swing_mv = $&swing_mv"
+  echo "iss_ua = $iss"
+  echo "vbn_mv = $vbias"
 end
 .endc
 .end

@@ -3,16 +3,29 @@ Output duty cycle bench: divide-by-two, converter and output buffer into 100 fF
 .include analog/div2.sp
 .include analog/c2c.sp
 .include analog/obuf.sp
+.include analog/tspc16.sp
+.include analog/bias.sp
+.include sg13g2_stdcell.spice
 
-.param fin=4e9 vcm=0.6 vamp=0.45 iref=40u
-.options method=trap
+.param fin=4e9 vcm=0.6 vamp=0.45
+.options method=trap klu rshunt=1e9
 .csparam vddc={vdd}
 
-* SUPPLY AND TAIL BIAS
+* SUPPLY
 vsup vdd 0 {vdd}
-iref vdd vbn {iref}                                   $ stands for the constant-gm bias
-xref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u             $ bias unit
-cwvbn vbn 0 10f                                       $ wire estimate: bias line to the tails, 100 um
+
+* BIAS
+ven en_logic 0 {vdd}
+xenable en en_logic vdd 0 sg13g2_buf_1                $ bias_en from the logic
+xbias vbn idco en vdd 0 bias
+cwvbn vbn 0 10f                                       $ wire estimate: bias line to three tails, 100 um
+cwidco idco 0 5f                                      $ wire estimate: bias to dco tail mirror, 50 um
+
+* DCO TAIL MIRROR INPUT
+* The dco's reference diode. Its filter and the tail's gate behind it carry no current at DC
+* and, behind the filter's 1.1 us corner, do not move idco within a run. Their large gates
+* made the operating point fail under mismatch, so they are left out.
+xdcoref idco idco 0 0 sg13_lv_nmos w=5u l=0.26u
 
 * TANK-LIKE CLOCK
 vckp ckps 0 sin({vcm} {vamp} {fin} 0 0 0)
@@ -34,16 +47,31 @@ cwoi oi 0 3f                                          $ wire estimate: c2c to ob
 xbuf oi clk vdd 0 obuf
 cload clk 0 100f
 
-* QUADRATURE PATH
+* FEEDBACK PATH
+* tspc16 runs free and loads the converter as in the core. Its outputs carry the detector's
+* input inverters and the counter's clock pin as capacitance.
 xc2cq qp qn oq vbn vdd 0 c2c
 cwoq oq 0 3f                                          $ wire estimate: c2c to tspc16, 30 um
-xtspcn tn oq 0 0 sg13_lv_nmos w=0.74u l=0.13u         $ tspc16 first stage, about 2 fF
-xtspcp tn oq vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+vrstn rstn_logic 0 {vdd}
+xrstn rstn rstn_logic vdd 0 sg13g2_buf_1              $ div_rstn from the logic
+xtspc oq rstn fdiv fdivb vdd 0 tspc16
+cwfdiv fdiv 0 8f                                      $ wire estimate: tspc16 to bbpd and the counter, 80 um
+cwfdivb fdivb 0 5f                                    $ wire estimate: tspc16 to bbpd, 50 um
+cdetp fdiv 0 8f                                       $ bbpd input inverter, 3.6 um of gate
+cdetn fdivb 0 8f                                      $ bbpd input inverter, 3.6 um of gate
+ccount fdiv 0 3f                                      $ counter flop clock pin
 
 .ic v(ip)=1.2 v(in)=0.85 v(qp)=1.2 v(qn)=0.85
 
+* The operating point failed in some mismatch samples. The 1 Gohm shunt on every node (rshunt)
+* and a hint near mid-supply for the slicing inverters of c2c, which sit at their own threshold
+* at DC, got every sample through.
+.nodeset v(xc2ci.ga)=0.6 v(xc2ci.gb)=0.6 v(xc2ci.ia)=0.6 v(xc2ci.ib)=0.6
++ v(xc2cq.ga)=0.6 v(xc2cq.gb)=0.6 v(xc2cq.ia)=0.6 v(xc2cq.ib)=0.6
+
 .control
 set num_threads=1
+save v(clk)
 tran 1p 12n 0 4p
 
 * DUTY CYCLE
