@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it by
 reference-edge recursions; no circuit was simulated for the review. A second set of cases was
 worked through the plan and the specification later. Each finding keeps its failing case, its
 severity, what was done and the test or run that covers it. Where the test belongs to work that
-is not built yet, the row says so, and the part is on the pending list.
+is not built yet, the row says so, and the part is on the pending list. Rows 13 to 24 are findings
+about the first landed design, from reading its files and runs, and row 25 came from the loop model.
 
 .. list-table::
    :header-rows: 1
@@ -23,16 +24,20 @@ is not built yet, the row says so, and the part is on the pending list.
      - The integrator drives a half-size unit (``half``) with its first fractional bit, and the
        tracking gear's proportional path switches its own half-size unit (``prop``, ±¼ LSB). Both
        units are in the dco netlist and in the logic.
-     - Row dj_limit_cycle, model bench (not built yet). tb/ctrl_tb.sv checks that half and prop
-       follow the integrator and the decision.
+     - Row dj_limit_cycle, bench model at every corner over 24 positions between two fine codes:
+       1.93, 1.79 and 2.13 ps at typical, slow and fast (model with parameters from the schematic).
+       tb/ctrl_tb.sv checks that half and prop follow the integrator and the decision.
    * - 2
      - A start anywhere in ±4 ns saturates the fine code in the acquisition gear and steps the
        band away from the right one; 28% of starts at typical and 77% at slow did not lock.
      - blocks lock_time, logic_bench
      - The integrator has an anti-windup clamp, a band is stepped only after 128 cycles at the
-       clamp toward it, and acquisition starts with tspc16 realigned through its ``rstn``.
-     - tb/ctrl_tb.sv (cold start case); row lock_time over 16 release phases, model bench (not built
-       yet).
+       clamp toward it, and acquisition starts with tspc16 realigned through its ``rstn``. The
+       clamp cycles are counted across the excursions of cycle slips (row 25).
+     - tb/ctrl_tb.sv, cases "cold start" and "band step under cycle slips"; tb/logic_tb.sv (bench
+       logic), cases "fine-code saturation" and "fine-code saturation under cycle slips"; row
+       lock_time, bench model over 16 release phases: 36.6, 35.6 and 35.6 µs at typical, slow and
+       fast.
    * - 3
      - The whole transistor run cannot show held lock in 1 µs, and an unpreset divider adds up to
        ±4 ns of starting error.
@@ -43,8 +48,9 @@ is not built yet, the row says so, and the part is on the pending list.
        that the first decision sees the feedback edge 100 ps late. It stops once lock has held for
        34 edges in the tracking gear. The fine units moved to the plain MOS card, which brought
        the run from 192 to about 44 CPU minutes a simulated µs, so it runs in CI.
-     - Bench loop at typical (row lock_tt); rows lock_settle, lock_cycles_count and
-       lock_cycles_sign (not built yet).
+     - Bench loop at typical (row lock_tt); bench settle at every corner (row lock_settle, locked
+       at typical, slow and fast); bench cycles at every corner (rows lock_cycles_count and
+       lock_cycles_sign, ten reference cycles on transistors started in lock).
    * - 4
      - early moves 50 to 300 ps after a clk_ref edge while the logic's flops see that edge up to
        0.45 ns later, so the latency can become one cycle or the integrator can go metastable.
@@ -59,9 +65,8 @@ is not built yet, the row says so, and the part is on the pending list.
      - risks the lock rows and lock_time
      - At the shift the integrator takes its mean over the last 16 cycles. Loss of lock is armed
        only once lock is declared again in the tracking gear, with a run limit of at least 256.
-     - tb/ctrl_tb.sv, preset cases (the shift happens in each); bench loop on transistors at
-       typical (row lock_tt); loss-of-lock case of the logic bench around the loop model (not
-       built yet).
+     - tb/ctrl_tb.sv, preset cases and the re-arm cases; bench loop on transistors at typical
+       (row lock_tt); tb/logic_tb.sv (bench logic), case "loss of lock and relock".
    * - 6
      - The trapezoidal rule runs the tank 0.13% slow at 50 steps a cycle, 21 fine LSB, so a preset
        measured at another step misses the lock point and the model's step response by 43 to 55%.
@@ -70,7 +75,8 @@ is not built yet, the row says so, and the part is on the pending list.
        XSPICE would otherwise force to 1 in the closed loop only), and prints the DCO's frequency
        error at the preset from the closed-loop deck itself. The dco bench runs at 2.5 ps and
        repeats one code at half that step, printing the difference.
-     - Bench loop (its lock-point runs and preset_error_mhz); bench dco.
+     - Bench loop (its lock-point runs and preset_error_mhz); bench model (the DCO measured inside
+       the whole core at 5 ps and trtol 3); bench dco.
    * - 7
      - The band step follows cap_cmim (+10% at wcs) and the fine step follows Cox (-4% at ss), so
        the overlap of adjacent bands is least at the slow corner.
@@ -91,7 +97,9 @@ is not built yet, the row says so, and the part is on the pending list.
      - risks both bandwidth rows
      - The rows define the bandwidth as the open loop's unity-gain frequency with its latency. The
        datasheet reports each gear's -3 dB frequency and peaking beside it.
-     - Rows bw_acquisition and bw_tracking, model bench (not built yet).
+     - Rows bw_acquisition and bw_tracking, bench model, which prints each gear's -3 dB frequency
+       and peaking beside them; tests/test_model.py reproduces the review's 10.67 MHz, 13.2°,
+       17.3 dB and 19.7 MHz.
    * - 10
      - A reference outside every band (140 MHz, 4.48 GHz) leaves the search at the top band, where
        the divider slips every 21 cycles. The integrator never sits at its clamp and early changes
@@ -101,7 +109,8 @@ is not built yet, the row says so, and the part is on the pending list.
        acquisition that has not locked by a timeout steps the band toward the count error, or
        asserts cal_fail at band 0 or 63.
      - tb/ctrl_tb.sv, cases "reference above every band" and "below every band", with the DCO
-       330 MHz beyond the end band: cal_fail at band 0 and 63, lock low, codes held.
+       330 MHz beyond the end band: cal_fail at band 0 and 63, lock low, codes held; the same
+       cases in tb/logic_tb.sv around the loop model (bench logic).
    * - 11
      - In lock, a frequency step over about 8 MHz at the DCO gives runs of equal decisions of only
        about 50 cycles, so the run-length detector never reports loss of lock.
@@ -118,6 +127,146 @@ is not built yet, the row says so, and the part is on the pending list.
      - After a band step in tracking, the run counter is cleared and the acquisition gains act for
        64 cycles before the gear shift is repeated with its averaging. Lock stays asserted.
      - tb/ctrl_tb.sv, case "band step in the tracking gear" (slow drift, band step register 5 LSB
-       short). It is a listed miss: a 2048-cycle fdiv count reads 2046 during the drift, so loss
-       of lock is declared and the search restarts before the band step. The cause is not found
-       yet, and the case stays on the pending list.
+       short): the band steps from 31 to 32 and lock is never lost. It was a listed miss until the
+       testbench's own lost reference edges were found (row 18).
+   * - 13
+     - The div2 and duty benches fed vbn from an ideal 40 µA source and the dco bench fed its tail
+       from resistors. The constant-gm current moves about 1.33 times at slow and 0.82 times at
+       fast and the stand-ins the other way, so no bench saw the chip's corner swings.
+     - block figures at the corners not the chip's
+     - Every bench that needs the bias instantiates analog/bias.sp with bias_en through
+       sg13g2_buf_1 and its real loads (both div2 tails, both c2c tails, the DCO's idco path). The
+       div2 rows stay met with no change to div2: ISS 1213, 1191 and 1242 µA, swing 344, 380 and
+       321 mV at typical, slow and fast. The DCO at slow draws 0.5 mA more than on the resistors
+       and runs 38 to 50 MHz lower.
+     - Benches div2, duty and dco at every corner; the block decks of bench/outside.toml.
+   * - 14
+     - The DCO's 1:48 tail mirror gate was unfiltered, so the bias core's and the reference
+       diode's noise reached the tail 48 times over: 1.13 nA/√Hz at 1 MHz, about -87 dBc/Hz
+       through the tail sensitivity, and an estimated 1.43 ps of the 1.5 ps of rj (typical).
+     - risks rj
+     - An RC low-pass on the mirror gate (25 kΩ rppd, 44 pF NMOS capacitor, corner about 145 kHz),
+       with a timed bypass that shorts the resistor for 1.2 to 1.7 µs after en so that start-up
+       stays short (tail within 1% after 0.35 to 0.62 µs). The estimate falls to 180 pA/√Hz,
+       -103.4 dBc/Hz at 1 MHz and 0.71 ps (0.57 to 0.83 ps over the corners). The dco bench
+       measures the tail sensitivity at every corner from a 0.7% idco step through the bias path
+       (-53.5, -58.8, -57.2 MHz/mA at typical, slow, fast).
+     - Bench dco at every corner (kitail_mhz_per_ma and the tail-noise figures; doc/dco.md); row rj
+       through the noise budget (not built yet).
+   * - 15
+     - Duty under mismatch had about three sigma of margin (σ 0.96%, worst of 30 samples 52.53%),
+       and at slow 2 of 30 samples read above 53% (53.88%).
+     - risks duty_mismatch, on the extracted divider too
+     - Sampling one group of devices at a time showed the converter's inverters and obuf as the
+       spread, not the input pair. The converter's first-stage and restoring NMOS are 2 µm by
+       0.26 µm. σ is 0.69% at typical (48.13 to 51.23%) and 0.96% at slow (47.98 to 52.13%). A
+       row of the project's own, duty_mismatch_slow, draws the 30 samples at slow as well.
+     - Bench duty (rows duty_mismatch and duty_mismatch_slow, 30 samples each).
+   * - 16
+     - tspc16 was never driven by its converter into its real load: the div2 and duty benches
+       loaded the Q-side converter with 1.86 µm of stand-in gate against tspc16's 6.5 µm, and
+       tb/tspc16.sp drove it from an inv_4 with 25 ps edges.
+     - a divider that counts only behind an ideal edge
+     - The div2 and duty benches load the Q-side converter with tspc16 itself. The tspc16 deck
+       clocks it through div2 and c2c, with the bias, detector, reference buffer and counter flop
+       as its loads. Every period holds 16 converter edges and 32 input cycles at 4.0 and 4.4 GHz
+       at every corner. The converter's edges into tspc16 (61 ps typical, 71 ps slow) miss the
+       interface's 40 ps, which is listed.
+     - Bench tspc16 of bench/outside.toml at typical, slow and fast (rows block_tspc16_count and
+       the edge rows); benches div2 and duty.
+   * - 17
+     - The detector's offset is as large as the tracking limit cycle (-0.63 ps slow, +0.57 ps fast,
+       -4.5 ps at ss and -40 °C on the detector before its trim), so a sign check against raw
+       crossings fails where the error lies between zero and the offset.
+     - false failures or passes of lock_cycles_sign
+     - The cycles bench measures the detector's switching point in place at its own corner (a
+       10-decision sweep at 1 ps a cycle) and judges each correction against the error less that
+       point, skipping corrections within half the bracket of it. The cold crossing is listed.
+     - Bench cycles at typical, slow and fast (switching point -2.24, +0.77, +0.04 ps; 4, 4 and 5
+       corrections judged, none wrong); bbpd_offset_corners on signoff/pending.
+   * - 18
+     - tb/ctrl_tb.sv's model waited with blocking delays inside its clk_ref process and lost
+       reference edges (49.196 µs and 58.596 µs in the drift case), so a 2048-cycle count read 2046,
+       and the case "band step in the tracking gear" was listed as a miss whose wrapper hid every
+       check of it.
+     - hid a ctrl fault, or showed one that was not there
+     - The fdiv edges are scheduled as delayed non-blocking assignments, and the bench checks that
+       the number of reference edges equals the model's cycles. The miss and its wrapper are gone.
+     - tb/ctrl_tb.sv, drift case (band 31 to 32, lock never lost) and its edge-count check; with the
+       old blocking loop put back the check reports 8125 edges against 8120 cycles.
+   * - 19
+     - tb/ctrl_tb.sv passed with the tracking integral gain ×2 or ×4, half held at 0 or taken from
+       the wrong bit, no averaging at the gear shift, the band-step jump halved, the run limit
+       halved, the clamp condition ignored, or a count tolerance of ±2.
+     - a factor of 2 in the loop would pass the logic's bench
+     - Open-loop cases drive early and fdiv and predict the integrator, thermometer, half and prop
+       at every edge, the exact loss-of-lock run, the count tolerance, the band-step jump and the
+       clamp window. Each slip is kept as a mutant patch under tests/faults/.
+     - tests/mutants.sh (``make mutants``, a listed run outside the sign-off rows): 19 mutants, 19
+       caught, none missed.
+   * - 20
+     - tb/run.sh wrote the block decks' corner lines by hand, without the MOShv, HBT and DIO
+       libraries, and its crossings existed only in the script.
+     - block figures from corners that signoff does not define
+     - bbpd, refbuf and bias are deck benches of bench/outside.toml, run with ``signoff sim``, which
+       writes the header and the netlists. That file adds the crossing corners slow_cold,
+       fast_hot, slow_bcs and fast_wcs, and gives each figure a row, so a missing figure fails.
+       tb/run.sh is removed.
+     - ``signoff sim bench/outside.toml bbpd|refbuf|bias`` at typical, slow, fast and the four
+       crossings (doc/crossings.md).
+   * - 21
+     - A missing or garbled regwrites.hex, a bad address or a reference edge during the writes did
+       not fail the loop bench, because a bad address became a comment line of the log.
+     - risks lock_tt (a run from the wrong codes)
+     - ctrl_cosim writes the error to its log, raises done so that the deck stops, and ends with
+       $fatal. read_ctrl_log fails on error and warning lines and returns the number of writes
+       applied, which bench/loop.py compares with the number it wrote.
+     - tests/test_ctrl_cosim.py (Icarus alone: missing file, bad address, garbled entry, no end,
+       early edge) and tests/test_measure.py.
+   * - 22
+     - Decks that feed the loop or the model ran with other numerics than the loop: the dco bench
+       at trtol 7 against the loop's 3, with fine codes read 0.8 ns after a change, and without
+       num_threads=1.
+     - risks model_agreement, lock_tt
+     - Every deck whose frequency feeds the loop or the model runs at trtol 3 and saves only what
+       it reads. The model bench measures the DCO inside the whole core at the loop's 5 ps step.
+       The dco bench sets num_threads=1, runs at 2.5 ps with a repeat at 1.25 ps (error 0.03%),
+       and waits after each code change for the settling that it measured, printing the least
+       margin (settle_margin_ns, 0.06 to 0.32 ns).
+     - Bench dco at every corner; bench model (dco_fine_hz, dco_settle_s); bench loop.
+   * - 23
+     - Found by reading ctrl: the band search kept a bit only above the window count (one count
+       fast), the gear shift waited for a whole 2048-cycle count, a band step in tracking kept
+       loss of lock armed, the first two filter updates after an entry used decisions from before
+       it, and the run-limit register had no floor at 256 cycles.
+     - lock_time margin, spurious loss of lock
+     - The search keeps a bit at 512 or more. The first count window after an entry is the shorter
+       of the search and check windows. Loss of lock is armed only when lock is declared in the
+       tracking gear and is disarmed at a tracking band step. The filter and lock detector hold
+       for two edges after every entry. Writes of 1 to 15 to the run limit store 16. The cold
+       start fell from 49.0 to 34.6 µs in ctrl_tb's own model.
+     - tb/ctrl_tb.sv cases for each (search band exact, shift 518 to 534 edges after entry,
+       re-arm cases, entry hold, run-limit register), each with a mutant that is caught; bench
+       logic (tb/logic_tb.sv around the loop model).
+   * - 24
+     - On a fresh clone ``make check``, the README's test command, stopped at pytest, and
+       ``make loop`` printed nothing for an hour.
+     - README commands fail on a fresh machine
+     - The Makefile builds build/venv from requirements.txt as a prerequisite of every Python
+       step and puts it first on PATH. The bench targets follow the bench's log in its run folder,
+       because ``signoff sim`` holds a command's output until the end. .ci/run prints its wall
+       time.
+     - ``make test``, ``synth``, ``venv``, ``offset`` and ``blocks`` on a fresh clone; ``make check``
+       in CI.
+   * - 25
+     - When the band's lock code lies beyond the fine range, cycle slips every few hundred cycles
+       pulled the integrator off the clamp before 128 cycles had passed, so the band step came only
+       at the 4096-cycle timeout (a band-35 preset start 5.3 MHz fast: 7 of 8 start errors locked
+       after 5690 to 5903 cycles, in the model).
+     - lock_time margin
+     - The clamp count holds while the integrator is off the clamp, and clears on a passing lock
+       window, at the other clamp, at a band step or at an entry to the loop. The same starts
+       step from the clamp after 265 to 2500 cycles and lock after 2015 to 4299.
+     - tb/ctrl_tb.sv case "band step under cycle slips"; tb/logic_tb.sv case "fine-code saturation
+       under cycle slips" (bench logic); mutants ctrl_clamp_consecutive, ctrl_clamp_no_window_clear
+       and ctrl_clamp_either_side, each caught.

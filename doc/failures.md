@@ -30,6 +30,20 @@ Each failure met while building doglock, with its cause and the fix that was kep
   loop (192 CPU minutes a simulated µs). The fine array now uses the plain card. Its unit is sized
   on that card for the same step, W 0.15 µm and L 0.35 µm (0.45 fF a side at the tank's swing,
   against 0.45 fF for the minimum rf device), and the dco bench takes 9 CPU minutes a corner.
+- **The bias core's noise reached the DCO tail 48 times over.** The 1:48 mirror gate was
+  unfiltered, which gave 1.13 nA/√Hz at 1 MHz and an estimated -87 dBc/Hz and 1.43 ps at typical.
+  The gate is now fed through 25 kΩ of rppd into a 44 pF NMOS capacitor, with a timer that shorts
+  the resistor for 1.2 to 1.7 µs after en so that start-up stays short (doc/dco.md).
+- **Resistor stand-ins for the bias hid the slow corner.** The dco bench fed the tail from
+  resistors, which left the tail current 17% low at slow and the band edges 38 to 50 MHz high. The
+  bench now holds the bias block.
+- **ngspice refuses .noise under KLU, and `reset` reads `.options` again.** The dco bench sets KLU
+  by `option klu` in its control block before the first analysis, and `option sparse` with a reset
+  before the noise run.
+- **Whole c2c cells cost a quarter of the dco bench's CPU time.** The bench keeps only their tail
+  devices on vbn, which is all the bias sees of them.
+- The note above on the frequency dragging after a code change no longer holds: the filtered gate
+  does not follow the tail, and the model bench reads a first-order settling of 4 to 42 ps.
 
 ## Detector, divider, reference buffer and bias
 
@@ -65,6 +79,15 @@ Each failure met while building doglock, with its cause and the fix that was kep
   kick device pulled the PMOS gates toward the NMOS gate line, which rises with the core itself.
   It now pulls them to vss, and the core settles 27 to 52 ns after en at every corner and crossing,
   at the cost of an idco overshoot of up to 200 µA at fast.
+- **The detector offset deck's enable buffer had its ports swapped.** The buffer's output sat on
+  the source and its input on en, so en floated. At fast the operating point failed, and with a
+  shunt on every node it found the bias off and fdiv running at 4.25 ns. The buffer now drives en.
+  The -1.96 ps of `make offset` at typical was measured with en floating; the model bench reads
+  -2.16 ps with it driven.
+- **The bbpd deck's power window ran past its last transient** (48.5 against 48 ns). ngspice
+  measured the part there was, and signoff rejects such a window, so the last run is 48.5 ns long.
+- **tb/run.sh built corner headers without the MOShv, HBT and DIO libraries.** The block decks now
+  run as benches of bench/outside.toml under `signoff sim`, which writes the headers.
 
 ## CML path
 
@@ -89,6 +112,16 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **The first fmax sweep also required the converter outputs to repeat exactly.** The converter's
   coupling was still settling in the short sweep window, so that check failed for reasons apart
   from division. The sweep judges the div2 outputs alone.
+- **Duty under mismatch reached 53.9% at slow.** Sampling one group of devices at a time showed
+  the converter's inverters (0.74%) and obuf (0.57%) as the spread, and the converter's input
+  pair at only 0.05%. Longer NMOS in the converter's inverters (2 µm by 0.26 µm) bring σ to 0.69%
+  at typical and 0.96% at slow. obuf keeps its share.
+- **The operating point failed in about one mismatch sample of 60** once the bias block and
+  tspc16 were in the benches. The decks now set a 1 GΩ shunt on every node and KLU, give the
+  converter's slicing nodes a mid-supply hint, and load idco with the DCO's reference diode alone.
+- **The converter's edges into the real tspc16 are 61 ps at typical and 71 ps at slow**, against
+  the interface table's 40 ps. tspc16 still counts every period at 4.4 GHz at every corner. This
+  is listed on signoff/pending, not mended.
 
 ## Logic and cosimulation
 
@@ -111,6 +144,22 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **Four extra 50 ps cycles after the go write moved the code 1 LSB off its preset.** They ran the
   filter on decisions taken before the first reference edge. The wrapper now hands the clock to
   clk_ref one edge after the last write.
+- **ctrl_tb's own model missed reference edges.** An fdiv crossing within 1 fs of the next
+  reference edge held the model's process past that edge, so a 2048-cycle count read 2046 and
+  lock dropped in the drift case, which was listed as a ctrl miss. The fdiv edges are now
+  scheduled, and the bench checks its edge count against its cycles.
+- **The band search kept a bit only on a count above 512**, which ended one band fast and cost a
+  band step. It now keeps the bit at 512 or more.
+- **A gear shift and lock that waited for no count window locked falsely on a reference outside
+  every band**, then lost lock at the first count, over and over. tb/logic_tb.sv caught it and
+  ctrl_tb's simple model did not. The first count window after an entry is now 512 cycles.
+- **A band beyond the fine range stepped only at the acquisition timeout.** In a preset start 5.3
+  MHz fast at the top clamp (model, hand-written parameters), the loop slips a reference cycle
+  about every 390 cycles, and each slip pulled the integrator off the clamp after 56 to 62 cycles.
+  The clamp count cleared whenever the integrator left the clamp, so it never reached 128, and
+  seven of eight start errors from -4 to 3 ns locked after 5690 to 5903 cycles. The count now
+  holds off the clamp and clears only on a passing lock window, at the other clamp, at a band step
+  or at an entry. The same starts lock after 2015 to 4299 cycles.
 
 ## Loop bench
 
@@ -142,3 +191,26 @@ Each failure met while building doglock, with its cause and the fix that was kep
   40 cycles. The writes now start at reset release on a 2 ps clock, so the enables stay high, and
   the timed run fails unless fdiv runs within 1% of the reference period from the first reference
   edge on (measure.start_error).
+- **The first fit of the stand-in law gave negative half and prop units.** One least-squares
+  fit over the lock band and its neighbours put the coarse bank's uneven steps (6.1 and 6.9 MHz
+  either side of band 37) into the half and prop terms, which rest on one point each. Those terms
+  now come from the lock band alone, and the band step from the neighbours.
+- **Unit steps read from 2 ns windows scattered by about 0.2 MHz.** Straight-line crossings at a
+  5 ps step were too coarse for steps of about 130 kHz, and scattered the tank's periods by 55 kHz
+  a cycle. Cubic crossings read within about 10 to 22 kHz.
+- **The stand-in law in one B source cost a third of the closed loop's CPU time.** ngspice
+  differentiated the whole power for each of its 70 line voltages. The code sum now sits on its
+  own node (24.5 to 16.1 s for 50 ns).
+- **The c2c stand-in gave 6 ps edges into obuf.** Its gain is now set from the measured c2c edge.
+- **The ten-cycle bench's first count read 31 tank cycles.** fdiv lagged its tank edge by 21 ps
+  less than a whole tank period, and the first fdiv edge after start-up came 23 ps late, across a
+  tank edge. Each count window is now moved back by the mean lag and half a tank period.
+- **Delaying the converter's sine to place an offset sweep moved tspc16's count by three cycles.**
+  The sweeps move the reference instead.
+- **A reference that waits at its start moves clk_ref.** The buffer's coupling node drifts while
+  the source waits (about 13 mV and 3 ps a ns at fast), so a sweep that waited 13.6 ns read errors
+  170 ps off its plan. The model bench's sweeps copy the probe's square from the same point of its
+  cycle, and the cycles bench moves its preset by the drift measured in the probe.
+- **The first decision after the start is not to be trusted.** At fast it went early at +5.7 ps,
+  so only the planned decisions are kept.
+- **At fast an offset sweep from late to early stood still.** It now runs from early to late.
