@@ -19,40 +19,51 @@ devices, and the logic is synthesisable SystemVerilog.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) or from the RTL, and names the
-run that made it. The sign-off figures of the last `make check` are in
+Every figure below is from the schematic (no block is drawn yet), the RTL or the loop model, and
+names the run that made it. The sign-off figures of the last `make check` are in
 build/signoff/doglock/spec/table.md after a run.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| DCO lowest and highest frequency over the corners | 3.8434 (slow) to 3.8463 GHz (typical), 4.2229 (fast) to 4.3403 GHz (slow) | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
-| DCO least band overlap | 49.0% at slow, 56.5% typical, 61.6% fast | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
-| DCO fine step, half and prop units at typical | 255 kHz a fine LSB, half unit 124.5 kHz, prop unit 138 kHz | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
-| DCO power at typical | 3.88 mW, 481 mV least amplitude a side | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
-| div2 highest input that divides | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `make check`, bench div2 | schematic |
-| div2 regeneration gain, swing at typical | 1.71, 352 mV | `make check`, bench div2 | schematic |
-| output duty cycle over the corners | 50.08% to 50.68% | `make check`, bench duty | schematic |
-| output duty cycle, 30 mismatch samples at typical | 48.58% to 52.53% | `make check`, bench duty | schematic |
-| block power at typical | div2 2.88 mW, each c2c 0.34 mW, obuf 0.65 mW with its 100 fF, bias 0.24 mW, tspc16 0.09 mW, refbuf 0.03 mW, bbpd 0.01 mW | the duty bench and tb/run.sh decks | schematic |
-| bbpd switching point between the reference buffer and tspc16, typical | -1.96 ps (0.45 ps resolution, 8.2 CPU minutes) | `make offset` | schematic |
-| DCO lock point at typical, 5 ps step, trtol 3 | band 37, fine preset 25.5 LSB, 0.2685 MHz a fine LSB, 0.177 MHz slow at the preset in the closed-loop deck | `make check`, bench loop (its lock-point and timed runs) | schematic |
-| whole transistor loop at typical | locked: 91 ps start error, lock from 1.04 µs, held in the tracking gear to the end of the run at 1.31 µs, phase error within 4.19 ps over the last 32 cycles | `make check`, bench loop | schematic |
-| power of the analog blocks in lock at typical | 8.65 mW, with 100 fF on the output | `make check`, bench loop | schematic |
-| CPU time of the whole transistor loop | 56.5 CPU minutes for the 1.31 µs closed-loop run (43 a simulated µs); 57 a µs in the timed 50 ns run, with the other benches running beside it | `make check`, bench loop | schematic |
-| CI on 8 cores | 65 minutes of wall time, the loop bench setting it | `.ci/run` in a fresh clone | |
-| logic outputs unknown after reset | 0 | tb/logic.sh (Icarus) | RTL |
-| logic bench around a reference-edge model | 11 cases, 0 failures, 1 listed miss | `make test` | RTL |
-| logic cells after synthesis | 2888 | `make synth` (Yosys) | RTL |
+| DCO lowest and highest frequency over the corners | 3.8050 (slow) to 3.8548 GHz (fast), 4.2378 (fast) to 4.2908 GHz (slow) | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
+| DCO least band overlap | 52.2% at slow, 59.1% typical, 62.5% fast | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
+| DCO fine step, half and prop units at typical | 264.8 kHz a fine LSB, half unit 136.7 kHz, prop unit 139.2 kHz | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
+| DCO frequency against tail current | -53.5 (typical), -58.8 (slow), -57.2 MHz/mA (fast) | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
+| DCO tail noise at typical, an estimate | 180 pA/√Hz and -103.4 dBc/Hz at 1 MHz, 0.71 ps with a first-order 4 MHz high-pass (doc/dco.md) | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
+| DCO power at typical | 4.07 mW, 500 mV least amplitude a side | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
+| div2 highest input that divides | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `signoff sim signoff/doglock.toml div2 --corner CORNER` | schematic |
+| div2 regeneration gain, swing at typical | 1.69, 344 mV | `signoff sim signoff/doglock.toml div2 --corner typical` | schematic |
+| output duty cycle over the corners | 49.68% to 50.20% | `signoff sim signoff/doglock.toml duty --corner CORNER` | schematic |
+| output duty cycle, 30 mismatch samples | 48.13% to 51.23% at typical (σ 0.69%), 47.98% to 52.13% at slow (σ 0.96%) | `signoff sim signoff/doglock.toml duty --corner typical,slow` | schematic |
+| tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at every corner; converter edges into it 61/44 ps typical, 71/63 ps slow (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner CORNER` | schematic |
+| block power at typical | bias 239.7 µW, refbuf 28.4 µW, bbpd 11.6 µW | `signoff sim bench/outside.toml BLOCK --corner typical` | schematic |
+| bbpd switching point between its own drivers | -2.16 (typical), +1.31 (slow), +0.18 ps (fast) | bench model, `signoff sim signoff/doglock.toml model --corner CORNER` | schematic |
+| loop model parameters | fine LSB 267.7, 262.0, 282.2 kHz; divider delay 843, 1125, 644 ps (typical, slow, fast) | bench model | schematic |
+| limit-cycle jitter, worst of 24 positions | 1.93 (typical), 1.79 (slow), 2.13 ps (fast) | bench model | model, parameters from the schematic |
+| lock time, worst of 16 reference phases | 36.6 (typical), 35.6 (slow), 35.6 µs (fast) | bench model | model, parameters from the schematic |
+| linearised bandwidth, acquisition and tracking | 10.64 and 9.04 (typical), 10.90 and 10.67 (slow), 10.30 and 10.46 MHz (fast), with the limit cycle alone in σ (signoff/pending) | bench model | model, parameters from the schematic |
+| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 1048 ns after a 96 ps start error | `signoff sim signoff/doglock.toml settle --corner CORNER` | schematic, fitted stand-ins |
+| ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (4, 4, 5 judged), detector switching point -2.24, +0.77, +0.04 ps (typical, slow, fast) | `signoff sim signoff/doglock.toml cycles --corner CORNER` | schematic |
+| whole transistor loop at typical | locked: 91 ps start error, lock from 1.04 µs, held in the tracking gear to the end of the run at 1.31 µs, phase error within 4.19 ps over the last 32 cycles (before the DCO's tail filter and the converter's resizing) | `make check`, bench loop | schematic |
+| power of the analog blocks in lock at typical | 8.65 mW, with 100 fF on the output (before the DCO's tail filter and the converter's resizing) | `make check`, bench loop | schematic |
+| logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
+| logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
+| ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |
+| cold start to lock in the tracking gear | 34.6 µs in ctrl_tb's model, 37.0 µs worst of 16 phases in the loop model | `make test`; `model/run.py tests/cases/model_params_typical.txt` | RTL, model with hand-written parameters |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make loop` | the whole closed loop on transistors at the typical corner through `signoff sim` (`CORNER=slow` or `fast` for the others), printing its figures |
+| `make model` | the block measurements and the loop model at one corner (bench model) |
 | `make standin` | the same loop with behavioural stand-ins for the DCO and the dividers |
 | `make offset` | the detector's switching point between the reference buffer and tspc16 at one corner |
 | `make bench` | the dco, div2 and duty benches at one corner |
+| `make blocks` | the bbpd, refbuf and bias decks at one corner, crossings included (`CORNER=slow_cold`) |
+| `make sweep-long` | the whole transistor loop at typical, slow and fast through bench/outside.toml |
 | `make test` | the logic's Icarus benches and the tests of the measurement scripts |
+| `make mutants` | every mutant patch of ctrl under tests/faults/ against ctrl's own bench, caught or missed |
 | `make check` | builds everything from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`.
@@ -70,10 +81,12 @@ signoff/pending with its reason, and `make check` prints that list.
 |---|---|
 | analog/ | one subcircuit a block, the coil's pi model and the core netlist above the blocks |
 | rtl/ | ctrl, the logic |
+| model/ | the loop model in SystemVerilog around ctrl, and its runner |
 | bench/ | the sign-off benches, the loop bench script, the stand-ins, the cosimulation wrapper, the detector's offset bench and the configuration of the runs kept outside sign-off (outside.toml) |
 | tb/ | the logic's Icarus benches and the small blocks' verification decks |
 | tests/ | tests of the measurement scripts, with their cases |
 | doc/ | design notes, the review table and the failure notes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
-Python 3 with numpy, scipy and matplotlib runs the benches' scripts (requirements.txt).
+Python 3 with numpy and scipy runs the scripts, and pytest the tests (requirements.txt). The Makefile
+installs them in build/venv for every Python step.
