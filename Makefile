@@ -12,7 +12,7 @@ BLOCKS := bbpd refbuf bias
 # The benches that signoff starts call python3, so the project's environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth test loop model standin offset bench blocks check clean
+.PHONY: all venv rtl synth test loop model standin offset bench blocks check clean sweep-long
 
 all: rtl synth test
 
@@ -79,6 +79,22 @@ bench: venv
 	$(call sim,signoff/doglock.toml,dco,run.log)
 	$(call sim,signoff/doglock.toml,div2,run.log)
 	$(call sim,signoff/doglock.toml,duty,run.log)
+
+# WHOLE TRANSISTOR LOOP AT EVERY CORNER
+# About 90 CPU minutes a corner, one corner after another. A corner that fails does not stop the
+# others, and bench/sweep_long.py then exits non-zero.
+SWEEP_LONG := $(SIM)/sweep-long
+sweep-long: venv
+	rm -rf $(SWEEP_LONG)
+	mkdir -p $(SWEEP_LONG)
+	for corner in typical slow fast; do \
+	  signoff sim bench/outside.toml loop_long --corner $$corner --out $(SWEEP_LONG)/$$corner \
+	    > $(SWEEP_LONG)/$$corner.txt 2>&1 & run=$$!; \
+	  tail -n +1 -F --pid=$$run $(SWEEP_LONG)/$$corner/spec/loop_long/$$corner/command.log 2>/dev/null \
+	    | grep --line-buffered '^progress'; \
+	  wait $$run; tail -n 3 $(SWEEP_LONG)/$$corner.txt; \
+	done
+	$(PYTHON) bench/sweep_long.py --doc doc/sweep_long.md $(addprefix $(SWEEP_LONG)/,typical slow fast)
 
 blocks: $(addprefix block-,$(BLOCKS))
 

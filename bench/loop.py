@@ -153,10 +153,12 @@ def ngspice(folder, name, text, watch=False, report=None):
     if result.returncode or failed:
         raise LoopError(f"ngspice failed on {deck}: rc {result.returncode}\n" + "\n".join(failed[:10]) + result.stderr[-2000:])
     TIME_REVERSALS[name] = reversals
+    DECK_CPU[name] = cpu
     return cpu
 
 
 TIME_REVERSALS = {}
+DECK_CPU = {}               # CPU seconds of each ngspice deck run by this process
 
 
 # DECK
@@ -347,6 +349,57 @@ def lock_point(run, folder, behavioural, params, dwell=6e-9, neighbours=1):
             "threshold": threshold[0]}
 
 
+# LOCK POINT AND MODEL FROM THE BLOCK DECKS
+
+def model_bench():
+    """bench/model.py imports this module, so it is loaded only when a run needs it."""
+    import model
+    return model
+
+
+def block_parameters(run, folder):
+    """The model bench's DCO and detector decks at this corner, in this run folder, and params.txt
+    from them. Returns the parameters and the reference buffer's threshold at its operating point."""
+    bench = model_bench()
+    cpu = {}
+    dco = bench.measure_dco(run, cpu)
+    detector = bench.measure_detector(run, cpu)
+    params = {"ref_hz": REFERENCE_HZ, "divide": DIVIDE, "bbpd_sigma_s": 0.0}
+    params.update({key: value for key, value in dco.items() if key in bench.SCALARS or key == "dco_band"})
+    params.update({key: value for key, value in detector.items() if key in bench.SCALARS})
+    notes = [f"doglock model parameters at the {run['name']} corner, measured on transistors by bench/loop.py "
+             "with the decks of bench/model.py",
+             "bbpd_sigma_s is 0: the comparison runs the model without noise"]
+    bench.write_params(folder / "params.txt", params, notes)
+    start = measure.read_raw(folder / "bbpd_start.raw")
+    # read back as the model reads it, with the bands in order for the table's interpolation
+    return bench.model_run().read_params(folder / "params.txt"), float(start["v(xrefbuf.a)"][0])
+
+
+def model_lock_point(params, threshold):
+    """The measured band nearest 4.0 GHz in mid-range and its fine preset in half LSB, from the
+    model's own DCO table. Only bands that the DCO decks measured are candidates, because the
+    table is drawn straight between the others."""
+    runner = model_bench().model_run()
+    if list(params["dco_band"]) != sorted(params["dco_band"]):
+        raise LoopError("the DCO table's bands are out of order")
+    measured = [band for band in params["dco_band"] if 0 < band < 63]
+    band = min(measured, key=lambda candidate: abs(runner.lock_code(params, candidate) - 32))
+    code = runner.lock_code(params, band)
+    if not 4 <= code <= 60:
+        raise LoopError(f"4.0 GHz falls at fine code {code:.1f} in band {band}, too near an end of the range")
+    lsb = abs(params["dco_fine_hz"]) * runner.unit_scale(params, TARGET_HZ)
+    return {"band": band, "halves": int(round(2 * code)), "lsb_hz": lsb, "threshold": threshold}
+
+
+def model_step(folder, point, start_error, cycles):
+    """The model's noiseless response from the same preset and start error, with its log."""
+    runner = model_bench().model_run()
+    errors = runner.step_response(folder / "params.txt", folder / "model", point["band"], point["halves"],
+                                  start_error, cycles)
+    return errors, runner.read_log(folder / "model" / "step" / "model_log.txt")
+
+
 # CLOSED LOOP
 
 def regwrites(folder, band, halves, window):
@@ -379,6 +432,16 @@ def closed_loop(run, folder, name, behavioural, params, reference_delay, stop, p
     return cpu
 
 
+def first_cycle(reference, log, field):
+    """Reference edge, counted from the first, at whose log line `field` is first 1; -1 if never.
+    The logic logs on each rising clk_ref edge, a few ps after the edge that crossings finds."""
+    high = np.nonzero(log[field] == 1)[0]
+    if high.size == 0:
+        return -1
+    moment = log["time_ps"][high[0]] * 1e-12
+    return int(np.searchsorted(reference, moment + 0.25 / REFERENCE_HZ)) - 1
+
+
 def edges(folder, name, vdd):
     wave = measure.read_raw(folder / f"{name}.raw")
     reference = measure.crossings(wave["time"], wave["v(clk_ref)"], vdd / 2)
@@ -405,7 +468,13 @@ def main():
     prepare(folder)
     params = {"f0": 4.27e9, "kband": 8.5e6, "kfine": 0.25e6, "theta16": 0.0}
 
-    point = lock_point(run, folder, behavioural, params)
+    # The stand-ins have their own lock point. On transistors the model's DCO decks give it, with
+    # the same loads, drivers, step and trtol as the closed loop.
+    if behavioural:
+        point = lock_point(run, folder, behavioural, params)
+    else:
+        blocks, threshold = block_parameters(run, folder)
+        point = model_lock_point(blocks, threshold)
     print(f"lock_band = {point['band']}")
     print(f"lock_fine_halves = {point['halves']}")
     print(f"fine_lsb_mhz = {point['lsb_hz'] / 1e6:.4f}")
@@ -454,7 +523,35 @@ def main():
     print(f"cosim_time_reversals = {TIME_REVERSALS.get('loop', 0)}")
     print(f"cpu_min = {cpu / 60:.2f}")
     print(f"cpu_min_per_us = {cpu / 60 / (wave['time'][-1] * 1e6):.3f}")
-    print(f"locked = {int(held and settled)}")
+    print(f"locked = {int(held and settled)}", flush=True)
+
+    # STEP RESPONSE AGAINST THE MODEL
+    if not behavioural:
+        # The response runs from the first decision until lock is first asserted on transistors,
+        # or over the whole run if it never is.
+        loop_shift = first_cycle(reference, log, "gear")
+        loop_lock = first_cycle(reference, log, "lock")
+        count = errors.size if loop_lock < 0 else min(errors.size, loop_lock + 1)
+        model_errors, model_log = model_step(folder, point, float(errors[0]), errors.size)
+        agreement = measure.step_error_pct(errors[:count], model_errors[:count], errors[0])
+        first = int(np.nonzero(np.isfinite(model_log["error_ps"]))[0][0])
+        model_lock = np.nonzero(model_log["lock"][first:] == 1)[0]
+        model_shift = np.nonzero(model_log["gear"][first:] == 1)[0]
+        print(f"step_cycles = {count}")
+        print(f"step_loop_shift_cycle = {loop_shift}")
+        print(f"step_loop_lock_cycle = {loop_lock}")
+        print(f"step_model_shift_cycle = {model_shift[0] if model_shift.size else -1}")
+        print(f"step_model_lock_cycle = {model_lock[0] if model_lock.size else -1}")
+        print(f"step_err_pct = {agreement:.2f}")
+
+    # CPU OF THE WHOLE BENCH
+    for name, seconds in DECK_CPU.items():
+        print(f"cpu_min_{name} = {seconds / 60:.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_min_decks = {sum(DECK_CPU.values()) / 60:.2f}")
+    print(f"cpu_min_total = {total / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Waveform measurements shared by the loop benches."""
 
+import math
 import re
 from pathlib import Path
 
@@ -196,3 +197,19 @@ def settle_time(log):
     low = np.nonzero(lock != 1)[0]
     first = 0 if low.size == 0 else low[-1] + 1
     return float(log["time_ps"][first])
+
+
+# STEP RESPONSE
+
+def step_error_pct(measured, modelled, step):
+    """rms difference of two per-cycle phase error sequences, as a percentage of the step."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.size == 0 or measured.shape != modelled.shape:
+        raise MeasureError(f"sequences of {measured.size} and {modelled.size} cycles cannot be compared")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasureError("a phase error sequence holds a value that is not a number")
+    step = float(step)
+    if not math.isfinite(step) or step == 0:
+        raise MeasureError(f"no phase step to compare against ({step})")
+    return float(np.sqrt(np.mean((measured - modelled) ** 2)) / abs(step) * 100)

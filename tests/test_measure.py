@@ -158,3 +158,45 @@ def test_garbled_log_fails(tmp_path):
 def test_log_with_an_error_a_warning_or_no_write_count_fails(case, says):
     with pytest.raises(measure.MeasureError, match=says):
         measure.read_ctrl_log(CASES / case)
+
+
+# STEP RESPONSE AGAINST THE MODEL
+
+def ramp(start, slope, cycles):
+    return np.maximum(start - slope * np.arange(cycles), 0.0)
+
+
+def test_step_error_of_a_constant_miss():
+    measured = ramp(100e-12, 5e-12, 30)
+    assert measure.step_error_pct(measured, measured + 3e-12, 100e-12) == pytest.approx(3.0, rel=1e-9)
+    assert measure.step_error_pct(measured + 3e-12, measured, -100e-12) == pytest.approx(3.0, rel=1e-9)
+    assert measure.step_error_pct(measured, measured + 6e-12, 100e-12) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_step_error_of_a_model_slewing_at_half_the_rate():
+    measured = ramp(100e-12, 5e-12, 40)
+    modelled = ramp(100e-12, 2.5e-12, 40)
+    difference = modelled - measured
+    expected = np.sqrt(np.mean(difference ** 2)) / 100e-12 * 100
+    assert measure.step_error_pct(measured, modelled, 100e-12) == pytest.approx(expected, rel=1e-9)
+    assert measure.step_error_pct(measured, modelled, 100e-12) > 20
+    assert measure.step_error_pct(measured, measured, 100e-12) == 0
+
+
+@pytest.mark.parametrize("measured, modelled, step", [
+    ([1e-12, 2e-12, 3e-12], [1e-12, 2e-12], 1e-12),
+    ([1e-12, 2e-12], [1e-12, 2e-12, 3e-12], 1e-12),
+    ([], [], 1e-12),
+    ([1e-12, np.nan], [1e-12, 2e-12], 1e-12),
+    ([1e-12, 2e-12], [1e-12, np.inf], 1e-12),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+    ([1e-12, 2e-12], [1e-12, 2e-12], np.nan),
+])
+def test_step_error_refuses_unequal_empty_or_garbled_input(measured, modelled, step):
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(measured, modelled, step)
+
+
+def test_step_error_refuses_text():
+    with pytest.raises(ValueError):
+        measure.step_error_pct(["1e-12", "late"], [1e-12, 2e-12], 1e-12)
