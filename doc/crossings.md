@@ -1,0 +1,93 @@
+# Crossings
+
+The sign-off corners pair slow transistors with hot, low-supply and wcs passives, and fast
+transistors with cold, high-supply and bcs passives. The specification's ranges also allow the
+crossings, and each block's shortest bench runs once at them, outside CI, through the configuration
+bench/outside.toml, which defines them as corners:
+
+| Corner | Transistors | Temperature | Supply | Passives |
+|---|---|---|---|---|
+| slow_cold | ss | -40 °C | 1.14 V | wcs |
+| fast_hot | ff | 125 °C | 1.14 V | bcs |
+| slow_bcs | ss | 125 °C | 1.14 V | bcs |
+| fast_wcs | ff | -40 °C | 1.26 V | wcs |
+
+Each run is `signoff sim bench/outside.toml BENCH --corner CORNER`, on the schematic. A miss stays
+on signoff/pending with its figure until it is mended.
+
+## DCO
+
+Bench dco (bench/dco.sp), the committed DCO with its filtered tail gate.
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| f_low_ghz (at most 3.90) | 3.8562 | 3.8370 | **3.9865** | 3.7175 |
+| f_high_ghz (at least 4.10) | 4.3614 | 4.2052 | 4.3845 | 4.2048 |
+| overlap_min_pct (at least 30) | 31.3 | 65.6 | 65.7 | 42.7 |
+| fine_lsb_khz | 190.6 | 323.7 | 266.1 | 255.2 |
+| amp_min_mv | 408 | 499 | 453 | 469 |
+| idd_ma | 2.18 | 4.39 | 3.15 | 3.15 |
+| kitail_mhz_per_ma | -98.5 | -27.2 | -54.5 | -64.9 |
+| tail_jitter_ps (estimate) | 1.03 | 0.33 | 0.39 | 0.83 |
+| settle_margin_ns | **-0.47** | 0.53 | 0.002 | **-0.38** |
+| CPU minutes | 15.7 | 15.7 | 16.0 | 16.3 |
+
+- At slow_bcs the lowest band sits at 3.987 GHz, over the 3.90 GHz of dco_f_low. The ss devices
+  and the bcs MIM capacitors both lower the tank capacitance, so the range moves up by about
+  180 MHz against slow. 4.0 GHz is still inside the range there, with 13 MHz below it, so the
+  loop can lock, but the row's range is missed. This is listed.
+- At slow_cold and fast_wcs the bench's waits after a code change are shorter than the settling
+  that it measured, by up to 0.47 ns, so their figures may read slightly off. The waits are set
+  from typical and slow.
+- At slow_cold the fine step falls to 190.6 kHz and the overlap to 31.3%, the thinnest margin
+  seen. The tail sensitivity nearly doubles there, and so does the tail's jitter estimate.
+
+## CML divider, output duty and tspc16
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| div2 fmax_ghz (at least 4.9) | 5.5, then the operating point fails | 5.5 | 5.5 | 5.5 |
+| div2 regen_gain (1.5 to 2.0 at typical) | no figure | 1.63 | 1.48 | 1.72 |
+| div2 swing_mv (300 to 400 at typical) | no figure | 437 | 372 | 304 |
+| div2 ISS (µA) | no figure | 1640 | 1378 | 992 |
+| duty over the corner (47 to 53%) | 48.55 | 50.65 | 50.20 | 50.13 |
+| duty, 30 mismatch samples | **45.33 to 52.78 (2 outside)** | 49.20 to 52.20 | 48.00 to 52.43 | 48.95 to 51.48 |
+| tspc16 count_ok | 1 | **0 (one period of 15 converter edges)** | 1 | 1 |
+| fdiv rise, fall (ps, at most 100) | 61, 65 | 52, 58 | 71, 75 | 39, 41 |
+| converter edges into tspc16 (ps, at most 40) | **69, 63** | **59, 48** | **73, 64** | **45**, 39 |
+
+- The div2 bench's operating point fails at slow_cold in every analysis after the first sweep
+  point ("singular matrix" at the tspc16 output node oq, then source stepping fails), so that
+  corner gives no regeneration gain or swing.
+- The regeneration gain and the swing are sizing rows held at typical. At the crossings they lie
+  within the interface's 270 to 480 mV, and the gain of 1.48 at slow_bcs still regenerates.
+- At slow_cold the duty over the corner is 48.55%, and with σ of about 1.2% two samples fall
+  below 47%.
+- At fast_hot one fdiv period saw 15 converter edges while every period held 32 input cycles.
+  The cause is not found yet.
+- The converter's edges into tspc16 miss the interface table's 40 ps at every corner run, as at
+  typical and slow.
+
+## Detector, reference buffer and bias
+
+Decks tb/bbpd.sp, tb/refbuf.sp and tb/bias.sp, benches bbpd, refbuf and bias of bench/outside.toml.
+The bbpd deck drives the detector from stand-in edges rather than its own drivers, so its offset is
+not the one the loop sees (between its own drivers the model bench reads -2.16, +1.31 and +0.18 ps
+at typical, slow and fast).
+
+| Figure | typical | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| bbpd offset, hysteresis (ps) | -8.71, 0.52 | **-15.42**, 0.63 | -5.45, 0.54 | **-12.67**, 0.63 | -5.37, 0.46 |
+| bbpd ±2 ps decision | **missed** | **missed** | **missed** | **missed** | **missed** |
+| bbpd delay at 2 and 20 ps (ps) | 195, 289 | 267, 466 | 191, 261 | 278, 437 | 143, 201 |
+| refbuf rise, fall (ps) | 34.4, 32.0 | 38.8, 37.0 | 35.1, 35.0 | 46.5, 44.2 | 26.8, 25.3 |
+| refbuf duty, delay | 50.07%, 186 ps | 49.96%, 235 ps | 50.18%, 161 ps | 50.08%, 225 ps | 50.04%, 151 ps |
+| bias iref, idco (µA) | 49.9, 99.3 | 31.7, 63.1 | 79.4, 156.1 | 72.0, 139.4 | 36.9, 73.6 |
+| bias start-up after en (ns) | 27.4 | 51.8 | 44.8 | 47.4 | 32.1 |
+
+The detector's in-place switching point was not run at the crossings.
+
+## Still to run
+
+- The model, settle and cycles benches, which hold the whole loop's behaviour, were not run at
+  the crossings.
