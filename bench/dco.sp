@@ -287,10 +287,14 @@ while tnext < tstop
   end
   resume
 end
+echo "progress: range run done"
+shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 wrdata dco_wave.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
 
 * The first band again at half the step: its difference is the integration error.
 tran 1.25p $&tstart
+echo "progress: half-step run done"
+shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 wrdata dco_half.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
 
 * TAIL SENSITIVITY
@@ -318,6 +322,8 @@ wrdata dco_kt_base.txt v(tp) v(tn) i(vdco) v(xdco.tail)
 alter vstep dc = $&vddc
 tran 2.5p $&ktstop
 wrdata dco_kt_step.txt v(tp) v(tn) i(vdco) v(xdco.tail)
+echo "progress: sensitivity runs done"
+shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 alter vstep dc = 0.5
 
 * TAIL NOISE

@@ -68,7 +68,8 @@ of both c2c cells. The run has four parts:
 1. The range run steps all 64 bands in Gray order, each at both ends of the fine code, then the
    half and the prop unit, in one transient at a 2.5 ps maximum step (at least 93 steps a cycle)
    and trtol 3, as in the closed loop. Each code is measured over its last 0.6 ns. A progress
-   line is printed every 20 ns of simulated time, and the CPU time at the end (cpu_min).
+   line is printed every 20 ns of simulated time and after each part, and the CPU time at the
+   end (cpu_min).
 2. The first code is repeated at 1.25 ps. The difference (halfstep_diff_mhz) is the integration
    error of the range run.
 3. The tail sensitivity runs start twice from the operating point at band 36 with the fine code
@@ -122,10 +123,30 @@ half-step difference (0.03%, about 5 fine LSB) is the range run's integration er
 moved with trtol 3.
 
 The bench takes 15.5 to 16.9 CPU minutes a corner as measured here, with the machine at a load of
-7 to 10 on its 8 cores. The first bench took about 10 minutes at a lighter load. Run side by side
+6 to 10 on its 8 cores. The range run is nine tenths of it, at about 0.056 CPU minutes a simulated
+nanosecond. In a run of 15.4 minutes at typical, the range run took 13.8, the half-step repeat
+0.7, the two sensitivity runs 0.85 and the noise run under 0.1. The range run's 260 ns are made of 128 measured windows
+(77 ns), 64 waits after a fine toggle (70 ns), 63 waits after a band change (96 ns), the start
+and the unit steps. The waits are sized for the slow corner, where the least margin is 0.06 ns.
+
+The first bench simulated 262 ns and took about 10 minutes at a lighter load. Run side by side
 on short schedules, the new deck costs 1.19 times as much per simulated nanosecond as the old one
 (the bias block, the enable buffers, the tail step and the DCO's new devices), and 1.49 times
-with the whole c2c cells.
+with the whole c2c cells. The schedule is no longer than before, so the rest of the rise is most
+likely the machine's load.
+
+Three shorter schedules were checked and dropped, because each moved a figure more than the
+time it saved was worth:
+
+- A 5 ns start would save about 0.2 CPU minutes. The start-up is within one fine LSB by 3.8, 2.8 and 4.0 ns
+  at typical, slow and fast, but every later code then comes 1 ns earlier on the slow drift
+  that remains after the start. At slow, overlap_min_pct read 52.7 instead of 52.2 and
+  settle_margin_ns 0.015 instead of 0.057.
+- Holding the plain code before the half unit 2.3 ns instead of 4.6 ns gave kdco_half_khz 127.3
+  instead of 136.7 at typical, because the last fine toggle was still fading by about 20 kHz.
+- Sensitivity runs of 6 ns were judged on the data of the 8 ns runs. At fast the difference in
+  supply current between the two runs falls from 16.4 µA at 5 ns to 15.0 µA at 8 ns, and
+  measured over 4 to 6 ns instead of 6 to 8 ns, kitail_mhz_per_ma reads -53.3 instead of -57.2.
 
 ## Tail noise
 
