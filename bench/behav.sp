@@ -5,8 +5,11 @@
 * behav_kfine (Hz a unit at every code low, falling with a high line), behav_theta16
 * (fdiv phase at t = 0, in cycles of fdiv). The values below are defaults, and a .param
 * of the deck after this file replaces them.
+* behav_carrier=0 holds the tank and div2 outputs at one fixed state instead of the carrier.
+* Set it only when tspc16 is a stand-in too, because tspc16 then follows phase_dco and nothing
+* in the loop reads those outputs, while their GHz edges through c2c and obuf cost half the run.
 .global phase_dco
-.param behav_power=-1 behav_whalf=0.5 behav_wprop=0.5
+.param behav_power=-1 behav_whalf=0.5 behav_wprop=0.5 behav_carrier=1
 .param behav_tank_cm=0.6 behav_tank_amp=0.45 behav_div2_cm=1.0 behav_div2_amp=0.175 behav_c2c_gain=20
 
 .subckt dco tp tn band0 band1 band2 band3 band4 band5
@@ -35,17 +38,17 @@ cphase phase_dco vss 1n
 rphase phase_dco vss 1e12
 
 * TANK VOLTAGES
-btp tp_drive vss v = behav_tank_cm + behav_tank_amp*sin(2*pi*v(phase_dco))
-btn tn_drive vss v = behav_tank_cm - behav_tank_amp*sin(2*pi*v(phase_dco))
+btp tp_drive vss v = behav_tank_cm + behav_tank_amp*(behav_carrier*sin(2*pi*v(phase_dco)) + 1 - behav_carrier)
+btn tn_drive vss v = behav_tank_cm - behav_tank_amp*(behav_carrier*sin(2*pi*v(phase_dco)) + 1 - behav_carrier)
 rtp tp_drive tp 1
 rtn tn_drive tn 1
 .ends dco
 
 .subckt div2 ckp ckn ip in qp qn vbn vdd vss
-bip ip_drive vss v = behav_div2_cm + behav_div2_amp*tanh(4*sin(pi*v(phase_dco)))
-bin in_drive vss v = behav_div2_cm - behav_div2_amp*tanh(4*sin(pi*v(phase_dco)))
-bqp qp_drive vss v = behav_div2_cm - behav_div2_amp*tanh(4*cos(pi*v(phase_dco)))
-bqn qn_drive vss v = behav_div2_cm + behav_div2_amp*tanh(4*cos(pi*v(phase_dco)))
+bip ip_drive vss v = behav_div2_cm + behav_div2_amp*(behav_carrier*tanh(4*sin(pi*v(phase_dco))) + 1 - behav_carrier)
+bin in_drive vss v = behav_div2_cm - behav_div2_amp*(behav_carrier*tanh(4*sin(pi*v(phase_dco))) + 1 - behav_carrier)
+bqp qp_drive vss v = behav_div2_cm - behav_div2_amp*(behav_carrier*tanh(4*cos(pi*v(phase_dco))) + 1 - behav_carrier)
+bqn qn_drive vss v = behav_div2_cm + behav_div2_amp*(behav_carrier*tanh(4*cos(pi*v(phase_dco))) + 1 - behav_carrier)
 rip ip_drive ip 500
 rin in_drive in 500
 rqp qp_drive qp 500

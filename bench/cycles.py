@@ -39,7 +39,8 @@ OFFSET_STEP = 1e-12
 OFFSET_CLOCK_HZ = 2e9 / (1 + OFFSET_STEP / PERIOD)
 OFFSET_START = -5e-12
 OFFSET_CYCLES = 10
-OFFSET_PROBE = 22e-9
+OFFSET_FDIV = loop.DIVIDE / 2 / OFFSET_CLOCK_HZ
+OFFSET_PROBE = 14.5e-9      # past the second fdiv edge
 REFBUF_NODE = "xrefbuf.a"
 
 TANK = ["v(xcore.tp)", "v(xcore.tn)"]
@@ -215,6 +216,12 @@ def write_edges(path, title, tank, feedback):
 
 # DETECTOR OFFSET
 
+def sweep_start(first):
+    """Source time of the first swept reference edge, one fdiv period later when no unused
+    reference edge would fit before it."""
+    return first if first >= EARLIEST_DELAY + PERIOD else first + OFFSET_FDIV
+
+
 def detector_offset(run):
     vdd = run["vdd"]
     cpu, wave, _, _ = bbpd_offset.deck(run, "offset_start", STEADY_WAIT, 20e-12)
@@ -223,17 +230,18 @@ def detector_offset(run):
     used, wave, reference, feedback = bbpd_offset.deck(run, "offset_probe", STEADY_WAIT, OFFSET_PROBE, preset,
                                                        clock_hz=OFFSET_CLOCK_HZ)
     cpu += used
-    if reference.size < 1 or feedback.size < 3:
+    if reference.size < 1 or feedback.size < 2:
         raise CyclesError("the offset probe gave too few clk_ref or fdiv edges")
     latency = reference[0] - STEADY_WAIT
     coupling = wave[f"v({REFBUF_NODE})"]
     drift = (np.interp(STEADY_WAIT, wave["time"], coupling) - coupling[0]) / STEADY_WAIT
 
-    # The first two fdiv periods after the converter starts run about 25 ps long and 4 ps short,
-    # so the sweep starts against the third fdiv edge, after a few clk_ref edges that are not
-    # used. The reference is moved for that, and the coupling node's preset with it by the drift
-    # that the probe showed while the reference waited.
-    first = feedback[2] - OFFSET_START - latency
+    # The first fdiv period after the converter starts runs up to 270 ps long (slow), and the
+    # later ones hold within 0.03 ps. The sweep starts against the second fdiv edge, or the third
+    # where the second comes too soon to leave a clk_ref edge before it that is not used. The
+    # reference is moved for that, and the coupling node's preset with it by the drift that the
+    # probe showed while the reference waited.
+    first = sweep_start(feedback[1] - OFFSET_START - latency)
     delay = EARLIEST_DELAY + (first - EARLIEST_DELAY) % PERIOD
     skipped = int(round((first - delay) / PERIOD))
     moved = preset + drift * (STEADY_WAIT - delay)

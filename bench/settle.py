@@ -16,6 +16,9 @@ TANK_POWER = 0.5            # f = 1/sqrt(LC), every unit adding capacitance
 LINEAR_POWER = -1           # the straight line f0 - s
 PLAN_LAW = {"f0": 4.27e9, "kband": 8.5e6, "kfine": 0.25e6, "whalf": 0.5, "wprop": 0.5, "power": LINEAR_POWER}
 START = 6e-9                # the tank's start from its kick
+# The far bands are read to a few MHz, and 4 ns after the kick the tank sits within 50 kHz of
+# its frequency at 6 ns (dco_span at the three corners), so the span deck starts sooner.
+SPAN_START = 4e-9
 FINE_SETTLE = 1e-9
 # a band bit's settling after it turns on and after it turns off, bits 0 to 5, as the DCO bench waits
 BIT_ON = [1.2e-9, 1.2e-9, 2.0e-9, 2.6e-9, 3.5e-9, 4.5e-9]
@@ -24,15 +27,17 @@ WINDOW = 2e-9               # measured at the end of every dwell
 SPAN_BANDS = [8, 56]
 MARGIN = 16                 # least distance of the preset from either end of the fine range, in half LSB
 ERROR_BOUND = 10e-12        # phase error over the lock window, as the loop bench holds it
-# The stand-ins give the law's frequency at any step, so the closed loop runs with a 20 ps maximum
-# and its own truncation error sets the step (about 15 ps), at half the CPU time of 5 ps. The
-# transistor points that set the law keep the loop's 5 ps.
+# The stand-ins give the law's frequency at any step, so the closed loop runs with a 20 ps maximum,
+# at half the CPU time of 5 ps. The transistor points that set the law keep the loop's 5 ps.
 LOOP_STEP = 20e-12
 TANH_10_90 = 2 * np.arctanh(0.8)
 LAW_KEYS = ("f0", "kband", "kfine", "whalf", "wprop", "power")
 PRESET_TOLERANCE = 0.5e6
 SIGNALS = ["v(xcore.tp)", "v(xcore.tn)", "v(xcore.ip)", "v(xcore.in)", "v(xcore.qp)", "v(xcore.qn)", "v(xcore.ck16)",
            f"v({loop.REFBUF_INPUT})"]
+
+
+DECK_CPU = {}               # CPU seconds of each transistor deck
 
 
 class SettleError(Exception):
@@ -156,10 +161,10 @@ def locked(log, errors, window, bound=ERROR_BOUND):
 
 # TRANSISTOR POINTS
 
-def settling(before, after):
+def settling(before, after, start=START):
     """Wait after the code moves from band before to band after: the slowest band bit that moves, or a fine change."""
     if before is None:
-        return START
+        return start
     moved = [bit for bit in range(6) if (before ^ after) >> bit & 1]
     return max([FINE_SETTLE] + [(BIT_ON if after >> bit & 1 else BIT_OFF)[bit] for bit in moved])
 
@@ -168,14 +173,14 @@ def report(folder, name, pid):
     print(f"progress {name}: {loop.cpu_seconds(pid) / 60:.1f} CPU min", flush=True)
 
 
-def sweep(run, folder, name, points):
+def sweep(run, folder, name, points, start=START):
     """Hold each code (band, halves, prop) in turn on the transistor core, at the loop's step and trtol,
     and return the frequency at the end of each dwell with the waveform."""
     schedule, windows = [], []
     moment, previous = 0.0, None
     for band, halves, _ in points:
         schedule.append((moment, band, halves))
-        moment += settling(previous, band) + WINDOW
+        moment += settling(previous, band, start) + WINDOW
         windows.append((moment - WINDOW, moment))
         previous = band
 
@@ -183,7 +188,7 @@ def sweep(run, folder, name, points):
     text += loop.core_instance() + loop.bench_sources(run["vdd"], 1.0, moment)
     text += loop.fixed_codes(run["vdd"], schedule, [prop for _, _, prop in points])
     text += loop.ics([], []) + loop.control(SIGNALS, f"{name}.raw")
-    loop.ngspice(folder, name, "\n".join(text) + "\n", watch=True, report=report)
+    DECK_CPU[name] = loop.ngspice(folder, name, "\n".join(text) + "\n", watch=True, report=report)
 
     wave = measure.read_raw(folder / f"{name}.raw")
     tank = wave["v(xcore.tp)"] - wave["v(xcore.tn)"]
@@ -212,7 +217,7 @@ def transistor_fit(run, folder):
     # The band comes from two far bands, by the tank's law, and the local deck then holds both
     # neighbours, a fine step, and the half and prop units each between two plain codes.
     span_points = [(band, 64, 0) for band in SPAN_BANDS]
-    span, _, _ = sweep(run, folder, "dco_span", span_points)
+    span, _, _ = sweep(run, folder, "dco_span", span_points, SPAN_START)
     inverse = np.array(span) ** -2
     guess = SPAN_BANDS[0] + (loop.TARGET_HZ ** -2 - inverse[0]) / (inverse[1] - inverse[0]) * (SPAN_BANDS[1] - SPAN_BANDS[0])
     band = int(np.clip(round(guess), 1, 62))
@@ -278,15 +283,23 @@ def transistor_fit(run, folder):
     return band, halves, threshold, params
 
 
+def still_carrier(params, stand_ins=STAND_INS):
+    """Stand-in parameters with the tank and div2 carrier held still, which needs tspc16 as a stand-in."""
+    if not {"dco", "div2", "tspc16"} <= set(stand_ins):
+        raise SettleError("the carrier can be held only when dco, div2 and tspc16 are all stand-ins")
+    return dict(params, carrier=0)
+
+
 def settling_run(run, folder, band, halves, threshold, params, window, cycles, step=LOOP_STEP):
     """Timed start and closed loop on the stand-ins; True when lock holds in the tracking gear."""
     written = loop.regwrites(folder, band, halves, window)
+    params = still_carrier(params)
 
     # TIMED START
     short = 50e-9
     presets = [f".ic v({loop.REFBUF_INPUT})={threshold - run['vdd'] / 2:.4f}"]
     presets += loop.code_presets(run["vdd"], band, halves)
-    loop.closed_loop(run, folder, "loop_50ns", STAND_INS, params, loop.FIRST_REFERENCE_EDGE, short, presets, step)
+    cpu_start = loop.closed_loop(run, folder, "loop_50ns", STAND_INS, params, loop.FIRST_REFERENCE_EDGE, short, presets, step)
     _, reference, feedback = loop.edges(folder, "loop_50ns", run["vdd"])
     if reference.size < 2:
         raise SettleError("the reference buffer gave fewer than two edges in 50 ns")
@@ -322,6 +335,7 @@ def settling_run(run, folder, band, halves, threshold, params, window, cycles, s
     print(f"settle_ns = {(settled - log['time_ps'][0]) / 1e3 if settled is not None else -1:.2f}")
     print(f"run_ns = {wave['time'][-1] * 1e9:.1f}")
     print(f"cosim_time_reversals = {loop.TIME_REVERSALS.get('loop', 0)}")
+    print(f"cpu_min_loop_50ns = {cpu_start / 60:.2f}")
     print(f"cpu_min_loop = {cpu_loop / 60:.2f}")
     return locked(log, errors, window)
 
@@ -339,6 +353,8 @@ def main():
     loop.prepare(run["dir"])
     loop.spiceinit(run["dir"] / "transistors")
     band, halves, threshold, params = transistor_fit(run, run["dir"] / "transistors")
+    for name, seconds in DECK_CPU.items():
+        print(f"cpu_min_{name} = {seconds / 60:.2f}")
     print(f"cpu_min_transistors = {(children_cpu() - cpu_start) / 60:.2f}")
     held = settling_run(run, run["dir"], band, halves, threshold, params, args.window, args.cycles, args.loop_step)
     print(f"cpu_min = {(children_cpu() - cpu_start) / 60:.2f}")

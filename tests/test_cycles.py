@@ -204,3 +204,18 @@ def test_sign_check_fails_on_missing_or_garbled_input():
         cycles.sign_check(np.array([1e-12, np.nan]), np.array([0.5, -0.5]), 0.0, 0.5e-12)
     with pytest.raises(cycles.CyclesError):
         cycles.sign_check(np.array([1e-12, -1e-12]), np.array([-0.5, 0.5]), float("nan"), 0.5e-12)
+
+
+# OFFSET SWEEP
+
+def test_sweep_starts_at_the_second_fdiv_edge_when_an_unused_edge_fits():
+    late = cycles.EARLIEST_DELAY + cycles.PERIOD + 0.1e-9
+    assert cycles.sweep_start(late) == late
+    assert cycles.sweep_start(16e-9) == 16e-9
+
+
+def test_sweep_moves_one_fdiv_period_when_no_unused_edge_fits():
+    early = cycles.EARLIEST_DELAY + cycles.PERIOD - 0.1e-9
+    assert cycles.sweep_start(early) == pytest.approx(early + 8.001e-9, abs=1e-15)
+    assert cycles.sweep_start(4.7e-9) == pytest.approx(12.701e-9, abs=1e-15)
+    assert cycles.OFFSET_FDIV - cycles.PERIOD == pytest.approx(cycles.OFFSET_STEP, rel=1e-6)

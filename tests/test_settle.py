@@ -109,6 +109,8 @@ def test_settling_waits_for_the_slowest_bit():
     assert settle.settling(31, 32) == settle.BIT_OFF[4]
     assert settle.settling(32, 31) == settle.BIT_OFF[5]
     assert settle.settling(8, 56) == settle.BIT_ON[5]
+    assert settle.settling(None, 8, settle.SPAN_START) == settle.SPAN_START
+    assert settle.settling(8, 56, settle.SPAN_START) == settle.BIT_ON[5]
 
 
 # LEVELS
@@ -195,3 +197,32 @@ def test_rise_time_fails_without_an_edge_or_on_garbled_input():
     ramp[500] = np.nan
     with pytest.raises(settle.SettleError):
         settle.rise_time(time, ramp, 0.0, 1.2, 0.05e-9, 1.95e-9)
+
+
+# STAND-INS
+
+def test_still_carrier_sets_only_the_carrier():
+    params = {"f0": 4.27e9, "kband": 8.5e6, "tank_amp": 0.5}
+    still = settle.still_carrier(params)
+    assert still == {"f0": 4.27e9, "kband": 8.5e6, "tank_amp": 0.5, "carrier": 0}
+    assert "carrier" not in params
+
+
+def test_still_carrier_needs_every_divider_stand_in():
+    with pytest.raises(settle.SettleError):
+        settle.still_carrier({}, ["dco", "div2", "c2c"])
+    with pytest.raises(settle.SettleError):
+        settle.still_carrier({}, ["dco", "c2c", "tspc16"])
+
+
+def test_stand_in_divider_follows_the_phase_whatever_the_carrier():
+    text = (Path(settle.__file__).parent / "behav.sp").read_text()
+    assert "behav_carrier=1" in text
+    inside, carried = None, set()
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1]
+        if "behav_carrier" in line and inside:
+            carried.add(inside)
+    assert carried == {"dco", "div2"}

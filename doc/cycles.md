@@ -11,8 +11,9 @@ and lasts ten reference cycles.
 
 1. The detector's switching point is measured between its own drivers, in the deck of the offset
    bench (bench/bbpd_offset.py). fdiv runs 1 ps a reference cycle slower than the reference, from
-   5 ps early, for ten decisions. The first two fdiv periods after the converter starts are
-   irregular (about 25 ps long, then 4 ps short), so the sweep starts against the third fdiv edge.
+   5 ps early, for ten decisions. Only the first fdiv period after the converter starts is
+   irregular (-0.3 ps at typical, +5.4 ps at fast, +267 ps at slow), so the sweep starts against
+   the second fdiv edge, or one fdiv period later when no unused clk_ref edge fits before it.
 2. The lock point is measured as in the loop bench, with a 4 ns dwell a code and the fine codes
    in the guessed band only. The neighbouring bands are measured too when the preset falls within
    20 half LSB of either end of the fine range.

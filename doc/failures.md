@@ -214,3 +214,9 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **The first decision after the start is not to be trusted.** At fast it went early at +5.7 ps,
   so only the planned decisions are kept.
 - **At fast an offset sweep from late to early stood still.** It now runs from early to late.
+- **The settle bench's closed loop spent half its CPU time on the stand-ins' carriers** through c2c
+  and obuf, which no loop signal reads. The stand-ins now hold still there (behav_carrier=0).
+- **The dco bench stays near 15.4 to 16.9 CPU minutes a corner.** Its range run is 90% of that,
+  and its 260 ns are windows and waits that the measured settling needs, with margins of 0.06 to
+  0.13 ns at slow. Shorter starts, unit holds and sensitivity runs each moved a figure
+  (doc/dco.md). Open.

@@ -20,7 +20,7 @@ trtol 3), with the code lines driven as in the lock-point decks of the loop benc
 
 Each point dwells for the slowest band bit that moves (the waits of the DCO bench) or 1 ns after a
 fine change, and its frequency is taken over the last 2 ns with the cubic crossings of
-bench/dco_post.py. The first point also waits 6 ns for the tank to start from its kick.
+bench/dco_post.py. The first point also waits 4 ns for the tank to start from its kick.
 
 ## Frequency law
 
@@ -108,3 +108,12 @@ The lock time is the same at every corner because lock is judged once every 32-c
 all three runs the gear shifted at cycle 98 and lock held from cycle 131. The CPU times were taken
 with about seven other ngspice runs on the machine. Earlier runs of the same bench, with a less
 loaded machine and the previous DCO and c2c, took 8.1, 6.7 and 8.1 minutes.
+
+## Still carrier
+
+The closed-loop runs set behav_carrier=0, so the tank and div2 stand-ins hold one fixed level
+instead of their 4 and 2 GHz carriers. With the tspc16 stand-in, fdiv follows the oscillator's
+phase directly, and the carrier reaches only the coil, the c2c stand-ins and obuf, none of them in
+the loop. This halves the run's CPU time. Over 150 ns of the typical deck the phase errors agreed
+with the carrier's within 0.6 ps, about the trtol noise, and settle_ns was unchanged at every
+corner (1048 ns).
