@@ -14,17 +14,19 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-COARSE_BANDS = [0, 32, 40, 63]  # each adds bits to the last, so no band line turns off
 START_DWELL = 6e-9              # tank start-up from its kick, then the first window
-BAND_ON_DWELL = 4e-9
+BAND_ON_DWELL = 4e-9            # band changes leave a tail of about 0.55 ns at slow
+BIT5_ON_DWELL = 6e-9
 BAND_OFF_DWELL = 7e-9           # bit 4 or 5 turning off drags the frequency for about 5 ns
 SLOW_BITS = 0b110000
 CODE_DWELL = 3e-9               # fine steps settle within a few cycles
-UNIT_DWELL = 4e-9               # half and prop steps are a tenth of a MHz, so they get longer windows
+UNIT_DWELL = 3e-9
 BAND_WINDOW = 1.5e-9            # last part of a band point that is measured
 SKIP_CYCLES = 2                 # cycles after a fine, half or prop edge left out of its level
-FINE_SPAN = 8                   # units either side of the code nearest 4.0 GHz
-NOMINAL_LSB_HZ = 0.27e6         # only places the fine steps near 4.0 GHz
+FINE_SPAN = 8                   # half the fine step, in units
+STEP_BAND = 36                  # lock band at typical, between slow's 35 and fast's 37
+STEP_CODE = 24                  # within 9 MHz of 4.0 GHz in band 36 at every corner
+DCO_BANDS = [0, 35, STEP_BAND, 37, 63]
 
 TANK = ["v(xcore.tp)", "v(xcore.tn)"]
 # fdiv traced back to the tank one stage at a time, each stage's edge by the last edge of its input
@@ -33,10 +35,9 @@ DIVIDER_CHAIN = ["v(xcore.qp)", "v(xcore.qn)", "v(xcore.ck16)", "v(xcore.xtspc16
 
 CLOCK_HZ = 2e9                  # converter input exactly 16 times the reference, so fdiv holds its phase
 PROBE = 19e-9                   # at least two fdiv edges, the second already on the reference's grid
-COARSE_START = 7.5e-12
-COARSE_RATE = 3e-12
-COARSE_COUNT = 6
-FINE_COUNT = 6                  # spread evenly over the coarse bracket
+SWEEP_START = 3e-12
+SWEEP_RATE = 1e-12
+SWEEP_COUNT = 8                 # the plan runs +3 to -4 ps, and the sweep lands up to 1.2 ps higher
 CAPTURE = 4e-9                  # ctrl takes early on the falling clk_ref edge, half a period on
 EARLY_WAIT = 1.5e-9             # early settles within 1 ns of the clk_ref edge
 DETECTOR = ["v(xbbpd.o1)", "v(xbbpd.o2)"]
@@ -166,8 +167,11 @@ def settling(rising, switch, before, after, stop):
             low = middle_low
     tau = (low + high) / 2
     amplitude = residual(tau)[1]
-    share = amplitude * math.exp((origin - switch) / tau) / step
-    return {"tau": tau, "share": share, "equivalent": max(share, 0.0) * tau}
+    # A tail much faster than a cycle leaves the fit on cycle noise, and taking it back to the
+    # switch multiplies that noise by a huge exponential. Its share is held to the whole step.
+    share = amplitude * math.exp(min((origin - switch) / tau, 50.0)) / step
+    share = min(max(share, 0.0), 1.0)
+    return {"tau": tau, "share": share, "equivalent": share * tau}
 
 
 def last_edge_before(inputs, outputs, longest):
@@ -284,66 +288,84 @@ def band_points(bands):
     return points
 
 
-def step_points(coarse):
-    """Points of the second DCO deck from the coarse bands: the band expected to hold 4.0 GHz
-    mid-range and its neighbours at fine 0, then in that band the fine code expected nearest
-    4.0 GHz and FINE_SPAN units either side, half and prop."""
-    listed = sorted(coarse)
-    frequencies = np.array([coarse[band] for band in listed])
-    order = np.argsort(frequencies)
-    guess = float(np.interp(loop.TARGET_HZ + 32 * NOMINAL_LSB_HZ, frequencies[order], np.array(listed)[order]))
-    band = min(max(int(round(guess)), 1), 62)
-    expected = float(np.interp(band, listed, frequencies))
-    centre = min(max(int(round((expected - loop.TARGET_HZ) / NOMINAL_LSB_HZ)), FINE_SPAN), 64 - FINE_SPAN)
-    orders = [[band - 1, band + 1, band], [band + 1, band - 1, band]]
-    points = min((band_points(order) for order in orders), key=lambda points: sum(point[3] for point in points))
-    points += [(band, 2 * (centre - FINE_SPAN), 0, CODE_DWELL), (band, 2 * (centre + FINE_SPAN), 0, CODE_DWELL)]
-    points += [(band, 2 * centre + half, prop, UNIT_DWELL) for half, prop in ((0, 0), (1, 0), (0, 1), (0, 0))]
+def dco_points():
+    """Bands 0, 35 and 36 at fine 0, the 16-unit fine step, half and prop in band 36, then bands
+    37 and 63, so that no band bit turns off."""
+    points = band_points(DCO_BANDS[:3])
+    # Band 35 follows band 0 and carries the tail of bit 5 turning on, which at slow still reads
+    # 1.2 MHz high after 4 ns. It is the lock band there, so it gets 6 ns.
+    points[1] = points[1][:3] + (BIT5_ON_DWELL,)
+    low, high = 2 * (STEP_CODE - 2 * FINE_SPAN), 2 * STEP_CODE
+    # Fine 24 is held for a second point, because the step's slow tail at fast still lifts the
+    # first by about 0.05 MHz, a fifth of half.
+    points += [(STEP_BAND, low, 0, CODE_DWELL), (STEP_BAND, high, 0, CODE_DWELL), (STEP_BAND, high, 0, CODE_DWELL)]
+    points += [(STEP_BAND, high + half, prop, UNIT_DWELL) for half, prop in ((1, 0), (0, 1), (0, 0))]
+    points += [(band, 0, 0, BAND_ON_DWELL) for band in DCO_BANDS[3:]]
     return points
 
 
-def band_frequencies(rising, falling, points, switches, count):
+def band_indices(points):
+    return [index for index, point in enumerate(points) if point[1:3] == (0, 0)]
+
+
+def band_frequencies(rising, falling, points, switches, indices):
     return {points[index][0]: window_frequency(rising, falling, switches[index + 1] - BAND_WINDOW, switches[index + 1])
-            for index in range(count)}
+            for index in indices}
 
 
-def code_levels(rising, falling, switches, first):
-    """Frequency of each point from `first` on, leaving out the kicked cycles after its edge."""
+def code_levels(rising, falling, switches, indices):
+    """Frequency of each point listed, leaving out the kicked cycles after its edge."""
     levels = []
-    for index in range(first, len(switches) - 1):
+    for index in indices:
         start = rising[np.searchsorted(rising, switches[index]) + SKIP_CYCLES]
         levels.append(window_frequency(rising, falling, start, switches[index + 1]))
     return levels
 
 
 def unit_steps(low, high, middle, half, prop, again):
-    """Unit steps from the levels of step_points: the fine unit from the 2 FINE_SPAN step, scaled
-    to the middle code by the cube of the frequency, and half and prop against the middle code's
-    level drawn straight between its two points, which takes out a steady drift."""
+    """Unit steps from the levels of the fine step and the points after it: the fine unit from the
+    2 FINE_SPAN step, scaled to the middle code by the cube of the frequency, and half and prop
+    against the middle code's level drawn straight between its two points, which takes out a
+    steady drift."""
     reference = (middle + again) / 2
     fine = (high - low) / (2 * FINE_SPAN) * (reference / ((low + high) / 2)) ** 3
     return {"dco_fine_hz": fine, "dco_fine_ref_hz": reference, "dco_half_hz": half - (2 * middle + again) / 3,
             "dco_prop_hz": prop - (middle + 2 * again) / 3}
 
 
-def measure_dco(run, cpu):
-    points = band_points(COARSE_BANDS)
-    wave, switches = dco_deck(run, "dco_bands", points, TANK, cpu)
-    rising, falling = tank_edges(wave)
-    coarse = band_frequencies(rising, falling, points, switches, len(points))
+def unmeasured_lock_band(bands, steps):
+    """The model's lock band if the DCO deck did not measure it, else None."""
+    table = {"dco_band": dict(sorted(bands.items())), "divide": loop.DIVIDE, "ref_hz": loop.REFERENCE_HZ}
+    table.update(steps)
+    band, _ = model_run().lock_point(table)
+    return None if band in bands else band
 
-    points = step_points(coarse)
-    wave, switches = dco_deck(run, "dco_steps", points, TANK + DIVIDER_CHAIN, cpu)
+
+def measure_dco(run, cpu):
+    points = dco_points()
+    wave, switches = dco_deck(run, "dco", points, TANK + DIVIDER_CHAIN, cpu)
     rising, falling = tank_edges(wave)
-    bands = dict(coarse)
-    bands.update(band_frequencies(rising, falling, points, switches, 3))
-    levels = code_levels(rising, falling, switches, 3)
-    result = unit_steps(*levels)
-    settle = settling(rising, switches[4], levels[0], levels[1], switches[5])
+    bands = band_frequencies(rising, falling, points, switches, band_indices(points))
+    steps = [index for index, point in enumerate(points) if point[0] == STEP_BAND and point[1:3] != (0, 0)]
+    low, high, middle, half, prop, again = code_levels(rising, falling, switches, steps)
+    result = unit_steps(low, high, middle, half, prop, again)
+    settle = settling(rising, switches[steps[1]], low, high, switches[steps[2]])
     if settle["equivalent"] > CODE_DWELL / 6:
         raise ModelBenchError(f"the DCO settles with {settle['equivalent']:.3g} s, too slow for the {CODE_DWELL:.3g} s dwell")
-    result.update(dco_band=bands, dco_settle_s=settle["equivalent"], settle=settle, repeat_hz=levels[5] - levels[2],
-                  div_delay_s=chain_delay(divider_edges(wave, run["vdd"]), switches[3]))
+    result.update(settle=settle, repeat_hz=again - middle,
+                  div_delay_s=chain_delay(divider_edges(wave, run["vdd"]), switches[steps[0]]))
+
+    # A lock band outside the deck gets a deck of its own with its neighbours, so that the
+    # table holds the band that the loop settles in.
+    lock = unmeasured_lock_band(bands, result)
+    if lock is not None:
+        around = [band for band in (lock - 1, lock + 1, lock) if 0 < band < 63]
+        orders = [around, around[1::-1] + around[2:]]
+        points = min((band_points(order) for order in orders), key=lambda points: sum(point[3] for point in points))
+        wave, switches = dco_deck(run, "dco_lock", points, TANK, cpu)
+        rising, falling = tank_edges(wave)
+        bands.update(band_frequencies(rising, falling, points, switches, range(len(points))))
+    result.update(dco_band=dict(sorted(bands.items())), dco_settle_s=settle["equivalent"])
     return result
 
 
@@ -358,16 +380,6 @@ def reference_start(fall, probe_fall, period):
     if moment < rise:
         return rise - moment, False, moment
     return probe_fall + period - moment, True, moment
-
-
-def fine_plan(planned, threshold, gap):
-    """Start and rate to ask of the fine sweep, so that it spreads FINE_COUNT decisions over the
-    coarse bracket. The buffer's threshold still drifts a little from its preset, so the coarse
-    sweep's own miss of its plan, at its start and in its rate, is taken off."""
-    miss = planned[0] - COARSE_START
-    drift = COARSE_RATE + float(np.mean(np.diff(planned)))
-    rate = gap / FINE_COUNT
-    return threshold + gap / 2 - rate / 2 - miss, rate + drift
 
 
 def measure_detector(run, cpu):
@@ -410,14 +422,7 @@ def measure_detector(run, cpu):
         values, delays = decisions(wave, edges, vdd, EARLY_WAIT)
         return errors, values, delays
 
-    errors, values, delays = sweep("bbpd_coarse", COARSE_START, COARSE_RATE, COARSE_COUNT)
-    threshold, gap = measure.decision_threshold(errors, values)
-
-    start, rate = fine_plan(errors, threshold, gap)
-    fine_errors, fine_values, fine_delays = sweep("bbpd_fine", start, rate, FINE_COUNT)
-    errors = np.concatenate([errors, fine_errors])
-    values = np.concatenate([values, fine_values])
-    delays = np.concatenate([delays, fine_delays])
+    errors, values, delays = sweep("bbpd_sweep", SWEEP_START, SWEEP_RATE, SWEEP_COUNT)
     offset, resolution = measure.decision_threshold(errors, values)
     window, tau = resolving_window(errors, delays, offset, CAPTURE)
     return {"bbpd_offset_s": offset, "resolution": resolution, "bbpd_window_s": window, "regeneration": tau,

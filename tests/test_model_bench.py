@@ -213,17 +213,36 @@ def test_band_points_dwell():
     assert all(point[1:3] == (0, 0) for point in points)
 
 
-@pytest.mark.parametrize("shift", [-20e6, 0.0, 25e6])
-def test_step_points_near_target(shift):
-    coarse = {band: 4.27e9 - 6.6e6 * band + shift for band in (0, 32, 40, 63)}
-    points = model.step_points(coarse)
-    band = points[2][0]
-    assert sorted(point[0] for point in points[:3]) == [band - 1, band, band + 1]
-    centre = points[-1][1] // 2
-    frequency = coarse[0] - 6.6e6 * band - 0.27e6 * centre
-    assert abs(frequency - 4.0e9) < 1.5e6
-    assert [point[1:3] for point in points[3:]] == [(2 * centre - 16, 0), (2 * centre + 16, 0), (2 * centre, 0),
-                                                    (2 * centre + 1, 0), (2 * centre, 1), (2 * centre, 0)]
+def test_dco_points_schedule():
+    points = model.dco_points()
+    bands = [points[index][0] for index in model.band_indices(points)]
+    assert bands == model.DCO_BANDS
+    assert not any(model.slow_change(before[0], after[0]) for before, after in zip(points, points[1:]))
+    high = 2 * model.STEP_CODE
+    assert [point[1:3] for point in points if point[1:3] != (0, 0)] == [(high - 32, 0), (high, 0), (high, 0),
+                                                                        (high + 1, 0), (high, 1), (high, 0)]
+    assert all(point[0] == model.STEP_BAND for point in points if point[1:3] != (0, 0))
+    assert points[0][3] == model.START_DWELL
+    assert points[1][3] == model.BIT5_ON_DWELL
+    assert sum(point[3] for point in points) == pytest.approx(42e-9)
+
+
+def table(shift):
+    """Bands 7 MHz apart, band 36 at its lock code 32 before the shift."""
+    return {band: 4.0086e9 + 7.0e6 * (36 - band) + shift for band in model.DCO_BANDS}
+
+
+STEPS = {"dco_fine_hz": -0.27e6, "dco_fine_ref_hz": 4.0e9}
+
+
+@pytest.mark.parametrize("shift", [-10e6, 0.0, 10e6])
+def test_lock_band_in_the_deck(shift):
+    assert model.unmeasured_lock_band(table(shift), STEPS) is None
+
+
+@pytest.mark.parametrize("shift, expected", [(-30e6, 32), (45e6, 42)])
+def test_lock_band_outside_the_deck(shift, expected):
+    assert model.unmeasured_lock_band(table(shift), STEPS) == expected
 
 
 @pytest.mark.parametrize("fall, expected", [(14e-9, (2e-9, False, 8e-9)), (7e-9, (3e-9, False, 7e-9)),
@@ -245,6 +264,17 @@ def test_unit_steps_steady_drift_taken_out():
     assert steps["dco_prop_hz"] == pytest.approx(prop, abs=1.0)
 
 
+def test_settling_fast_transit_stays_bounded():
+    # the cycle after the switch's own is still 2 MHz off, the next 0.17 MHz, the rest settled
+    switch, before, after = 2e-9, 3.9958e9, 3.9916e9
+    rising = list(np.arange(0, switch, 1 / before)) + [switch + 0.8 / before]
+    for excess in [2.0e6, 0.17e6] + [0.0] * 20:
+        rising.append(rising[-1] + 1 / (after + excess))
+    result = model.settling(np.array(rising), switch, before, after, rising[-1])
+    assert 0 <= result["share"] <= 1
+    assert result["equivalent"] < model.CODE_DWELL / 6
+
+
 def test_settling_drift_bounded_by_window():
     switch, before, after = 2e-9, 4.0022e9, 3.9979e9
     time, signal = tank(lambda t: np.where(t > switch, after + 5e3 * (t - switch) / 1e-9, before), 5e-9)
@@ -252,15 +282,3 @@ def test_settling_drift_bounded_by_window():
     result = model.settling(rising, switch, before, after, time[-1])
     assert result["tau"] <= time[-1] - switch
     assert result["equivalent"] < 30e-12
-
-
-def test_fine_plan_takes_off_the_coarse_miss():
-    # coarse sweep that landed 0.47 ps high and fell 2.87 ps a cycle where 3 were asked
-    planned = (np.array([7.5, 4.5, 1.5, -1.5, -4.5, -7.5]) + 0.47 + 0.13 * np.arange(6)) * 1e-12
-    threshold, gap = 0.8e-12, 2.9e-12
-    start, rate = model.fine_plan(planned, threshold, gap)
-    step = gap / model.FINE_COUNT
-    assert rate == pytest.approx(step + 0.13e-12, rel=1e-6)
-    assert start == pytest.approx(threshold + gap / 2 - step / 2 - 0.47e-12, rel=1e-6)
-    realized = start + 0.47e-12 - (rate - 0.13e-12) * np.arange(model.FINE_COUNT)
-    assert realized.max() < threshold + gap / 2 and realized.min() > threshold - gap / 2

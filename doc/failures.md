@@ -220,3 +220,10 @@ Each failure met while building doglock, with its cause and the fix that was kep
   and its 260 ns are windows and waits that the measured settling needs, with margins of 0.06 to
   0.13 ns at slow. Shorter starts, unit holds and sensitivity runs each moved a figure
   (doc/dco.md). Open.
+- **The model bench's settling fit failed at slow.** A fine step over within two cycles fitted a
+  5 ps tail on cycle noise, and its extrapolation back to the switch gave 2170 s. The tail's share
+  is now held between 0 and the whole step.
+- **The tracking bandwidth moves with the half and prop units' measured size.** Two typical runs
+  that read half at 0.551 and 0.517 LSB gave bw_trk of 9.11 and 10.14 MHz, because σ in tracking
+  is the limit cycle alone while the noise sources wait for the budget. Open, with the
+  bandwidth rows on signoff/pending.

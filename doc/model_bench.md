@@ -9,8 +9,8 @@ the run folder, in the form of the model parameter file, and model/run.py reads 
 returns the figures that the rows dj_limit_cycle, lock_time, bw_acquisition and bw_tracking judge.
 
 Every deck runs with the loop's numerics: 5 ps maximum step, trtol 3, one thread, and only the
-signals that the script reads are saved. The transistor decks of one corner cost 4.5 to 4.8 CPU
-minutes on a lightly loaded machine, and up to 6.3 with every core busy.
+signals that the script reads are saved. The transistor decks of one corner cost 3.6 to 4.0 CPU
+minutes with every core busy.
 
 ## Oscillator
 
@@ -18,34 +18,58 @@ The DCO is measured inside the whole core (analog/core.sp), with the deck pieces
 so it sees the same loads, code drivers and numerics as in the closed loop. Fixed codes drive the
 code lines through the driver resistance, and the reference is held still.
 
-- `dco_bands` holds bands 0, 32, 40 and 63 at fine 0, in that order, so every change only turns
-  band bits on. The first point dwells 6 ns to let the tank start from its kick and the others
-  4 ns. Each band is measured over its last 1.5 ns.
-- `dco_steps` starts with the band expected to hold 4.0 GHz in mid range and its two neighbours at
-  fine 0. In that band it then steps the fine code from c - 8 to c + 8 (3 ns each), where c is the
-  code expected nearest 4.0 GHz, and holds c, c with half, c with prop and c again (4 ns each). A
-  change that turns off band bit 4 or 5 gets 7 ns, because it drags the frequency for about 5 ns.
+One deck, `dco`, holds every point in a schedule of 42 ns:
+
+- bands 0, 35 and 36 at fine 0, for 6, 6 and 4 ns,
+- in band 36, fine 8 for 3 ns and fine 24 for 6 ns, then fine 24 with half, with prop and alone
+  again (3 ns each),
+- bands 37 and 63 at fine 0 (4 ns each).
+
+The fine 24 hold is read as two points. The first gives the top of the 16-unit step and its
+settling. The second gives the level that half and prop are taken against, because the step's slow
+tail at fast lifts the first by about 0.05 MHz, a fifth of half. Without it, half read 0.66 LSB at
+fast.
+
+The first point lets the tank start from its kick. Every band change only turns band bits on. The
+frequency follows a band change with a tail of about 0.55 ns at the slow corner, and each band is
+measured over the last 1.5 ns of its point. The step from band 0 to 35 is the largest and turns on
+bit 5. Its tail still read band 35 1.2 MHz high after 4 ns at slow, where 35 is the lock band, so that
+point gets 6 ns. Bands 35 to 37 hold the lock band at every corner (35 at slow, 36 at typical, 37 at
+fast). After the deck, the bench finds the model's lock band from the measured table. If that band
+was not measured, a second deck (`dco_lock`) measures it and its two neighbours at fine 0, with 7 ns
+after a change that turns off band bit 4 or 5, because that drags the frequency for about 5 ns.
+
+The model draws its table straight between the measured bands. Bands 32 and 40 are not measured. In
+the earlier runs that measured them, lines through the nearest other measured bands read them within
+1.1 MHz (4 LSB) at every corner, and the model on the typical parameters of those runs, without
+bands 32 and 40, gave the same four figures to the digits printed. The fine step, half and prop are
+taken in band 36 at every corner, next to the lock band at slow and fast. Fine 24 in band 36 lies
+within 9 MHz of 4.0 GHz at every corner, and the fine unit is scaled to its level by the cube of the
+frequency.
 
 Frequencies come from the zero crossings of tp - tn, placed on the cubic through the two samples
 either side, and a straight-line fit of edge time against cycle count. Rising and falling edges
 share the slope. At 50 steps a cycle, straight-line crossings scatter the periods by about 55 kHz
 and the cubic by 22 kHz. The two cycles after a fine, half or prop edge are left out, since the
-code edge kicks the tank's phase there. Half and prop are taken against the level at c drawn
+code edge kicks the tank's phase there. Half and prop are taken against the level at fine 24 drawn
 straight between its two points, which removes a steady drift of the band's settling.
 
 | Parameter | Measurement |
 |---|---|
-| dco_band | the four coarse bands and the three bands of `dco_steps`, at fine 0 |
-| dco_fine_hz | the 16-unit step from c - 8 to c + 8 over 16, scaled to dco_fine_ref_hz by the cube of the frequency |
-| dco_fine_ref_hz | mean of the two levels at c |
-| dco_half_hz, dco_prop_hz | the level with half or prop high, less the level at c drawn straight between its two points |
+| dco_band | bands 0, 35, 36, 37 and 63 at fine 0, and the bands of `dco_lock` when it runs |
+| dco_fine_hz | the 16-unit step from fine 8 to fine 24 over 16, scaled to dco_fine_ref_hz by the cube of the frequency |
+| dco_fine_ref_hz | mean of the second fine 24 point and the last |
+| dco_half_hz, dco_prop_hz | the level with half or prop high, less the level at fine 24 drawn straight between the second fine 24 point and the last |
 | dco_settle_s | the 16-unit step, see below |
-| div_delay_s | every fdiv rising edge of `dco_steps` traced back to the tank, below |
+| div_delay_s | every fdiv rising edge from the fine step on, traced back to the tank, below |
 
 The response to a fine step is almost all within the cycle of the step. What follows is fitted as
 a first-order tail, and dco_settle_s is the tail's share of the step times its time constant. A
 first-order response with that time constant gives the same phase lag, which is all the loop sees
-at 8 ns a decision. The bench fails if it exceeds a sixth of the 3 ns dwell.
+at 8 ns a decision. The bench fails if it exceeds a sixth of the 3 ns dwell. The share is held
+between 0 and the whole step. At slow the step from fine 8 to 24 is over within two cycles, the fit
+then lands on a time constant of 5 ps with cycle noise as its amplitude, and taking that back to
+the switch gave a share of 10^14 before the bound.
 
 div_delay_s is traced from each fdiv rising edge back through q4, q3, q2 and q1 of tspc16, ck16 and
 div2's q pair to the tank's last zero crossing. Each stage's edge is taken as the last edge of its
@@ -62,23 +86,26 @@ fdiv holds its phase there.
 - `bbpd_start` reads the operating point for the coupling node's preset.
 - `bbpd_probe` runs 19 ns and gives the fdiv edges, the delay from the reference source to clk_ref,
   and ref_delay_s.
-- `bbpd_coarse` takes six decisions from +7.5 ps down in 3 ps steps.
-- `bbpd_fine` takes six decisions spread over the 3 ps bracket that the coarse sweep found. Its
-  plan takes off the coarse sweep's own miss of its start and rate (up to 0.5 ps and 0.13 ps a
-  cycle at the fast corner), which come from the buffer's threshold still settling.
+- `bbpd_sweep` takes eight decisions planned from +3 ps down to -4 ps in 1 ps steps.
 
-In the sweeps the reference is the probe's square moved in time, and the converter input runs a
-little fast, so the error falls by the step each cycle. A sweep's square starts at the same point
+In the sweep the reference is the probe's square moved in time, and the converter input runs a
+little fast, so the error falls by the step each cycle. The sweep's square starts at the same point
 of its cycle as the probe's second cycle, with the coupling node preset to the probe's value there.
 A square that waits at its start shifts the buffer's threshold, which left make offset's own sweep
 7 ps off its plan. Every error is measured at the detector, not taken from the plan. A decision
 that comes before the planned ones, at the first fdiv edge, is dropped, because it follows the
 start too closely (at the fast corner it went early at +5.7 ps).
 
+The sweep lands up to 1.2 ps above its plan (at the slow corner, from the buffer's threshold still
+settling), so it covers about -3 to +4 ps, and a corner whose offset lies outside fails because the
+decisions never cross. The offset is read to within half of the 1 ps step. That is enough for the
+model: with bbpd_offset_s moved by +0.5 and -0.5 ps on the typical parameters, dj_pp_ps moved by at
+most 0.002 ps, bw_acq_mhz by 0.04 MHz, bw_trk_mhz by 0.02 MHz, and lock_time_us did not move.
+
 | Parameter | Measurement |
 |---|---|
 | ref_delay_s | from the falling crossing of ref_in at vdd/2 to the rising clk_ref. The reference buffer inverts, so the falling ref_in edge times clk_ref |
-| bbpd_offset_s | midpoint between the highest error decided early and the lowest decided late, over both sweeps |
+| bbpd_offset_s | midpoint between the highest error decided early and the lowest decided late |
 | bbpd_window_s | the StrongARM's decision time fitted as a - τ ln\|error - offset\| over the errors within 3 ps of the offset; the window is the distance from the offset inside which the decision would come later than the falling clk_ref edge, 4 ns on, where ctrl takes it |
 | bbpd_sigma_s | 0, see below |
 
@@ -96,52 +123,65 @@ its output and in params.txt. The detector's noise waits for the noise budget.
 ## Results
 
 These are schematic figures from the model bench, one run of `signoff sim signoff/doglock.toml
-model --corner CORNER` at each corner. The model's figures come from model/run.py on that corner's
-own parameters.
+model --corner CORNER` at each corner, made while the other benches kept every core busy. The
+model's figures come from model/run.py on that corner's own parameters. The typical and fast columns
+come from the bench as it stands. The slow column comes from a run made before the second fine 24
+point was added, with a DCO deck of 39 ns, and its half and prop carry the bias described under
+Oscillator.
 
 | Parameter | typical | slow | fast |
 |---|---|---|---|
 | dco_band 0 (GHz) | 4.2653 | 4.2864 | 4.2341 |
-| dco_band 32 (GHz) | 4.0365 | 4.0288 | 4.0357 |
-| bands around 4.0 GHz (GHz) | 35: 4.0161, 36: 4.0093, 37: 4.0031 | 34: 4.0124, 35: 4.0047, 36: 3.9979 | 36: 4.0119, 37: 4.0069, 38: 4.0005 |
-| dco_band 40 (GHz) | 3.9843 | 3.9699 | 3.9901 |
+| dco_band 35 (GHz) | 4.0162 | 4.0052 | 4.0186 |
+| dco_band 36 (GHz) | 4.0093 | 3.9978 | 4.0119 |
+| dco_band 37 (GHz) | 4.0031 | 3.9906 | 4.0069 |
 | dco_band 63 (GHz) | 3.8458 | 3.8164 | 3.8678 |
-| dco_fine_hz (kHz) | -267.7 | -262.0 | -282.2 |
-| dco_fine_ref_hz (GHz) | 3.99914 | 3.99843 | 3.99929 |
-| dco_half_hz (LSB) | 0.527 | 0.493 | 0.434 |
-| dco_prop_hz (LSB) | 0.530 | 0.497 | 0.503 |
-| dco_settle_s (ps) | 36 | 4 | 42 |
+| dco_fine_hz (kHz) | -266.8 | -261.4 | -283.3 |
+| dco_fine_ref_hz (GHz) | 4.00287 | 3.99154 | 4.00510 |
+| dco_half_hz (LSB) | 0.517 | 0.502 | 0.429 |
+| dco_prop_hz (LSB) | 0.509 | 0.497 | 0.518 |
+| dco_settle_s (ps) | 58 | 5 | 71 |
 | div_delay_s (ps) | 843 | 1125 | 644 |
 | ref_delay_s (ps) | 170 | 215 | 131 |
-| bbpd_offset_s (ps) | -2.16 | +1.31 | +0.18 |
-| offset resolution (ps) | 0.46 | 0.49 | 0.51 |
-| regeneration time constant (ps) | 64 | 54 | 46 |
-| bbpd_window_s (s) | 3e-38 | 6e-42 | 4e-49 |
+| bbpd_offset_s (ps) | -2.00 | +0.90 | +0.32 |
+| offset resolution (ps) | 0.95 | 0.97 | 0.91 |
+| regeneration time constant (ps) | 42 | 74 | 30 |
+| bbpd_window_s (s) | 3e-51 | 4e-34 | 6e-69 |
 | bbpd_sigma_s | 0 | 0 | 0 |
 
-Half and prop carry the most doubt. A second run at the fast corner, with the converter as it was
-before its last resizing, read 0.493 and 0.478 LSB, against 0.434 and 0.503 here, and a second
-typical run read 0.538 and 0.557. We take them as known to about ±6%. The fast corner's bbpd
-offset came out at -0.10 ps in a run whose fine sweep missed the bracket (1.1 ps resolution), which
-led to the correction of the fine sweep's plan.
+No corner needed `dco_lock`. The regeneration time constant and bbpd_window_s depend on which
+errors fall near the offset, and the sweep's 1 ps steps read 42 to 74 ps where the earlier 0.5 ps
+steps read 46 to 64 ps. The window stays below 1e-30 s either way, so the model sees no decision
+inside it.
 
 | Model figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| dj_pp_ps | 1.93 | 1.79 | 2.13 | 3 |
-| lock_time_us | 36.6 | 35.6 | 35.6 | 100 |
-| bw_acq_mhz | 10.64 | 10.90 | 10.30 | 12.5 |
-| bw_trk_mhz | 9.04 | 10.67 | 10.46 | 12.5 |
+| dj_pp_ps | 1.89 | 1.79 | 2.12 | 3 |
+| lock_time_us | 36.6 | 34.6 | 36.6 | 100 |
+| bw_acq_mhz | 10.75 | 10.98 | 10.25 | 12.5 |
+| bw_trk_mhz | 10.14 | 10.66 | 9.61 | 12.5 |
+
+The earlier bench, with two DCO decks and two detector sweeps, gave 1.93, 36.6, 10.64 and 9.04 at
+typical, 1.79, 35.6, 10.90 and 10.67 at slow, and 2.13, 35.6, 10.30 and 10.46 at fast. The
+differences are of the size that the spread of half and prop alone produces. Two typical runs of
+this bench whose schedules differed only in the dwell of band 35 read half at 0.533 and 0.551 LSB without the second fine 24 point,
+and the model gave bw_acq_mhz 10.58 and 10.43 and bw_trk_mhz 9.22 and 9.11 from them. On the
+earlier typical parameters, putting in this bench's half and prop alone moved bw_trk_mhz from 9.04
+to 8.84 and dj_pp_ps from 1.93 to 1.97, while its settling time or its bbpd_window_s alone moved
+no figure by more than 0.02. Half and prop carry the most doubt. Earlier runs at typical read
+0.527 and 0.538 LSB for half and 0.530 and 0.557 for prop, and we take them as known to about ±6%.
+bw_trk_mhz moved most, from 9.04 to 10.14 MHz at typical and from 10.46 to 9.61 MHz at fast, with
+half and prop within 4% of the earlier runs. Which parameter moves it has not been separated. Lock time follows the
+lock band's table entry. A first run that gave band 35 only 4 ns read it 1.2 MHz high at slow and
+gave 37.8 µs there.
 
 | Deck | Simulated | CPU minutes, typical | slow | fast |
 |---|---|---|---|---|
-| dco_bands | 18 ns | 1.44 | 1.01 | 1.29 |
-| dco_steps | 36 to 39 ns | 2.32 | 1.93 | 2.42 |
-| bbpd_start | operating point | 0.08 | 0.05 | 0.12 |
-| bbpd_probe | 19 ns | 0.40 | 0.38 | 0.45 |
-| bbpd_coarse | about 55 ns | 1.04 | 0.92 | 1.00 |
-| bbpd_fine | about 55 ns | 0.93 | 0.93 | 1.00 |
-| all transistor decks | | 6.21 | 5.21 | 6.30 |
-| model runs | | 1.40 | 1.48 | 1.46 |
+| dco | 42 ns (39 ns at slow) | 2.51 | 2.18 | 2.36 |
+| bbpd_start | operating point | 0.06 | 0.04 | 0.09 |
+| bbpd_probe | 19 ns | 0.38 | 0.34 | 0.39 |
+| bbpd_sweep | 67 to 71 ns | 1.08 | 1.02 | 1.09 |
+| all transistor decks | | 4.03 | 3.59 | 3.94 |
+| model runs | | 1.40 | 1.40 | 1.22 |
 
-The three runs shared the machine with the other benches, every core busy. On a quieter machine
-the same typical decks took 4.73 CPU minutes.
+Under the same load the earlier bench's transistor decks took 6.21, 5.21 and 6.30 CPU minutes.
