@@ -37,11 +37,11 @@ build/signoff/doglock/spec/table.md after a run.
 | output duty cycle, 30 mismatch samples | 48.13% to 51.23% at typical (σ 0.69%), 47.98% to 52.13% at slow (σ 0.96%) | `signoff sim signoff/doglock.toml duty --corner typical,slow` | schematic |
 | tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at every corner; converter edges into it 61/44 ps typical, 71/63 ps slow (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner CORNER` | schematic |
 | block power at typical | bias 239.7 µW, refbuf 28.4 µW, bbpd 11.6 µW | `signoff sim bench/outside.toml BLOCK --corner typical` | schematic |
-| bbpd switching point between its own drivers | -2.16 (typical), +1.31 (slow), +0.18 ps (fast) | bench model, `signoff sim signoff/doglock.toml model --corner CORNER` | schematic |
-| loop model parameters | fine LSB 267.7, 262.0, 282.2 kHz; divider delay 843, 1125, 644 ps (typical, slow, fast) | bench model | schematic |
-| limit-cycle jitter, worst of 24 positions | 1.93 (typical), 1.79 (slow), 2.13 ps (fast) | bench model | model, parameters from the schematic |
-| lock time, worst of 16 reference phases | 36.6 (typical), 35.6 (slow), 35.6 µs (fast) | bench model | model, parameters from the schematic |
-| linearised bandwidth, acquisition and tracking | 10.64 and 9.04 (typical), 10.90 and 10.67 (slow), 10.30 and 10.46 MHz (fast), with the limit cycle alone in σ (signoff/pending) | bench model | model, parameters from the schematic |
+| bbpd switching point between its own drivers | -2.16 (typical), +1.31 (slow), +0.18 ps (fast) | bench model of commit 6cdfefe, `signoff sim signoff/doglock.toml model --corner CORNER` | schematic |
+| loop model parameters | fine LSB 267.7, 262.0, 282.2 kHz; divider delay 843, 1125, 644 ps (typical, slow, fast) | bench model of commit 6cdfefe | schematic |
+| limit-cycle jitter, worst of 24 positions | 1.93 (typical), 1.79 (slow), 2.13 ps (fast) | bench model of commit 6cdfefe | model, parameters from the schematic |
+| lock time, worst of 16 reference phases | 36.6 (typical), 35.6 (slow), 35.6 µs (fast) | bench model of commit 6cdfefe | model, parameters from the schematic |
+| linearised bandwidth, acquisition and tracking | 10.64 and 9.04 (typical), 10.90 and 10.67 (slow), 10.30 and 10.46 MHz (fast), with the limit cycle alone in σ (signoff/pending) | bench model of commit 6cdfefe | model, parameters from the schematic |
 | settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 1048 ns after a 96 ps start error | `signoff sim signoff/doglock.toml settle --corner CORNER` | schematic, fitted stand-ins |
 | ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (4, 4, 5 judged), detector switching point -2.24, +0.77, +0.04 ps (typical, slow, fast) | `signoff sim signoff/doglock.toml cycles --corner CORNER` | schematic |
 | whole transistor loop at typical | locked: 91 ps start error, lock from 1.04 µs, held in the tracking gear to the end of the run at 1.31 µs, phase error within 4.19 ps over the last 32 cycles (before the DCO's tail filter and the converter's resizing) | `make check`, bench loop | schematic |
