@@ -31,7 +31,7 @@ $(BUILD)/rtl/ctrl_cosim.vvp: bench/ctrl_cosim.sv $(wildcard rtl/*.sv)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ bench/ctrl_cosim.sv rtl/*.sv
 
-$(BUILD)/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv $(wildcard rtl/*.sv)
+$(BUILD)/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv tb/ctrl_checks.svh $(wildcard rtl/*.sv)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/ctrl_tb.sv rtl/*.sv
 

@@ -214,23 +214,25 @@ module doglock_model (
     return segments - 1;
   endfunction
 
-  function real phase_at(input real t);
+  // phase or frequency at time t, from the segment that holds t
+  function real segment_value(input real t, input bit want_phase);
     int  k;
     real s;
     if (segments == 0) return 0.0;
     k = segment_of(t);
     s = (t > segment_t0[k]) ? t - segment_t0[k] : 0.0;
-    return segment_p0[k] + segment_f1[k] * s
-           + (segment_f0[k] - segment_f1[k]) * dco_settle_s * settle_fraction(s);
+    if (want_phase)
+      return segment_p0[k] + segment_f1[k] * s
+             + (segment_f0[k] - segment_f1[k]) * dco_settle_s * settle_fraction(s);
+    return segment_f1[k] + (segment_f0[k] - segment_f1[k]) * (1.0 - settle_fraction(s));
+  endfunction
+
+  function real phase_at(input real t);
+    return segment_value(t, 1'b1);
   endfunction
 
   function real frequency_at(input real t);
-    int  k;
-    real s;
-    if (segments == 0) return 0.0;
-    k = segment_of(t);
-    s = (t > segment_t0[k]) ? t - segment_t0[k] : 0.0;
-    return segment_f1[k] + (segment_f0[k] - segment_f1[k]) * (1.0 - settle_fraction(s));
+    return segment_value(t, 1'b0);
   endfunction
 
   // Time at which the phase reaches target, or -1 when no known segment reaches it.

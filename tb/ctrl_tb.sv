@@ -118,42 +118,16 @@ module ctrl_tb;
   end
 
   // CHECKS
-  integer failures = 0;
-  integer cases = 0;
-
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      if (failures <= 40)
-        $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
-    end
-  endtask
+  localparam bit PARK_STATUS = 1'b0;
+  wire [2:0] ctrl_state = dut.state;
+  `include "tb/ctrl_checks.svh"
 
   task automatic check_edges(input string name);
     @(negedge clk_ref);
     check(ref_edges == cycle, $sformatf("%s: %0d reference edges, the model handled %0d", name, ref_edges, cycle));
   endtask
 
-  // thermometer shape of the fine code
-  always @(negedge clk_ref)
-    if (rst_n && fine !== (64'hFFFF_FFFF_FFFF_FFFF >> (64 - $countones(fine))) && $countones(fine) != 0)
-      check(1'b0, $sformatf("fine code not a thermometer: %h", fine));
-
   // STIMULUS
-  task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
-    @(negedge clk_ref);
-    reg_we = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge clk_ref);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
-    reg_addr = address;
-    #1 data = reg_rdata;
-  endtask
-
   task automatic reset_dut(input real start_theta);
     @(negedge clk_ref);
     rst_n = 1'b0;
@@ -165,29 +139,12 @@ module ctrl_tb;
     rst_n = 1'b1;
   endtask
 
-  localparam integer GEAR_HIGH = 0, LOCK_HIGH = 1, FAIL_HIGH = 2, LOL_HIGH = 3, ALIGN_LOW = 4;
-
   // run limit writes and the cycles from the start of a run to lol, -1 for none
   logic [7:0] run_writes [4] = '{8'd16, 8'd17, 8'd4, 8'd0};
   integer     run_lol [4]    = '{258, 274, 258, -1};
 
   // edges from a loop entry until the first count window has ended, at the reset windows
   localparam integer FIRST_COUNT = 518;
-
-  // cycles until the condition holds, or -1 after the limit
-  task automatic wait_for(input integer limit, output integer cycles, input integer what);
-    cycles = -1;
-    for (int i = 0; i < limit; i++) begin
-      @(posedge clk_ref);
-      #1;
-      if ((what == GEAR_HIGH && gear) || (what == LOCK_HIGH && lock) ||
-          (what == FAIL_HIGH && cal_fail) || (what == LOL_HIGH && lol) ||
-          (what == ALIGN_LOW && !div_rstn)) begin
-        cycles = i + 1;
-        return;
-      end
-    end
-  endtask
 
   // tracking statistics over a number of cycles in lock
   task automatic track(input integer cycles, input string name);
@@ -220,8 +177,7 @@ module ctrl_tb;
                              input logic [7:0] track_threshold, input logic [7:0] count_log,
                              input integer limit, input string name);
     integer to_shift, to_lock, start;
-    $display("case %s", name);
-    cases++;
+    start_case(name);
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     write_reg(4'h1, 8'd31);
@@ -249,8 +205,7 @@ module ctrl_tb;
 
   task automatic case_cold_start();
     integer t, to_lock, start, first_dco, first_div, search_band;
-    $display("case cold start");
-    cases++;
+    start_case("cold start");
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     start = cycle;
@@ -282,8 +237,7 @@ module ctrl_tb;
 
   task automatic case_loss_of_lock();
     integer t, start;
-    $display("case loss of lock");
-    cases++;
+    start_case("loss of lock");
     // 3 MHz jump at the DCO, 12 fine LSB, too fast for the tracking gear
     f0 = F0_NOMINAL - 3.0e6;
     start = cycle;
@@ -302,8 +256,7 @@ module ctrl_tb;
   // A frequency error far beyond the run limit's reach: lol comes from the count check.
   task automatic case_large_jump();
     integer t;
-    $display("case loss of lock after a large frequency step");
-    cases++;
+    start_case("loss of lock after a large frequency step");
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     wait_for(12500, t, LOCK_HIGH);
@@ -325,8 +278,7 @@ module ctrl_tb;
   task automatic case_tracking_band_step();
     integer t, lost;
     logic [5:0] first_band;
-    $display("case band step in the tracking gear");
-    cases++;
+    start_case("band step in the tracking gear");
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     write_reg(4'h9, 8'd29);
@@ -355,8 +307,7 @@ module ctrl_tb;
     integer t;
     logic [63:0] held_fine;
     logic [5:0] held_band;
-    $display("case %s", name);
-    cases++;
+    start_case(name);
     f0 = new_f0;
     reset_dut(11.0);
     wait_for(12500, t, FAIL_HIGH);
@@ -375,14 +326,11 @@ module ctrl_tb;
 
   task automatic case_band_step();
     integer t;
-    $display("case band step at saturation");
-    cases++;
+    start_case("band step at saturation");
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     // band 30 needs 70.3 LSB, beyond the fine range
-    write_reg(4'h1, 8'd30);
-    write_reg(4'h2, 8'd100);
-    write_reg(4'h0, 8'h03);
+    start_preset(6'd30, 8'd100);
     phase_request_ps = 100.0;
     phase_request = 1'b1;
     wait_for(5000, t, LOCK_HIGH);
@@ -393,8 +341,7 @@ module ctrl_tb;
 
   task automatic case_latency();
     logic [12:0] integ_then;
-    $display("case decision latency");
-    cases++;
+    start_case("decision latency");
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     write_reg(4'h0, 8'h03);
@@ -413,58 +360,37 @@ module ctrl_tb;
     model_drives_early = 1'b1;
   endtask
 
+  task automatic check_run_limit(input logic [7:0] value);
+    logic [7:0] data;
+    write_reg(4'h7, value);
+    read_reg(4'h7, data);
+    check(data == (value != 8'd0 && value < 8'd16 ? 8'd16 : value),
+          $sformatf("run limit %0d read back as %0d", value, data));
+  endtask
+
   task automatic case_registers();
     logic [7:0] data;
-    logic [95:0] written, mask, defaults;
-    $display("case register access");
-    cases++;
-    written  = {8'h33, 8'h40, 8'hFF, 8'h59, 8'h10, 8'h08, 8'h20, 8'hFF, 8'h5A, 8'hA5, 8'hFF, 8'h01};
-    mask     = {8'hFF, 8'hFF, 8'h7F, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'h3F, 8'hFF, 8'hFF, 8'h3F, 8'h01};
-    defaults = {8'h40, 8'h80, 8'h22, 8'h9B, 8'h10, 8'h10, 8'h80, 8'h21, 8'h90, 8'h40, 8'h20, 8'h00};
+    start_case("register access");
     reset_dut(5.3);
-    for (int a = 0; a < 12; a++) begin
-      read_reg(4'(a), data);
-      check(data == defaults[8*a +: 8], $sformatf("reset value of register %0d: %h", a, data));
-    end
-    for (int a = 1; a < 12; a++)
-      write_reg(4'(a), written[8*a +: 8]);
-    for (int a = 1; a < 12; a++) begin
-      read_reg(4'(a), data);
-      check(data == (written[8*a +: 8] & mask[8*a +: 8]), $sformatf("read back register %0d: %h", a, data));
-    end
+    check_reset_values("");
+    write_registers();
+    check_read_back("");
     // run limit writes under 16 units read back as the floor
-    foreach (run_writes[k]) begin
-      write_reg(4'h7, run_writes[k]);
-      read_reg(4'h7, data);
-      check(data == (run_writes[k] != 8'd0 && run_writes[k] < 8'd16 ? 8'd16 : run_writes[k]),
-            $sformatf("run limit %0d read back as %0d", run_writes[k], data));
-    end
-    write_reg(4'h7, 8'd15);
-    read_reg(4'h7, data);
-    check(data == 8'd16, $sformatf("run limit 15 read back as %0d", data));
-    write_reg(4'h7, 8'd1);
-    read_reg(4'h7, data);
-    check(data == 8'd16, $sformatf("run limit 1 read back as %0d", data));
+    foreach (run_writes[k])
+      check_run_limit(run_writes[k]);
+    check_run_limit(8'd15);
+    check_run_limit(8'd1);
 
     // status is read only and shows the current band
     write_reg(4'hC, 8'hFF);
     write_reg(4'hD, 8'hFF);
-    read_reg(4'hC, data);
-    check(data[3:0] == 4'b0000, $sformatf("status after writes: %h", data));
+    expect_reg(4'hC, 8'h0F, 8'h00, "status after writes");
     read_reg(4'hD, data);
     check(data == {2'b0, band}, $sformatf("band read back: %h", data));
-    read_reg(4'hF, data);
-    check(data == 8'h02, $sformatf("reset value of the tracking lock threshold: %h", data));
+    expect_reg(4'hF, 8'hFF, 8'h02, "reset value of the tracking lock threshold");
     write_reg(4'hF, 8'h07);
-    read_reg(4'hF, data);
-    check(data == 8'h07, $sformatf("read back of the tracking lock threshold: %h", data));
-    // control keeps the mode only
-    write_reg(4'h0, 8'h07);
-    repeat (2) @(posedge clk_ref);
-    read_reg(4'h0, data);
-    check(data == 8'h01, $sformatf("control read back: %h", data));
-    read_reg(4'hC, data);
-    check(data[6:4] == 3'd4, $sformatf("go in preset mode enters the loop: %h", data));
+    expect_reg(4'hF, 8'hFF, 8'h07, "read back of the tracking lock threshold");
+    check_go("");
   endtask
 
   // OPEN LOOP
@@ -497,16 +423,23 @@ module ctrl_tb;
       ref_history[i] = value;
   endtask
 
+  // reset for an open-loop case with its lock window and threshold
+  task automatic reset_open(input logic [7:0] window, input logic [7:0] threshold);
+    f0 = F0_NOMINAL;
+    reset_dut(5.3);
+    write_reg(4'h5, window);
+    write_reg(4'h6, threshold);
+  endtask
+
   // Preset start with the bench's early and fdiv. The caller writes its registers first.
   task automatic open_start(input logic [5:0] start_band, input logic [7:0] halves,
                             input real count_error);
+    #1234 bench_fdiv = 1'b1;
     model_drives_early = 1'b0;
     model_drives_fdiv = 1'b0;
     early = 1'b0;
     fdiv_period_ps = TREF_PS * 32.0 / (32.0 + count_error);
-    write_reg(4'h1, {2'b0, start_band});
-    write_reg(4'h2, halves);
-    write_reg(4'h0, 8'h03);
+    start_preset(start_band, halves);
     @(posedge clk_ref);
     #1;
     ref_preset = halves > 8'd128 ? 4096 : 32 * halves;
@@ -613,41 +546,34 @@ module ctrl_tb;
   endtask
 
   // steps of a pattern until a status bit rises, or -1 after the limit
-  task automatic steps_until(input integer limit, input integer length, input integer what,
-                             output integer cycles);
+  task automatic pattern_until(input integer limit, input integer length, input bit first,
+                               input integer what, output integer cycles);
     cycles = -1;
     for (int i = 0; i < limit; i++) begin
-      step(((i / length) % 2 == 0));
-      if ((what == GEAR_HIGH && gear) || (what == LOCK_HIGH && lock) || (what == LOL_HIGH && lol)) begin
+      step(((i / length) % 2 == 0) ? first : !first);
+      if (status_holds(what)) begin
         cycles = i + 1;
         return;
       end
     end
   endtask
 
+  task automatic steps_until(input integer limit, input integer length, input integer what,
+                             output integer cycles);
+    pattern_until(limit, length, 1'b1, what, cycles);
+  endtask
+
   task automatic hold_until(input integer limit, input bit decision, input integer what,
                             output integer cycles);
-    cycles = -1;
-    for (int i = 0; i < limit; i++) begin
-      step(decision);
-      if ((what == LOL_HIGH && lol) || (what == GEAR_HIGH && gear)) begin
-        cycles = i + 1;
-        return;
-      end
-    end
+    pattern_until(limit, limit, decision, what, cycles);
   endtask
 
   // Acquisition steps and offsets, the gain fields, the gear shift after the first count
   // window with its averaging, and the tracking steps with half and prop.
   task automatic case_filter();
     integer t;
-    $display("case filter codes in both gears");
-    cases++;
-    f0 = F0_NOMINAL;
-    reset_dut(5.3);
-    write_reg(4'h5, 8'd16);
-    write_reg(4'h6, 8'd4);
-    #1234 bench_fdiv = 1'b1;
+    start_case("filter codes in both gears");
+    reset_open(8'd16, 8'd4);
     open_start(6'd31, 8'd72, 0.0);
     check(ref_skip == 1 && dut.integ == 13'd2304, "filter: integrator at the preset");
     steps(2, 1, 1'b1);
@@ -678,13 +604,8 @@ module ctrl_tb;
   // Runs of equal decisions against the run limit, its floor and its off value.
   task automatic case_run_limit();
     integer t;
-    $display("case run limit");
-    cases++;
-    f0 = F0_NOMINAL;
-    reset_dut(5.3);
-    write_reg(4'h5, 8'd16);
-    write_reg(4'h6, 8'd4);
-    #1234 bench_fdiv = 1'b1;
+    start_case("run limit");
+    reset_open(8'd16, 8'd4);
     open_start(6'd31, 8'd72, 0.0);
     foreach (run_writes[k]) begin
       step_write(1'b0, 1'b1, 4'h7, run_writes[k]);
@@ -709,14 +630,9 @@ module ctrl_tb;
   // window off by two drops lock.
   task automatic case_count_check();
     integer t;
-    $display("case count tolerance");
-    cases++;
-    f0 = F0_NOMINAL;
-    reset_dut(5.3);
-    write_reg(4'h5, 8'd64);
-    write_reg(4'h6, 8'd8);
+    start_case("count tolerance");
+    reset_open(8'd64, 8'd8);
     write_reg(4'h8, 8'h95);
-    #1234 bench_fdiv = 1'b1;
     open_start(6'd31, 8'd72, -2.0);
     steps_until(300, 2, GEAR_HIGH, t);
     check(t < 0, "count: no gear shift with the count two slow");
@@ -740,14 +656,9 @@ module ctrl_tb;
   // A window with the integrator at a clamp fails however many sign changes it holds.
   task automatic case_clamp_window();
     integer t;
-    $display("case lock window at the clamp");
-    cases++;
-    f0 = F0_NOMINAL;
-    reset_dut(5.3);
-    write_reg(4'h5, 8'd16);
-    write_reg(4'h6, 8'd4);
+    start_case("lock window at the clamp");
+    reset_open(8'd16, 8'd4);
     write_reg(4'hA, 8'd255);
-    #1234 bench_fdiv = 1'b1;
     open_start(6'd31, 8'd128, 0.0);
     steps_until(700, 4, GEAR_HIGH, t);
     check(t < 0, "clamp: no gear shift with the integrator touching the top clamp");
@@ -760,12 +671,10 @@ module ctrl_tb;
   // Band steps at both clamps after the clamp wait, with the register's jump.
   task automatic case_open_band_step();
     integer at_clamp;
-    $display("case band step jump");
-    cases++;
+    start_case("band step jump");
     f0 = F0_NOMINAL;
     reset_dut(5.3);
     write_reg(4'hA, 8'd8);
-    #1234 bench_fdiv = 1'b1;
     open_start(6'd31, 8'd124, 0.0);
     at_clamp = -1;
     for (int i = 0; i < 40 && band == 6'd31; i++) begin
@@ -810,48 +719,45 @@ module ctrl_tb;
       slip_step(1'b1);
   endtask
 
-  // Clamp stays of a slipping loop, cut short by excursions of 100 cycles. The clamp count
-  // holds across them, restarts after a passing lock window and at the other clamp, and the
-  // band steps on the 128th cycle at one clamp. fdiv runs 34 periods to 32 of the reference,
-  // so no count is within one of its window and no window shifts the gear. The timeout is off.
-  task automatic case_clamp_slips();
-    $display("case band step under cycle slips");
-    cases++;
-    f0 = F0_NOMINAL;
-    reset_dut(5.3);
-    write_reg(4'h5, 8'd16);
-    write_reg(4'h6, 8'd4);
-    write_reg(4'hB, 8'd0);
-    #1234 bench_fdiv = 1'b1;
-    open_start(6'd31, 8'd124, 2.0);
-
-    // held across excursions
+  // three stays at the top clamp, 128 cycles there in all, with excursions between
+  task automatic stays_at_top();
     top_seen = 0;
     press_top(50);
     slip_steps(100, 1'b0);
     press_top(100);
     slip_steps(100, 1'b0);
     press_top(128);
-    check(band == 6'd31 && top_seen == 128,
-          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp in three stays", band, top_seen));
+  endtask
+
+  // The band holds through 128 cycles seen at the top clamp and steps up on the next one.
+  task automatic check_top_step(input logic [5:0] band_code, input string held, input string stepped);
+    check(band == band_code && top_seen == 128,
+          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp %s", band, top_seen, held));
     step(1'b1);
-    check(band == 6'd32, $sformatf("clamp slips: band %0d on the 128th cycle at the top clamp", band));
+    check(band == band_code + 6'd1, $sformatf("clamp slips: band %0d %s", band, stepped));
+  endtask
+
+  // Clamp stays of a slipping loop, cut short by excursions of 100 cycles. The clamp count
+  // holds across them, restarts after a passing lock window and at the other clamp, and the
+  // band steps on the 128th cycle at one clamp. fdiv runs 34 periods to 32 of the reference,
+  // so no count is within one of its window and no window shifts the gear. The timeout is off.
+  task automatic case_clamp_slips();
+    start_case("band step under cycle slips");
+    reset_open(8'd16, 8'd4);
+    write_reg(4'hB, 8'd0);
+    open_start(6'd31, 8'd124, 2.0);
+
+    // held across excursions
+    stays_at_top();
+    check_top_step(6'd31, "in three stays", "on the 128th cycle at the top clamp");
 
     // cleared by a passing window
     top_seen = 0;
     press_top(100);
     slip_steps(100, 1'b0);
     steps(48, 1, 1'b1);
-    top_seen = 0;
-    press_top(50);
-    slip_steps(100, 1'b0);
-    press_top(100);
-    slip_steps(100, 1'b0);
-    press_top(128);
-    check(band == 6'd32 && top_seen == 128,
-          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp since a passing window", band, top_seen));
-    step(1'b1);
-    check(band == 6'd33, $sformatf("clamp slips: band %0d after a passing window and 128 more cycles", band));
+    stays_at_top();
+    check_top_step(6'd32, "since a passing window", "after a passing window and 128 more cycles");
 
     // restarted at the other clamp
     top_seen = 0;
@@ -861,10 +767,9 @@ module ctrl_tb;
       slip_step(1'b0);
     top_seen = 0;
     press_top(128);
-    check(band == 6'd33 && bottom_seen >= 5 && bottom_seen < 10 && top_seen == 128,
-          $sformatf("clamp slips: band %0d after %0d cycles at the top clamp since the bottom one", band, top_seen));
-    step(1'b1);
-    check(band == 6'd34, $sformatf("clamp slips: band %0d after the bottom clamp and 128 cycles at the top", band));
+    check(bottom_seen >= 5 && bottom_seen < 10,
+          $sformatf("clamp slips: %0d cycles at the bottom clamp, not 5 to 9", bottom_seen));
+    check_top_step(6'd33, "since the bottom one", "after the bottom clamp and 128 cycles at the top");
     open_end();
   endtask
 
@@ -873,16 +778,11 @@ module ctrl_tb;
   task automatic case_tracking_rearm(input bit relock, input string name);
     logic [7:0] timeout;
     integer t, lost;
-    $display("case %s", name);
-    cases++;
+    start_case(name);
     timeout = relock ? 8'd64 : 8'd2;
-    f0 = F0_NOMINAL;
-    reset_dut(5.3);
-    write_reg(4'h5, 8'd16);
-    write_reg(4'h6, 8'd4);
+    reset_open(8'd16, 8'd4);
     write_reg(4'hA, 8'd8);
     write_reg(4'hB, timeout);
-    #1234 bench_fdiv = 1'b1;
     open_start(6'd31, 8'd126, 0.0);
     steps_until(700, 2, GEAR_HIGH, t);
     steps_until(200, 2, LOCK_HIGH, t);
@@ -915,8 +815,7 @@ module ctrl_tb;
   // The search ends on the last band that does not count slow at fine code 32.
   task automatic case_search(input integer target_band, input real target_fine, input integer expect_band);
     integer t;
-    $display("case band search, 4.0 GHz at band %0d fine %0.1f", target_band, target_fine);
-    cases++;
+    start_case($sformatf("band search, 4.0 GHz at band %0d fine %0.1f", target_band, target_fine));
     f0 = TARGET + target_band * KBAND + target_fine * KFINE;
     reset_dut(5.3);
     wait_for(5000, t, ALIGN_LOW);
@@ -924,56 +823,51 @@ module ctrl_tb;
     f0 = F0_NOMINAL;
   endtask
 
-  // +case=NAME runs one case alone
   initial begin
-    string only;
-    if (!$value$plusargs("case=%s", only))
-      only = "all";
-    if (only == "all" || only == "preset")
+    if (selected("preset"))
       case_preset(8'd128, 8'd16, 8'd2, 8'h9B, 20000, "preset, default windows");
-    if (only == "all" || only == "short")
+    if (selected("short"))
       case_preset(8'd32, 8'd4, 8'd1, 8'h05, 2000, "preset, transistor-run windows");
-    if (only == "all" || only == "latency")
+    if (selected("latency"))
       case_latency();
-    if (only == "all" || only == "filter")
+    if (selected("filter"))
       case_filter();
-    if (only == "all" || only == "run")
+    if (selected("run"))
       case_run_limit();
-    if (only == "all" || only == "count")
+    if (selected("count"))
       case_count_check();
-    if (only == "all" || only == "clamp")
+    if (selected("clamp"))
       case_clamp_window();
-    if (only == "all" || only == "jump")
+    if (selected("jump"))
       case_open_band_step();
-    if (only == "all" || only == "slips")
+    if (selected("slips"))
       case_clamp_slips();
-    if (only == "all" || only == "rearm") begin
+    if (selected("rearm")) begin
       case_tracking_rearm(1'b1, "band step in tracking, lock declared again");
       case_tracking_rearm(1'b0, "band step in tracking, lock not restored");
     end
-    if (only == "all" || only == "search") begin
+    if (selected("search")) begin
       case_search(20, 33.0, 20);
       case_search(45, 0.5, 44);
     end
-    if (only == "all" || only == "cold") begin
+    if (selected("cold")) begin
       case_cold_start();
       case_loss_of_lock();
     end
-    if (only == "all" || only == "large")
+    if (selected("large"))
       case_large_jump();
-    if (only == "all" || only == "drift")
+    if (selected("drift"))
       case_tracking_band_step();
-    if (only == "all" || only == "above")
+    if (selected("above"))
       case_outside(F0_NOMINAL - 330.0e6, 6'd0, "reference above every band");
-    if (only == "all" || only == "below")
+    if (selected("below"))
       case_outside(F0_NOMINAL + 330.0e6, 6'd63, "reference below every band");
-    if (only == "all" || only == "step")
+    if (selected("step"))
       case_band_step();
-    if (only == "all" || only == "registers")
+    if (selected("registers"))
       case_registers();
     check_edges("end of the bench");
-    $display("failures = %0d", failures);
-    $display("cases = %0d", cases);
+    print_summary();
     if (failures != 0)
       $fatal(1, "ctrl_tb failed");
     $finish;

@@ -17,19 +17,13 @@ module logic_tb;
   localparam integer LIMIT_CYCLES = 12500;      // 100 us, the specification's lock time
 
   // CHECKS
-  integer failures = 0;
-  integer cases = 0;
+  localparam bit PARK_STATUS = 1'b1;    // reg_addr rests on the status register
+  wire [2:0] ctrl_state = u_model.u_ctrl.state;
+  `include "tb/ctrl_checks.svh"
+
   integer cycles_run = 0;
 
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      if (failures <= 40)
-        $display("FAIL at %0.3f us: %s", $realtime / 1.0e6, what);
-    end
-  endtask
-
-  // progress and the thermometer shape of the fine code
+  // progress
   always @(posedge clk_ref) begin
     cycles_run++;
     if (cycles_run % 8192 == 0)
@@ -37,27 +31,7 @@ module logic_tb;
                cycles_run, $realtime / 1.0e6, u_model.u_ctrl.state, band, $countones(fine), lock);
   end
 
-  always @(negedge clk_ref)
-    if (rst_n && fine !== (64'hFFFF_FFFF_FFFF_FFFF >> (64 - $countones(fine))) && $countones(fine) != 0)
-      check(1'b0, $sformatf("fine code not a thermometer: %h", fine));
-
   // STIMULUS
-  task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
-    @(negedge clk_ref);
-    reg_we = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge clk_ref);
-    reg_we = 1'b0;
-    reg_addr = 4'hC;
-  endtask
-
-  task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
-    reg_addr = address;
-    #1 data = reg_rdata;
-    reg_addr = 4'hC;
-  endtask
-
   task automatic reset_ctrl();
     @(negedge clk_ref);
     rst_n = 1'b0;
@@ -69,23 +43,6 @@ module logic_tb;
   task automatic restore_model();
     u_model.dco_offset_hz = 0.0;
     u_model.early_delay_s = 0.3e-9;
-  endtask
-
-  localparam integer GEAR_HIGH = 0, LOCK_HIGH = 1, FAIL_HIGH = 2, LOL_HIGH = 3, LOOP_STATE = 4;
-
-  // cycles until the condition holds, or -1 after the limit
-  task automatic wait_for(input integer limit, output integer cycles, input integer what);
-    cycles = -1;
-    for (int i = 0; i < limit; i++) begin
-      @(posedge clk_ref);
-      #1;
-      if ((what == GEAR_HIGH && gear) || (what == LOCK_HIGH && lock) ||
-          (what == FAIL_HIGH && cal_fail) || (what == LOL_HIGH && lol) ||
-          (what == LOOP_STATE && u_model.u_ctrl.state == 3'd4)) begin
-        cycles = i + 1;
-        return;
-      end
-    end
   endtask
 
   // Lock held with the detector error bounded and the two-cycle latency exact: in the tracking
@@ -153,8 +110,7 @@ module logic_tb;
   // CASES
   task automatic case_cold_start();
     integer t;
-    $display("case cold start");
-    cases++;
+    start_case("cold start");
     restore_model();
     cold_start("cold start", t);
     check(band == 6'd37, $sformatf("cold start: locked on band %0d, the table holds 4.0 GHz in band 37", band));
@@ -166,8 +122,7 @@ module logic_tb;
   // a 40 MHz step is caught by the count window. Each relock runs a new search.
   task automatic case_loss_of_lock();
     integer t;
-    $display("case loss of lock and relock");
-    cases++;
+    start_case("loss of lock and relock");
     check(lock && !lol, "loss of lock: locked at the start");
     u_model.dco_offset_hz = -3.0e6;
     wait_for(2000, t, LOL_HIGH);
@@ -201,8 +156,7 @@ module logic_tb;
     logic [63:0] held_fine;
     logic [5:0]  held_band;
     logic        held_half;
-    $display("case %s", name);
-    cases++;
+    start_case(name);
     restore_model();
     u_model.dco_offset_hz = offset_hz;
     reset_ctrl();
@@ -228,31 +182,38 @@ module logic_tb;
     restore_model();
   endtask
 
-  // A preset band whose lock code lies beyond the fine range: the integrator saturates, the
-  // band steps once, and the loop locks on the next band.
-  task automatic case_saturation();
-    integer t, steps;
+  // cycles until lock, or -1 after the limit, and the band steps on the way
+  task automatic run_to_lock(input logic [5:0] start_band, output integer cycles,
+                             output integer first_step, output integer steps, output integer down_steps);
     logic [5:0] last_band;
-    $display("case fine-code saturation");
-    cases++;
-    restore_model();
-    u_model.place_lock_point(37, 36.0);
-    reset_ctrl();
-    write_reg(4'h1, 8'd36);
-    write_reg(4'h2, 8'd64);
-    write_reg(4'h0, 8'h03);
+    first_step = -1;
     steps = 0;
-    last_band = 6'd36;
-    t = -1;
-    for (int i = 0; i < LIMIT_CYCLES && t < 0; i++) begin
+    down_steps = 0;
+    last_band = start_band;
+    cycles = -1;
+    for (int i = 0; i < LIMIT_CYCLES && cycles < 0; i++) begin
       @(posedge clk_ref);
       #1;
       if (band != last_band) begin
+        if (first_step < 0) first_step = i + 1;
+        if (band < last_band) down_steps++;
         steps++;
         last_band = band;
       end
-      if (lock) t = i + 1;
+      if (lock) cycles = i + 1;
     end
+  endtask
+
+  // A preset band whose lock code lies beyond the fine range: the integrator saturates, the
+  // band steps once, and the loop locks on the next band.
+  task automatic case_saturation();
+    integer t, first_step, steps, down_steps;
+    start_case("fine-code saturation");
+    restore_model();
+    u_model.place_lock_point(37, 36.0);
+    reset_ctrl();
+    start_preset(6'd36, 8'd64);
+    run_to_lock(6'd36, t, first_step, steps, down_steps);
     check(t > 0 && band == 6'd37 && steps == 1 && !cal_fail,
           $sformatf("saturation: lock on band %0d after %0d band steps", band, steps));
     $display("saturation: lock after %0d cycles on band %0d, fine %0d, %0d band steps", t, band, $countones(fine), steps);
@@ -267,33 +228,14 @@ module logic_tb;
   // before the acquisition timeout, and only upward to bands 36 (lock code 57 LSB) and 37.
   task automatic case_saturation_slips();
     integer t, first_step, steps, down_steps, worst;
-    logic [5:0] last_band;
-    $display("case fine-code saturation under cycle slips");
-    cases++;
+    start_case("fine-code saturation under cycle slips");
     worst = 0;
     for (int k = -4; k < 4; k++) begin
       restore_model();
       reset_ctrl();
       u_model.start_error_s = k * 1.0e-9;
-      write_reg(4'h1, 8'd35);
-      write_reg(4'h2, 8'd64);
-      write_reg(4'h0, 8'h03);
-      first_step = -1;
-      steps = 0;
-      down_steps = 0;
-      last_band = 6'd35;
-      t = -1;
-      for (int i = 0; i < LIMIT_CYCLES && t < 0; i++) begin
-        @(posedge clk_ref);
-        #1;
-        if (band != last_band) begin
-          if (first_step < 0) first_step = i + 1;
-          if (band < last_band) down_steps++;
-          steps++;
-          last_band = band;
-        end
-        if (lock) t = i + 1;
-      end
+      start_preset(6'd35, 8'd64);
+      run_to_lock(6'd35, t, first_step, steps, down_steps);
       $display("saturation, start error %0d ns: first band step after %0d cycles, lock after %0d on band %0d, %0d band steps",
                k, first_step, t, band, steps);
       check(first_step > 0 && first_step < 4096,
@@ -310,56 +252,35 @@ module logic_tb;
   endtask
 
   task automatic case_registers();
-    logic [7:0]  data;
-    logic [95:0] written, mask, defaults;
-    $display("case register access");
-    cases++;
-    written  = {8'h33, 8'h40, 8'hFF, 8'h59, 8'h10, 8'h08, 8'h20, 8'hFF, 8'h5A, 8'hA5, 8'hFF, 8'h01};
-    mask     = {8'hFF, 8'hFF, 8'h7F, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'h3F, 8'hFF, 8'hFF, 8'h3F, 8'h01};
-    defaults = {8'h40, 8'h80, 8'h22, 8'h9B, 8'h10, 8'h10, 8'h80, 8'h21, 8'h90, 8'h40, 8'h20, 8'h00};
+    logic [7:0] data;
+    start_case("register access");
     restore_model();
     reset_ctrl();
-    for (int a = 0; a < 12; a++) begin
-      read_reg(4'(a), data);
-      check(data == defaults[8*a +: 8], $sformatf("registers: reset value of register %0d: %h", a, data));
-    end
-    read_reg(4'hF, data);
-    check(data == 8'h02, $sformatf("registers: reset value of the tracking lock threshold: %h", data));
-    for (int a = 1; a < 12; a++)
-      write_reg(4'(a), written[8*a +: 8]);
+    check_reset_values("registers: ");
+    expect_reg(4'hF, 8'hFF, 8'h02, "registers: reset value of the tracking lock threshold");
+    write_registers();
     write_reg(4'hF, 8'h07);
-    for (int a = 1; a < 12; a++) begin
-      read_reg(4'(a), data);
-      check(data == (written[8*a +: 8] & mask[8*a +: 8]), $sformatf("registers: read back register %0d: %h", a, data));
-    end
-    read_reg(4'hF, data);
-    check(data == 8'h07, $sformatf("registers: read back of the tracking lock threshold: %h", data));
+    check_read_back("registers: ");
+    expect_reg(4'hF, 8'hFF, 8'h07, "registers: read back of the tracking lock threshold");
     write_reg(4'h7, 8'h05);
     read_reg(4'h7, data);
     check(data == 8'h10, $sformatf("registers: a run limit under 256 cycles reads back %h", data));
     write_reg(4'hC, 8'hFF);
     write_reg(4'hD, 8'hFF);
     write_reg(4'hE, 8'hFF);
-    read_reg(4'hC, data);
-    check(data[3:0] == 4'b0000, $sformatf("registers: status after writes: %h", data));
+    expect_reg(4'hC, 8'h0F, 8'h00, "registers: status after writes");
     read_reg(4'hD, data);
     check(data == {2'b0, band}, $sformatf("registers: band read back: %h", data));
     read_reg(4'hE, data);
     check(data == {half, 7'($countones(fine))}, $sformatf("registers: fine read back: %h", data));
-    write_reg(4'h0, 8'h07);
-    repeat (2) @(posedge clk_ref);
-    read_reg(4'h0, data);
-    check(data == 8'h01, $sformatf("registers: control read back: %h", data));
-    read_reg(4'hC, data);
-    check(data[6:4] == 3'd4, $sformatf("registers: go in preset mode enters the loop: %h", data));
+    check_go("registers: ");
   endtask
 
   // Reset asserted between edges in the acquisition gear: every output at its reset value at
   // once, then a whole cold start from the new release.
   task automatic case_reset_in_acquisition();
     integer t;
-    $display("case reset in mid-acquisition");
-    cases++;
+    start_case("reset in mid-acquisition");
     restore_model();
     reset_ctrl();
     wait_for(LIMIT_CYCLES, t, LOOP_STATE);
@@ -381,14 +302,11 @@ module logic_tb;
     integer t;
     string  name;
     name = $sformatf("early at %0.2f ns", delay_s * 1.0e9);
-    $display("case %s", name);
-    cases++;
+    start_case(name);
     restore_model();
     u_model.early_delay_s = delay_s;
     reset_ctrl();
-    write_reg(4'h1, 8'd37);
-    write_reg(4'h2, 8'd51);
-    write_reg(4'h0, 8'h03);
+    start_preset(6'd37, 8'd51);
     wait_for(5000, t, LOCK_HIGH);
     check(t > 0, $sformatf("%s: lock from a preset start", name));
     $display("%s: lock after %0d cycles, band %0d, fine %0d", name, t, band, $countones(fine));
@@ -398,33 +316,29 @@ module logic_tb;
   endtask
 
   initial begin
-    string only;
-    if (!$value$plusargs("case=%s", only))
-      only = "all";
     wait (u_model.params_loaded);
-    if (only == "all" || only == "cold") begin
+    if (selected("cold")) begin
       case_cold_start();
       case_loss_of_lock();
     end
-    if (only == "all" || only == "above")
+    if (selected("above"))
       case_outside(-610.0e6, 6'd0, "reference above every band");
-    if (only == "all" || only == "below")
+    if (selected("below"))
       case_outside(484.0e6, 6'd63, "reference below every band");
-    if (only == "all" || only == "saturation")
+    if (selected("saturation"))
       case_saturation();
-    if (only == "all" || only == "slips")
+    if (selected("slips"))
       case_saturation_slips();
-    if (only == "all" || only == "registers")
+    if (selected("registers"))
       case_registers();
-    if (only == "all" || only == "reset")
+    if (selected("reset"))
       case_reset_in_acquisition();
-    if (only == "all" || only == "early") begin
+    if (selected("early")) begin
       case_early_delay(0.05e-9);
       case_early_delay(1.0e-9);
     end
     $display("cycles = %0d", cycles_run);
-    $display("failures = %0d", failures);
-    $display("cases = %0d", cases);
+    print_summary();
     $finish;
   end
 

@@ -8,7 +8,7 @@ trap 'rm -rf "$work"' EXIT
 
 # runs ctrl_tb in the given tree and prints its failure count, or nothing
 bench() {
-  iverilog -g2012 -o "$1/ctrl_tb.vvp" "$1/tb/ctrl_tb.sv" "$1"/rtl/*.sv > "$2" 2>&1 || return 0
+  (cd "$1" && iverilog -g2012 -o ctrl_tb.vvp tb/ctrl_tb.sv rtl/*.sv) > "$2" 2>&1 || return 0
   (cd "$1" && vvp -n ctrl_tb.vvp) >> "$2" 2>&1 || true
   sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$2"
 }
