@@ -10,7 +10,7 @@ CML divide-by-two bench: input sweep to 5.5 GHz, regeneration gain and swing
 * The sweep runs at the weakest tank drive the interface allows (0.5 V common mode,
 * 0.35 V peak a side). The hold point parks the clock at the typical tank's peaks.
 .param fin=4e9 vcm=0.5 vamp=0.35 ckp0={vcm} ckn0={vcm}
-.param rstrapi=1e12 rstrapq=1e12 vstrapi=0 vstrapq=0 ipushi=0 ipushq=0
+.param rstrapi=1e12 rstrapq=1e12 vstrapi=0 vstrapq=0 ipushi=0 ipushq=0 rstn_level={vdd}
 .options method=trap klu rshunt=1e9
 .csparam vddc={vdd}
 
@@ -57,7 +57,7 @@ cload clk 0 100f
 * input inverters and the counter's clock pin as capacitance.
 xc2cq qp qn oq vbn vdd 0 c2c
 cwoq oq 0 3f                                          $ wire estimate: c2c to tspc16, 30 um
-vrstn rstn_logic 0 {vdd}
+vrstn rstn_logic 0 {rstn_level}
 xrstn rstn rstn_logic vdd 0 sg13g2_buf_1              $ div_rstn from the logic
 xtspc oq rstn fdiv fdivb vdd 0 tspc16
 cwfdiv fdiv 0 8f                                      $ wire estimate: tspc16 to bbpd and the counter, 80 um
@@ -142,7 +142,12 @@ echo "fmax_ghz = $&fmax_ghz"
 * gives the differential conductance 1/RD - gm, a 10 uA push into the strapped pair gives
 * 1/RD, and the strapped common mode gives ISS*RD = 2*(vdd - vcm). The gain read this
 * way already carries the pair's output conductance.
+* tspc16 is held in reset here. With the clock parked the converter's output rests at its
+* own threshold, and the first stage, which feeds its output back as data, then closes an
+* inverting loop of high gain whose DC point Newton did not find at ss and -40 C. The
+* reset breaks that loop, and no DC path joins tspc16 to div2 or the bias.
 save all
+alterparam rstn_level = 0
 foreach side 0 1
   if $side = 0
     set name = i

@@ -111,6 +111,9 @@ save v(ckp) v(ckn) v(ck) v(fdiv) v(fdivb) v(rstn) i(vsup16)
 * COUNTS AT 4.0 AND 4.4 GHZ IN
 * Three fdiv periods from the second rising edge after release, once the converter's
 * coupling has settled. Each must hold exactly 32 input cycles and 16 converter edges.
+* The ck and input crossings are listed from the start of the run and then sorted into the
+* periods. A meas with td= skips a crossing that lies in the same time step as td, and at
+* fast_hot fdiv rises 0.75 ps before a ck edge, so counting from each fdiv edge lost one.
 let fins = vector(2)
 let fins[0] = 4.0e9
 let fins[1] = 4.4e9
@@ -129,32 +132,41 @@ while run lt 2
     let edges[j] = tedge
     let j = j + 1
   end
+  let tlast = edges[3]
+
+  * CROSSING LISTS
+  let ck_rises = vector(200)*0 + 1
+  let k = 0
+  let tcross = 0
+  while (tcross lt tlast) & (k lt 200)
+    let tcross = 1
+    let n = k + 1
+    meas tran tcross when v(ck)=$&vh rise=$&n
+    let ck_rises[k] = tcross
+    let k = k + 1
+  end
+  let input_rises = vector(400)*0 + 1
+  let k = 0
+  let tcross = 0
+  while (tcross lt tlast) & (k lt 400)
+    let tcross = 1
+    let n = k + 1
+    meas tran tcross when v(ckp)=v(ckn) rise=$&n
+    let input_rises[k] = tcross
+    let k = k + 1
+  end
+
+  * EDGES IN EACH PERIOD
   let j = 0
   while j lt 3
     let tstart = edges[j]
     let tend = edges[j+1]
-    let count = 0
-    let tcross = 0
-    while tcross lt tend
-      let tcross = 1
-      let n = count + 1
-      meas tran tcross when v(ck)=$&vh rise=$&n td=$&tstart
-      if tcross lt tend
-        let count = count + 1
-      end
-    end
+    let inside = (ck_rises ge tstart) & (ck_rises lt tend)
+    let count = floor(mean(inside)*length(inside) + 0.5)
     let ck_edges_min = min(ck_edges_min, count)
     let ck_edges_max = max(ck_edges_max, count)
-    let count = 0
-    let tcross = 0
-    while tcross lt tend
-      let tcross = 1
-      let n = count + 1
-      meas tran tcross when v(ckp)=v(ckn) rise=$&n td=$&tstart
-      if tcross lt tend
-        let count = count + 1
-      end
-    end
+    let inside = (input_rises ge tstart) & (input_rises lt tend)
+    let count = floor(mean(inside)*length(inside) + 0.5)
     let dco_cycles_min = min(dco_cycles_min, count)
     let dco_cycles_max = max(dco_cycles_max, count)
     let j = j + 1

@@ -46,25 +46,32 @@ Bench dco (bench/dco.sp), the committed DCO with its filtered tail gate.
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
-| div2 fmax_ghz (at least 4.9) | 5.5, then the operating point fails | 5.5 | 5.5 | 5.5 |
-| div2 regen_gain (1.5 to 2.0 at typical) | no figure | 1.63 | 1.48 | 1.72 |
-| div2 swing_mv (300 to 400 at typical) | no figure | 437 | 372 | 304 |
-| div2 ISS (µA) | no figure | 1640 | 1378 | 992 |
+| div2 fmax_ghz (at least 4.9) | 5.5 | 5.5 | 5.5 | 5.5 |
+| div2 regen_gain (1.5 to 2.0 at typical) | 1.57 | 1.63 | 1.48 | 1.72 |
+| div2 swing_mv (300 to 400 at typical) | **250** | 437 | 372 | 304 |
+| div2 ISS (µA) | 812 | 1640 | 1378 | 992 |
 | duty over the corner (47 to 53%) | 48.55 | 50.65 | 50.20 | 50.13 |
 | duty, 30 mismatch samples | **45.33 to 52.78 (2 outside)** | 49.20 to 52.20 | 48.00 to 52.43 | 48.95 to 51.48 |
-| tspc16 count_ok | 1 | **0 (one period of 15 converter edges)** | 1 | 1 |
+| tspc16 count_ok | 1 | 1 | 1 | 1 |
 | fdiv rise, fall (ps, at most 100) | 61, 65 | 52, 58 | 71, 75 | 39, 41 |
 | converter edges into tspc16 (ps, at most 40) | **69, 63** | **59, 48** | **73, 64** | **45**, 39 |
 
-- The div2 bench's operating point fails at slow_cold in every analysis after the first sweep
-  point ("singular matrix" at the tspc16 output node oq, then source stepping fails), so that
-  corner gives no regeneration gain or swing.
-- The regeneration gain and the swing are sizing rows held at typical. At the crossings they lie
-  within the interface's 270 to 480 mV, and the gain of 1.48 at slow_bcs still regenerates.
-- At slow_cold the duty over the corner is 48.55%, and with σ of about 1.2% two samples fall
-  below 47%.
-- At fast_hot one fdiv period saw 15 converter edges while every period held 32 input cycles.
-  The cause is not found yet.
+- The div2 bench's hold point failed at slow_cold in its first run: with the clock parked, the
+  converter and tspc16's first stage formed a high-gain loop with no DC point found. The hold
+  point now holds tspc16 in reset, and the figures above are from the run after that change.
+- At slow_cold the swing is 250 mV, under the interface table's 270 mV. The constant-gm bias
+  holds ISS·RD in proportion to 1/(µR), and with µ raised at -40 °C and wcs resistors it falls
+  to 812 µA a latch. This is listed.
+- The regeneration gain and the swing are sizing rows held at typical. At the other crossings
+  they lie within the interface's 270 to 480 mV, and the gain of 1.48 at slow_bcs still
+  regenerates.
+- At slow_cold the duty over the corner is 48.55%, and with σ of 1.7% two samples fall below
+  47%. The converter's slicing inverter barely amplifies there (0.24 to 0.75 V out), so its
+  single-ended output keeps an even-order distortion. This is listed, with a candidate input
+  stage not yet run through the benches.
+- tspc16 at fast_hot first read one period of 15 converter edges. The deck's count lost a
+  crossing in the time step of its td; every ck cycle was full swing, and the mended count reads
+  16 edges and 32 input cycles in every period at every crossing.
 - The converter's edges into tspc16 miss the interface table's 40 ps at every corner run, as at
   typical and slow.
 

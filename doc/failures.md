@@ -122,6 +122,20 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **The converter's edges into the real tspc16 are 61 ps at typical and 71 ps at slow**, against
   the interface table's 40 ps. tspc16 still counts every period at 4.4 GHz at every corner. This
   is listed on signoff/pending, not mended.
+- **The div2 bench's hold point failed at slow_cold.** With the clock parked, the converter's
+  output rests at its own threshold, and tspc16's first stage, which feeds its output back as
+  data, closes an inverting loop of high gain for which Newton found no DC point at ss and -40 °C.
+  The hold point now holds tspc16 in reset, since no DC path joins it to div2 or the bias. There
+  the bias starts and both latches hold, and with tspc16 running the sweep divides up to 5.5 GHz.
+- **tspc16 read 15 converter edges a period at fast_hot.** The deck counted ck edges with a meas
+  whose td was the fdiv edge, and ngspice skips a crossing in the time step that holds td. At
+  fast_hot fdiv rises 0.75 ps before a ck edge, because clock-to-out is about one ck period there.
+  Every ck cycle was full swing. The deck now lists the crossings from the start of the run and
+  sorts them into periods.
+- **Duty at slow_cold is 48.55%, with σ 1.7% under mismatch.** At ss, -40 °C and 1.14 V the
+  converter's self-biased slicing inverter barely amplifies (0.24 to 0.75 V out). The
+  single-ended node keeps an even-order distortion that the differential crossing cancels, and a
+  slow slope turns the restoring inverter's mismatch into time. Not mended yet (signoff/pending).
 
 ## Logic and cosimulation
 
