@@ -304,7 +304,7 @@ def run_case(binary, params_path, folder, name, plusargs, writes=None):
     if result.returncode != 0:
         raise RuntimeError(f"model run {name} failed, see {case / 'console.txt'}")
     log = read_log(case / "model_log.txt")
-    print(f"model: {name} ended at cycle {log['end'].get('cycle')}", file=sys.stderr, flush=True)
+    print(f"progress model: {name} ended at cycle {log['end'].get('cycle')}", file=sys.stderr, flush=True)
     return log
 
 

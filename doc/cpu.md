@@ -14,7 +14,7 @@ quiet machine. These are not yet the figures of one CI run.
 | dco | 15.4 | 15.5 | 16.9 | dco bench of commit 1ae6061 at typical, of cf3adf6 at slow and fast (same schedule) |
 | div2 | 1.9 | 1.9 | 1.9 | the three corners together 5.7, div2 bench of commit 0aa62ea |
 | duty | 9.2 | 9.2 | 0.3 | 30 samples and the corner at typical and at slow, the corner at fast: 18.4 for 63 runs, duty bench of commit 0aa62ea |
-| loop | about 85 | | | estimate from the progress lines of the loop bench of commit f1cc13f at typical (block decks 6, timed run 3.2, closed loop about 59 a simulated µs); its row holds at typical only |
+| loop | 73.5 | | | loop bench of commit f85c53c at typical (block decks 5.3, timed run 2.7, closed loop 65.4); its rows hold at typical only |
 | model | 5.4 | 4.5 | 5.2 | model bench of commit 7fcb8db at typical and fast, b96da70 at slow (the same bench): 3.2 to 4.0 for the block decks, 1.2 to 1.4 for the model |
 | settle | 5.8 | 5.5 | 5.7 | settle bench of commit 63c5c69 |
 | cycles | 9.7 | 7.7 | 8.1 | cycles bench of commit 63c5c69 at typical and slow, b96da70 at fast (the same bench) |
@@ -26,8 +26,8 @@ quiet machine. These are not yet the figures of one CI run.
 | load_half | div2 at typical (div2_swing holds at typical only) | 1.8 |
 | fine_width | model at typical, slow and fast | 15.1 |
 
-The sum is about 233 CPU minutes, over the 200 of the budget, and it stands on signoff/pending.
-The loop bench at typical (about 85) and the dco bench (about 48 over its three corners) are the
+The sum is about 221 CPU minutes, over the 200 of the budget, and it stands on signoff/pending.
+The loop bench at typical (73.5) and the dco bench (about 48 over its three corners) are the
 largest shares. The dco bench's range run is 90% of its time, set by windows and waits that the
 measured settling needs (doc/dco.md). The loop's closed run is set by the lock sequence, about 165
 reference cycles from the preset to 34 edges of held lock in the tracking gear.
