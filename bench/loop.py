@@ -361,16 +361,10 @@ def block_parameters(run, folder):
     """The model bench's DCO and detector decks at this corner, in this run folder, and params.txt
     from them. Returns the parameters and the reference buffer's threshold at its operating point."""
     bench = model_bench()
-    cpu = {}
-    dco = bench.measure_dco(run, cpu)
-    detector = bench.measure_detector(run, cpu)
-    params = {"ref_hz": REFERENCE_HZ, "divide": DIVIDE, "bbpd_sigma_s": 0.0}
-    params.update({key: value for key, value in dco.items() if key in bench.SCALARS or key == "dco_band"})
-    params.update({key: value for key, value in detector.items() if key in bench.SCALARS})
     notes = [f"doglock model parameters at the {run['name']} corner, measured on transistors by bench/loop.py "
              "with the decks of bench/model.py",
              "bbpd_sigma_s is 0: the comparison runs the model without noise"]
-    bench.write_params(folder / "params.txt", params, notes)
+    bench.measure_blocks(run, {}, notes)
     start = measure.read_raw(folder / "bbpd_start.raw")
     # read back as the model reads it, with the bands in order for the table's interpolation
     return bench.model_run().read_params(folder / "params.txt"), float(start["v(xrefbuf.a)"][0])

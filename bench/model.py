@@ -431,22 +431,28 @@ def measure_detector(run, cpu):
 
 # MAIN
 
+def measure_blocks(run, cpu, notes):
+    """The DCO and detector decks at this corner, and params.txt in the run folder from them."""
+    dco = measure_dco(run, cpu)
+    detector = measure_detector(run, cpu)
+    params = {"ref_hz": loop.REFERENCE_HZ, "divide": loop.DIVIDE, "bbpd_sigma_s": 0.0}
+    params.update({key: value for key, value in dco.items() if key in SCALARS or key == "dco_band"})
+    params.update({key: value for key, value in detector.items() if key in SCALARS})
+    write_params(run["dir"] / "params.txt", params, notes)
+    return params, dco, detector
+
+
 def main():
     run = loop.corner()
     folder = run["dir"]
     loop.spiceinit(folder)
     cpu = {}
 
-    dco = measure_dco(run, cpu)
-    detector = measure_detector(run, cpu)
-    params = {"ref_hz": loop.REFERENCE_HZ, "divide": loop.DIVIDE, "bbpd_sigma_s": 0.0}
-    params.update({key: value for key, value in dco.items() if key in SCALARS or key == "dco_band"})
-    params.update({key: value for key, value in detector.items() if key in SCALARS})
     notes = [f"doglock model parameters at the {run['name']} corner, measured on transistors by bench/model.py",
              "bbpd_sigma_s is 0: the detector's noise is left to the noise budget",
              "ref_delay_s runs from the falling ref_in edge, because the reference buffer inverts"]
+    params, dco, detector = measure_blocks(run, cpu, notes)
     path = folder / "params.txt"
-    write_params(path, params, notes)
 
     for band, frequency in sorted(params["dco_band"].items()):
         print(f"dco_band{band}_ghz = {frequency / 1e9:.6f}")
