@@ -30,7 +30,9 @@ PROGRESS_SECONDS = 60
 DRIVER_OHMS = 1400          # sg13g2_buf_2 output resistance, from its 10-90% edges into 50 fF
 BAND_DRIVER_OHMS = 160      # sg13g2_buf_16, from its edges into 500 fF; a band line carries up to 10 pF of switch gates
 EDGE = 30e-12
-START_ERROR = 100e-12       # feedback edge this much late at the first decision
+START_ERROR = 50e-12        # feedback edge this much late at the first decision
+LOCK_WINDOW = 16            # lock window written to the logic
+HELD = 32                   # cycles of held lock that the figures are taken over
 FIRST_REFERENCE_EDGE = 2e-9
 # The reference buffer's coupling node settles with a 100 ns time constant. The closed-loop runs
 # start it at its steady state for a 50% square, its own threshold less half the supply, because
@@ -386,22 +388,28 @@ def model_lock_point(params, threshold):
     return {"band": band, "halves": int(round(2 * code)), "lsb_hz": lsb, "threshold": threshold}
 
 
-def model_step(folder, point, start_error, cycles):
-    """The model's noiseless response from the same preset and start error, with its log."""
+def model_step(folder, point, start_error, cycles, window):
+    """The model's noiseless response from the same preset, registers and start error, with its log."""
     runner = model_bench().model_run()
     errors = runner.step_response(folder / "params.txt", folder / "model", point["band"], point["halves"],
-                                  start_error, cycles)
+                                  start_error, cycles, writes=window_writes(window))
     return errors, runner.read_log(folder / "model" / "step" / "model_log.txt")
 
 
 # CLOSED LOOP
 
-def regwrites(folder, band, halves, window):
-    entries = [
+def window_writes(window):
+    """Lock window, its thresholds and the count windows, as (address, data)."""
+    return [
         (REG_LOCK_WINDOW, window),
         (REG_LOCK_THRESHOLD, window // 8),
         (REG_TRACK_THRESHOLD, max(1, window // 64)),
         (REG_COUNT_WINDOWS, SEARCH_WINDOW_LOG2 << 4 | int(np.log2(window))),
+    ]
+
+
+def regwrites(folder, band, halves, window):
+    entries = window_writes(window) + [
         (REG_BAND_PRESET, band),
         (REG_FINE_PRESET, halves),
         (REG_CONTROL, CONTROL_PRESET_GO),
@@ -448,7 +456,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells to replace by the stand-ins of bench/behav.sp, "
                         "comma-separated (dco, div2, c2c, tspc16)")
     parser.add_argument("--cycles", type=int, default=260, help="longest closed-loop run in reference cycles; it stops once lock has held")
-    parser.add_argument("--window", type=int, default=32, help="lock window written to the logic")
+    parser.add_argument("--window", type=int, default=LOCK_WINDOW, help="lock window written to the logic")
     args = parser.parse_args()
 
     run = corner()
@@ -504,7 +512,7 @@ def main():
     if log["writes"] != written:
         raise LoopError(f"the logic applied {log['writes']} register writes of the {written} in regwrites.hex")
 
-    last = args.window
+    last = HELD
     held = measure.held_lock(log, last)
     settled = bool(errors.size >= last and np.all(np.abs(errors[-last:]) <= 10e-12))
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
@@ -526,7 +534,7 @@ def main():
         loop_shift = first_cycle(reference, log, "gear")
         loop_lock = first_cycle(reference, log, "lock")
         count = errors.size if loop_lock < 0 else min(errors.size, loop_lock + 1)
-        model_errors, model_log = model_step(folder, point, float(errors[0]), errors.size)
+        model_errors, model_log = model_step(folder, point, float(errors[0]), errors.size, args.window)
         agreement = measure.step_error_pct(errors[:count], model_errors[:count], errors[0])
         first = int(np.nonzero(np.isfinite(model_log["error_ps"]))[0][0])
         model_lock = np.nonzero(model_log["lock"][first:] == 1)[0]

@@ -331,19 +331,19 @@ def settling_run(run, folder, band, halves, threshold, params, window, cycles, s
     settled = tracking_lock_time(log)
 
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"last_error_max_ps = {np.max(np.abs(errors[-window:])) * 1e12:.2f}")
+    print(f"last_error_max_ps = {np.max(np.abs(errors[-loop.HELD:])) * 1e12:.2f}")
     print(f"settle_ns = {(settled - log['time_ps'][0]) / 1e3 if settled is not None else -1:.2f}")
     print(f"run_ns = {wave['time'][-1] * 1e9:.1f}")
     print(f"cosim_time_reversals = {loop.TIME_REVERSALS.get('loop', 0)}")
     print(f"cpu_min_loop_50ns = {cpu_start / 60:.2f}")
     print(f"cpu_min_loop = {cpu_loop / 60:.2f}")
-    return locked(log, errors, window)
+    return locked(log, errors, loop.HELD)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Settling run of doglock with stand-ins fitted to the corner's transistors")
     parser.add_argument("--cycles", type=int, default=260, help="longest closed-loop run in reference cycles; it stops once lock has held")
-    parser.add_argument("--window", type=int, default=32, help="lock window written to the logic")
+    parser.add_argument("--window", type=int, default=loop.LOCK_WINDOW, help="lock window written to the logic")
     parser.add_argument("--loop-step", type=float, default=LOOP_STEP, help="maximum step of the closed-loop runs (s)")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)

@@ -25,7 +25,7 @@ ACQ_PROP_LSB = 4
 ACQ_INT_LSB = 16 / 64
 TRK_INT_LSB = 1 / 64
 
-# loop bench register settings: lock window 32, threshold 4, tracking threshold 1, check
+# model bench register settings: lock window 32, threshold 4, tracking threshold 1, check
 # window 32 cycles, search window 512; the runner adds the presets and the go
 REG_WINDOW, REG_THRESHOLD, REG_COUNT_LOG, REG_TIMEOUT, REG_TRACK_THRESHOLD = 0x5, 0x6, 0x8, 0xB, 0xF
 BENCH_WRITES = [(REG_WINDOW, 32), (REG_THRESHOLD, 4), (REG_TRACK_THRESHOLD, 1),
@@ -313,13 +313,13 @@ def run_all(jobs):
         return list(pool.map(lambda job: run_case(*job), jobs))
 
 
-def step_response(params_path, folder, band, halves, start_error_s, cycles, binary=None):
-    """Noiseless preset start with the loop bench's registers; the detector error (s) a cycle
+def step_response(params_path, folder, band, halves, start_error_s, cycles, binary=None, writes=BENCH_WRITES):
+    """Noiseless preset start with the given register writes; the detector error (s) a cycle
     from the first decision on."""
     binary = binary or build(folder)
     log = run_case(binary, params_path, folder, "step",
                    ["+noiseless", f"+start_error_s={start_error_s:.6e}", f"+cycles={cycles + 16}"]
-                   + preset(band, halves), BENCH_WRITES)
+                   + preset(band, halves), writes)
     valid = np.nonzero(np.isfinite(log["error_ps"]))[0]
     if valid.size == 0:
         raise ValueError("the step run gave no detector error")
