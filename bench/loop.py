@@ -31,7 +31,7 @@ DRIVER_OHMS = 1400          # sg13g2_buf_2 output resistance, from its 10-90% ed
 BAND_DRIVER_OHMS = 160      # sg13g2_buf_16, from its edges into 500 fF; a band line carries up to 10 pF of switch gates
 EDGE = 30e-12
 START_ERROR = 50e-12        # feedback edge this much late at the first decision
-LOCK_WINDOW = 16            # lock window written to the logic
+LOCK_WINDOW = 32            # lock window written to the logic
 HELD = 32                   # cycles of held lock that the figures are taken over
 FIRST_REFERENCE_EDGE = 2e-9
 # The reference buffer's coupling node settles with a 100 ns time constant. The closed-loop runs

@@ -29,7 +29,7 @@ runs it there and nowhere else. `make loop` runs the same bench through `signoff
 4. A 50 ns run of the whole deck is timed, and its CPU time per simulated µs is printed. fdiv must
    run within 1% of the reference period from the first reference edge on, or the bench fails.
    The first reference edge then gives the divider's phase at the first decision.
-5. The reference is moved so that the first decision sees the feedback edge 100 ps late, and the
+5. The reference is moved so that the first decision sees the feedback edge 50 ps late, and the
    closed-loop run starts. It stops once lock has been high in the tracking gear for 34 reference
    edges (the `done` output of bench/ctrl_cosim.sv), or after 260 reference cycles. A progress
    line is printed every CPU minute with the simulated time, the gear, lock, band and fine code.
@@ -41,7 +41,7 @@ runs it there and nowhere else. `make loop` runs the same bench through `signoff
 
 The closed-loop run already is the loop's response to a phase step from a known state: the codes,
 the divider and the bias start at their preset, and the first decision sees the feedback edge
-about 100 ps late. We compare that response with the model's and run no second step after lock.
+about 50 ps late. We compare that response with the model's and run no second step after lock.
 A step of the same size after lock would take at least as many cycles again to settle, some 40
 CPU minutes more at the closed loop's rate, and a step small enough to stay in the tracking gear
 would be lost in the limit cycle. The step from the preset goes through slewing, the gear shift

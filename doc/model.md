@@ -160,7 +160,7 @@ processes at a time, each in its own folder under DIR.
   Kp = half the prop unit (it is on for early and off for late) and Ki = 1/64 LSB a cycle, each
   unit scaled to 4.0 GHz. The figure is the unity-gain frequency of L. The -3 dB frequency and
   the peaking of L / (1 + L) are printed beside it and gate nothing.
-- **step_response(params, folder, band, halves, start_error_s, cycles).** A noiseless preset start
+- **step_response(params, folder, band, halves, start_error_s, cycles, writes).** A noiseless preset start
   with the loop bench's registers (lock window 32, threshold 4, tracking threshold 1, a 32-cycle
   check window) returns the detector error of each cycle from the first decision on, for the
   comparison with the whole transistor run.
