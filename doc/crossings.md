@@ -67,8 +67,24 @@ Bench dco (bench/dco.sp), the committed DCO with its filtered tail gate.
   regenerates.
 - At slow_cold the duty over the corner is 48.55%, and with σ of 1.7% two samples fall below
   47%. The converter's slicing inverter barely amplifies there (0.24 to 0.75 V out), so its
-  single-ended output keeps an even-order distortion. This is listed, with a candidate input
-  stage not yet run through the benches.
+  single-ended output keeps an even-order distortion. This is listed.
+- A candidate converter input stage was run through the benches from a copy of commit fca7d7c:
+  a 4 µm pair, a 200 µA tail (xmt 10 µm), 2.5 kΩ loads (rppd 4.75 µm long) and the restoring
+  inverters' PMOS at 2.25 µm. It mends slow_cold but moves the centre up at the sign-off
+  corners, where the duty_mismatch rows are held (the committed converter reads 49.68 to 50.20%
+  over the three corners), so it was not taken:
+
+  | Duty (%) | slow_cold | typical | slow |
+  |---|---|---|---|
+  | committed converter, 30 samples | 45.33 to 52.78 | 48.13 to 51.23 | 47.98 to 52.13 |
+  | candidate, corner | 49.55 | 50.55 | 51.00 |
+  | candidate, 30 samples | 47.20 to 51.83 | 49.05 to 51.98 | 48.93 to 52.83 |
+
+  The spread at slow_cold fell from 7.5 to 4.6 points, but slow's highest sample came within
+  0.17 points of 53%. A smaller PMOS in the restoring inverters would move the three centres
+  together (not run), so the slow_cold spread itself must fall further before one centre serves
+  all three. The candidate's
+  edges into tspc16 were 59.9/43.2 ps at typical and 70.1/62.2 ps at slow, as before.
 - tspc16 at fast_hot first read one period of 15 converter edges. The deck's count lost a
   crossing in the time step of its td; every ck cycle was full swing, and the mended count reads
   16 edges and 32 input cycles in every period at every crossing.
@@ -92,7 +108,18 @@ at typical, slow and fast).
 | bias iref, idco (µA) | 49.9, 99.3 | 31.7, 63.1 | 79.4, 156.1 | 72.0, 139.4 | 36.9, 73.6 |
 | bias start-up after en (ns) | 27.4 | 51.8 | 44.8 | 47.4 | 32.1 |
 
-The detector's in-place switching point was not run at the crossings.
+The detector's switching point between its own drivers (bench bbpd_offset, `make offset`, 0.5 ps a
+reference cycle) was run at slow, fast, slow_cold and fast_hot from commit fca7d7c:
+
+| Corner | Switching point | Notes |
+|---|---|---|
+| fast | +0.64 ps, bracket 0.47 ps | |
+| fast_hot | +5.4 ps, bracket 0.01 ps | the reference buffer's drift carried the error up from -5.8 to +11.0 ps and back down to -9.7 ps, and both passes switched between 5.39 and 5.40 ps |
+| slow | none printed | the decisions overlap: early up to +1.16 ps, late from +0.70 ps, so the script stops |
+| slow_cold | none printed | the sweep's transient stopped with "timestep too small" |
+
+The offset at fast_hot is as large as the tracking limit cycle, as the review found at ss and
+-40 °C. slow_bcs and fast_wcs were not run.
 
 ## Still to run
 

@@ -241,3 +241,10 @@ Each failure met while building doglock, with its cause and the fix that was kep
   that read half at 0.551 and 0.517 LSB gave bw_trk of 9.11 and 10.14 MHz, because σ in tracking
   is the limit cycle alone while the noise sources wait for the budget. Open, with the
   bandwidth rows on signoff/pending.
+- **A 16-cycle lock window declared lock during the tracking pull-in.** To shorten the loop and
+  settle benches, a run wrote a 16-cycle window (threshold 2) with a 50 ps start error. The gear
+  shift came at cycle 50 at typical, lock one window later, and the run stopped while the
+  tracking gear was still pulling the phase in at 1/64 LSB a cycle: the error over the last 32
+  cycles reached 11.78 ps at typical and 10.83 ps at slow, over the ±10 ps of settle.locked. The
+  benches keep the 32-cycle window, which leaves 33 cycles of tracking before lock, and only the
+  start error was halved.
