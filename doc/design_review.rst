@@ -45,7 +45,7 @@ about the first landed design, from reading its files and runs, and row 25 came 
      - The loop deck writes 32-cycle lock windows, presets the integrator to the lock point
        measured at the run's own step and trtol, takes the operating point with the IP enabled,
        the code lines at the preset and the reference buffer settled, and places the reference so
-       that the first decision sees the feedback edge 100 ps late. It stops once lock has held for
+       that the first decision sees the feedback edge 50 ps late. It stops once lock has held for
        34 edges in the tracking gear. The fine units moved to the plain MOS card, which brought
        the run from 192 to about 44 CPU minutes a simulated µs, so it runs in CI.
      - Bench loop at typical (row lock_tt); bench settle at every corner (row lock_settle, locked

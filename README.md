@@ -42,12 +42,12 @@ build/signoff/doglock/spec/table.md after a run.
 | limit-cycle jitter, worst of 24 positions | 1.93 (typical), 1.79 (slow), 2.13 ps (fast) | bench model of commit 6cdfefe | model, parameters from the schematic |
 | lock time, worst of 16 reference phases | 36.6 (typical), 35.6 (slow), 35.6 µs (fast) | bench model of commit 6cdfefe | model, parameters from the schematic |
 | linearised bandwidth, acquisition and tracking | 10.64 and 9.04 (typical), 10.90 and 10.67 (slow), 10.30 and 10.46 MHz (fast), with the limit cycle alone in σ (signoff/pending) | bench model of commit 6cdfefe | model, parameters from the schematic |
-| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 1048 ns after a 96 ps start error | `signoff sim signoff/doglock.toml settle --corner CORNER` | schematic, fitted stand-ins |
+| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle of commit 7942915, `signoff sim signoff/doglock.toml settle --corner CORNER` | schematic, fitted stand-ins |
 | ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (4, 4, 5 judged), detector switching point -2.24, +0.77, +0.04 ps (typical, slow, fast) | `signoff sim signoff/doglock.toml cycles --corner CORNER` | schematic |
-| whole transistor loop at typical | locked: 93 ps start error, lock from 1.06 µs, held in the tracking gear to the end of the run, phase error within 0.94 ps over the last 32 cycles; lock band 36 | bench loop of commit f85c53c, `signoff sim signoff/doglock.toml loop --corner typical` | schematic |
-| model against the transistor run, same preset and start error | step_err_pct 5.63% at typical (4.05% slow, 4.81% fast); gear shift at cycle 98 and lock at 131 in both | the same run; slow and fast from `make sweep-long` (doc/sweep_long.md) | schematic and model |
-| power of the analog blocks in lock | 8.73 mW at typical (7.48 slow, 9.91 fast), with 100 fF on the output | the same runs | schematic |
-| CPU time of the loop bench at typical | 73.5 CPU minutes in all, 65.4 for the 1.33 µs closed loop (49 a simulated µs), on a loaded machine | the same run | schematic |
+| whole transistor loop at typical | locked: 43 ps start error, lock from 0.80 µs, held in the tracking gear to the end of the run, phase error within 4.59 ps over the last 32 cycles; lock band 36 | bench loop of commit 7942915, `signoff sim signoff/doglock.toml loop --corner typical` | schematic |
+| model against the transistor run, same preset and start error | step_err_pct 8.47% at typical, gear shift at cycle 66 and lock at 99 in both; with the earlier 100 ps start (commit f85c53c) 5.63% at typical, 4.05% slow, 4.81% fast | the same run; slow and fast from `make sweep-long` (doc/sweep_long.md) | schematic and model |
+| power of the analog blocks in lock | 8.73 mW at typical with 100 fF on the output; 7.48 slow and 9.91 fast from `make sweep-long` of commit f85c53c | the same runs | schematic |
+| CPU time of the loop bench at typical | 34.9 CPU minutes in all, 32.0 for the 1.07 µs closed loop (29.8 a simulated µs) | the same run | schematic |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |

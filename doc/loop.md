@@ -106,20 +106,29 @@ logic are not on it.
 The bench prints the CPU time of each deck and of the whole bench (cpu_min_total, every deck with
 Icarus inside it, the model and the script), and signoff/doglock.toml holds a goal of 45 CPU
 minutes on the total. The closed-loop run takes most of it, and its length is set by the lock
-sequence from the preset, so it is not cut. The 50 ns timed run stays as well.
+sequence from the preset: the acquisition transient, a passing 32-cycle window for the gear shift,
+another in the tracking gear for lock, and 34 edges of held lock.
 
+- The start error is 50 ps. With 100 ps the slewing and its overshoot filled the first two lock
+  windows, and the gear shifted at cycle 98 and lock came at 131 (commit f85c53c). With 50 ps the
+  shift comes one window earlier.
+- A 16-cycle lock window was tried as well and dropped, because lock was then declared while
+  the tracking gear was still pulling the phase in (doc/failures.md).
 - The lock point comes from the model's DCO decks, which the comparison needs anyway, so the two
   fixed-code decks of the earlier lock point (54 ns of the whole core) are no longer run.
 - Of the model only the one step run is made (a few CPU seconds), not the figures of the model
   bench, which that bench judges.
-- The detector decks (about 2.3 CPU minutes at typical) stay, because the model's detector
-  offset and delays come from them, and the model's phase in lock follows the offset.
+- The detector decks stay, because the model's detector offset and delays come from them, and the
+  model's phase in lock follows the offset.
 
-In the typical run of the tree of 21 December 05:12 UTC (/work/runs/agreement/typ), with the DCO's
-filtered tail mirror, the block decks took about 6 CPU minutes, the timed run 3.2 and the closed
-loop ran at 59 CPU minutes a simulated µs, against 43 in the earlier sign-off run. For a loop of
-about 1.3 µs the bench then needs about 85 CPU minutes, some 40 over the goal. These are the
-progress lines' figures, because the run had not finished when this note was written.
+| Run | Start error | Shift, lock (cycle) | Closed loop | cpu_min_total | step_err_pct |
+|---|---|---|---|---|---|
+| commit f85c53c, sweep-long at typical | 93 ps | 98, 131 | 1.33 µs, 65.4 CPU min (49 a µs) | 73.5 | 5.63 |
+| commit 7942915, `signoff sim` at typical | 43 ps | 66, 99 | 1.07 µs, 32.0 CPU min (29.8 a µs) | 34.9 | 8.47 |
+
+The CPU rate a simulated µs depends on the machine's load: the same deck has run at 26 to 59
+CPU minutes a µs on this machine. The second run shared the machine with up to seven other
+ngspice runs for its first third and ran alone after that.
 
 ## Every corner
 

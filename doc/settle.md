@@ -55,7 +55,7 @@ edges of about 6 ps into obuf, which held the closed loop's step down for no gai
 ## Closed loop
 
 The preset is the fine code, in half LSB, at which the law gives 4.0 GHz in the lock band. The
-register writes, the operating point, the 50 ns timed start, the 100 ps start error and the stop
+register writes, the operating point, the 50 ns timed start, the 50 ps start error and the stop
 on `done` are those of the loop bench. The stand-in's frequency at the preset is read from the
 fdiv periods of the timed start and must lie within 0.5 MHz of the law, which shows that the deck
 took the fitted parameters and not the defaults of bench/behav.sp.
@@ -84,8 +84,8 @@ phase error differed by 1.15 ps rms. It took 10.9 CPU minutes against 5.1.
 
 ## Settling results
 
-From `signoff sim signoff/doglock.toml settle --corner CORNER`, on the schematic, with the stand-ins
-fitted in the same run.
+From `signoff sim signoff/doglock.toml settle --corner CORNER` at commit 7942915, on the
+schematic, with the stand-ins fitted in the same run.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -94,20 +94,23 @@ fitted in the same run.
 | fine LSB, half unit, prop unit (kHz) | 265.5, 138.8, 135.6 | 261.0, 135.9, 136.1 | 282.3, 138.2, 139.3 |
 | law residual in the lock band (kHz) | 9.4 | 1.6 | 4.0 |
 | law residual at the neighbours (kHz) | 314 | 32 | 787 |
-| law at bands 8 and 56, straight line (MHz) | 1.27, 13.0 | 4.33, 19.3 | 2.75, 8.41 |
+| law at bands 8 and 56, straight line (MHz) | 1.27, 13.0 | 4.34, 19.3 | 2.80, 8.36 |
 | plan's numbers (MHz) | 47.1 | 33.6 | 52.4 |
 | tank common mode, swing a side | 0.573 V, 1010 mV | 0.496 V, 867 mV | 0.650 V, 1116 mV |
 | div2 common mode, swing a side | 1.035 V, 474 mV | 0.983 V, 434 mV | 1.102 V, 479 mV |
 | c2c rise time into tspc16 (ps) | 57.0 | 77.0 | 41.6 |
-| start error (ps) | 96.4 | 96.5 | 95.7 |
-| largest error over the last 32 cycles (ps) | 4.90 | 2.86 | 4.12 |
-| lock in the tracking gear after (ns) | 1048 | 1048 | 1048 |
-| CPU minutes: transistor points, closed loop, bench | 3.25, 5.99, 9.46 | 2.55, 4.96, 7.69 | 3.05, 6.85, 10.18 |
+| start error (ps) | 45.8 | 46.4 | 44.9 |
+| largest error over the last 32 cycles (ps) | 5.46 | 3.52 | 5.28 |
+| lock in the tracking gear after (ns) | 792 | 792 | 792 |
+| CPU minutes: transistor points, closed loop, bench | 1.09, 0.96, 2.10 | 0.89, 0.87, 1.80 | 1.06, 0.93, 2.03 |
 
 The lock time is the same at every corner because lock is judged once every 32-cycle window. In
-all three runs the gear shifted at cycle 98 and lock held from cycle 131. The CPU times were taken
-with about seven other ngspice runs on the machine. Earlier runs of the same bench, with a less
-loaded machine and the previous DCO and c2c, took 8.1, 6.7 and 8.1 minutes.
+all three runs lock held from cycle 99. The runs shared the machine with up to seven other ngspice
+runs. The bench of commit 63c5c69, with a 100 ps start error, locked at cycle 131 at every corner
+with 4.90, 2.86 and 4.12 ps over the last 32 cycles, and took 9.46, 7.69 and 10.18 CPU minutes
+with about seven other runs on the machine. Its closed loop took 5 to 7 CPU minutes for 1.33 µs,
+against under 1 minute for 1.07 µs here, so most of the difference lies in the machine's state
+rather than in the shorter run.
 
 ## Still carrier
 
