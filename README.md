@@ -37,17 +37,18 @@ build/signoff/doglock/spec/table.md after a run.
 | output duty cycle, 30 mismatch samples | 48.13% to 51.23% at typical (σ 0.69%), 47.98% to 52.13% at slow (σ 0.96%) | `signoff sim signoff/doglock.toml duty --corner typical,slow` | schematic |
 | tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at every corner; converter edges into it 61/44 ps typical, 71/63 ps slow (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner CORNER` | schematic |
 | block power at typical | bias 239.7 µW, refbuf 28.4 µW, bbpd 11.6 µW | `signoff sim bench/outside.toml BLOCK --corner typical` | schematic |
-| bbpd switching point between its own drivers | -2.16 (typical), +1.31 (slow), +0.18 ps (fast) | bench model of commit 6cdfefe, `signoff sim signoff/doglock.toml model --corner CORNER` | schematic |
+| bbpd switching point between its own drivers | -2.00 (typical), +0.90 (slow), +0.32 ps (fast); +0.64 ps at fast and +5.4 ps at fast_hot from `make offset` (doc/crossings.md) | bench model in the CI run of commit 63e7375, `signoff sim signoff/doglock.toml model --corner CORNER` | schematic |
 | loop model parameters | fine LSB 267.7, 262.0, 282.2 kHz; divider delay 843, 1125, 644 ps (typical, slow, fast) | bench model of commit 6cdfefe | schematic |
-| limit-cycle jitter, worst of 24 positions | 1.93 (typical), 1.79 (slow), 2.13 ps (fast) | bench model of commit 6cdfefe | model, parameters from the schematic |
-| lock time, worst of 16 reference phases | 36.6 (typical), 35.6 (slow), 35.6 µs (fast) | bench model of commit 6cdfefe | model, parameters from the schematic |
-| linearised bandwidth, acquisition and tracking | 10.64 and 9.04 (typical), 10.90 and 10.67 (slow), 10.30 and 10.46 MHz (fast), with the limit cycle alone in σ (signoff/pending) | bench model of commit 6cdfefe | model, parameters from the schematic |
+| limit-cycle jitter, worst of 24 positions | 1.89 (typical), 1.80 (slow), 2.12 ps (fast) | bench model in the CI run of commit 63e7375 | model, parameters from the schematic |
+| lock time, worst of 16 reference phases | 36.6 (typical), 34.6 (slow), 36.6 µs (fast) | bench model in the CI run of commit 63e7375 | model, parameters from the schematic |
+| linearised bandwidth, acquisition and tracking | 10.75 and 10.14 (typical), 10.98 and 10.56 (slow), 10.25 and 9.61 MHz (fast), with the limit cycle alone in σ (signoff/pending) | bench model in the CI run of commit 63e7375 | model, parameters from the schematic |
 | settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle of commit 7942915, `signoff sim signoff/doglock.toml settle --corner CORNER` | schematic, fitted stand-ins |
 | ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (4, 4, 5 judged), detector switching point -2.24, +0.77, +0.04 ps (typical, slow, fast) | `signoff sim signoff/doglock.toml cycles --corner CORNER` | schematic |
 | whole transistor loop at typical | locked: 43 ps start error, lock from 0.80 µs, held in the tracking gear to the end of the run, phase error within 4.59 ps over the last 32 cycles; lock band 36 | bench loop of commit 7942915, `signoff sim signoff/doglock.toml loop --corner typical` | schematic |
 | model against the transistor run, same preset and start error | step_err_pct 8.47% at typical, gear shift at cycle 66 and lock at 99 in both; with the earlier 100 ps start (commit f85c53c) 5.63% at typical, 4.05% slow, 4.81% fast | the same run; slow and fast from `make sweep-long` (doc/sweep_long.md) | schematic and model |
 | power of the analog blocks in lock | 8.73 mW at typical with 100 fF on the output; 7.48 slow and 9.91 fast from `make sweep-long` of commit f85c53c | the same runs | schematic |
-| CPU time of the loop bench at typical | 34.9 CPU minutes in all, 32.0 for the 1.07 µs closed loop (29.8 a simulated µs) | the same run | schematic |
+| CPU time of the loop bench at typical | 34.9 CPU minutes in all, 32.0 for the 1.07 µs closed loop (29.8 a simulated µs); 32.4 in the CI run of commit 63e7375 | the same run | schematic |
+| CI on this machine of 8 cores | 39.6 minutes of wall time, 108.1 CPU minutes with the faults (doc/cpu.md) | `.ci/run` in a fresh clone of commit 63e7375 | |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |
