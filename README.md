@@ -48,7 +48,7 @@ build/signoff/doglock/spec/table.md after a run.
 | model against the transistor run, same preset and start error | step_err_pct 8.47% at typical, gear shift at cycle 66 and lock at 99 in both; with the earlier 100 ps start (commit f85c53c) 5.63% at typical, 4.05% slow, 4.81% fast | the same run; slow and fast from `make sweep-long` (doc/sweep_long.md) | schematic and model |
 | power of the analog blocks in lock | 8.73 mW at typical with 100 fF on the output; 7.48 slow and 9.91 fast from `make sweep-long` of commit f85c53c | the same runs | schematic |
 | CPU time of the loop bench at typical | 34.9 CPU minutes in all, 32.0 for the 1.07 µs closed loop (29.8 a simulated µs); 32.4 in the CI run of commit 63e7375 | the same run | schematic |
-| CI on this machine of 8 cores | 39.6 minutes of wall time, 108.1 CPU minutes with the faults (doc/cpu.md) | `.ci/run` in a fresh clone of commit 63e7375 | |
+| CI on this machine of 8 cores | 47.0 minutes of wall time, 128.4 CPU minutes with the faults, SIGNOFF OPEN; 39.6 and 108.1 in an earlier run on a quieter machine (doc/cpu.md) | `.ci/run` in a fresh clone of commit a6f0c39 (63e7375 for the earlier run) | |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |

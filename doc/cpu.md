@@ -30,6 +30,12 @@ the 108.1 that .ci/run measured, are the div2 and duty decks (three div2 runs, 6
 the mismatch samples at typical and slow), the logic bench, the two faults that rerun them, the
 Python environment, the RTL builds and the tests.
 
+A second `.ci/run`, in a fresh clone of commit a6f0c39 with the loop_cpu row, passed (SIGNOFF
+OPEN, exit 0) in 46 minutes 59 seconds and 128.4 CPU minutes (127.5 user, 0.9 system). Up to two
+other simulations ran beside it for part of the time, and its benches took 15 to 30% longer than
+in the first run: dco 9.54, 9.26 and 9.46, cycles 5.07, 4.62 and 4.92, settle 3.23, 2.54 and 2.69
+(typical, slow, fast), loop 38.59.
+
 The loop bench's figure is held by a goal of 45 CPU minutes (the stretch row loop_cpu). Runs on
 this machine under a heavier load have taken up to twice as long a simulated µs (doc/loop.md),
 and the earlier figures of this table, made that way, summed to about 221 minutes with a loop of

@@ -248,3 +248,8 @@ Each failure met while building doglock, with its cause and the fix that was kep
   cycles reached 11.78 ps at typical and 10.83 ps at slow, over the ±10 ps of settle.locked. The
   benches keep the 32-cycle window, which leaves 33 cycles of tracking before lock, and only the
   start error was halved.
+- **The loop's CPU goal was never judged.** The [[goal]] named loop.cpu_min_total, a figure that
+  the bench prints but no row holds, and the goals check bounds only the figures of rows. While
+  its pending row stood, the error hid under it. When the figure met the goal and the row was
+  dropped, CI failed on "this run measured no figure loop.cpu_min_total". A stretch row
+  (loop_cpu) now holds the figure and the goal bounds spec.loop_cpu.
