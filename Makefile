@@ -12,7 +12,7 @@ BLOCKS := bbpd refbuf bias
 # The benches that signoff starts call python3, so the project's environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth test loop model standin offset bench blocks check clean sweep-long
+.PHONY: all venv rtl synth test layout layout-png loop model standin offset bench blocks check clean sweep-long
 
 all: rtl synth test
 
@@ -44,6 +44,17 @@ synth: $(BUILD)/rtl/ctrl_synth.json
 $(BUILD)/rtl/ctrl_synth.json: $(wildcard rtl/*.sv)
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert; stat; write_json $@" > $(BUILD)/rtl/synth.log
+
+# LAYOUT
+# The kit's PCells run in KLayout's own Python, which $(PYTHON_EXE) must name.
+layout: $(BUILD)/layout/div2.gds
+
+$(BUILD)/layout/div2.gds: layout/div2.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/div2.py $@
+
+layout-png: $(BUILD)/layout/div2.gds
+	$(PYTHON_EXE) doc/div2_layout_png.py $< doc/div2_layout.png
 
 # TESTS OF OUR OWN SCRIPTS AND LOGIC
 test: rtl venv
