@@ -359,17 +359,17 @@ def model_bench():
     return model
 
 
-def block_parameters(run, folder):
-    """The model bench's DCO and detector decks at this corner, in this run folder, and params.txt
+def block_parameters(run):
+    """The model bench's DCO and detector decks at this corner, in the run folder, and params.txt
     from them. Returns the parameters and the reference buffer's threshold at its operating point."""
     bench = model_bench()
     notes = [f"doglock model parameters at the {run['name']} corner, measured on transistors by bench/loop.py "
              "with the decks of bench/model.py",
              "bbpd_sigma_s is 0: the comparison runs the model without noise"]
     bench.measure_blocks(run, {}, notes)
-    start = measure.read_raw(folder / "bbpd_start.raw")
+    start = measure.read_raw(run["dir"] / "bbpd_start.raw")
     # read back as the model reads it, with the bands in order for the table's interpolation
-    return bench.model_run().read_params(folder / "params.txt"), float(start["v(xrefbuf.a)"][0])
+    return bench.model_run().read_params(run["dir"] / "params.txt"), float(start["v(xrefbuf.a)"][0])
 
 
 def model_lock_point(params, threshold):
@@ -475,7 +475,7 @@ def main():
     if behavioural:
         point = lock_point(run, folder, behavioural, params)
     else:
-        blocks, threshold = block_parameters(run, folder)
+        blocks, threshold = block_parameters(run)
         point = model_lock_point(blocks, threshold)
     print(f"lock_band = {point['band']}")
     print(f"lock_fine_halves = {point['halves']}")
