@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv rtl synth test layout layout-png loop model standin offset bench blocks check clean sweep-long
 
-all: rtl synth test
+all: rtl synth layout test
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -113,14 +113,19 @@ block-%:
 	$(call sim,bench/outside.toml,$*,run.log)
 
 # SIGN-OFF
-# Only the loop bench runs for long, so its progress lines are shown while signoff runs.
+# The configurations run side by side, so that none waits behind the loop bench. Only the loop
+# bench runs for long, so its progress lines are shown while they run.
 check: all
+	pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config & run=$$!; \
-	  tail -n 0 -F --pid=$$run $(BUILD)/signoff/$$name/spec/loop/typical/command.log 2>/dev/null | grep --line-buffered '^progress'; \
-	  wait $$run || exit 1; \
-	done
+	  signoff run $$config > $(BUILD)/$$name.signoff.txt 2>&1 & pids="$$pids $$!"; \
+	  if [ $$name = doglock ]; then loop=$$!; fi; \
+	done; \
+	tail -n 0 -F --pid=$$loop $(BUILD)/signoff/doglock/spec/loop/typical/command.log 2>/dev/null | grep --line-buffered '^progress' & \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.txt; done; \
+	exit $$status
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 

@@ -26,16 +26,4 @@ xmq_t tq vbn vss vss sg13_lv_nmos w=56u l=0.5u ng=8
 * The tank drives these gates directly, at a common mode as low as 0.5 V. L = 0.3 um sits
 * on the halo's low-threshold side, so current still flows through the clock crossing and
 * the latch keeps its state there; at L = 0.13 um the divider stops at 0.5 V and 0.35 V peak.
-
-* WIRE ESTIMATES
-cw_ip ip vss 2f      $ wire estimate: latch I output to latch Q input, 20 um
-cw_in in vss 2f      $ wire estimate: latch I output to latch Q input, 20 um
-cw_qp qp vss 2f      $ wire estimate: latch Q output to latch I input, 20 um
-cw_qn qn vss 2f      $ wire estimate: latch Q output to latch I input, 20 um
-cw_ti ti vss 1f      $ wire estimate: tail strap, 10 um
-cw_tq tq vss 1f      $ wire estimate: tail strap, 10 um
-cw_sit si_t vss 1f   $ wire estimate: pair source strap, 10 um
-cw_sih si_h vss 1f   $ wire estimate: pair source strap, 10 um
-cw_sqt sq_t vss 1f   $ wire estimate: pair source strap, 10 um
-cw_sqh sq_h vss 1f   $ wire estimate: pair source strap, 10 um
 .ends div2

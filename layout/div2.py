@@ -110,12 +110,14 @@ OUTPUT_X = 6.0
 SOURCE_X = 0.5
 LATCH_PITCH = 14.5
 Y_TAIL, Y_CLOCK, Y_DATA, Y_REGEN, Y_LOAD = 1.6, 10.6, 20.0, 24.0, 30.2
+LOAD_WIDTH, LOAD_LENGTH = 2.0, 1.9      # rppd of analog/div2.sp, 280 ohm
+LOAD_TOP = Y_LOAD + LOAD_LENGTH + 0.28  # upper terminal, under the vdd strap
 TRACK = 0.6
 DATA_TRACKS = [Y_DATA - 1.04 - index * TRACK for index in range(4)]
 CLOCK_TRACKS = [Y_CLOCK - 1.04 - index * TRACK for index in range(2)]
 DATA_ORDER = ["qp", "ip", "in", "qn"]
 CLOCK_ORDER = ["ckp", "ckn"]
-VDD_Y = (32.08, 32.68)
+VDD_Y = (LOAD_TOP - 0.3, LOAD_TOP + 0.3)
 RING = (-8.0, 0.0, 22.5, 33.88)
 BUS_X = (-OUTPUT_X - 0.2, LATCH_PITCH + OUTPUT_X + 0.2)
 CLOCK_BUS_X = (-4.2, LATCH_PITCH + 4.2)
@@ -135,10 +137,10 @@ def pair(axis, y, width, length, fingers):
 
 def latch(axis, out_a, out_b, gate_a, gate_b, clock_t, clock_h):
     # Loads
-    low, high = Y_LOAD - 0.28, Y_LOAD + 2.18
+    low, high = Y_LOAD - 0.28, LOAD_TOP
     for net_x, inward in ((axis - OUTPUT_X, 1), (axis + OUTPUT_X, -1)):
         x = net_x - 0.2 if inward > 0 else net_x - 1.8
-        place("rppd", x, Y_LOAD, w="2u", l="1.9u", b=0)
+        place("rppd", x, Y_LOAD, w=f"{LOAD_WIDTH:g}u", l=f"{LOAD_LENGTH:g}u", b=0)
         for step in (0.4, 1.0, 1.6):
             via("Via1", net_x + inward * step, low, pad=False)
             via("Via1", net_x + inward * step, high, pad=False)
