@@ -156,11 +156,14 @@ def ngspice(folder, name, text, watch=False, report=None):
         raise LoopError(f"ngspice failed on {deck}: rc {result.returncode}\n" + "\n".join(failed[:10]) + result.stderr[-2000:])
     TIME_REVERSALS[name] = reversals
     DECK_CPU[name] = cpu
+    if "rusage tranpoints" in deck.read_text():
+        DECK_COUNTS[name] = measure.transient_counts(text)
     return cpu
 
 
 TIME_REVERSALS = {}
 DECK_CPU = {}               # CPU seconds of each ngspice deck run by this process
+DECK_COUNTS = {}            # accepted time points and Newton iterations of each deck's transient
 
 
 # DECK
@@ -304,7 +307,7 @@ def control(signals, raw, stop_on_done=False):
     stop = ["stop when v(done_drive) > 0.6"] if stop_on_done else []
     saved = signals + (["v(done_drive)"] if stop_on_done else [])
     return ([".save " + " ".join(saved), ".control", "set filetype=binary"] + stop +
-            ["run", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"])
+            ["run", "rusage tranpoints traniter", f"write {raw} " + " ".join(signals), "quit", ".endc", ".end"])
 
 
 # LOCK POINT
@@ -523,6 +526,14 @@ def main():
     current = measure.mean_over(wave["time"], -wave["i(vdd)"], window_start, wave["time"][-1])
     print(f"power_mw = {current * run['vdd'] * 1e3:.3f}")
     print(f"cosim_time_reversals = {TIME_REVERSALS.get('loop', 0)}")
+    # The run's cost as counts, which do not depend on the machine: its accepted time points
+    # and Newton iterations, and the reference cycles it simulated.
+    counts = DECK_COUNTS.get("loop")
+    if counts is None:
+        raise LoopError("the closed-loop log holds no transient counts")
+    print(f"tran_points = {counts['points']}")
+    print(f"tran_iterations = {counts['iterations']}")
+    print(f"ref_cycles = {wave['time'][-1] * REFERENCE_HZ:.1f}")
     print(f"cpu_min = {cpu / 60:.2f}")
     print(f"cpu_min_per_us = {cpu / 60 / (wave['time'][-1] * 1e6):.3f}")
     print(f"locked = {int(held and settled)}", flush=True)

@@ -213,3 +213,25 @@ def step_error_pct(measured, modelled, step):
     if not math.isfinite(step) or step == 0:
         raise MeasureError(f"no phase step to compare against ({step})")
     return float(np.sqrt(np.mean((measured - modelled) ** 2)) / abs(step) * 100)
+
+
+# SIMULATOR ACCOUNTS
+
+def transient_counts(text):
+    """Accepted time points and Newton iterations of the one transient in an ngspice log, from the
+    lines that `rusage tranpoints traniter` prints."""
+    counts = {}
+    for line in text.splitlines():
+        for key, name in (("Transient timepoints", "points"), ("Transient iterations", "iterations")):
+            if line.strip().startswith(key):
+                value = line.split("=", 1)[-1].strip()
+                if not value.isdigit():
+                    raise MeasureError(f"unreadable count in the log: {line.strip()}")
+                if name in counts:
+                    raise MeasureError(f"the log holds more than one '{key}' line")
+                counts[name] = int(value)
+    missing = {"points", "iterations"} - set(counts)
+    if missing:
+        raise MeasureError(f"the log has no transient {' or '.join(sorted(missing))} count")
+    return counts
+

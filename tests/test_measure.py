@@ -200,3 +200,30 @@ def test_step_error_refuses_unequal_empty_or_garbled_input(measured, modelled, s
 def test_step_error_refuses_text():
     with pytest.raises(ValueError):
         measure.step_error_pct(["1e-12", "late"], [1e-12, 2e-12], 1e-12)
+
+
+# SIMULATOR ACCOUNTS
+
+def test_transient_counts_of_a_logged_run():
+    text = (CASES / "ngspice_counts_log.txt").read_text()
+    assert measure.transient_counts(text) == {"points": 2011, "iterations": 4020}
+
+
+def test_transient_counts_keep_points_and_iterations_apart():
+    text = "Transient iterations = 7\nTransient timepoints = 3\n"
+    assert measure.transient_counts(text) == {"points": 3, "iterations": 7}
+
+
+def test_transient_counts_missing_fail():
+    with pytest.raises(measure.MeasureError, match="no transient points"):
+        measure.transient_counts("Transient iterations = 7\n")
+
+
+def test_transient_counts_garbled_fail():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.transient_counts("Transient timepoints = 2e3\nTransient iterations = 7\n")
+
+
+def test_transient_counts_of_two_runs_fail():
+    with pytest.raises(measure.MeasureError, match="more than one"):
+        measure.transient_counts("Transient timepoints = 3\nTransient timepoints = 4\nTransient iterations = 7\n")
