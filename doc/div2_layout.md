@@ -91,23 +91,27 @@ must be rerun on the extracted netlist to see whether the 4.9 GHz of row div2_fm
 | LVS | `signoff run signoff/div2.toml --only lvs` | PASS, `18 devices and 9 ports match` (schematic without wire estimates) |
 | Extraction | `signoff extract signoff/div2.toml div2` | writes build/extracted/div2.spice |
 
-The commands run from the project root after `make layout`, with signoff/div2.toml, a
+The commands run from the project root after `make layout`. signoff/div2.toml is a
 configuration of kind analog that includes signoff/div2.limits.toml, lists div2 with its layout
-and the converters, tspc16, the output buffer and the bias as schematics, and declares the div2
-bench. That configuration is not yet part of the project, because CI would run it while
-analog/div2.sp still holds the wire estimates. It comes with the change that removes them and
-gives div2 its layout key in signoff/doglock.toml. DRC runs the kit's KLayout deck
-without density and antenna rules. LVS extracts the flattened layout with Magic and matches it
-in netgen, after the parallel fingers are merged.
+and the oscillator, the converters, tspc16, the output buffer and the bias as schematics, and
+declares the div2 bench. `make check` runs it beside signoff/doglock.toml, where div2 has the same
+layout key, so every bench of both configurations simulates the extracted netlist. DRC runs the
+kit's KLayout deck without density and antenna rules. LVS extracts the flattened layout with
+Magic and matches it in netgen, after the parallel fingers are merged. The extracted netlist
+keeps one device a finger (144 transistors in place of 18), with the wiring capacitance of the
+table above.
 
-LVS refuses the ideal capacitors of the WIRE ESTIMATES section of analog/div2.sp (cw_ip to
-cw_sqh), which stand for wiring that the extraction now holds. The match above was made on a copy
-of the tree in which that section was empty. With the section in place, LVS fails with
-`the schematic holds ideal elements, which can't be drawn`.
+The wire estimates that analog/div2.sp held inside the cell (cw_ip to cw_sqh) were removed,
+because the extraction now holds that wiring and LVS refuses ideal capacitors. The estimates
+between blocks in analog/core.sp stay.
 
-A planted fault, tests/faults/regen_swap.patch, draws the drain bar of mi_r1 to in instead of ip.
-On a patched copy the layout stays DRC-clean and LVS fails with `in the layout, port ip lacks 1
-sg13_lv_nmos source/drain; in the layout, port in also has 1 sg13_lv_nmos source/drain`.
+Two planted faults touch the drawing. tests/faults/regen_swap.patch draws the drain bar of mi_r1
+to in instead of ip, and is a fault entry of signoff/div2.toml that LVS must catch. On a patched
+copy the layout stays DRC-clean and LVS fails with `in the layout, port ip lacks 1
+sg13_lv_nmos source/drain; in the layout, port in also has 1 sg13_lv_nmos source/drain`. tests/faults/load_half.patch shortens the load resistors to 0.82 µm
+in the layout script's one load length and in the schematic together, so the redrawn layout still
+matches and the extracted netlist carries the short loads. It is a fault entry of
+signoff/doglock.toml on row div2_swing.
 
 ## Failures met while drawing
 
