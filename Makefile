@@ -65,13 +65,15 @@ test: rtl venv
 # ONE BENCH AT ONE CORNER
 # signoff sim keeps a bench's output, stderr too, in its run folder until the bench ends. The
 # recipe follows that log so that the progress lines show while it runs, and prints the verdict
-# of signoff sim after the log.
+# of signoff sim after the log. signoff sim does not read signoff/pending, so bench/pending_rows.py
+# then prints the reason of every failing row listed there, and fails only on a failing row that
+# is not. The macro is one shell command, so that make bench can run all three benches.
 define sim
-	rm -rf $(SIM)/$(2)-$(CORNER) $(SIM)/$(2)-$(CORNER).txt
-	mkdir -p $(SIM)
-	signoff sim $(1) $(2) --corner $(CORNER) --out $(SIM)/$(2)-$(CORNER) > $(SIM)/$(2)-$(CORNER).txt 2>&1 & run=$$!; \
-	tail -n +1 -F --pid=$$run $(SIM)/$(2)-$(CORNER)/spec/$(2)/$(CORNER)/$(3) 2>/dev/null; \
-	wait $$run; status=$$?; cat $(SIM)/$(2)-$(CORNER).txt; exit $$status
+( rm -rf $(SIM)/$(2)-$(CORNER) $(SIM)/$(2)-$(CORNER).txt; mkdir -p $(SIM); \
+  signoff sim $(1) $(2) --corner $(CORNER) --out $(SIM)/$(2)-$(CORNER) > $(SIM)/$(2)-$(CORNER).txt 2>&1 & run=$$!; \
+  tail -n +1 -F --pid=$$run $(SIM)/$(2)-$(CORNER)/spec/$(2)/$(CORNER)/$(3) 2>/dev/null; \
+  wait $$run; code=$$?; cat $(SIM)/$(2)-$(CORNER).txt; \
+  $(PYTHON) bench/pending_rows.py --status $$code $(1) $(SIM)/$(2)-$(CORNER).txt $(SIM)/$(2)-$(CORNER)/spec/table.md )
 endef
 
 loop: venv
@@ -87,9 +89,11 @@ offset: venv
 	$(call sim,bench/outside.toml,bbpd_offset,command.log)
 
 bench: venv
-	$(call sim,signoff/doglock.toml,dco,run.log)
-	$(call sim,signoff/doglock.toml,div2,run.log)
-	$(call sim,signoff/doglock.toml,duty,run.log)
+	failed=0; \
+	$(call sim,signoff/doglock.toml,dco,run.log) || failed=1; \
+	$(call sim,signoff/doglock.toml,div2,run.log) || failed=1; \
+	$(call sim,signoff/doglock.toml,duty,run.log) || failed=1; \
+	exit $$failed
 
 # WHOLE TRANSISTOR LOOP AT EVERY CORNER
 # About 90 CPU minutes a corner, one corner after another. A corner that fails does not stop the

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "doglock.limits.toml"
 BENCHES = ("loop_long", "loop")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+ABSOLUTE = re.compile(r"(?<![\w.~-])/(?:[^\s/'\"]+/)*([^\s/'\"]+)")
 SHOWN = ["locked", "start_error_ps", "last_error_max_ps", "settle_ns", "power_mw", "step_err_pct",
          "step_loop_lock_cycle", "step_model_lock_cycle", "lock_band", "lock_fine_halves", "preset_error_mhz",
          "cpu_min_per_us_50ns", "cpu_min", "cpu_min_total"]
@@ -42,10 +43,20 @@ def run_log(folder):
     return logs[0], logs[0].parent.parent.name, logs[0].parent.name
 
 
-def read_run(folder, limits):
+def without_folders(text, folder):
+    """text with the run folder's and the project's paths made relative, and any other absolute
+    path cut to its last name, so that the document names no folder of this machine."""
+    bases = {str(Path(folder)), str(Path(folder).resolve()), str(ROOT)} - {".", "/"}
+    for base in sorted(bases, key=len, reverse=True):
+        text = text.replace(base + "/", "")
+    return ABSOLUTE.sub(lambda match: match[1], text)
+
+
+def read_run(folder, limits, index=1):
     """Figures and failures of one run folder. A run that left no log, or no figures, fails."""
     log, bench, corner = run_log(folder)
-    result = {"name": str(folder), "bench": bench, "corner": corner, "figures": {}, "failures": []}
+    result = {"folder": str(folder), "index": index, "bench": bench, "corner": corner, "figures": {},
+              "failures": []}
     if log is None:
         result["failures"].append("no run: no command.log of a loop bench in the folder")
         return result
@@ -56,11 +67,11 @@ def read_run(folder, limits):
             try:
                 value = float(match[2])
             except ValueError:
-                result["failures"].append(f"unreadable figure: {line.strip()}")
+                result["failures"].append(f"unreadable figure: {without_folders(line.strip(), folder)}")
                 continue
             result["figures"][match[1]] = value
         elif line.startswith(("loop:", "model:")) or re.match(r"^\w+(Error|Exception):", line):
-            result["failures"].append(line.strip())
+            result["failures"].append(without_folders(line.strip(), folder))
     figures = result["figures"]
     if "locked" not in figures:
         result["failures"].append("locked not printed: the run stopped early or had not finished")
@@ -77,8 +88,15 @@ def read_run(folder, limits):
     return result
 
 
+def label(run):
+    """A run by its bench and corner, or by its place on the command line when it left no log."""
+    if run["corner"] is None:
+        return f"run {run['index']}"
+    return f"{run['bench']} at {run['corner']}"
+
+
 def table(runs):
-    lines = ["| Figure | " + " | ".join(run["corner"] or Path(run["name"]).name for run in runs) + " |",
+    lines = ["| Figure | " + " | ".join(run["corner"] or label(run) for run in runs) + " |",
              "|---|" + "---|" * len(runs)]
     for name in SHOWN:
         cells = [f"{run['figures'][name]:g}" if name in run["figures"] else "" for run in runs]
@@ -90,9 +108,9 @@ def document(runs):
     lines = ["# Whole transistor loop at every corner", "",
              "`make sweep-long` runs the loop bench with every block on transistors (bench loop_long of",
              "bench/outside.toml) at the typical, slow and fast corners through `signoff sim`, and",
-             "bench/sweep_long.py writes this file from the run folders listed below. The figures are",
-             "from the schematic. A figure is held against the bound of its row in the limits at every",
-             "corner, although the rows themselves hold at typical only.", "", "## Runs", "",
+             "bench/sweep_long.py writes this file from the runs listed below, in the order given. The",
+             "figures are from the schematic. A figure is held against the bound of its row in the limits",
+             "at every corner, although the rows themselves hold at typical only.", "", "## Runs", "",
              "| Run | Bench | Corner | Result |", "|---|---|---|---|"]
     for run in runs:
         state = "failed" if run["failures"] else "passed"
@@ -100,13 +118,13 @@ def document(runs):
             state = "did not run"
         elif "locked" not in run["figures"]:
             state = "stopped early or not finished"
-        lines.append(f"| {run['name']} | {run['bench'] or ''} | {run['corner'] or ''} | {state} |")
+        lines.append(f"| {run['index']} | {run['bench'] or ''} | {run['corner'] or ''} | {state} |")
     lines += ["", "## Figures", ""] + table(runs) + ["", "## Failures", ""]
     failed = [run for run in runs if run["failures"]]
     if not failed:
         lines.append("Every run passed.")
     for run in failed:
-        lines.append(f"{run['name']}:")
+        lines.append(f"Run {run['index']}, {label(run)}:" if run["corner"] else f"Run {run['index']}:")
         lines.append("")
         lines += [f"- {failure}" for failure in run["failures"]]
         lines.append("")
@@ -120,10 +138,10 @@ def main():
     parser.add_argument("--limits", default=str(LIMITS))
     args = parser.parse_args()
     limits = bounds(args.limits)
-    runs = [read_run(folder, limits) for folder in args.runs]
+    runs = [read_run(folder, limits, index) for index, folder in enumerate(args.runs, 1)]
     Path(args.doc).write_text(document(runs))
     for run in runs:
-        print(f"{run['name']}: {run['corner'] or 'no run'}, {len(run['failures'])} failures")
+        print(f"{run['folder']}: {label(run) if run['corner'] else 'no run'}, {len(run['failures'])} failures")
     return 1 if any(run["failures"] for run in runs) else 0
 
 

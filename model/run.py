@@ -19,6 +19,7 @@ SCALARS = ["ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz", "dco_half_hz", 
            "dco_settle_s", "div_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_sigma_s",
            "bbpd_window_s"]
 OPTIONAL = {"refbuf_sigma_s": 0.0}
+NONZERO = ["ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz"]   # divisors of the loop figures
 
 # ctrl's reset values (register table of the ctrl note)
 ACQ_PROP_LSB = 4
@@ -49,8 +50,13 @@ class ParamsError(ValueError):
 
 def read_params(path):
     """Model parameters as a dict, with the bands under "dco_band" as {band: Hz}."""
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = error.strerror if isinstance(error, OSError) and error.strerror else str(error)
+        raise ParamsError(f"{path}: cannot be read: {reason}") from None
     values = {}
+    lines = {}
     bands = {}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].split()
@@ -82,9 +88,13 @@ def read_params(path):
         if name in values:
             raise ParamsError(f"{path}:{number}: entry {name} repeated")
         values[name] = value
+        lines[name] = number
     missing = [name for name in SCALARS if name not in values]
     if missing:
         raise ParamsError(f"{path}: missing {', '.join(missing)}")
+    for name in NONZERO:
+        if values[name] == 0:
+            raise ParamsError(f"{path}:{lines[name]}: entry {name} is zero")
     if len(bands) < 4 or 0 not in bands or 63 not in bands:
         raise ParamsError(f"{path}: needs at least 4 bands, band 0 and 63 among them")
     for name, default in OPTIONAL.items():
@@ -420,4 +430,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ParamsError as error:
+        print(f"run.py: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import run  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+RUNNER = Path(__file__).resolve().parent.parent / "model" / "run.py"
 TYPICAL = CASES / "model_params_typical.txt"
 
 
@@ -66,6 +68,57 @@ def test_garbled_entry_fails(tmp_path, line):
 def test_too_few_bands_fail(tmp_path):
     with pytest.raises(run.ParamsError, match="band 0 and 63"):
         run.read_params(edited(tmp_path, "dco_band 63 3.8615e9", ""))
+
+
+def test_zero_fine_step_fails_on_its_line():
+    with pytest.raises(run.ParamsError, match=r"model_params_zero_fine.txt:7: entry dco_fine_hz is zero"):
+        run.read_params(CASES / "model_params_zero_fine.txt")
+
+
+@pytest.mark.parametrize("old, new, number", [("dco_fine_ref_hz 4.0e9", "dco_fine_ref_hz 0", 18),
+                                               ("divide 32", "divide 0.0", 6)])
+def test_other_zero_divisors_fail(tmp_path, old, new, number):
+    name = new.split()[0]
+    with pytest.raises(run.ParamsError, match=rf"params.txt:{number}: entry {name} is zero"):
+        run.read_params(edited(tmp_path, old, new))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(run.ParamsError, match="cannot be read"):
+        run.read_params(tmp_path / "absent.txt")
+
+
+# COMMAND LINE
+
+def command(tmp_path, params):
+    result = subprocess.run([sys.executable, str(RUNNER), "--out", str(tmp_path / "out"), str(params)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert not (tmp_path / "out").exists()
+    return result.stderr.strip()
+
+
+def test_command_names_a_garbled_line(tmp_path):
+    case = CASES / "model_bench_params_garbled.txt"
+    assert command(tmp_path, case) == f"run.py: {case}:8: garbled entry: dco_fine_ref_hz 4.0e9x"
+
+
+def test_command_names_a_missing_file(tmp_path):
+    absent = tmp_path / "absent.txt"
+    assert command(tmp_path, absent) == f"run.py: {absent}: cannot be read: No such file or directory"
+
+
+def test_command_names_a_missing_entry(tmp_path):
+    case = CASES / "model_bench_params_missing.txt"
+    assert command(tmp_path, case) == f"run.py: {case}: missing dco_prop_hz"
+
+
+def test_command_names_a_zero_fine_step(tmp_path):
+    case = CASES / "model_params_zero_fine.txt"
+    assert command(tmp_path, case) == f"run.py: {case}:7: entry dco_fine_hz is zero"
 
 
 # DCO TABLE

@@ -60,7 +60,10 @@ def test_document_names_every_run_and_the_script_exits_on_a_failure(tmp_path, mo
     monkeypatch.setattr(sys, "argv", ["sweep_long.py", "--doc", str(doc), str(passed), str(failed)])
     assert sweep_long.main() == 1
     text = doc.read_text()
-    assert str(passed) in text and str(failed) in text
+    assert "| 1 | loop_long | typical | passed |" in text
+    assert "| 2 | loop_long | slow | failed |" in text
+    assert "| Figure | typical | slow |" in text
+    assert "Run 2, loop_long at slow:" in text
     assert "| step_err_pct | 4.62 | 27.5 |" in text
     monkeypatch.setattr(sys, "argv", ["sweep_long.py", "--doc", str(doc), str(passed)])
     assert sweep_long.main() == 0
@@ -72,4 +75,27 @@ def test_unfinished_run_is_named_so(tmp_path):
     run = sweep_long.read_run(folder, sweep_long.bounds())
     assert run["failures"] == ["locked not printed: the run stopped early or had not finished"]
     assert run["figures"]["lock_band"] == 35
-    assert "| " + str(folder) + " | loop_long | slow | stopped early or not finished |" in sweep_long.document([run])
+    assert "| 1 | loop_long | slow | stopped early or not finished |" in sweep_long.document([run])
+
+
+def test_document_names_no_folder(tmp_path, monkeypatch):
+    passed = run_folder(tmp_path, "sweep_long_locked.log", "typ", corner="typical")
+    failed = run_folder(tmp_path, "sweep_long_failed.log", "slow")
+    log = failed / "spec" / "loop_long" / "slow" / "command.log"
+    with log.open("a") as text:
+        text.write(f"model: model run step failed, see {failed.resolve()}/spec/loop_long/slow/model/step/console.txt\n")
+        text.write(f"loop: no raw file in {sweep_long.ROOT}/build/sim/sweep-long/slow\n")
+        text.write("OSError: [Errno 2] No such file or directory: '/tmp/ngspice/loop.raw'\n")
+    doc = tmp_path / "sweep_long.md"
+    absent = tmp_path / "absent"
+    monkeypatch.setattr(sys, "argv", ["sweep_long.py", "--doc", str(doc), str(passed), str(failed), str(absent)])
+    assert sweep_long.main() == 1
+    text = doc.read_text()
+    assert str(tmp_path) not in text and str(sweep_long.ROOT) not in text
+    assert "/tmp" not in text and "typ" not in text.replace("typical", "")
+    assert "| 3 |  |  | did not run |" in text
+    assert "| Figure | typical | slow | run 3 |" in text
+    assert "Run 3:" in text
+    assert "- model: model run step failed, see spec/loop_long/slow/model/step/console.txt" in text
+    assert "- loop: no raw file in build/sim/sweep-long/slow" in text
+    assert "No such file or directory: 'loop.raw'" in text

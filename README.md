@@ -52,14 +52,14 @@ build/signoff/doglock/spec/table.md after a run.
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |
-| cold start to lock in the tracking gear | 34.6 µs in ctrl_tb's model, 37.0 µs worst of 16 phases in the loop model | `make test`; `model/run.py tests/cases/model_params_typical.txt` | RTL, model with hand-written parameters |
+| cold start to lock in the tracking gear | 34.6 µs in ctrl_tb's model, 37.0 µs worst of 16 phases in the loop model | `make test`; `build/venv/bin/python model/run.py tests/cases/model_params_typical.txt --out build/model` | RTL, model with hand-written parameters |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make loop` | the whole closed loop on transistors at the typical corner through `signoff sim` (`CORNER=slow` or `fast` for the others), printing its figures |
-| `make model` | the block measurements and the loop model at one corner (bench model) |
+| `make model` | the block measurements and the loop model at one corner (bench model); its rj row stays unmeasured until the noise budget is built, and the target prints that row's pending reason |
 | `make standin` | the same loop with behavioural stand-ins for the DCO and the dividers |
 | `make offset` | the detector's switching point between the reference buffer and tspc16 at one corner |
 | `make bench` | the dco, div2 and duty benches at one corner |
@@ -67,7 +67,12 @@ build/signoff/doglock/spec/table.md after a run.
 | `make sweep-long` | the whole transistor loop at typical, slow and fast through bench/outside.toml |
 | `make test` | the logic's Icarus benches and the tests of the measurement scripts |
 | `make mutants` | every mutant patch of ctrl under tests/faults/ against ctrl's own bench, caught or missed |
-| `make check` | builds everything from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws div2 into build/layout/div2.gds with the kit's PCells (KLayout's Python, named by PYTHON_EXE) |
+| `make check` | builds everything from source, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending |
+
+The single-bench targets (loop, model, standin, offset, bench, block-NAME) run `signoff sim`
+and then bench/pending_rows.py, which prints the pending reason of every failing row that
+signoff/pending lists and fails on a failing row that it does not.
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 

@@ -130,7 +130,7 @@ model/run.py rejects a log without either.
 
 ## Figures
 
-`python3 model/run.py PARAMS --out DIR` builds the model once and runs its cases, two vvp
+`build/venv/bin/python model/run.py PARAMS --out DIR` builds the model once and runs its cases, two vvp
 processes at a time, each in its own folder under DIR.
 
 - **dj_pp_ps.** The table is moved so that 4.0 GHz falls at 24 evenly spaced positions from fine
@@ -175,7 +175,7 @@ These figures are from the model with the hand-written parameters of
 tests/cases/model_params_typical.txt, not from block simulations. Its detector noise is the
 0.3 ps budget, and its settle time and delays are estimates.
 
-The run was `python3 model/run.py tests/cases/model_params_typical.txt --out DIR` on ctrl with
+The run was `build/venv/bin/python model/run.py tests/cases/model_params_typical.txt --out DIR` on ctrl with
 the clamp count that holds across cycle slips (see the ctrl note, Band step under cycle slips).
 It took 1.36 CPU minutes of vvp in all. The same run on ctrl before that change gave the same
 figures to the last digit, because the only band steps of these cold starts come from one unbroken
