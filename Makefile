@@ -91,7 +91,7 @@ offset: venv
 bench: venv
 	failed=0; \
 	$(call sim,signoff/doglock.toml,dco,run.log) || failed=1; \
-	$(call sim,signoff/doglock.toml,div2,run.log) || failed=1; \
+	$(call sim,signoff/doglock.toml,div2,command.log) || failed=1; \
 	$(call sim,signoff/doglock.toml,duty,run.log) || failed=1; \
 	exit $$failed
 

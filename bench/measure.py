@@ -1,6 +1,7 @@
 """Waveform measurements shared by the loop benches."""
 
 import math
+import numbers
 import re
 from pathlib import Path
 
@@ -235,3 +236,138 @@ def transient_counts(text):
         raise MeasureError(f"the log has no transient {' or '.join(sorted(missing))} count")
     return counts
 
+
+
+# DIVIDER AND TANK
+
+def whole_cycles(time, signal, start, stop):
+    """Rising zero crossings of a differential signal between start and stop, at least three."""
+    edges = crossings(time, signal, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"fewer than three rising crossings between {start:g} and {stop:g} s")
+    return edges
+
+
+def tank_levels(time, positive, negative, start, stop):
+    """Frequency, common mode and peak amplitude of each side of a differential oscillation,
+    over the whole cycles between start and stop. The amplitude of a side is half its
+    peak-to-peak, averaged over the cycles."""
+    time = np.asarray(time, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if not (time.shape == positive.shape == negative.shape):
+        raise MeasureError("time and both sides must be arrays of one length")
+    if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
+        raise MeasureError("a tank side holds a value that is not a number")
+    edges = whole_cycles(time, positive - negative, start, stop)
+    sides = []
+    for side in (positive, negative):
+        halves = []
+        for begin, end in zip(edges[:-1], edges[1:]):
+            inside = (time >= begin) & (time < end)
+            if np.count_nonzero(inside) < 8:
+                raise MeasureError(f"fewer than 8 samples in the cycle from {begin:g} s")
+            halves.append((side[inside].max() - side[inside].min()) / 2)
+        sides.append(float(np.mean(halves)))
+    common = mean_over(time, (positive + negative) / 2, edges[0], edges[-1])
+    return {"frequency": (edges.size - 1) / (edges[-1] - edges[0]), "common_mode": common,
+            "amplitude_positive": sides[0], "amplitude_negative": sides[1]}
+
+
+def differential_swing(time, signal, period, start, stop):
+    """Least half peak-to-peak of a differential signal over the whole periods from start to stop,
+    which for a CML output is the swing of each side."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal must be finite and as long as the time")
+    if not (period > 0 and time[0] <= start and start + period <= stop <= time[-1] + 1e-6 * period):
+        raise MeasureError(f"no whole period of {period:g} s between {start:g} and {stop:g} s in the run")
+    count = int(np.floor((stop - start) / period + 1e-6))
+    least = None
+    for index in range(count):
+        begin = start + index * period
+        inside = (time >= begin) & (time < begin + period)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"fewer than 8 samples in the period from {begin:g} s")
+        half = (signal[inside].max() - signal[inside].min()) / 2
+        least = half if least is None else min(least, half)
+    return float(least)
+
+
+def divides_by_two(time, signal, frequency, first=12, last=36, least=0.1, samples=40):
+    """True when a differential output, sampled on a grid of `samples` points an input cycle over
+    input cycles first to last, swings at least `least`, repeats after two input cycles within
+    10% of its peak and inverts after one within 20%."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2 or not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal must be finite and as long as the time")
+    if not frequency > 0:
+        raise MeasureError(f"no input frequency ({frequency})")
+    step = 1 / frequency / samples
+    span = (last - first) * samples
+    if (last + 2) / frequency > time[-1] * (1 + 1e-9) or first < 0 or span <= 0:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before input cycle {last + 2}")
+    grid = np.interp((np.arange(span + 2 * samples) + first * samples) * step, time, signal)
+    base, once, twice = grid[:span], grid[samples:span + samples], grid[2 * samples:]
+    peak = np.max(np.abs(base))
+    if peak <= least:
+        return False
+    return bool(np.max(np.abs(twice - base)) / peak < 0.1 and np.max(np.abs(once + base)) / peak < 0.2)
+
+
+def highest_dividing(frequencies, divides):
+    """Highest frequency of an ascending sweep up to which every point divides; 0 if the first fails."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    divides = list(divides)
+    if frequencies.size == 0 or frequencies.size != len(divides):
+        raise MeasureError("frequencies and verdicts must be non-empty and of one length")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the sweep's frequencies must rise")
+    if not all(isinstance(verdict, (bool, np.bool_)) for verdict in divides):
+        raise MeasureError("every verdict must be true or false")
+    highest = 0.0
+    for frequency, verdict in zip(frequencies, divides):
+        if not verdict:
+            break
+        highest = float(frequency)
+    return highest
+
+
+def hold_point(balanced, plus, minus, pushed, vdd, step, push):
+    """Regeneration gain and swing of a latch strapped at its balanced point. plus and minus are
+    the strap currents with +step and -step across it, and pushed the common mode with push
+    into one strapped side. The strap sees 1/RD - gm, the push 1/RD, and at balance each side
+    carries ISS/2, so the swing ISS*RD is twice the drop from vdd."""
+    values = [balanced, plus, minus, pushed, vdd, step, push]
+    if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in values):
+        raise MeasureError(f"hold-point values must be finite numbers: {values}")
+    if step <= 0 or push <= 0 or pushed <= balanced:
+        raise MeasureError(f"the push of {push:g} A moved the common mode by {pushed - balanced:g} V")
+    differential = -(plus - minus) / step
+    load = push / (2 * (pushed - balanced))
+    return {"gain": 1 - differential / load, "swing": 2 * (vdd - balanced), "load_ohms": 1 / load}
+
+
+def printed(text, names):
+    """Values that a deck printed as 'name = number' lines; each name exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in found:
+            raise MeasureError(f"{match[1]} printed more than once")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"unreadable value: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{match[1]} is not a finite number: {line.strip()}")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return found

@@ -17,17 +17,41 @@ venb enin enin_a pwl(0 0 {ten} 0 {ten+100p} {(1-ramp)*vdd})
 xdrv en enin vcell 0 sg13g2_buf_1
 cen en 0 10f                                       ; wire estimate
 
-* BIAS AND LOADS
+* BIAS
 xdut vbn idco en vdd 0 bias
-* DCO tail mirror diode, about 0.6 V at 100 uA
-vidco idco dcotail 0
-xdco dcotail dcotail 0 0 sg13_lv_nmos w=3u l=0.5u
-* Tails of div2 (one a latch) and of the two c2c cells, with their drains near their operating point
-vtail tails 0 0.35
-xtdiv1 tails vbn 0 0 sg13_lv_nmos w=56u l=0.5u ng=8
-xtdiv2 tails vbn 0 0 sg13_lv_nmos w=56u l=0.5u ng=8
-xtc2c1 tails vbn 0 0 sg13_lv_nmos w=5u l=0.5u
-xtc2c2 tails vbn 0 0 sg13_lv_nmos w=5u l=0.5u
+vidco idco dcoref 0
+
+* DCO TAIL MIRROR INPUT
+* The idco side of analog/dco.sp: reference diode, filter, enable and fast-start bypass, with the
+* tail device's gate on the filter and its drain held at the 0.15 V it sits at in operation. The
+* DCO's enable rises with the bias's own here, so that the filter charges through the bypass
+* inside the measured start-up. In operation it rises 64 reference cycles later, onto a settled idco.
+xmref dcoref dcoref 0 0 sg13_lv_nmos w=5u l=0.26u
+xmtail dcotail ng 0 0 sg13_lv_nmos w=240u l=0.26u ng=48
+vdcotail dcotail 0 0.15
+xrf dcoref ng 0 rppd w=1u l=96u b=0
+xcf 0 ng 0 0 sg13_lv_nmos w=1000u l=4u ng=100
+xmeni enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmepi enb en vcell vcell sg13_lv_pmos w=0.6u l=0.13u
+xmoff dcoref enb 0 0 sg13_lv_nmos w=2u l=0.13u
+xmoffg ng enb 0 0 sg13_lv_nmos w=4u l=0.13u
+xrt en timer 0 rhigh w=0.5u l=340u b=0
+xct timer 0 cap_cmim w=36u l=36u
+xmofft timer enb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xnorp1 norm enb vcell vcell sg13_lv_pmos w=1u l=0.13u
+xnorp2 fast timer norm vcell sg13_lv_pmos w=1u l=0.13u
+xnorn1 fast enb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xnorn2 fast timer 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xbyp dcoref fast ng 0 sg13_lv_nmos w=5u l=0.13u
+
+* TAILS
+* div2 (one a latch) and the two c2c cells, each drain held where it sits in operation at typical
+vtaildiv divtails 0 0.28
+xtdiv1 divtails vbn 0 0 sg13_lv_nmos w=56u l=0.5u ng=8
+xtdiv2 divtails vbn 0 0 sg13_lv_nmos w=56u l=0.5u ng=8
+vtailc2c c2ctails 0 0.40
+xtc2c1 c2ctails vbn 0 0 sg13_lv_nmos w=5u l=0.5u
+xtc2c2 c2ctails vbn 0 0 sg13_lv_nmos w=5u l=0.5u
 cvbn vbn 0 100f                                    ; wire estimate
 
 .control
@@ -71,7 +95,7 @@ meas tran idcopeak max i(vidco) from=190n to=1.5u
 let vbn_v = final_vbn
 let iref_ua = 1e6 * @n.xdut.xref.nsg13_lv_nmos[ids]
 let idco_ua = 1e6 * final_idco
-let itail_ua = -1e6 * i(vtail)[length(time) - 1]
+let itail_ua = -1e6 * (i(vtaildiv)[length(time) - 1] + i(vtailc2c)[length(time) - 1])
 let power_uw = -1e6 * idd * v(vdd)[length(time) - 1]
 let off_nw = -1e9 * iddoff * v(vdd)[length(time) - 1]
 let vbn_off_mv = 1e3 * vbnoff

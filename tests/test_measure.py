@@ -227,3 +227,178 @@ def test_transient_counts_garbled_fail():
 def test_transient_counts_of_two_runs_fail():
     with pytest.raises(measure.MeasureError, match="more than one"):
         measure.transient_counts("Transient timepoints = 3\nTransient timepoints = 4\nTransient iterations = 7\n")
+
+
+# DIVIDER AND TANK
+
+def tank(frequency=4.0e9, common=0.59, positive=0.5, negative=0.5, stop=6e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * frequency * time
+    return time, common + positive * np.sin(phase), common - negative * np.sin(phase)
+
+
+def test_tank_levels_of_a_known_tank():
+    levels = measure.tank_levels(*tank(), 1e-9, 5e-9)
+    assert levels["frequency"] == pytest.approx(4.0e9, rel=1e-6)
+    assert levels["common_mode"] == pytest.approx(0.59, abs=1e-3)
+    assert levels["amplitude_positive"] == pytest.approx(0.5, rel=3e-3)
+    assert levels["amplitude_negative"] == pytest.approx(0.5, rel=3e-3)
+
+
+def test_tank_levels_catch_a_factor_of_two_and_keep_the_sides_apart():
+    levels = measure.tank_levels(*tank(frequency=2.0e9, common=0.52, positive=0.25, negative=0.21), 1e-9, 5e-9)
+    assert levels["frequency"] == pytest.approx(2.0e9, rel=1e-6)
+    assert levels["common_mode"] == pytest.approx(0.52, abs=1e-3)
+    assert levels["amplitude_positive"] == pytest.approx(0.25, rel=3e-3)
+    assert levels["amplitude_negative"] == pytest.approx(0.21, rel=3e-3)
+    swapped = measure.tank_levels(*tank(frequency=2.0e9, common=0.52, positive=0.21, negative=0.25), 1e-9, 5e-9)
+    assert swapped["amplitude_positive"] == pytest.approx(0.21, rel=3e-3)
+    assert swapped["amplitude_negative"] == pytest.approx(0.25, rel=3e-3)
+
+
+def test_tank_levels_fail_on_a_dead_short_or_garbled_tank():
+    time, positive, negative = tank()
+    with pytest.raises(measure.MeasureError):
+        measure.tank_levels(time, np.full_like(time, 0.6), np.full_like(time, 0.6), 1e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tank_levels(time, positive, negative, 1e-9, 1.3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tank_levels(time, positive[:-1], negative, 1e-9, 5e-9)
+    positive[300] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tank_levels(time, positive, negative, 1e-9, 5e-9)
+
+
+def cml(frequency, swing, periods=40, step=2.5e-12, weak=None):
+    """A divided output: a differential square of +-swing at frequency/2 with 20 ps edges, one
+    period of which (index weak) swings less."""
+    period = 2 / frequency
+    time = np.arange(0, periods * period, step)
+    signal = swing * np.clip(np.sin(2 * np.pi * time / period) * 8, -1, 1)
+    if weak is not None:
+        index, level = weak
+        inside = (time >= index * period) & (time < (index + 1) * period)
+        signal[inside] *= level / swing
+    return time, signal
+
+
+def test_differential_swing_of_a_known_output():
+    time, signal = cml(4.0e9, 0.35)
+    assert measure.differential_swing(time, signal, 0.5e-9, 3e-9, 9e-9) == pytest.approx(0.35, rel=1e-3)
+    time, signal = cml(4.0e9, 0.175)
+    assert measure.differential_swing(time, signal, 0.5e-9, 3e-9, 9e-9) == pytest.approx(0.175, rel=1e-3)
+
+
+@pytest.mark.parametrize("index", [7, 16])
+def test_differential_swing_takes_the_weakest_period_wherever_it_falls(index):
+    time, signal = cml(4.0e9, 0.35, weak=(index, 0.26))
+    assert measure.differential_swing(time, signal, 0.5e-9, 3e-9, 9e-9) == pytest.approx(0.26, rel=1e-3)
+
+
+def test_differential_swing_fails_outside_the_run_or_on_garbled_input():
+    time, signal = cml(4.0e9, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.differential_swing(time, signal, 0.5e-9, 3e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.differential_swing(time, signal, 0.5e-9, 3e-9, 3.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.differential_swing(time, signal[:-1], 0.5e-9, 3e-9, 9e-9)
+    signal[2000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.differential_swing(time, signal, 0.5e-9, 3e-9, 9e-9)
+
+
+def test_divides_by_two_on_a_halved_output_only():
+    frequency = 4.0e9
+    time, signal = cml(frequency, 0.3)
+    assert measure.divides_by_two(time, signal, frequency)
+    assert measure.divides_by_two(time, -signal, frequency)
+    assert not measure.divides_by_two(*cml(2 * frequency, 0.3, periods=80), frequency)
+    assert not measure.divides_by_two(*cml(frequency / 2, 0.3, periods=20), frequency)
+    assert not measure.divides_by_two(*cml(frequency, 0.08), frequency)
+
+
+def test_divides_by_two_refuses_a_short_or_garbled_run():
+    frequency = 4.0e9
+    time, signal = cml(frequency, 0.3, periods=18)
+    with pytest.raises(measure.MeasureError):
+        measure.divides_by_two(time, signal, frequency)
+    time, signal = cml(frequency, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.divides_by_two(time, signal, 0.0)
+    signal[100] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.divides_by_two(time, signal, frequency)
+
+
+def test_highest_dividing_stops_at_the_first_failure():
+    sweep = [3.4, 3.7, 4.0, 4.3]
+    assert measure.highest_dividing(sweep, [True, True, False, True]) == 3.7
+    assert measure.highest_dividing(sweep, [True, True, True, True]) == 4.3
+    assert measure.highest_dividing(sweep, [False, True, True, True]) == 0.0
+
+
+@pytest.mark.parametrize("frequencies, divides", [
+    ([], []),
+    ([3.4, 3.7], [True]),
+    ([3.7, 3.4], [True, True]),
+    ([3.4, 3.7], [1, "yes"]),
+])
+def test_highest_dividing_refuses_garbled_sweeps(frequencies, divides):
+    with pytest.raises(measure.MeasureError):
+        measure.highest_dividing(frequencies, divides)
+
+
+def strapped(gain=1.7, load=280.0, swing=0.35, vdd=1.2, step=1e-3, push=10e-6):
+    """Strap currents and common modes of a latch with gm*RD = gain."""
+    difference = 1 / load - gain / load
+    return {"balanced": vdd - swing / 2, "plus": -step / 2 * difference, "minus": step / 2 * difference,
+            "pushed": vdd - swing / 2 + push * load / 2, "vdd": vdd, "step": step, "push": push}
+
+
+def test_hold_point_of_a_known_latch():
+    hold = measure.hold_point(**strapped())
+    assert hold["gain"] == pytest.approx(1.7, rel=1e-9)
+    assert hold["swing"] == pytest.approx(0.35, rel=1e-9)
+    assert hold["load_ohms"] == pytest.approx(280.0, rel=1e-9)
+    hold = measure.hold_point(**strapped(gain=0.85, load=140.0, swing=0.175))
+    assert hold["gain"] == pytest.approx(0.85, rel=1e-9)
+    assert hold["swing"] == pytest.approx(0.175, rel=1e-9)
+
+
+def test_hold_point_catches_swapped_strap_currents():
+    values = strapped()
+    values["plus"], values["minus"] = values["minus"], values["plus"]
+    assert measure.hold_point(**values)["gain"] == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("key, value", [("balanced", np.nan), ("plus", "1e-6"), ("pushed", 1.025), ("step", 0.0)])
+def test_hold_point_refuses_garbled_values(key, value):
+    values = strapped()
+    values[key] = value
+    with pytest.raises(measure.MeasureError):
+        measure.hold_point(**values)
+
+
+HOLD_NAMES = [f"{side}_{name}" for side in "iq" for name in ("balanced", "iss", "vbn", "plus", "minus", "pushed")]
+
+
+def test_printed_values_of_a_logged_hold_point():
+    values = measure.printed((CASES / "div2_hold_log.txt").read_text(), HOLD_NAMES)
+    assert values["i_balanced"] == pytest.approx(1.0279412)
+    assert values["q_minus"] < 0 < values["q_plus"]
+    hold = measure.hold_point(values["i_balanced"], values["i_plus"], values["i_minus"], values["i_pushed"],
+                              1.2, 1e-3, 10e-6)
+    assert hold["gain"] == pytest.approx(1.691, abs=2e-3)
+    assert hold["swing"] * 1e3 == pytest.approx(344.12, abs=0.01)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("i_balanced = 1.0\n", "not printed"),
+    ("i_balanced = 1.0\ni_balanced = 1.1\n", "more than once"),
+    ("i_balanced = 1.0e+0x\n", "unreadable"),
+    ("i_balanced = nan\n", "not a finite"),
+])
+def test_printed_values_missing_repeated_or_garbled_fail(text, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.printed(text, ["i_balanced", "i_iss"] if says == "not printed" else ["i_balanced"])
