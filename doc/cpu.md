@@ -1,8 +1,33 @@
 # CPU time of CI
 
-CI runs every bench of signoff/doglock.toml at the corners its rows use, and every planted fault
-reruns its row's bench at every corner of that row. The whole of CI, faults included, is meant to
-stay at or under 200 CPU minutes, so that a machine of 2 cores finishes within 120 minutes.
+CI runs every bench of signoff/doglock.toml and signoff/div2.toml at the corners its rows use,
+the two configurations side by side, and every planted fault reruns its row's bench at every
+corner of that row. The whole of CI, faults included, is meant to stay at or under 200 CPU
+minutes, so that a machine of 2 cores finishes within 120 minutes.
+
+## Cost held by counts
+
+The loop bench is CI's critical path, and its CPU rate has differed twofold between two machines
+of this kind: 27 to 30 CPU minutes a simulated µs here, about 62 on the machine that ran CI on
+commit 5ef75b5. There the goal of 45 CPU minutes on the loop bench read 68.86 and failed the run,
+although every bench ran. A bound in seconds or CPU minutes depends on the machine, so none is
+kept. The loop bench prints its CPU minutes, and two rows hold its cost by counts that every
+machine reproduces for the same deck:
+
+| Row | Figure | Bound | Passing run at typical |
+|---|---|---|---|
+| loop_points | loop.tran_points, accepted time points of the closed-loop run (ngspice's rusage) | 310,000 | 247,056 |
+| loop_cycles | loop.ref_cycles, reference cycles simulated before the run stops on held lock | 168 | 134.1 |
+
+The passing run is `make loop` started at commit 58a8c2d with the extracted div2. It also printed
+843,951 Newton iterations (loop.tran_iterations), 48.1 CPU minutes for the closed loop and 53.0
+for the whole bench, with up to six other simulations beside it. Each bound is a quarter over
+that run, so the same deck passes on any machine and a deck that costs half again as much fails.
+
+The `minutes` entries of the benches are signoff's time-outs, not bounds on a figure. Each is at
+least twice the slowest run of its bench that either machine gives or would give. The loop
+bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
+grew by half with the extracted divider, as it did here.
 
 The figures below come from one `.ci/run` in a fresh clone of commit 63e7375 on this machine of 8
 cores. It took 39 minutes 36 seconds of wall time and 108.1 CPU minutes (107.4 user, 0.7 system),

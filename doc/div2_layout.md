@@ -113,6 +113,51 @@ in the layout script's one load length and in the schematic together, so the red
 matches and the extracted netlist carries the short loads. It is a fault entry of
 signoff/doglock.toml on row div2_swing.
 
+## Schematic against extraction
+
+The extracted divider was run in the div2 bench at every corner and in the loop bench at
+typical. The div2 figures come from `signoff sim signoff/div2.toml div2 --corner CORNER`, with
+`--schematic` for the schematic column, at commit 15e6666's bench (bench/div2.py). The bench
+clocks the divider at the common mode and amplitude that its own short DCO run gives (band 36,
+mid fine code). Its swing is half the differential peak-to-peak of the weakest output period.
+
+| Figure | typical sch / extr | slow sch / extr | fast sch / extr |
+|---|---|---|---|
+| tank frequency at band 36 (GHz) | 4.0008 / 3.9879 | 3.9895 / 3.9771 | 4.0028 / 3.9907 |
+| tank common mode (V) | 0.573 / 0.573 | 0.495 / 0.495 | 0.650 / 0.650 |
+| tank amplitude a side (V) | 0.505 / 0.503 | 0.431 / 0.429 | 0.555 / 0.554 |
+| fmax (GHz, top of the sweep) | 5.5 / 5.5 | 5.5 / 5.5 | 5.5 / 5.5 |
+| swing i / q at 4.0 GHz (mV) | 369 / 369, 346 / 366 | 324 / 324, 285 / 306 | 363 / 363, 341 / 359 |
+| swing i / q at 4.9 GHz (mV) | 364 / 364, 328 / 350 | 301 / 301, 243 / 262 | 358 / 358, 328 / 350 |
+| hold-point swing ISS·RD (mV) | 344.2 / 344.1 | 379.9 / 379.9 | 320.6 / 320.6 |
+| regeneration gain | 1.691 / 1.691 | 1.596 / 1.596 | 1.696 / 1.696 |
+
+- The extracted outputs of latch i carry 24.9 and 25.9 fF against 21.1 and 22.2 fF on latch q,
+  so latch i swings about 20 mV less at every corner, and it sets row div2_swing_op. On the
+  schematic the two latches are equal.
+- At slow, latch i falls under the 270 mV of the interface table above 4.3 GHz (258 mV at 4.6,
+  243 at 4.9 and 203 at 5.5 GHz). It still divides to the top of the sweep, and no row holds the
+  swing above 4.0 GHz.
+- The hold point does not change with the layout, because it is a DC measurement.
+- The extracted divider loads the tank more, which lowers it by 12 to 13 MHz at band 36.
+
+The loop bench at typical (`make loop` started at commit 58a8c2d, with the extracted div2) against
+the CI run of commit a6f0c39 (schematic div2 with its wire estimates):
+
+| Figure | schematic | extracted |
+|---|---|---|
+| lock point (band, fine preset in half LSB) | 36, from that run | 34, 69 |
+| divider delay of the model's parameters (ps) | 843 (bench model of commit 6cdfefe) | 853 |
+| gear shift and lock, transistors and model (cycle) | 66 and 99, both | 66 and 99, both |
+| step_err_pct | 8.47 | 9.06 |
+| largest phase error over the last 32 cycles (ps) | 4.59 | 5.32 |
+| power in lock (mW) | 8.731 | 8.745 |
+| closed-loop CPU a simulated µs | 27.0 | 44.8 (36.7 in its 50 ns timed run) |
+
+The closed loop's netlist grows from 18 to 144 divider transistors with the extraction's
+capacitors, and its rate per simulated µs rose by about half on this machine, with other runs
+beside it for the whole run.
+
 ## Failures met while drawing
 
 - **pSD.b at the ring corners.** The first DRC run found four pSD.b violations (pSD space 0.31 µm)
