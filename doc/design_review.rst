@@ -7,6 +7,9 @@ worked through the plan and the specification later. Each finding keeps its fail
 severity, what was done and the test or run that covers it. Where the test belongs to work that
 is not built yet, the row says so, and the part is on the pending list. Rows 13 to 24 are findings
 about the first landed design, from reading its files and runs, and row 25 came from the loop model.
+Rows 26 to 29 are the findings of the review of the change to the DCO and the lock policy, whose
+circuits and logic are not built yet. Rows 30 onward came with the drawn divider's return to the
+loop, from its runs and from using the project on a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +273,84 @@ about the first landed design, from reading its files and runs, and row 25 came 
      - tb/ctrl_tb.sv case "band step under cycle slips"; tb/logic_tb.sv case "fine-code saturation
        under cycle slips" (bench logic); mutants ctrl_clamp_consecutive, ctrl_clamp_no_window_clear
        and ctrl_clamp_either_side, each caught.
+   * - 26
+     - A band step in lock counts its 128 clamp cycles toward the 256-cycle run, so with the
+       band-step register 4 LSB off the real step a temperature ramp falls back with 475 to 697 ps
+       of error at every band crossing.
+     - risks lock in every temperature ramp
+     - The run count is to restart at each band step and skip the clamp cycles, and the planned
+       spell at acquisition gains after a band step is not a loss. Not built yet: the fall-back to
+       the acquisition gear is part of the lock policy that waits (signoff/pending, fallback).
+     - Not built yet. The logic bench is to step the band with the register 4 LSB above and below
+       the real step.
+   * - 27
+     - At 196 MHz/V of supply pushing a 60 mV droop for 100 ns moves the phase 294 ps, so the loop
+       falls back once a droop, and with a droop every 8 µs lock is low 14% of the time while lol
+       never rises.
+     - risks the core clock under supply droop
+     - The DCO is to move to an operating point with pushing under 50 MHz/V, measured by the dco
+       bench from 1.14 to 1.26 V, the model to carry it, and four fall-backs within one count
+       window to assert lol. Not built yet (signoff/pending, dco_operating_point and fallback).
+     - Not built yet. A droop case in lock is planned for the logic bench and the model.
+   * - 28
+     - With the run check off until tracking declares lock, a hit just after a gear shift takes 10
+       to 128 µs to relock, so no relock bound separates a hit from a real loss.
+     - risks lol and a band search after a hit
+     - The run check is to be armed from the gear shift on, with the re-acquisition bound measured
+       from fall-back to tracking lock. Not built yet (signoff/pending, fallback).
+     - Not built yet. Hits just after a gear shift are planned cases of the logic bench.
+   * - 29
+     - The tank's common mode is vdd less the PMOS source-gate voltage, so it follows the supply
+       one for one: 0.495 V at slow, 0.573 V typical and 0.650 V fast at band 36 (bench div2).
+     - risks div2's drive and pushing at the supply ends
+     - The div2 and duty benches take their clock from the corner's own tank, so they are driven
+       at both ends of the range. The move to about 0.8 V differential peak with the tail in
+       saturation waits for the DCO's new operating point (signoff/pending, dco_operating_point).
+     - Bench div2 at every corner, which prints the tank's common mode and amplitude (tank_cm_v,
+       tank_amp_v) and holds row div2_swing_op.
+   * - 30
+     - The div2 bench clocked every corner from one sine (0.5 V common mode, 0.35 V peak), and
+       the extracted divider's swing in operation at slow read 249 mV at 4.0 GHz, under the
+       270 mV at which c2c's input pair is fully steered. The extracted latch i carries 4 fF more
+       on each output than latch q and swings about 20 mV less.
+     - costs margin on duty and c2c at slow
+     - The bench measures the tank's common mode and amplitude in a short DCO run of its own and
+       clocks the sweep's sources at them through 50 Ω. Row div2_swing_op holds the weaker
+       latch's swing at 4.0 GHz at 270 mV or more at every corner: 345.7, 284.7 and 341.4 mV at
+       typical, slow and fast on the extracted layout.
+     - Bench div2 of signoff/doglock.toml and signoff/div2.toml at every corner (row
+       div2_swing_op, row div2_fmax on the extracted layout).
+   * - 31
+     - The duty bench clocked div2 from a fixed sine (0.6 V, 0.45 V peak) at every corner, and the
+       bias deck loaded idco with a bare diode and held the tail drains at 0.35 V, where the div2
+       tails sit at 0.18 to 0.39 V in operation.
+     - benches miss the corner's own drive and load
+     - The duty bench takes its clock from the corner's tank. tb/bias.sp loads idco with the DCO's
+       own mirror diode, filter, enable and bypass, and holds the div2 tail drains at 0.28 V and
+       the c2c tails at 0.40 V, their levels at typical.
+     - Bench duty at every corner and in the mismatch samples; bench bias of bench/outside.toml
+       at typical, slow and fast (every row met, idco 99.85, 114.64 and 95.89 µA).
+   * - 32
+     - The goal of 45 CPU minutes on the loop bench read 68.86 on another machine of this kind,
+       whose loop ran at about 62 CPU minutes a simulated µs against 27 to 30 here, so CI failed
+       although every bench had run.
+     - fails CI on a slower machine
+     - No row or goal bounds seconds or CPU minutes. Rows loop_points and loop_cycles hold the
+       closed loop's accepted time points and simulated reference cycles a quarter over the
+       passing run (247,056 and 134.1). CPU minutes are printed (doc/cpu.md).
+     - Bench loop at typical (rows loop_points and loop_cycles); tests/test_measure.py on the
+       rusage lines, including a missing and a garbled count.
+   * - 33
+     - Tried as a new user would: doc/sweep_long.md named this machine's run folders; ``make
+       model`` exited 2 on the unmeasured rj row without saying that the row is pending; the
+       README's model/run.py line failed as written; model/run.py answered a garbled or missing
+       parameter file with a traceback and a zero fine step with a bare ZeroDivisionError.
+     - README commands fail or mislead
+     - bench/sweep_long.py writes bench and corner names only. The single-bench targets run
+       bench/pending_rows.py after ``signoff sim``, which prints the pending reason of each
+       failing listed row and fails on an unlisted one. The README line names the venv's Python
+       and --out. model/run.py gives a one-line error naming the file, line and entry.
+     - tests/test_sweep_long.py, tests/test_pending_rows.py and tests/test_model.py (garbled line,
+       missing file, missing entry, zero fine step); ``make model`` and ``make block-bbpd`` run
+       by hand.
+
