@@ -15,6 +15,7 @@ TANK_BAND = 36              # the loop's lock band lies at 35 to 37 over the cor
 TANK_HALVES = 64            # mid fine code
 TANK_STOP = 7e-9
 TANK_SETTLED = 3e-9         # the kick starts the tank near its amplitude, which holds within 1 mV from 2 ns
+RELEASE = 0.5e-9            # div_rstn rises
 TANK = ["v(tp)", "v(tn)"]
 OUTPUTS = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
 TAILS = ["v(xdiv2.ti)", "v(xdiv2.tq)"]
@@ -70,7 +71,15 @@ def tank_deck(run):
     deck_head includes is not instantiated."""
     vdd = run["vdd"]
     lines = loop.deck_head(run, f"doglock div2 bench tank at band {TANK_BAND}", []) + [f"vdd vdd 0 {vdd}"]
-    lines += ["* CODES AND ENABLES"] + loop.fixed_codes(vdd, [(0.0, TANK_BAND, TANK_HALVES)])
+    # tspc16 is held in reset through the operating point and released at RELEASE, as the logic
+    # realigns it. Released, its first stage and the converter close a loop of high gain whose DC
+    # point Newton did not find at ss and -40 C.
+    codes = loop.fixed_codes(vdd, [(0.0, TANK_BAND, TANK_HALVES)])
+    reset = f"vcode_div_rstn div_rstn_drive 0 pwl(0 0 {RELEASE:.3g} 0 {RELEASE + loop.EDGE:.3g} {vdd})"
+    codes = [reset if line.startswith("vcode_div_rstn ") else line for line in codes]
+    if reset not in codes:
+        raise Div2Error("the code lines hold no div_rstn source")
+    lines += ["* CODES AND ENABLES"] + codes
     lines += [
         "* BLOCKS AS IN THE CORE",
         "xbias vbn idco bias_en vdd 0 bias",
