@@ -42,6 +42,33 @@ Bench dco (bench/dco.sp), the committed DCO with its filtered tail gate.
 - At slow_cold the fine step falls to 190.6 kHz and the overlap to 31.3%, the thinnest margin
   seen. The tail sensitivity nearly doubles there, and so does the tail's jitter estimate.
 
+## CML divider on its extracted layout
+
+Bench div2 (bench/div2.py) of commit 54688bd, `signoff sim bench/outside.toml div2 --corner
+slow_cold,fast_hot,slow_bcs,fast_wcs`, with the divider extracted by Magic. Its short tank run
+at band 36 gives the clock's common mode and amplitude, and the sweep takes them through 50 Ω.
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| tank frequency at band 36 (GHz) | 4.036 | 3.969 | 4.127 | 3.891 |
+| tank common mode, amplitude a side (V) | 0.541, 0.414 | 0.532, 0.502 | 0.489, 0.458 | 0.696, 0.474 |
+| fmax_ghz (at least 4.9) | 5.5 | 5.5 | 5.5 | 5.5 |
+| swing i / q at 4.0 GHz (mV, interface 270) | **225** / 241 | 412 / 434 | **257** / 277 | 312 / 332 |
+| swing i / q at 4.9 GHz (mV) | 200 / 215 | 392 / 416 | 223 / 240 | 290 / 311 |
+| hold-point swing ISS·RD (mV) | 250 | 437 | 372 | 304 |
+| regen_gain (1.5 to 2.0 at typical) | 1.57 | 1.63 | 1.48 | 1.72 |
+| ISS (µA) | 812 | 1640 | 1378 | 992 |
+| CPU minutes | 2.23 | 2.36 | 2.30 | 2.36 |
+
+- At slow_cold the latch's ISS·RD is 250 mV, and in operation latch i swings 225 mV at 4.0 GHz.
+  The constant-gm bias holds ISS·RD in proportion to 1/(µR), which falls at -40 °C with wcs
+  resistors, and the tank's 0.41 V amplitude steers the clock pair less than at the sign-off
+  corners. This is listed.
+- At slow_bcs the tank sits lowest (0.489 V common mode), the tail node at 0.166 V, and latch i
+  swings 257 mV at 4.0 GHz. This is listed with slow_cold. Both wait for the DCO's operating
+  point, which raises the common mode.
+- The divider divides to the top of the sweep at every crossing.
+
 ## CML divider, output duty and tspc16
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
