@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The CML divide-by-two at one corner, clocked at the level of the DCO's own tank."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -294,12 +293,7 @@ def main():
         print(f"iss_ua = {hold['iss'] * 1e6:.1f}")
         print(f"vbn_mv = {hold['vbn'] * 1e3:.1f}")
 
-    # CPU
-    for name, seconds in loop.DECK_CPU.items():
-        print(f"cpu_min_{name} = {seconds / 60:.2f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_min_total = {(children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
+    loop.print_cpu()
 
 
 if __name__ == "__main__":

@@ -166,6 +166,17 @@ DECK_CPU = {}               # CPU seconds of each ngspice deck run by this proce
 DECK_COUNTS = {}            # accepted time points and Newton iterations of each deck's transient
 
 
+def print_cpu():
+    """CPU minutes of each deck this process ran, of the decks together, and of the whole bench."""
+    for name, seconds in DECK_CPU.items():
+        print(f"cpu_min_{name} = {seconds / 60:.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_min_decks = {sum(DECK_CPU.values()) / 60:.2f}")
+    print(f"cpu_min_total = {total / 60:.2f}")
+
+
 # DECK
 
 def stand_ins(folder, names):
@@ -557,14 +568,7 @@ def main():
         print(f"step_model_lock_cycle = {model_lock[0] if model_lock.size else -1}")
         print(f"step_err_pct = {agreement:.2f}")
 
-    # CPU OF THE WHOLE BENCH
-    for name, seconds in DECK_CPU.items():
-        print(f"cpu_min_{name} = {seconds / 60:.2f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-    print(f"cpu_min_decks = {sum(DECK_CPU.values()) / 60:.2f}")
-    print(f"cpu_min_total = {total / 60:.2f}")
+    print_cpu()
 
 
 if __name__ == "__main__":
