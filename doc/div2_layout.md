@@ -90,6 +90,7 @@ must be rerun on the extracted netlist to see whether the 4.9 GHz of row div2_fm
 | DRC | `signoff run signoff/div2.toml --only drc` | PASS, `div2: no violation` |
 | LVS | `signoff run signoff/div2.toml --only lvs` | PASS, `18 devices and 9 ports match` (schematic without wire estimates) |
 | Extraction | `signoff extract signoff/div2.toml div2` | writes build/extracted/div2.spice |
+| div2_fmax | `signoff run signoff/div2.toml --only spec` | OPEN, listed: the bench holds the schematic DCO, converters, tspc16, bias and buffer, so the row is judged "met on the schematic" although div2 is the extracted netlist; 5.5 GHz at every corner |
 
 The commands run from the project root after `make layout`. signoff/div2.toml is a
 configuration of kind analog that includes signoff/div2.limits.toml, lists div2 with its layout
