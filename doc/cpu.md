@@ -29,6 +29,29 @@ least twice the slowest run of its bench that either machine gives or would give
 bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
 grew by half with the extracted divider, as it did here.
 
+## CI with the extracted divider
+
+One `.ci/run` in a fresh clone of commit e0eccfa on this machine of 8 cores, both configurations
+side by side, ended SIGNOFF OPEN for each and exit 0. It took 63 minutes 8 seconds of wall time
+and 169.2 CPU minutes (168.2 user, 1.1 system). A simulation search on up to three cores ran
+beside it for the whole run, which slowed every bench, so its CPU minutes stand above a quiet run.
+
+| Bench | typical | slow | fast | Notes |
+|---|---|---|---|---|
+| dco | 12.75 | 12.67 | 12.71 | loaded by the extracted div2 |
+| loop | 45.51 | | | closed loop 39.99 for 1.07 µs (37.3 a simulated µs), 247,056 time points, the same count as `make loop` |
+| model | 4.82 | 4.08 | 3.63 | block decks 3.86, 3.33 and 2.89, the model 0.96, 0.75 and 0.74 |
+| cycles | 6.18 | 5.34 | 6.13 | |
+| settle | 3.30 | 2.91 | 3.01 | |
+| div2 (doglock) | 2.46 | 2.56 | 2.56 | the short tank run about 0.3 of each |
+| div2 (div2 configuration) | 2.45 | 2.52 | 2.55 | |
+
+The benches that print their time add up to 138.1 CPU minutes, and the three faults of
+signoff/doglock.toml took 308 s of wall time. The wall time is set by the loop bench, which
+finished about 55 minutes into the run, and the faults that ran after it.
+
+## Earlier runs with the schematic divider
+
 The figures below come from one `.ci/run` in a fresh clone of commit 63e7375 on this machine of 8
 cores. It took 39 minutes 36 seconds of wall time and 108.1 CPU minutes (107.4 user, 0.7 system),
 as bash's `times` reports for every child that .ci/run waited for. That run ended in SIGNOFF FAIL
