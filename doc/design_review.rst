@@ -353,4 +353,17 @@ loop, from its runs and from using the project on a fresh clone.
      - tests/test_sweep_long.py, tests/test_pending_rows.py and tests/test_model.py (garbled line,
        missing file, missing entry, zero fine step); ``make model`` and ``make block-bbpd`` run
        by hand.
+   * - 34
+     - At slow_cold (ss, 1.14 V, -40 °C) the output duty reads 48.55% over the corner and 45.33 to
+       52.78% over 30 samples, two outside 47 to 53%, because the converter's slicing inverter
+       barely amplifies there. The converter's edges into tspc16 are 45 to 73 ps at the
+       crossings, over the interface table's 40 ps.
+     - misses duty at the cold end of the range
+     - Not mended yet. A stronger input stage (a 4 µm pair, 200 µA, 2.5 kΩ) held slow_cold at
+       47.2 to 51.8% but moved the centre up by about 0.8 points at typical and slow, and was not
+       taken. A search over the input stage, the slicer and the restoring inverters was run
+       outside the project and did not reach a candidate before this landing. Listed
+       (crossing_duty_cold, c2c_edges).
+     - Bench duty of bench/outside.toml at slow_cold with 30 samples, and bench tspc16 of
+       bench/outside.toml at every corner and crossing (doc/crossings.md).
 
