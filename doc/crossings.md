@@ -69,7 +69,11 @@ at band 36 gives the clock's common mode and amplitude, and the sweep takes them
   point, which raises the common mode.
 - The divider divides to the top of the sweep at every crossing.
 
-## CML divider, output duty and tspc16
+## CML divider, output duty and tspc16 on the schematic divider
+
+These runs were made before div2's layout entered the benches, on the schematic with its wire
+estimates and with the fixed clock sine of the old div2 and duty decks. The divider's rows are
+superseded by the section above. The duty and tspc16 rows were not run again.
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
