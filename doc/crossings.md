@@ -156,3 +156,33 @@ The offset at fast_hot is as large as the tracking limit cycle, as the review fo
 
 - The model, settle and cycles benches, which hold the whole loop's behaviour, were not run at
   the crossings.
+
+## A converter candidate for the cold corner, not landed
+
+A second converter was sized and run outside sign-off against the extracted divider, with a duty
+deck that holds the DCO itself at band 36 and half the fine code (so div2 is clocked by the
+corner's own tank). It was not committed, because the CI run that would sign it off could not
+finish within the session that made it. Its sizes against the committed cell:
+
+| Device | committed | candidate |
+|---|---|---|
+| input pair xm1, xm2 | 2 µm | 4 µm |
+| tail xmt | 5 µm, 100 µA | 7.5 µm, 150 µA |
+| loads xra, xrb (rppd, w 0.5 µm) | l 9.5 µm, 5 kΩ | l 6.33 µm, 3.35 kΩ |
+| coupling xca, xcb (cap_cmim) | 6 by 6 µm | 8 by 8 µm |
+| slicer xna/xpa, xnb/xpb | 2 µm (NMOS l 0.26 µm) | 4 µm (NMOS l 0.26 µm) |
+| slicer feedback xrfa, xrfb (rhigh, w 0.5 µm) | l 17 µm, 55 kΩ | l 6 µm, 20 kΩ |
+| restoring PMOS xpja, xpjb | 2.1 µm, l 0.13 µm | 3.35 µm, l 0.2 µm |
+
+Its runs (`signoff sim signoff/doglock.toml duty` and `signoff sim bench/outside.toml duty`, div2
+extracted, the converters and buffer schematic):
+
+| Duty (%) | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| over the corner | 49.66 | 50.33 | 49.90 | 50.04 | 49.82 | 50.91 | 49.96 |
+| 30 samples | 48.70 to 50.95 (σ 0.54) | 48.82 to 52.38 (σ 0.88) | | 47.45 to 52.14 (σ 1.32) | | | |
+
+Each converter draws 594 µW at typical (797 µW at fast), and its delay is 196 ps at typical and
+293 ps at slow_cold. Its edges into tspc16 were not yet read. The candidate holds 47 to 53% at
+every corner and crossing run, and it is the second of the recorded attempts at the cold corner.
+
