@@ -182,7 +182,7 @@ extracted, the converters and buffer schematic):
 | over the corner | 49.66 | 50.33 | 49.90 | 50.04 | 49.82 | 50.91 | 49.96 |
 | 30 samples | 48.70 to 50.95 (σ 0.54) | 48.82 to 52.38 (σ 0.88) | | 47.45 to 52.14 (σ 1.32) | | | |
 
-Each converter draws 594 µW at typical (797 µW at fast), and its delay is 196 ps at typical and
+Each converter draws 594 µW at typical (795 µW at fast), and its delay is 196 ps at typical and
 293 ps at slow_cold. Its edges into tspc16 were not yet read. The candidate holds 47 to 53% at
 every corner and crossing run, and it is the second of the recorded attempts at the cold corner.
 
