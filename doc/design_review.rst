@@ -361,9 +361,10 @@ loop, from its runs and from using the project on a fresh clone.
      - misses duty at the cold end of the range
      - Not mended yet. A stronger input stage (a 4 µm pair, 200 µA, 2.5 kΩ) held slow_cold at
        47.2 to 51.8% but moved the centre up by about 0.8 points at typical and slow, and was not
-       taken. A search over the input stage, the slicer and the restoring inverters was run
-       outside the project and did not reach a candidate before this landing. Listed
-       (crossing_duty_cold, c2c_edges).
+       taken. A second candidate (a 4 µm pair at 150 µA, 3.35 kΩ loads, a 4 µm slicer with
+       20 kΩ feedback and a 0.2 µm restoring PMOS) read 47.45 to 52.14% at slow_cold over 30
+       samples and 48.70 to 52.38% at typical and slow, run outside sign-off. It is recorded in
+       doc/crossings.md and not landed yet. Listed (crossing_duty_cold, c2c_edges).
      - Bench duty of bench/outside.toml at slow_cold with 30 samples, and bench tspc16 of
        bench/outside.toml at every corner and crossing (doc/crossings.md).
 
