@@ -136,6 +136,11 @@ Each failure met while building doglock, with its cause and the fix that was kep
   converter's self-biased slicing inverter barely amplifies (0.24 to 0.75 V out). The
   single-ended node keeps an even-order distortion that the differential crossing cancels, and a
   slow slope turns the restoring inverter's mismatch into time. Not mended yet (signoff/pending).
+  A larger input stage alone moved the centre up about 0.8 points at typical and slow. A second
+  candidate also doubles the slicer, shortens its feedback to 20 kΩ and draws the restoring PMOS
+  at 0.2 µm, whose halo makes it stronger at -40 °C and cancels the cold corner's lower duty. It
+  holds 47 to 53% at every corner and crossing run outside sign-off, and is recorded in
+  doc/crossings.md until its CI run.
 
 - **The extracted latch i swings about 20 mV less than latch q.** Its outputs carry 24.9 and
   25.9 fF against 21.1 and 22.2 fF on latch q, because the data buses run qp, ip, in, qn and the
