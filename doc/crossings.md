@@ -183,6 +183,8 @@ extracted, the converters and buffer schematic):
 | 30 samples | 48.70 to 50.95 (σ 0.54) | 48.82 to 52.38 (σ 0.88) | | 47.45 to 52.14 (σ 1.32) | | | |
 
 Each converter draws 594 µW at typical (795 µW at fast), and its delay is 196 ps at typical and
-293 ps at slow_cold. Its edges into tspc16 were not yet read. The candidate holds 47 to 53% at
+293 ps at slow_cold. In bench tspc16 of bench/outside.toml at the three corners and four crossings, tspc16 counts
+every period, and the candidate's edges into it are 45 to 72 ps rising and 40 to 66 ps falling
+(60/46 ps at typical, 70/65 ps at slow), still over the interface table's 40 ps. The candidate holds 47 to 53% at
 every corner and crossing run, and it is the second of the recorded attempts at the cold corner.
 
