@@ -188,3 +188,20 @@ every period, and the candidate's edges into it are 45 to 72 ps rising and 40 to
 (60/46 ps at typical, 70/65 ps at slow), still over the interface table's 40 ps. The candidate holds 47 to 53% at
 every corner and crossing run, and it is the second of the recorded attempts at the cold corner.
 
+The record of attempts at the cold corner, all on the extracted divider in the deck that holds
+the DCO (outside sign-off):
+
+- The committed converter reads 49.28 to 50.78% over the corners but 46.58 to 51.35% in 30
+  samples at slow_cold.
+- The first candidate (a 4 µm pair, 200 µA, 2.5 kΩ) moved the centre up about 0.8 points at
+  typical and slow, and was not taken.
+- The candidate above with its restoring PMOS at 3.25 µm read 47.08 to 51.75% at slow_cold,
+  0.08 points inside the limit. At 3.35 µm it is centred, as in the table.
+- Tried and dropped: no input pair (45.6% at slow_cold), a latch at the slicer outputs (stopped
+  toggling at slow_cold), a stronger cross-coupled pair (wider spread), every inverter at 0.2 µm
+  (47.5% at slow_cold), one half only (σ 1.6 at slow_cold), and a driver twice as wide (edges
+  into tspc16 of 57/53 ps at slow for 64 µW more).
+
+With mismatch in obuf alone the duty's σ at slow_cold is 0.70 to 0.79 points over 12 samples,
+the largest single share.
+
