@@ -22,8 +22,8 @@ cwvbn vbn 0 10f                                    $ wire estimate: bias line to
 cwidco idco 0 5f                                   $ wire estimate: bias to dco tail mirror, 50 um
 * Both c2c cells load vbn through their tail devices alone, drains at vdd. The whole cells cost a
 * quarter of the bench's CPU time and would load only the divider's outputs here.
-xc2cqtail vdd vbn 0 0 sg13_lv_nmos w=5u l=0.5u
-xc2citail vdd vbn 0 0 sg13_lv_nmos w=5u l=0.5u
+xc2cqtail vdd vbn 0 0 sg13_lv_nmos w=7.5u l=0.5u
+xc2citail vdd vbn 0 0 sg13_lv_nmos w=7.5u l=0.5u
 
 * TAIL STEP
 * vstep sits near the idco voltage, so the 1 Mohm draws under 0.1 uA in the main run. The two

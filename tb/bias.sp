@@ -50,8 +50,8 @@ vtaildiv divtails 0 0.28
 xtdiv1 divtails vbn 0 0 sg13_lv_nmos w=56u l=0.5u ng=8
 xtdiv2 divtails vbn 0 0 sg13_lv_nmos w=56u l=0.5u ng=8
 vtailc2c c2ctails 0 0.40
-xtc2c1 c2ctails vbn 0 0 sg13_lv_nmos w=5u l=0.5u
-xtc2c2 c2ctails vbn 0 0 sg13_lv_nmos w=5u l=0.5u
+xtc2c1 c2ctails vbn 0 0 sg13_lv_nmos w=7.5u l=0.5u
+xtc2c2 c2ctails vbn 0 0 sg13_lv_nmos w=7.5u l=0.5u
 cvbn vbn 0 100f                                    ; wire estimate
 
 .control
