@@ -173,8 +173,8 @@ loop, from its runs and from using the project on a fresh clone.
      - The div2 and duty benches load the Q-side converter with tspc16 itself. The tspc16 deck
        clocks it through div2 and c2c, with the bias, detector, reference buffer and counter flop
        as its loads. Every period holds 16 converter edges and 32 input cycles at 4.0 and 4.4 GHz
-       at every corner. The converter's edges into tspc16 (61 ps typical, 71 ps slow) miss the
-       interface's 40 ps, which is listed.
+       at every corner. The converter's edges into tspc16 (60/46 ps typical, 70/65 ps slow, rise
+       and fall) miss the interface's 40 ps, which is listed.
      - Bench tspc16 of bench/outside.toml at typical, slow and fast (rows block_tspc16_count and
        the edge rows); benches div2 and duty.
    * - 17
@@ -311,8 +311,9 @@ loop, from its runs and from using the project on a fresh clone.
    * - 30
      - The div2 bench clocked every corner from one sine (0.5 V common mode, 0.35 V peak), and
        the extracted divider's swing in operation at slow read 249 mV at 4.0 GHz, under the
-       270 mV at which c2c's input pair is fully steered. The extracted latch i carries 4 fF more
-       on each output than latch q and swings about 20 mV less.
+       270 mV of the interface table (at which c2c's input pair gives 83 to 96% of its output at
+       400 mV). The extracted latch i carries 4 fF more on each output than latch q and swings
+       about 20 mV less.
      - costs margin on duty and c2c at slow
      - The bench measures the tank's common mode and amplitude in a short DCO run of its own and
        clocks the sweep's sources at them through 50 Ω. Row div2_swing_op holds the weaker
@@ -325,7 +326,8 @@ loop, from its runs and from using the project on a fresh clone.
        bias deck loaded idco with a bare diode and held the tail drains at 0.35 V, where the div2
        tails sit at 0.18 to 0.39 V in operation.
      - benches miss the corner's own drive and load
-     - The duty bench takes its clock from the corner's tank. tb/bias.sp loads idco with the DCO's
+     - The duty bench holds the DCO, its coil and the bias block at band 36 and half the fine code,
+       so div2 is clocked by the corner's own tank. tb/bias.sp loads idco with the DCO's
        own mirror diode, filter, enable and bypass, and holds the div2 tail drains at 0.28 V and
        the c2c tails at 0.40 V, their levels at typical.
      - Bench duty at every corner and in the mismatch samples; bench bias of bench/outside.toml
@@ -359,12 +361,14 @@ loop, from its runs and from using the project on a fresh clone.
        barely amplifies there. The converter's edges into tspc16 are 45 to 73 ps at the
        crossings, over the interface table's 40 ps.
      - misses duty at the cold end of the range
-     - Not mended yet. A stronger input stage (a 4 µm pair, 200 µA, 2.5 kΩ) held slow_cold at
-       47.2 to 51.8% but moved the centre up by about 0.8 points at typical and slow, and was not
-       taken. A second candidate (a 4 µm pair at 150 µA, 3.35 kΩ loads, a 4 µm slicer with
-       20 kΩ feedback and a 0.2 µm restoring PMOS) read 47.45 to 52.14% at slow_cold over 30
-       samples and 48.70 to 52.38% at typical and slow, run outside sign-off. It is recorded in
-       doc/crossings.md and not landed yet. Listed (crossing_duty_cold, c2c_edges).
-     - Bench duty of bench/outside.toml at slow_cold with 30 samples, and bench tspc16 of
+     - Mended in c2c: a 4 µm pair at 150 µA with 3.35 kΩ loads, a 4 µm slicer with 20 kΩ
+       feedback and the restoring PMOS at 0.2 µm (doc/crossings.md). A stronger input stage alone
+       (a 4 µm pair, 200 µA, 2.5 kΩ) held slow_cold but moved the centre up about 0.8 points at
+       typical and slow, and was not taken. At slow_cold 30 samples read 47.45 to 52.14%
+       (σ 1.32%) at commit 9b287a9. The edges into tspc16 stay over 40 ps after three recorded
+       attempts (60/46 ps at typical, 70/65 ps at slow); tspc16 counts every period, and the
+       row is listed (c2c_edges).
+     - Bench duty of bench/outside.toml at slow_cold with 30 samples; bench duty of
+       signoff/doglock.toml at every corner with 30 samples at typical and slow; bench tspc16 of
        bench/outside.toml at every corner and crossing (doc/crossings.md).
 

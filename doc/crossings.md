@@ -72,8 +72,9 @@ at band 36 gives the clock's common mode and amplitude, and the sweep takes them
 ## CML divider, output duty and tspc16 on the schematic divider
 
 These runs were made before div2's layout entered the benches, on the schematic with its wire
-estimates and with the fixed clock sine of the old div2 and duty decks. The divider's rows are
-superseded by the section above. The duty and tspc16 rows were not run again.
+estimates, with the fixed clock sine of the old div2 and duty decks and the earlier converter.
+The divider's rows are superseded by the section above, and the duty and converter-edge rows by
+the last section, on the present converter.
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
@@ -157,14 +158,13 @@ The offset at fast_hot is as large as the tracking limit cycle, as the review fo
 - The model, settle and cycles benches, which hold the whole loop's behaviour, were not run at
   the crossings.
 
-## A converter candidate for the cold corner, not landed
+## The converter at the cold corner
 
-A second converter was sized and run outside sign-off against the extracted divider, with a duty
-deck that holds the DCO itself at band 36 and half the fine code (so div2 is clocked by the
-corner's own tank). It was not committed, because the CI run that would sign it off could not
-finish within the session that made it. Its sizes against the committed cell:
+At slow_cold the earlier converter's slicing inverter barely amplified (0.24 to 0.75 V out), and
+its duty read 46.58 to 51.35% in 30 samples. The converter of commit 9b287a9 gives the input stage
+and the slicer the gain that holds it. Its sizes against the earlier cell:
 
-| Device | committed | candidate |
+| Device | earlier | commit 9b287a9 |
 |---|---|---|
 | input pair xm1, xm2 | 2 µm | 4 µm |
 | tail xmt | 5 µm, 100 µA | 7.5 µm, 150 µA |
@@ -174,34 +174,58 @@ finish within the session that made it. Its sizes against the committed cell:
 | slicer feedback xrfa, xrfb (rhigh, w 0.5 µm) | l 17 µm, 55 kΩ | l 6 µm, 20 kΩ |
 | restoring PMOS xpja, xpjb | 2.1 µm, l 0.13 µm | 3.35 µm, l 0.2 µm |
 
-Its runs (`signoff sim signoff/doglock.toml duty` and `signoff sim bench/outside.toml duty`, div2
-extracted, the converters and buffer schematic):
+The restoring PMOS is drawn at 0.2 µm, where the halo leaves it stronger at -40 °C against the
+slicer's 0.13 µm PMOS than at the other corners, which cancels the lower duty that the input pair
+and slicer leave at slow_cold. The bias deck's and the dco bench's copies of the two converter
+tails follow at 7.5 µm.
+
+The duty bench (bench/duty.sp) now holds the DCO, its coil and the bias block at band 36 and half
+the fine code, so div2 is clocked by the corner's own tank, and it reads the duty over six output
+periods from the first rising edge after 6 ns, failing a window whose two halves differ by more
+than half a point. Runs of `signoff sim signoff/doglock.toml duty` and `signoff sim
+bench/outside.toml duty`, div2 extracted, the converters and buffer schematic, made from a working
+copy whose converter and duty deck are those of commit 9b287a9:
 
 | Duty (%) | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|
 | over the corner | 49.66 | 50.33 | 49.90 | 50.04 | 49.82 | 50.91 | 49.96 |
 | 30 samples | 48.70 to 50.95 (σ 0.54) | 48.82 to 52.38 (σ 0.88) | | 47.45 to 52.14 (σ 1.32) | | | |
 
-Each converter draws 594 µW at typical (795 µW at fast), and its delay is 196 ps at typical and
-293 ps at slow_cold. In bench tspc16 of bench/outside.toml at the three corners and four crossings, tspc16 counts
-every period, and the candidate's edges into it are 45 to 72 ps rising and 40 to 66 ps falling
-(60/46 ps at typical, 70/65 ps at slow), still over the interface table's 40 ps. The candidate holds 47 to 53% at
-every corner and crossing run, and it is the second of the recorded attempts at the cold corner.
+The slow_cold samples are a recorded run at commit 9b287a9: `signoff sim bench/outside.toml duty
+--corner slow_cold --samples 30 -j 3` read 50.04% over the corner and 47.45 to 52.14% over the 30
+samples (σ 1.32%, seed 1), every sample within 47 to 53%, in 6.1 minutes of wall time and 11.9 CPU
+minutes beside a CI run. There the tank sits at 0.541 V common mode and 414 mV a side, and the
+converter draws 348 µW with a delay of 293 ps.
+
+Each converter draws 594 µW at typical (795 µW at fast) against the plan's 0.6 mW, and its delay
+is 196 ps at typical and 293 ps at slow_cold. In bench tspc16 of bench/outside.toml at the three
+corners and four crossings, tspc16 counts every period at 4.0 and 4.4 GHz, and the converter's
+edges into it are still over the interface table's 40 ps:
+
+| Edge into tspc16 (ps, rise/fall) | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| commit 9b287a9 | 60.2/45.8 | 70.2/64.6 | 44.9/39.6 | 63.0/56.5 | 58.4/56.0 | 72.1/66.3 | 44.4/40.1 |
 
 The record of attempts at the cold corner, all on the extracted divider in the deck that holds
 the DCO (outside sign-off):
 
-- The committed converter reads 49.28 to 50.78% over the corners but 46.58 to 51.35% in 30
+- The earlier converter read 49.28 to 50.78% over the corners but 46.58 to 51.35% in 30
   samples at slow_cold.
-- The first candidate (a 4 µm pair, 200 µA, 2.5 kΩ) moved the centre up about 0.8 points at
+- A first candidate (a 4 µm pair, 200 µA, 2.5 kΩ) moved the centre up about 0.8 points at
   typical and slow, and was not taken.
-- The candidate above with its restoring PMOS at 3.25 µm read 47.08 to 51.75% at slow_cold,
+- The converter above with its restoring PMOS at 3.25 µm read 47.08 to 51.75% at slow_cold,
   0.08 points inside the limit. At 3.35 µm it is centred, as in the table.
 - Tried and dropped: no input pair (45.6% at slow_cold), a latch at the slicer outputs (stopped
   toggling at slow_cold), a stronger cross-coupled pair (wider spread), every inverter at 0.2 µm
   (47.5% at slow_cold), one half only (σ 1.6 at slow_cold), and a driver twice as wide (edges
   into tspc16 of 57/53 ps at slow for 64 µW more).
 
-With mismatch in obuf alone the duty's σ at slow_cold is 0.70 to 0.79 points over 12 samples,
-the largest single share.
+The record of attempts at the edges into tspc16: the earlier converter (61/44 ps at typical,
+71/63 ps at slow), its driver drawn twice as wide (57/53 ps at slow), and the converter above
+(60/46 and 70/65 ps). The driver's 2.4 µm PMOS into tspc16's 6.5 µm of clock gate and 3 fF of
+wire sets about 60 ps, and a wider or tapered driver costs power over the plan's 0.6 mW a
+converter. tspc16 counts every period at every corner and crossing run, so the edge stays listed
+(c2c_edges).
 
+With mismatch drawn in obuf alone (12 samples at slow_cold, runs made while the converter was
+being sized), the duty's σ is 0.70 to 0.79 points, the largest single share.

@@ -120,8 +120,10 @@ Each failure met while building doglock, with its cause and the fix that was kep
   tspc16 were in the benches. The decks now set a 1 GΩ shunt on every node and KLU, give the
   converter's slicing nodes a mid-supply hint, and load idco with the DCO's reference diode alone.
 - **The converter's edges into the real tspc16 are 61 ps at typical and 71 ps at slow**, against
-  the interface table's 40 ps. tspc16 still counts every period at 4.4 GHz at every corner. This
-  is listed on signoff/pending, not mended.
+  the interface table's 40 ps. tspc16 still counts every period at 4.4 GHz at every corner. A
+  driver twice as wide gave 57/53 ps at slow for 64 µW more, and the present converter gives
+  60/46 ps at typical and 70/65 ps at slow. Not mended: listed on signoff/pending with the three
+  attempts.
 - **The div2 bench's hold point failed at slow_cold.** With the clock parked, the converter's
   output rests at its own threshold, and tspc16's first stage, which feeds its output back as
   data, closes an inverting loop of high gain for which Newton found no DC point at ss and -40 °C.
@@ -132,15 +134,13 @@ Each failure met while building doglock, with its cause and the fix that was kep
   fast_hot fdiv rises 0.75 ps before a ck edge, because clock-to-out is about one ck period there.
   Every ck cycle was full swing. The deck now lists the crossings from the start of the run and
   sorts them into periods.
-- **Duty at slow_cold is 48.55%, with σ 1.7% under mismatch.** At ss, -40 °C and 1.14 V the
-  converter's self-biased slicing inverter barely amplifies (0.24 to 0.75 V out). The
-  single-ended node keeps an even-order distortion that the differential crossing cancels, and a
-  slow slope turns the restoring inverter's mismatch into time. Not mended yet (signoff/pending).
-  A larger input stage alone moved the centre up about 0.8 points at typical and slow. A second
-  candidate also doubles the slicer, shortens its feedback to 20 kΩ and draws the restoring PMOS
-  at 0.2 µm, whose halo makes it stronger at -40 °C and cancels the cold corner's lower duty. It
-  holds 47 to 53% at every corner and crossing run outside sign-off, and is recorded in
-  doc/crossings.md until its CI run.
+- **Duty at slow_cold was 48.55%, with σ 1.7% under mismatch.** At ss, -40 °C and 1.14 V the
+  converter's self-biased slicing inverter barely amplified (0.24 to 0.75 V out). The
+  single-ended node kept an even-order distortion that the differential crossing cancels, and a
+  slow slope turned the restoring inverter's mismatch into time. A larger input stage alone moved
+  the centre up about 0.8 points at typical and slow. Fixed: a 4 µm pair at 150 µA with
+  3.35 kΩ loads, a 4 µm slicer with 20 kΩ feedback, and the restoring PMOS at 0.2 µm, whose halo
+  makes it stronger at -40 °C and cancels the cold corner's lower duty (doc/crossings.md).
 
 - **The extracted latch i swings about 20 mV less than latch q.** Its outputs carry 24.9 and
   25.9 fF against 21.1 and 22.2 fF on latch q, because the data buses run qp, ip, in, qn and the
