@@ -64,6 +64,9 @@ def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, wa
         "xbbpd clk_ref fdiv fdivb early late vdd 0 bbpd",
         "cearly early 0 3f",
         f".option method=trap klu trtol={loop.TRTOL}",
+        # The converter's slicing inverters sit at their own threshold at DC. With tspc16 running
+        # from its first stage, Newton found no operating point at fast without this hint.
+        f".nodeset v(xc2c.ga)={vdd / 2:.4g} v(xc2c.gb)={vdd / 2:.4g} v(xc2c.ia)={vdd / 2:.4g} v(xc2c.ib)={vdd / 2:.4g}",
         f".tran {loop.MAX_STEP:.3g} {stop:.6g} 0 {loop.MAX_STEP:.3g}",
     ]
     # The buffer's coupling node settles with a 100 ns time constant, so it starts where a 50%

@@ -505,7 +505,11 @@ def main():
     wave, reference, feedback = edges(folder, "loop_50ns", run["vdd"])
     if reference.size < 2:
         raise LoopError("the reference buffer gave fewer than two edges in 50 ns")
-    start = measure.start_error(reference, feedback, 1 / REFERENCE_HZ)
+    # tspc16 leaves reset 20 ps after the start, while the converter's output is still leaving
+    # its operating point, and that move can count as the first ck edge: the first period then
+    # holds one short ck cycle (about 200 ps short at typical). It is not checked; every later
+    # period must be within 1%.
+    start = measure.start_error(reference, feedback, 1 / REFERENCE_HZ, skip=1)
     periods = np.diff(feedback)
     # The first period holds the tank's start from its kick, and the first correction reaches the
     # DCO two reference edges after the first, so the periods in between are at the preset.

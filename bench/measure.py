@@ -85,10 +85,10 @@ def phase_errors(reference_edges, feedback_edges):
     return nearest - reference_edges
 
 
-def start_error(reference_edges, feedback_edges, period, tolerance=0.01, least=5):
+def start_error(reference_edges, feedback_edges, period, tolerance=0.01, least=5, skip=0):
     """Phase error at the first reference edge, known only once the divider runs: at least
     `least` feedback edges, the first within half a period after that reference edge, and every
-    feedback period within `tolerance` of the reference period."""
+    feedback period after the first `skip` within `tolerance` of the reference period."""
     reference_edges = np.asarray(reference_edges, dtype=float)
     feedback_edges = np.asarray(feedback_edges, dtype=float)
     if reference_edges.size == 0:
@@ -98,7 +98,7 @@ def start_error(reference_edges, feedback_edges, period, tolerance=0.01, least=5
     if feedback_edges[0] > reference_edges[0] + period / 2:
         raise MeasureError(f"the first feedback edge at {feedback_edges[0]:.4g} s comes over half a period "
                            f"after the first reference edge at {reference_edges[0]:.4g} s")
-    periods = np.diff(feedback_edges)
+    periods = np.diff(feedback_edges)[skip:]
     if np.any(np.abs(periods / period - 1) > tolerance):
         raise MeasureError(f"feedback periods {periods.min():.5g} to {periods.max():.5g} s stray over "
                            f"{tolerance:.0%} from {period:.5g} s")

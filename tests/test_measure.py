@@ -66,6 +66,20 @@ def test_start_error_fails_on_a_divider_that_starts_late_or_runs_off():
         measure.start_error([], reference, 8e-9)
 
 
+def test_start_error_skips_only_the_leading_periods_asked():
+    # the loop's first fdiv period, 206 ps short, from a start edge of the converter
+    feedback = np.concatenate([[0.845e-9], 8.638e-9 + 7.998e-9 * np.arange(6)])
+    reference = 6.32e-9 + 8e-9 * np.arange(6)
+    with pytest.raises(measure.MeasureError):
+        measure.start_error(reference, feedback, 8e-9)
+    assert measure.start_error(reference, feedback, 8e-9, skip=1) == pytest.approx(8.638e-9 - 6.32e-9)
+    # a short second period still fails with the first skipped
+    late = feedback.copy()
+    late[2:] -= 206e-12
+    with pytest.raises(measure.MeasureError):
+        measure.start_error(reference, late, 8e-9, skip=1)
+
+
 def test_decision_threshold_of_a_known_offset():
     errors = np.linspace(20e-12, -20e-12, 41)
     threshold, gap = measure.decision_threshold(errors, (errors < -5.5e-12).astype(int))
