@@ -285,6 +285,7 @@ Each failure met while building doglock, with its cause and the fix that was kep
   of the 50 ns timing run read 7.794 ns against 7.998 ns for the rest, over the check's 1% (CI run
   of commit 9b287a9). tspc16 leaves reset 20 ps after the start, while the converter's output is
   still moving from its operating point to a rail, and that move was counted as a ck edge: the
-  first period held 16 ck edges, one of them 380 ps after the start edge (read from the tank, ck
-  and fdiv crossings of a rerun of the deck). The check now leaves out the first period, and every
-  later period must still be within 1%.
+  first period held 16 ck edges, and its first ck cycle, from that move to the first clocked
+  edge, lasted 380 ps against 500 ps (read from the tank, ck and fdiv crossings of a rerun of the
+  deck). The check now leaves out the first period, and every later period must still be within
+  1%.
