@@ -55,7 +55,12 @@ def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, wa
         "cvbn vbn 0 10f      $ wire estimate: bias line to three tails, 100 um",
         "xc2c qp qn ck16 vbn vdd 0 c2c",
         "cck16 ck16 0 3f     $ wire estimate: c2c to tspc16, 30 um",
-        "xtspc16 ck16 vdd fdiv fdivb vdd 0 tspc16",
+        "* tspc16 is held in reset through the operating point and released through a kit buffer,",
+        "* as the logic drives div_rstn: running from its first stage with the converter's output at",
+        "* rest, it gave Newton no operating point at fast",
+        f"vrstn rstn_logic 0 pwl(0 0 0.2n 0 0.23n {vdd})",
+        "xrstn rstn rstn_logic vdd 0 sg13g2_buf_1",
+        "xtspc16 ck16 rstn fdiv fdivb vdd 0 tspc16",
         "cfdiv fdiv 0 8f     $ wire estimate: tspc16 to bbpd and the logic's counter, 80 um",
         "cfdivb fdivb 0 5f   $ wire estimate: tspc16 to bbpd, 50 um",
         "ccount fdiv 0 3f",
@@ -64,8 +69,8 @@ def deck(run, name, delay, stop, preset=None, clock_hz=None, clock_delay=0.0, wa
         "xbbpd clk_ref fdiv fdivb early late vdd 0 bbpd",
         "cearly early 0 3f",
         f".option method=trap klu trtol={loop.TRTOL}",
-        # The converter's slicing inverters sit at their own threshold at DC. With tspc16 running
-        # from its first stage, Newton found no operating point at fast without this hint.
+        # The converter's slicing inverters sit at their own threshold at DC, and a hint there
+        # keeps the operating point where the duty and div2 decks find it.
         f".nodeset v(xc2c.ga)={vdd / 2:.4g} v(xc2c.gb)={vdd / 2:.4g} v(xc2c.ia)={vdd / 2:.4g} v(xc2c.ib)={vdd / 2:.4g}",
         f".tran {loop.MAX_STEP:.3g} {stop:.6g} 0 {loop.MAX_STEP:.3g}",
     ]

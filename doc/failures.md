@@ -278,9 +278,10 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **With the present converter the detector decks found no operating point at fast.** In the
   decks of bench/bbpd_offset.py (the model and cycles benches), tspc16 runs from the start, and
   the converter's slicing inverters sit at their own threshold at DC; at ff, 1.26 V Newton found
-  no point (CI run of commit 9b287a9). The decks now give the slicing nodes a hint at mid-supply,
-  as the duty and div2 decks do; holding tspc16 in reset also found the point, but moves the
-  decks' edges.
+  no point (CI run of commit 9b287a9). A hint at mid-supply on the slicing nodes mended the first
+  deck but not the next, whose reference buffer starts from a preset (CI run of commit 7b7b56f).
+  The decks now hold tspc16 in reset through the operating point and release it 0.23 ns later
+  through a kit buffer, as the div2 and duty decks do, and keep the hint.
 - **The loop bench's start check failed with the present converter.** The first divider period
   of the 50 ns timing run read 7.794 ns against 7.998 ns for the rest, over the check's 1% (CI run
   of commit 9b287a9). tspc16 leaves reset 20 ps after the start, while the converter's output is
