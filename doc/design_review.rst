@@ -372,3 +372,17 @@ loop, from its runs and from using the project on a fresh clone.
        signoff/doglock.toml at every corner with 30 samples at typical and slow; bench tspc16 of
        bench/outside.toml at every corner and crossing (doc/crossings.md).
 
+   * - 35
+     - With the converter of row 34, CI stopped on two decks: the detector decks of the model and
+       cycles benches found no operating point at fast, with tspc16 running from its first
+       stage, and the loop bench's 50 ns timing run read its first divider period 206 ps short,
+       over the start check's 1%, because tspc16 left reset while the converter's output was
+       still moving from its operating point and counted that move as a ck edge.
+     - stops CI
+     - The detector decks hold tspc16 in reset through the operating point and release it through
+       a kit buffer, with a hint on the converter's slicing nodes. The loop's start check leaves
+       out the first divider period; every later period must be within 1%.
+     - Benches model and cycles at fast (`signoff sim signoff/doglock.toml model --corner fast`,
+       and cycles: every row met but rj, which waits for the noise budget);
+       tests/test_measure.py (a short first period passes only when
+       skipped, a short second period fails); bench loop at typical in CI.
