@@ -25,32 +25,32 @@ build/signoff/doglock/spec/table.md after a run.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| DCO lowest and highest frequency over the corners | 3.7941 (slow) to 3.8439 GHz (fast), 4.2236 (fast) to 4.2755 GHz (slow), loaded by the extracted div2 | bench dco in the CI run of commit e0eccfa | schematic, div2 extracted |
+| DCO lowest and highest frequency over the corners | 3.7941 (slow) to 3.8439 GHz (fast), 4.2236 (fast) to 4.2755 GHz (slow), loaded by the extracted div2 | bench dco in the CI run of commit c15a76e | schematic, div2 extracted |
 | DCO least band overlap | 52.6% at slow, 59.0% typical, 62.4% fast | the same run | schematic, div2 extracted |
-| DCO fine step, half and prop units at typical | 264.8 kHz a fine LSB, half unit 136.7 kHz, prop unit 139.2 kHz | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
-| DCO frequency against tail current | -53.5 (typical), -58.8 (slow), -57.2 MHz/mA (fast) | `signoff sim signoff/doglock.toml dco --corner CORNER` | schematic |
+| DCO fine step, half and prop units at typical | 264.8 kHz a fine LSB, half unit 139.9 kHz, prop unit 136.9 kHz | bench dco in the CI run of commit c15a76e | schematic, div2 extracted |
+| DCO frequency against tail current | -53.4 (typical), -60.3 (slow), -53.3 MHz/mA (fast) | bench dco in the CI run of commit c15a76e | schematic, div2 extracted |
 | DCO tail noise at typical, an estimate | 180 pA/√Hz and -103.4 dBc/Hz at 1 MHz, 0.71 ps with a first-order 4 MHz high-pass (doc/dco.md) | `signoff sim signoff/doglock.toml dco --corner typical` | schematic |
-| DCO power at typical | 4.08 mW, 499 mV least amplitude a side | bench dco in the CI run of commit e0eccfa | schematic, div2 extracted |
+| DCO power at typical | 4.08 mW, 499 mV least amplitude a side | bench dco in the CI run of commit c15a76e | schematic, div2 extracted |
 | div2 layout | DRC clean, LVS matched, 1037.2 µm² (30.56 by 33.94 µm), 147.7 fF of wiring | `signoff run signoff/div2.toml --only drc,lvs,pex` | extracted |
-| div2 highest input that divides, clocked at the corner's own tank level | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | `signoff sim signoff/div2.toml div2 --corner CORNER` at commit 15e6666 | extracted |
-| div2 swing of the weaker latch in operation at 4.0 and 4.9 GHz | 345.7 and 327.6 mV (typical), 284.7 and 242.5 mV (slow), 341.4 and 328.1 mV (fast) | the same runs | extracted |
-| div2 regeneration gain, swing at typical | 1.691, 344.1 mV | the same run at typical | extracted |
-| output duty cycle over the corners | 49.60% (typical), 50.00% (slow), 49.95% (fast), with div2 still clocked from a fixed 0.6 V, 0.45 V peak sine (listed) | bench duty in the CI run of commit e0eccfa | div2 extracted, converters and buffer schematic |
-| output duty cycle, 30 mismatch samples | 48.83% to 51.23% at typical (σ 0.59%), 48.60% to 52.00% at slow (σ 0.82%) | the same run | div2 extracted, converters and buffer schematic |
-| tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at every corner; converter edges into it 61/44 ps typical, 71/63 ps slow (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner CORNER` | schematic |
+| div2 highest input that divides, clocked at the corner's own tank level | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | bench div2 of both configurations in the CI run of commit c15a76e | extracted |
+| div2 swing of latch i / q in operation at 4.0 and 4.9 GHz, loaded by both converters | 343.9/363.8 and 324.1/346.1 mV (typical), 280.5/300.8 and 234.4/252.3 mV (slow), 340.1/357.9 and 325.5/346.5 mV (fast); on the schematic 368.1, 361.7 (typical), 321.0, 295.8 (slow), 362.0, 356.0 mV (fast), both latches alike | the CI run of commit c15a76e; schematic from `signoff sim signoff/doglock.toml div2 --schematic` at commit c15a76e | extracted, and schematic |
+| div2 regeneration gain, swing at typical | 1.691, 344.1 mV | the CI run of commit c15a76e | extracted |
+| output duty cycle over the corners | 49.66% (typical), 50.33% (slow), 49.89% (fast), div2 clocked by the DCO in the deck at band 36; 50.04% at slow_cold | bench duty in the CI run of commit c15a76e; slow_cold from `signoff sim bench/outside.toml duty --corner slow_cold --samples 30` at commit 9b287a9 | div2 extracted, converters and buffer schematic |
+| output duty cycle, 30 mismatch samples | 48.70% to 50.95% at typical (σ 0.54%), 48.82% to 52.38% at slow (σ 0.88%), 47.45% to 52.14% at slow_cold (σ 1.32%) | the same runs | div2 extracted, converters and buffer schematic |
+| tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at typical and slow, and at every corner and crossing in the runs of doc/crossings.md; converter edges into it 60.2/45.8 ps typical, 70.2/64.6 ps slow, rise/fall (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner typical,slow` at commit c15a76e | schematic, div2 extracted |
 | block power at typical | bias 239.7 µW, refbuf 28.4 µW, bbpd 11.6 µW | `signoff sim bench/outside.toml BLOCK --corner typical` | schematic |
-| bbpd switching point between its own drivers | -2.00 (typical), +0.90 (slow), +0.32 ps (fast); +0.64 ps at fast and +5.4 ps at fast_hot from `make offset` (doc/crossings.md) | bench model in the CI run of commit 63e7375, `signoff sim signoff/doglock.toml model --corner CORNER` | schematic |
-| loop model parameters | fine LSB 267.7, 262.0, 282.2 kHz; divider delay 843, 1125, 644 ps (typical, slow, fast) | bench model of commit 6cdfefe | schematic |
-| limit-cycle jitter, worst of 24 positions | 1.88 (typical), 1.81 (slow), 1.97 ps (fast) | bench model in the CI run of commit e0eccfa | model, parameters from the schematic with div2 extracted |
-| lock time, worst of 16 reference phases | 36.6 (typical), 37.9 (slow), 34.6 µs (fast) | the same run | model, parameters from the schematic with div2 extracted |
-| linearised bandwidth, acquisition and tracking | 10.79 and 9.62 (typical), 10.85 and 10.60 (slow), 10.69 and 9.79 MHz (fast), with the limit cycle alone in σ (signoff/pending) | the same run | model, parameters from the schematic with div2 extracted |
-| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle in the CI run of commit e0eccfa | schematic, fitted stand-ins |
-| ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (5, 5, 4 judged), detector switching point -2.29, +0.78, +0.04 ps (typical, slow, fast) | bench cycles in the CI run of commit e0eccfa | schematic, div2 extracted |
-| whole transistor loop at typical | locked: 43.5 ps start error, lock from 0.80 µs, held in the tracking gear to the end of the run, phase error within 5.32 ps over the last 32 cycles; lock band 34, fine preset 69 half LSB | `make loop` started at commit 58a8c2d, and the same figures in the CI run of commit e0eccfa | schematic, div2 extracted |
-| model against the transistor run, same preset and start error | step_err_pct 9.06% at typical, gear shift at cycle 66 and lock at 99 in both; 8.47% with the schematic div2 (CI run of commit a6f0c39); with the earlier 100 ps start (commit f85c53c) 5.63% at typical, 4.05% slow, 4.81% fast | the same run; slow and fast from `make sweep-long` (doc/sweep_long.md) | schematic and model |
-| power of the analog blocks in lock | 8.745 mW at typical with 100 fF on the output; 7.48 slow and 9.91 fast from `make sweep-long` of commit f85c53c (schematic div2) | the same runs | schematic, div2 extracted at typical |
-| cost of the loop bench's closed loop at typical | 247,056 accepted time points, 134.1 reference cycles (rows loop_points and loop_cycles), the same in both runs; 48.1 CPU minutes (44.8 a simulated µs) in `make loop`, 40.0 (37.3) in CI, 53.0 and 45.5 for the whole bench | `make loop` started at commit 58a8c2d; the CI run of commit e0eccfa | schematic, div2 extracted |
-| CI on this machine of 8 cores | 63.1 minutes of wall time, 169.2 CPU minutes with the faults, SIGNOFF OPEN for both configurations, with other simulations on up to three cores beside it (doc/cpu.md) | `.ci/run` in a fresh clone of commit e0eccfa | |
+| bbpd switching point between its own drivers | -1.91 (typical), +0.88 (slow), +0.37 ps (fast); +0.64 ps at fast and +5.4 ps at fast_hot from `make offset` of commit fca7d7c (doc/crossings.md) | bench model in the CI run of commit c15a76e | schematic, div2 extracted |
+| loop model parameters | fine LSB 263.4, 260.0, 278.3 kHz; divider delay 840, 1128, 641 ps (typical, slow, fast) | bench model in the CI run of commit c15a76e | schematic, div2 extracted |
+| limit-cycle jitter, worst of 24 positions | 1.89 (typical), 1.81 (slow), 2.02 ps (fast) | bench model in the CI run of commit c15a76e | model, parameters from the schematic with div2 extracted |
+| lock time, worst of 16 reference phases | 36.6 (typical), 38.0 (slow), 34.6 µs (fast) | the same run | model, parameters from the schematic with div2 extracted |
+| linearised bandwidth, acquisition and tracking | 10.74 and 9.08 (typical), 10.91 and 10.11 (slow), 10.50 and 9.83 MHz (fast), with the limit cycle alone in σ (signoff/pending) | the same run | model, parameters from the schematic with div2 extracted |
+| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle in the CI run of commit c15a76e | schematic, fitted stand-ins |
+| ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (5 judged at each corner), detector switching point -2.29, +0.75, +0.17 ps (typical, slow, fast) | bench cycles in the CI run of commit c15a76e | schematic, div2 extracted |
+| whole transistor loop at typical | locked: 44.7 ps start error, lock from 0.80 µs, held in the tracking gear to the end of the run, phase error within 0.87 ps over the last 32 cycles; lock band 34, fine preset 69 half LSB | bench loop in the CI run of commit c15a76e | schematic, div2 extracted |
+| model against the transistor run, same preset and start error | step_err_pct 4.75% at typical, gear shift at cycle 66 and lock at 99 in both; 9.06% with the earlier converter (CI run of commit e0eccfa), 8.47% with the schematic div2 (CI run of commit a6f0c39); with the earlier 100 ps start (commit f85c53c) 5.63% at typical, 4.05% slow, 4.81% fast | the same run; slow and fast from `make sweep-long` (doc/sweep_long.md) | schematic and model |
+| power of the analog blocks in lock | 9.137 mW at typical with 100 fF on the output, each converter 594 µW (bench duty); 7.48 slow and 9.91 fast from `make sweep-long` of commit f85c53c (schematic div2, earlier converter) | the CI run of commit c15a76e; the same runs | schematic, div2 extracted at typical |
+| cost of the loop bench's closed loop at typical | 246,718 accepted time points, 134.1 reference cycles (rows loop_points and loop_cycles); 28.7 CPU minutes (26.8 a simulated µs), 32.4 for the whole bench | bench loop in the CI run of commit c15a76e | schematic, div2 extracted |
+| CI on this machine of 8 cores | 40.7 minutes of wall time, 120.4 CPU minutes with the faults, SIGNOFF OPEN for both configurations; a 1.4-minute div2 run on three cores ran beside it (doc/cpu.md) | `.ci/run` in a fresh clone of commit c15a76e | |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |

@@ -29,6 +29,30 @@ least twice the slowest run of its bench that either machine gives or would give
 bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
 grew by half with the extracted divider, as it did here.
 
+## CI with the present converter
+
+One `.ci/run` in a fresh clone of commit c15a76e on this machine of 8 cores, both configurations
+side by side, ended SIGNOFF OPEN for each and exit 0. It took 40 minutes 44 seconds of wall time
+and 120.4 CPU minutes (119.7 user, 0.7 system). A div2 run of 1.4 minutes on three cores ran
+beside it once; otherwise the machine was quiet.
+
+| Bench | typical | slow | fast | Notes |
+|---|---|---|---|---|
+| dco | 8.24 | 8.23 | 8.42 | loaded by the extracted div2 |
+| loop | 32.43 | | | closed loop 28.74 for 1.07 µs (26.8 a simulated µs), 246,718 time points, 134.1 reference cycles |
+| model | 2.94 | 2.77 | 2.50 | block decks 2.40, 2.23 and 2.00, the model 0.54, 0.53 and 0.50 |
+| cycles | 3.66 | 3.46 | 3.93 | |
+| settle | 2.16 | 1.89 | 2.14 | |
+| div2 (doglock) | 1.35 | 1.38 | 1.48 | the short tank run 0.20 of it at typical |
+| div2 (div2 configuration) | 1.37 | 1.39 | 1.50 | |
+
+The benches that print their time add up to 91.2 CPU minutes, and the three faults of
+signoff/doglock.toml took 303 s of wall time. The duty bench prints no CPU time; its 63 runs
+(three corners and 30 samples at typical and slow) hold the DCO, and one run took 0.35 to 0.53
+CPU minutes outside CI. The wall time is set by the loop bench and the faults that ran after it.
+The same loop deck ran at 37.3 CPU minutes a simulated µs in the CI run of commit e0eccfa, with a
+simulation search on three cores beside it for the whole run.
+
 ## CI with the extracted divider
 
 One `.ci/run` in a fresh clone of commit e0eccfa on this machine of 8 cores, both configurations
