@@ -159,6 +159,37 @@ The closed loop's netlist grows from 18 to 144 divider transistors with the extr
 capacitors, and its rate per simulated µs rose by about half on this machine, with other runs
 beside it for the whole run.
 
+### With the present converter
+
+The converter of commit 9b287a9 (doc/crossings.md) doubles its input pair to 4 µm, so each div2
+output carries about 3 fF more of gate. The div2 bench of the CI run of commit c15a76e
+(extracted) against `signoff sim signoff/doglock.toml div2 --schematic` at the same commit:
+
+| Figure | typical sch / extr | slow sch / extr | fast sch / extr |
+|---|---|---|---|
+| fmax (GHz, top of the sweep) | 5.5 / 5.5 | 5.5 / 5.5 | 5.5 / 5.5 |
+| swing i / q at 4.0 GHz (mV) | 368 / 368, 344 / 364 | 321 / 321, 281 / 301 | 362 / 362, 340 / 358 |
+| swing i / q at 4.9 GHz (mV) | 362 / 362, 324 / 346 | 296 / 296, 234 / 252 | 356 / 356, 326 / 347 |
+
+Against the earlier converter the extracted latch i loses 2 to 4 mV at 4.0 GHz and 3 to 8 mV at
+4.9 GHz. Row div2_swing_op reads 343.9, 280.5 and 340.1 mV (typical, slow, fast).
+
+The loop bench at typical in the same CI run, against the CI run of commit e0eccfa (the earlier
+converter), both with the extracted divider:
+
+| Figure | earlier converter | present converter |
+|---|---|---|
+| lock point (band, fine preset in half LSB) | 34, 69 | 34, 69 |
+| divider delay of the model's parameters (ps) | 853 | 840 |
+| gear shift and lock, transistors and model (cycle) | 66 and 99, both | 66 and 99, both |
+| step_err_pct | 9.06 | 4.75 |
+| largest phase error over the last 32 cycles (ps) | 5.32 | 0.87 |
+| power in lock (mW) | 8.745 | 9.137 |
+| accepted time points, reference cycles | 247,056, 134.1 | 246,718, 134.1 |
+| closed-loop CPU a simulated µs | 37.3 | 26.8 |
+
+The second CI run had no other simulation beside it, which accounts for the lower CPU rate.
+
 ## Failures met while drawing
 
 - **pSD.b at the ring corners.** The first DRC run found four pSD.b violations (pSD space 0.31 µm)
