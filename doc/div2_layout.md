@@ -162,7 +162,7 @@ beside it for the whole run.
 ### With the present converter
 
 The converter of commit 9b287a9 (doc/crossings.md) doubles its input pair to 4 µm, so each div2
-output carries about 3 fF more of gate. The div2 bench of the CI run of commit c15a76e
+output carries 2 µm more of converter gate. The div2 bench of the CI run of commit c15a76e
 (extracted) against `signoff sim signoff/doglock.toml div2 --schematic` at the same commit:
 
 | Figure | typical sch / extr | slow sch / extr | fast sch / extr |
@@ -171,7 +171,7 @@ output carries about 3 fF more of gate. The div2 bench of the CI run of commit c
 | swing i / q at 4.0 GHz (mV) | 368 / 368, 344 / 364 | 321 / 321, 281 / 301 | 362 / 362, 340 / 358 |
 | swing i / q at 4.9 GHz (mV) | 362 / 362, 324 / 346 | 296 / 296, 234 / 252 | 356 / 356, 326 / 347 |
 
-Against the earlier converter the extracted latch i loses 2 to 4 mV at 4.0 GHz and 3 to 8 mV at
+Against the earlier converter the extracted latch i loses 1 to 5 mV at 4.0 GHz and 3 to 8 mV at
 4.9 GHz. Row div2_swing_op reads 343.9, 280.5 and 340.1 mV (typical, slow, fast).
 
 The loop bench at typical in the same CI run, against the CI run of commit e0eccfa (the earlier
