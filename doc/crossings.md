@@ -44,28 +44,32 @@ Bench dco (bench/dco.sp), the committed DCO with its filtered tail gate.
 
 ## CML divider on its extracted layout
 
-Bench div2 (bench/div2.py) of commit 54688bd, `signoff sim bench/outside.toml div2 --corner
+Bench div2 (bench/div2.py), `signoff sim bench/outside.toml div2 --corner
 slow_cold,fast_hot,slow_bcs,fast_wcs`, with the divider extracted by Magic. Its short tank run
 at band 36 gives the clock's common mode and amplitude, and the sweep takes them through 50 Ω.
+The figures are from commit c15a76e, whose converter loads each output with a 4 µm pair. The
+same run at commit 54688bd, with the earlier converter's 2 µm pair, read the swings of the row
+marked so and the same figures in every other row.
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
 | tank frequency at band 36 (GHz) | 4.036 | 3.969 | 4.127 | 3.891 |
 | tank common mode, amplitude a side (V) | 0.541, 0.414 | 0.532, 0.502 | 0.489, 0.458 | 0.696, 0.474 |
 | fmax_ghz (at least 4.9) | 5.5 | 5.5 | 5.5 | 5.5 |
-| swing i / q at 4.0 GHz (mV, interface 270) | **225** / 241 | 412 / 434 | **257** / 277 | 312 / 332 |
-| swing i / q at 4.9 GHz (mV) | 200 / 215 | 392 / 416 | 223 / 240 | 290 / 311 |
+| swing i / q at 4.0 GHz (mV, interface 270) | **222** / 238 | 410 / 431 | **254** / 273 | 310 / 330 |
+| swing i / q at 4.9 GHz (mV) | 194 / 209 | 388 / 412 | 216 / 232 | 286 / 307 |
+| swing i at 4.0 and 4.9 GHz, earlier converter (mV) | 225, 200 | 412, 392 | 257, 223 | 312, 290 |
 | hold-point swing ISS·RD (mV) | 250 | 437 | 372 | 304 |
 | regen_gain (1.5 to 2.0 at typical) | 1.57 | 1.63 | 1.48 | 1.72 |
 | ISS (µA) | 812 | 1640 | 1378 | 992 |
-| CPU minutes | 2.23 | 2.36 | 2.30 | 2.36 |
+| CPU minutes (commit c15a76e) | 1.38 | 1.31 | 1.26 | 1.40 |
 
-- At slow_cold the latch's ISS·RD is 250 mV, and in operation latch i swings 225 mV at 4.0 GHz.
+- At slow_cold the latch's ISS·RD is 250 mV, and in operation latch i swings 222 mV at 4.0 GHz.
   The constant-gm bias holds ISS·RD in proportion to 1/(µR), which falls at -40 °C with wcs
   resistors, and the tank's 0.41 V amplitude steers the clock pair less than at the sign-off
   corners. This is listed.
 - At slow_bcs the tank sits lowest (0.489 V common mode), the tail node at 0.166 V, and latch i
-  swings 257 mV at 4.0 GHz. This is listed with slow_cold. Both wait for the DCO's operating
+  swings 254 mV at 4.0 GHz. This is listed with slow_cold. Both wait for the DCO's operating
   point, which raises the common mode.
 - The divider divides to the top of the sweep at every crossing.
 
