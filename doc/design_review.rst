@@ -317,8 +317,8 @@ loop, from its runs and from using the project on a fresh clone.
      - costs margin on duty and c2c at slow
      - The bench measures the tank's common mode and amplitude in a short DCO run of its own and
        clocks the sweep's sources at them through 50 Ω. Row div2_swing_op holds the weaker
-       latch's swing at 4.0 GHz at 270 mV or more at every corner: 345.7, 284.7 and 341.4 mV at
-       typical, slow and fast on the extracted layout.
+       latch's swing at 4.0 GHz at 270 mV or more at every corner: 343.9, 280.5 and 340.1 mV at
+       typical, slow and fast on the extracted layout (CI run of commit c15a76e).
      - Bench div2 of signoff/doglock.toml and signoff/div2.toml at every corner (row
        div2_swing_op, row div2_fmax on the extracted layout).
    * - 31

@@ -144,8 +144,9 @@ Each failure met while building doglock, with its cause and the fix that was kep
 
 - **The extracted latch i swings about 20 mV less than latch q.** Its outputs carry 24.9 and
   25.9 fF against 21.1 and 22.2 fF on latch q, because the data buses run qp, ip, in, qn and the
-  output verticals of ip and in couple to more neighbours. At slow it reads 284.7 mV at 4.0 GHz
-  and 242.5 mV at 4.9 GHz against 324 and 301 mV on the schematic. Row div2_swing_op holds the
+  output verticals of ip and in couple to more neighbours. At slow it read 284.7 mV at 4.0 GHz
+  and 242.5 mV at 4.9 GHz against 324 and 301 mV on the schematic, and 280.5 and 234.4 mV
+  against 321 and 296 mV with the present converter (CI run of commit c15a76e). Row div2_swing_op holds the
   weaker latch at 4.0 GHz, and it is met at every corner. No redraw was made, because the tank's
   low common mode at slow (0.495 V) is the larger cause and moves with the DCO's operating point.
 - **The div2 bench first stopped when the divider did not divide under the tank.** With the
