@@ -12,7 +12,7 @@ BLOCKS := bbpd refbuf bias
 # The benches that signoff starts call python3, so the project's environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth test layout layout-png loop model standin offset bench blocks check clean sweep-long
+.PHONY: all venv rtl synth test layout layout-png loop model standin offset bench blocks check clean sweep-long budget
 
 all: rtl synth layout test
 
@@ -112,6 +112,19 @@ sweep-long: venv
 	$(PYTHON) bench/sweep_long.py --doc doc/sweep_long.md $(addprefix $(SWEEP_LONG)/,typical slow fast)
 
 blocks: $(addprefix block-,$(BLOCKS))
+
+# NOISE BUDGET
+# The model bench measures the budget's sources and combines them at each corner, and the plot
+# of phase noise by source is drawn from the three run folders. A failing row of the bench still
+# leaves its budget.json, so the plot is drawn before the bench's status is returned.
+budget: venv
+	rm -rf $(SIM)/budget $(SIM)/budget.txt
+	mkdir -p $(SIM)
+	signoff sim signoff/doglock.toml model --corner typical,slow,fast -j 3 --out $(SIM)/budget \
+	  > $(SIM)/budget.txt 2>&1; status=$$?; cat $(SIM)/budget.txt; \
+	$(PYTHON) budget/plot.py $(addprefix $(SIM)/budget/spec/model/,typical/budget.json slow/budget.json fast/budget.json) \
+	  --out doc/budget_phase_noise.png || status=1; \
+	exit $$status
 
 block-%:
 	$(call sim,bench/outside.toml,$*,run.log)
