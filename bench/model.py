@@ -42,6 +42,17 @@ CAPTURE = 4e-9                  # ctrl takes early on the falling clk_ref edge, 
 EARLY_WAIT = 1.5e-9             # early settles within 1 ns of the clk_ref edge
 DETECTOR = ["v(xbbpd.o1)", "v(xbbpd.o2)"]
 
+PUSH_LOW, PUSH_HIGH = 1.14, 1.26    # the supply range, 5% either side of 1.2 V
+PUSH_AT = START_DWELL
+PUSH_EDGE = 0.5e-9
+# The frequency moves within 2 ns of the edge and then drifts slowly behind the tail mirror's
+# filter, which a run of tens of ns does not wait for.
+PUSH_SETTLE = 8e-9
+PUSH_WINDOW = 1.5e-9
+SUPPLY_OHMS = 1.0
+STEPPED = ("xbias", "xdco")     # instances of the core on the stepped supply
+PUSH_SIGNALS = ["v(tp)", "v(tn)", "v(vddosc)"]
+
 
 class ModelBenchError(Exception):
     pass
@@ -51,6 +62,8 @@ class ModelBenchError(Exception):
 
 SCALARS = ["ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz", "dco_half_hz", "dco_prop_hz", "dco_settle_s",
            "div_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_sigma_s", "bbpd_window_s"]
+OPTIONAL = ["refbuf_sigma_s", "dco_jitter_s", "dco_flicker_hz", "dco_push_hz_per_v"]
+NOISE = ["bbpd_sigma_s", "refbuf_sigma_s", "dco_jitter_s", "dco_flicker_hz"]
 
 
 def write_params(path, params, notes=()):
@@ -61,6 +74,7 @@ def write_params(path, params, notes=()):
     lines = [f"# {note}" for note in notes] + [f"ref_hz {params['ref_hz']:.10g}", f"divide {params['divide']:d}", ""]
     lines += [f"dco_band {band} {bands[band]:.10g}" for band in sorted(bands)] + [""]
     lines += [f"{name} {params[name]:.8g}" for name in SCALARS[2:]]
+    lines += [f"{name} {params[name]:.8g}" for name in OPTIONAL if name in params]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -217,6 +231,78 @@ def divider_edges(wave, vdd):
     quadrature = measure.crossings(time, wave["v(xcore.qp)"] - wave["v(xcore.qn)"], 0.0)
     clocked = [measure.crossings(time, wave[name], vdd / 2) for name in DIVIDER_CHAIN[2:]]
     return [tank, quadrature] + clocked
+
+
+# SUPPLY PUSHING
+
+def split_core(stepped=STEPPED):
+    """The instances and wire estimates of analog/core.sp at the top level, with vss as ground
+    and the stepped instances on vddosc."""
+    lines, header, owner = [], False, None
+    for raw in (ROOT / "analog/core.sp").read_text().splitlines():
+        line, _, comment = raw.partition("$")
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            header = True
+            continue
+        if words[0] == ".ends":
+            break
+        if words[0] == "+":
+            if header:
+                continue
+        else:
+            header = False
+            owner = words[0]
+        supply = "vddosc" if owner in stepped else "vdd"
+        words = [{"vss": "0", "vdd": supply}.get(word, word) for word in words]
+        lines.append(" ".join(words) + (f" ${comment}" if comment else ""))
+    found = {line.split()[0] for line in lines}
+    if not set(stepped) <= found:
+        raise ModelBenchError(f"analog/core.sp holds no {', '.join(sorted(set(stepped) - found))}")
+    return lines
+
+
+def push_deck(run):
+    vdd = run["vdd"]
+    stop = PUSH_AT + PUSH_EDGE + PUSH_SETTLE
+    supply = (f"vosc osc_source 0 pwl(0 {PUSH_LOW} {PUSH_AT:.6g} {PUSH_LOW} "
+              f"{PUSH_AT + PUSH_EDGE:.6g} {PUSH_HIGH})")
+    text = loop.deck_head(run, f"doglock model supply pushing at band {STEP_BAND}", [])
+    text += split_core() + loop.bench_sources(vdd, 1.0, stop)
+    text += ["* DCO AND BIAS SUPPLY", supply, f"rosc osc_source vddosc {SUPPLY_OHMS}"]
+    text += loop.fixed_codes(vdd, [(0.0, STEP_BAND, 2 * STEP_CODE)])
+    text += [".ic v(tp)=0.9 v(tn)=0.3"]
+    text += loop.control(PUSH_SIGNALS, "push.raw")
+    return "\n".join(text) + "\n", stop
+
+
+def pushing(wave, step, stop, window=PUSH_WINDOW):
+    """Frequency against supply over the last window before the step and the last one of the
+    run, and the drift of the frequency between the last two windows."""
+    time = wave["time"]
+    differential = wave["v(tp)"] - wave["v(tn)"]
+    rising = smooth_crossings(time, differential)
+    falling = smooth_crossings(time, differential, rising=False)
+    before = window_frequency(rising, falling, step - window, step)
+    after = window_frequency(rising, falling, stop - window, stop)
+    earlier = window_frequency(rising, falling, stop - 2 * window, stop - window)
+    low = measure.mean_over(time, wave["v(vddosc)"], step - window, step)
+    high = measure.mean_over(time, wave["v(vddosc)"], stop - window, stop)
+    if not high - low > (PUSH_HIGH - PUSH_LOW) / 2:
+        raise measure.MeasureError(f"the supply moved by {high - low:.4g} V across the step")
+    return {"dco_push_hz_per_v": (after - before) / (high - low), "before": before, "after": after,
+            "drift": after - earlier, "low": low, "high": high}
+
+
+def measure_push(run, cpu):
+    text, stop = push_deck(run)
+    cpu["push"] = loop.ngspice(run["dir"], "push", text, watch=True, report=bbpd_offset.progress)
+    wave = measure.read_raw(run["dir"] / "push.raw")
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise ModelBenchError(f"the push deck stopped at {wave['time'][-1]:.4g} s")
+    return pushing(wave, PUSH_AT, stop)
 
 
 # DETECTOR MEASUREMENTS
@@ -429,30 +515,84 @@ def measure_detector(run, cpu):
             "ref_delay_s": ref_delay, "errors": errors, "values": values, "delays": delays}
 
 
+# NOISE BUDGET
+
+def noise_budget():
+    """budget.sources and budget.combine, imported only when the bench runs."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    try:
+        from budget import sources, combine
+    except ImportError as error:
+        raise ModelBenchError(f"the noise budget cannot be imported ({error}), so the model has no noise to run with") from None
+    return sources, combine
+
+
+def noise_params(found):
+    """The budget's noise entries, checked: each present, a finite number and not negative."""
+    try:
+        entries, figures = found["params"], found["figures"]
+    except (KeyError, TypeError) as error:
+        raise ModelBenchError(f"the noise budget returned no {error}") from None
+    for name in NOISE:
+        value = entries.get(name) if isinstance(entries, dict) else None
+        if not isinstance(value, numbers.Real) or not math.isfinite(value) or value < 0:
+            raise ModelBenchError(f"the noise budget gave {name} = {value!r}")
+    if not isinstance(figures, dict):
+        raise ModelBenchError("the noise budget's figures are not a table")
+    return entries
+
+
+def print_figures(figures):
+    """One `name = value` line a number and one note line a label. A name loses the model's
+    prefix, which sign-off adds, and any other prefix joins it with an underscore (budget.x
+    prints as budget_x). A NaN is printed as it is, so that its row fails."""
+    for name, value in figures.items():
+        short = name.removeprefix("model.").replace(".", "_")
+        if isinstance(value, numbers.Real):
+            print(f"{short} = {value:.6g}", flush=True)
+        elif isinstance(value, str):
+            print(f"model {short}: {value}", flush=True)
+        else:
+            raise ModelBenchError(f"figure {name} is {value!r}, neither a number nor a label")
+
+
 # MAIN
 
-def measure_blocks(run, cpu, notes):
-    """The DCO and detector decks at this corner, and params.txt in the run folder from them."""
+def block_params(run, cpu):
+    """The DCO and detector decks at this corner, and the model's parameters from them."""
     dco = measure_dco(run, cpu)
     detector = measure_detector(run, cpu)
     params = {"ref_hz": loop.REFERENCE_HZ, "divide": loop.DIVIDE, "bbpd_sigma_s": 0.0}
     params.update({key: value for key, value in dco.items() if key in SCALARS or key == "dco_band"})
     params.update({key: value for key, value in detector.items() if key in SCALARS})
+    return params, dco, detector
+
+
+def measure_blocks(run, cpu, notes):
+    """block_params, and params.txt in the run folder from them, without noise."""
+    params, dco, detector = block_params(run, cpu)
     write_params(run["dir"] / "params.txt", params, notes)
     return params, dco, detector
 
 
 def main():
+    sources, combine = noise_budget()
     run = loop.corner()
     folder = run["dir"]
     loop.spiceinit(folder)
     cpu = {}
 
     notes = [f"doglock model parameters at the {run['name']} corner, measured on transistors by bench/model.py",
-             "bbpd_sigma_s is 0: the detector's noise is left to the noise budget",
+             "the noise entries come from the noise budget and are estimates",
              "ref_delay_s runs from the falling ref_in edge, because the reference buffer inverts"]
-    params, dco, detector = measure_blocks(run, cpu, notes)
+    params, dco, detector = block_params(run, cpu)
+    push = measure_push(run, cpu)
+    params["dco_push_hz_per_v"] = push["dco_push_hz_per_v"]
+    found = sources.measure(run, cpu)
+    params.update(noise_params(found))
     path = folder / "params.txt"
+    write_params(path, params, notes)
 
     for band, frequency in sorted(params["dco_band"].items()):
         print(f"dco_band{band}_ghz = {frequency / 1e9:.6f}")
@@ -464,13 +604,23 @@ def main():
     print(f"dco_settle_slow_ns = {dco['settle']['tau'] * 1e9:.4f}")
     print(f"dco_settle_slow_share = {dco['settle']['share']:.4f}")
     print(f"dco_repeat_khz = {dco['repeat_hz'] / 1e3:.2f}")
+    print(f"dco_push_mhz_per_v = {push['dco_push_hz_per_v'] / 1e6:.3f}")
+    print(f"dco_push_before_ghz = {push['before'] / 1e9:.6f}")
+    print(f"dco_push_after_ghz = {push['after'] / 1e9:.6f}")
+    print(f"dco_push_drift_khz = {push['drift'] / 1e3:.1f}")
+    print(f"dco_push_supply_low_v = {push['low']:.4f}")
+    print(f"dco_push_supply_high_v = {push['high']:.4f}")
     print(f"div_delay_ps = {params['div_delay_s'] * 1e12:.2f}")
     print(f"ref_delay_ps = {params['ref_delay_s'] * 1e12:.2f}")
     print(f"bbpd_offset_ps = {params['bbpd_offset_s'] * 1e12:.3f}")
     print(f"bbpd_resolution_ps = {detector['resolution'] * 1e12:.3f}")
     print(f"bbpd_regeneration_ps = {detector['regeneration'] * 1e12:.3f}")
     print(f"bbpd window {params['bbpd_window_s']:.3g} s: the decision would come after ctrl takes it only that near the offset")
-    print("bbpd_sigma_s is 0: the detector's noise waits for the noise budget")
+    print(f"bbpd_sigma_ps = {params['bbpd_sigma_s'] * 1e12:.4f}")
+    print(f"refbuf_sigma_ps = {params['refbuf_sigma_s'] * 1e12:.4f}")
+    print(f"dco_jitter_ps = {params['dco_jitter_s'] * 1e12:.4f}")
+    print(f"dco_flicker_khz = {params['dco_flicker_hz'] / 1e3:.2f}")
+    print_figures(found["figures"])
     for name, seconds in cpu.items():
         print(f"cpu_min_{name} = {seconds / 60:.2f}")
     print(f"cpu_min_blocks = {sum(cpu.values()) / 60:.2f}", flush=True)
@@ -478,12 +628,9 @@ def main():
     # MODEL
     runner = model_run()
     runner.read_params(path)
-    for name, value in runner.figures(path, folder / "model").items():
-        short = name.split(".", 1)[1] if name.startswith("model.") else name
-        if isinstance(value, numbers.Real):
-            print(f"{short} = {value:.6g}")
-        else:
-            print(f"model {short}: {value}")
+    figures = runner.figures(path, folder / "model")
+    print_figures(figures)
+    print_figures(combine.jitter(found, params, figures, folder))
 
 
 if __name__ == "__main__":

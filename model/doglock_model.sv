@@ -34,22 +34,26 @@ module doglock_model (
   // PARAMETERS
   real ref_hz, divide, dco_fine_hz, dco_fine_ref_hz, dco_half_hz, dco_prop_hz, dco_settle_s;
   real div_delay_s, ref_delay_s, bbpd_offset_s, bbpd_sigma_s, bbpd_window_s, refbuf_sigma_s;
+  real dco_jitter_s, dco_flicker_hz, dco_push_hz_per_v;
   real band_hz [0:63];
   bit  band_listed [0:63];
 
   task automatic read_params(input string path);
     string  line, name, rest;
-    string  names [13];
-    bit     seen [13];
+    string  names [16];
+    bit     seen [16];
     integer fd, fields, index, listed;
     real    value, frequency;
 
     names = '{"ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz", "dco_half_hz", "dco_prop_hz",
               "dco_settle_s", "div_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_sigma_s",
-              "bbpd_window_s", "refbuf_sigma_s"};
+              "bbpd_window_s", "refbuf_sigma_s", "dco_jitter_s", "dco_flicker_hz", "dco_push_hz_per_v"};
     foreach (seen[i]) seen[i] = 1'b0;
     foreach (band_listed[i]) band_listed[i] = 1'b0;
     refbuf_sigma_s = 0.0;
+    dco_jitter_s = 0.0;
+    dco_flicker_hz = 0.0;
+    dco_push_hz_per_v = 0.0;
     listed = 0;
 
     fd = $fopen(path, "r");
@@ -106,11 +110,16 @@ module doglock_model (
         10: bbpd_sigma_s = value;
         11: bbpd_window_s = value;
         12: refbuf_sigma_s = value;
+        13: dco_jitter_s = value;
+        14: dco_flicker_hz = value;
+        15: dco_push_hz_per_v = value;
       endcase
+      if (index >= 12 && index <= 14 && !(value >= 0.0))
+        $fatal(1, "doglock_model: entry %s is negative in %s", name, path);
     end
     $fclose(fd);
 
-    // refbuf_sigma_s is the one optional entry
+    // the entries from refbuf_sigma_s on are optional
     for (int i = 0; i < 12; i++)
       if (!seen[i])
         $fatal(1, "doglock_model: entry %s missing from %s", names[i], path);
@@ -133,11 +142,12 @@ module doglock_model (
   // Plusargs of the model itself. The runner or a testbench may also write dco_offset_hz,
   // start_error_s and the noise switches hierarchically between runs.
   string  params_path;
-  integer noise_seed, window_seed;
+  integer noise_seed, window_seed, dco_seed;
   real    early_delay_s;                // early settles this long after the clk_ref edge
   real    start_error_s;                // error at the first decision after the divider starts
   real    dco_offset_hz;                // added to every band
   bit     noiseless;
+  bit     free_run;                     // the DCO runs at divide * ref_hz whatever the codes
   bit     params_loaded = 1'b0;
   int     lock_band;
   real    lock_code;
@@ -149,6 +159,7 @@ module doglock_model (
     if (!$value$plusargs("seed=%d", noise_seed))
       noise_seed = 1;
     window_seed = noise_seed * 7919 + 17;
+    dco_seed = noise_seed * 104729 + 31;
     if (!$value$plusargs("early_delay_s=%f", early_delay_s))
       early_delay_s = 0.3e-9;
     if (!$value$plusargs("start_error_s=%f", start_error_s)) begin
@@ -160,6 +171,7 @@ module doglock_model (
       start_error_s = phase / ref_hz;
     end
     noiseless = $test$plusargs("noiseless");
+    free_run = $test$plusargs("free_run");
     dco_offset_hz = 0.0;
     if ($value$plusargs("lock_band=%d", lock_band)) begin
       if (!$value$plusargs("lock_code=%f", lock_code))
@@ -190,6 +202,41 @@ module doglock_model (
     dco_offset_hz = 0.0;
     repeat (4)
       dco_offset_hz += divide * ref_hz - dco_hz(band_code, code, 0.0, 0.0);
+  endtask
+
+  // DCO NOISE
+  // Each reference period the DCO runs at a fractional frequency error y, held for the period.
+  // White FM draws y afresh, so the timing walks by dco_jitter_s rms a period. Flicker FM is a
+  // sum of first-order processes with corners a decade apart, each of variance ln(10) h_{-1},
+  // which approximates h_{-1} / f within 0.6 dB from 10 kHz to 5 MHz. It meets the white part,
+  // h0 = 2 dco_jitter_s^2 / T, at dco_flicker_hz.
+  localparam int  FLICKER_POLES = 4;
+  localparam real FLICKER_LOWEST_HZ = 1.0e4;
+  real flicker_state [FLICKER_POLES];
+  bit  flicker_started = 1'b0;
+
+  function automatic real dco_gaussian();
+    return $dist_normal(dco_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  task automatic dco_noise_step(input real period, output real y);
+    real white_level, sigma, pole, decay;
+    white_level = 2.0 * dco_jitter_s ** 2 / period;
+    y = dco_jitter_s / period * dco_gaussian();
+    if (dco_flicker_hz > 0.0) begin
+      sigma = $sqrt($ln(10.0) * white_level * dco_flicker_hz);
+      pole = FLICKER_LOWEST_HZ;
+      for (int i = 0; i < FLICKER_POLES; i++) begin
+        decay = $exp(-2.0 * 3.14159265358979 * pole * period);
+        if (flicker_started)
+          flicker_state[i] = decay * flicker_state[i] + $sqrt(1.0 - decay ** 2) * sigma * dco_gaussian();
+        else
+          flicker_state[i] = sigma * dco_gaussian();
+        y += flicker_state[i];
+        pole *= 10.0;
+      end
+      flicker_started = 1'b1;
+    end
   endtask
 
   // PHASE
@@ -362,7 +409,7 @@ module doglock_model (
   bit   realign_pending = 1'b0;
 
   always @(posedge clk_ref) begin : update
-    real f1, nominal, t1, f_start, f_end, s_peak, phase_end;
+    real f1, nominal, t1, f_start, f_end, s_peak, phase_end, fractional_error;
     bit  running, starting;
 
     #(update_delay_ps);
@@ -386,8 +433,21 @@ module doglock_model (
 
     // codes registered at this edge
     running = bias_en && dco_en;
-    f1 = running ? dco_hz(band, $countones(fine), half, prop) : 0.0;
+    if (!running)
+      f1 = 0.0;
+    else if (free_run)
+      f1 = nominal;
+    else
+      f1 = dco_hz(band, $countones(fine), half, prop);
     frequency_hz = f1;
+
+    // The DCO's stream advances at every edge, so that its draws do not depend on when
+    // ctrl starts the DCO.
+    if (!noiseless && dco_jitter_s > 0.0) begin
+      dco_noise_step(period_s, fractional_error);
+      if (running)
+        f1 += nominal * fractional_error;
+    end
     new_segment(edge_s, f1);
     deviation_s = edge_s - phase_at(edge_s) / nominal;
 

@@ -18,8 +18,9 @@ SOURCES = [ROOT / "model" / "doglock_model.sv", ROOT / "model" / "doglock_run.sv
 SCALARS = ["ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz", "dco_half_hz", "dco_prop_hz",
            "dco_settle_s", "div_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_sigma_s",
            "bbpd_window_s"]
-OPTIONAL = {"refbuf_sigma_s": 0.0}
+OPTIONAL = {"refbuf_sigma_s": 0.0, "dco_jitter_s": 0.0, "dco_flicker_hz": 0.0, "dco_push_hz_per_v": 0.0}
 NONZERO = ["ref_hz", "divide", "dco_fine_hz", "dco_fine_ref_hz"]   # divisors of the loop figures
+NONNEGATIVE = ["refbuf_sigma_s", "dco_jitter_s", "dco_flicker_hz"]
 
 # ctrl's reset values (register table of the ctrl note)
 ACQ_PROP_LSB = 4
@@ -95,6 +96,9 @@ def read_params(path):
     for name in NONZERO:
         if values[name] == 0:
             raise ParamsError(f"{path}:{lines[name]}: entry {name} is zero")
+    for name in NONNEGATIVE:
+        if values.get(name, 0.0) < 0:
+            raise ParamsError(f"{path}:{lines[name]}: entry {name} is negative")
     if len(bands) < 4 or 0 not in bands or 63 not in bands:
         raise ParamsError(f"{path}: needs at least 4 bands, band 0 and 63 among them")
     for name, default in OPTIONAL.items():
@@ -397,6 +401,8 @@ def figures(params_path, folder):
             log = logs[2 * k + wanted]
             if np.any(log["gear"][-SIGMA_WINDOW:] != wanted):
                 raise RuntimeError(f"run sigma_{gear}_{k} is not in its gear over the window")
+            if wanted and np.any(log["lock"][-SIGMA_WINDOW:] != 1):
+                raise RuntimeError(f"run sigma_{gear}_{k} loses lock in the window")
             sigma = rms_timing_error_s(log, params["bbpd_offset_s"], SIGMA_WINDOW)
 
             def loop(f, sigma=sigma):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.signal import welch
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import run  # noqa: E402
@@ -12,6 +13,7 @@ import run  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 RUNNER = Path(__file__).resolve().parent.parent / "model" / "run.py"
 TYPICAL = CASES / "model_params_typical.txt"
+NOISE = CASES / "model_params_noise.txt"
 
 
 def edited(tmp_path, old, new):
@@ -86,6 +88,31 @@ def test_other_zero_divisors_fail(tmp_path, old, new, number):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(run.ParamsError, match="cannot be read"):
         run.read_params(tmp_path / "absent.txt")
+
+
+def test_noise_entries_read():
+    params = run.read_params(NOISE)
+    assert (params["bbpd_sigma_s"], params["refbuf_sigma_s"]) == (0.7e-12, 0.3e-12)
+    assert (params["dco_jitter_s"], params["dco_flicker_hz"]) == (0.15e-12, 3e5)
+    assert params["dco_push_hz_per_v"] == 0.0
+
+
+def test_noise_entries_are_optional():
+    params = run.read_params(TYPICAL)
+    assert params["dco_jitter_s"] == params["dco_flicker_hz"] == params["dco_push_hz_per_v"] == 0.0
+
+
+@pytest.mark.parametrize("line", ["dco_jitter_s -0.15e-12", "dco_flicker_hz -3e5", "refbuf_sigma_s -1e-13"])
+def test_negative_noise_entry_fails(tmp_path, line):
+    name = line.split()[0]
+    with pytest.raises(run.ParamsError, match=rf"params.txt:\d+: entry {name} is negative"):
+        run.read_params(appended(tmp_path, line))
+
+
+@pytest.mark.parametrize("line", ["dco_jitter_s 0.15ps", "dco_flicker_hz 3e5 Hz", "dco_push_hz_per_v -"])
+def test_garbled_noise_entry_fails(tmp_path, line):
+    with pytest.raises(run.ParamsError, match="garbled"):
+        run.read_params(appended(tmp_path, line))
 
 
 # COMMAND LINE
@@ -328,3 +355,77 @@ def test_icarus_cold_start_realigns_and_locks(tmp_path):
     # 32 DCO cycles at band 36 or 37 with the fine code at 32 LSB differ from 8 ns by under 5 ps
     assert params["div_delay_s"] - 5e-12 < first < params["div_delay_s"] + 2 / 4.0e9 + 5e-12
     assert np.isnan(log["error_ps"][released - 1])
+
+
+# DCO NOISE IN ICARUS
+
+PERIOD = 8e-9
+
+
+def free_run(tmp_path, lines, cycles, seed=1, extra=()):
+    """Timing deviation (s) at every edge with the DCO running at 4.0 GHz and the codes ignored."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    params = tmp_path / "params.txt"
+    params.write_text(TYPICAL.read_text() + "\n".join(lines) + "\n")
+    binary = run.build(tmp_path)
+    log = run.run_case(binary, params, tmp_path, f"free_{seed}", ["+free_run", f"+seed={seed}", f"+cycles={cycles}"]
+                       + list(extra))
+    running = log["frequency_hz"] > 0
+    assert np.all(log["frequency_hz"][running] == 4.0e9)
+    # the first running edge still holds the start of the phase
+    return log["deviation_ps"][running][2:] * 1e-12
+
+
+def test_icarus_white_fm_walks_by_the_jitter_a_period(tmp_path):
+    jitter = 1e-12
+    deviation = free_run(tmp_path, [f"dco_jitter_s {jitter:g}"], 8192)
+    for periods in (1, 16):
+        walk = np.diff(deviation[::periods])
+        assert np.var(walk) / (periods * jitter ** 2) == pytest.approx(1.0, abs=0.2)
+
+
+@pytest.mark.parametrize("corner", [5e6, 10e6])
+def test_icarus_flicker_fm_follows_its_corner(tmp_path, corner):
+    # Fractional frequency density h0 (1 + corner / f), h0 = 2 jitter^2 / T, over 0.2 to 2 MHz,
+    # where the flicker part is 2.5 to 50 times the white one.
+    jitter = 1e-12
+    deviation = free_run(tmp_path, [f"dco_jitter_s {jitter:g}", f"dco_flicker_hz {corner:g}"], 16384)
+    frequency, density = welch(-np.diff(deviation) / PERIOD, fs=1 / PERIOD, nperseg=1024)
+    band = (frequency >= 0.2e6) & (frequency <= 2e6)
+    white = 2 * jitter ** 2 / PERIOD
+    level = np.mean(density[band] / (white * (1 + corner / frequency[band])))
+    assert level == pytest.approx(1.0, abs=0.3)
+
+
+def test_icarus_noiseless_dco_holds_its_phase(tmp_path):
+    deviation = free_run(tmp_path, ["dco_jitter_s 1e-12", "dco_flicker_hz 1e6"], 600, extra=["+noiseless"])
+    assert np.ptp(deviation) < 1e-16
+
+
+def test_icarus_dco_noise_repeats_with_its_seed(tmp_path):
+    lines = ["dco_jitter_s 1e-12", "dco_flicker_hz 1e6"]
+    first = free_run(tmp_path / "a", lines, 600, seed=5)
+    again = free_run(tmp_path / "b", lines, 600, seed=5)
+    other = free_run(tmp_path / "c", lines, 600, seed=6)
+    assert np.array_equal(first, again)
+    assert np.std(np.diff(first) - np.diff(other)) > 0.5e-12
+
+
+def test_icarus_dco_noise_leaves_the_detector_stream_alone(tmp_path):
+    binary = run.build(tmp_path)
+    noisy = tmp_path / "params.txt"
+    noisy.write_text(TYPICAL.read_text() + "dco_jitter_s 0.15e-12\n")
+    case = ["+seed=3", "+ref_phase=0.3", "+cycles=400"]
+    quiet = run.run_case(binary, TYPICAL, tmp_path, "quiet", case)
+    loud = run.run_case(binary, noisy, tmp_path, "loud", case)
+    valid = np.isfinite(quiet["noise_ps"])
+    assert np.count_nonzero(valid) > 100
+    assert np.array_equal(quiet["noise_ps"][valid], loud["noise_ps"][valid])
+    assert not np.array_equal(quiet["deviation_ps"], loud["deviation_ps"])
+
+
+@pytest.mark.parametrize("line, reason", [("dco_jitter_s 0.15ps", "garbled"), ("dco_flicker_hz -3e5", "negative")])
+def test_icarus_model_refuses_a_bad_noise_entry(tmp_path, line, reason):
+    with pytest.raises(RuntimeError, match="failed"):
+        run.step_response(appended(tmp_path, line), tmp_path, 37, 51, 100e-12, 10)
+    assert reason in (tmp_path / "step" / "console.txt").read_text()

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -63,6 +65,24 @@ def test_params_incomplete_refused(tmp_path, change):
             values[name] = value
     with pytest.raises(model.ModelBenchError):
         model.write_params(tmp_path / "params.txt", values)
+
+
+def test_params_optional_entries_written(tmp_path):
+    path = tmp_path / "params.txt"
+    values = parameters()
+    values.update(bbpd_sigma_s=0.7e-12, refbuf_sigma_s=0.3e-12, dco_jitter_s=0.15e-12, dco_flicker_hz=3e5,
+                  dco_push_hz_per_v=-2.47e8)
+    model.write_params(path, values)
+    read = model_run.read_params(path)
+    for name in model.OPTIONAL + ["bbpd_sigma_s"]:
+        assert read[name] == pytest.approx(values[name], rel=1e-7)
+
+
+def test_params_optional_entries_left_out(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_params(path, parameters())
+    text = path.read_text()
+    assert not any(name in text for name in model.OPTIONAL)
 
 
 @pytest.mark.parametrize("case", ["model_bench_params_garbled.txt", "model_bench_params_missing.txt",
@@ -282,3 +302,117 @@ def test_settling_drift_bounded_by_window():
     result = model.settling(rising, switch, before, after, time[-1])
     assert result["tau"] <= time[-1] - switch
     assert result["equivalent"] < 30e-12
+
+
+# NOISE BUDGET
+
+def found(**change):
+    params = {"bbpd_sigma_s": 0.7e-12, "refbuf_sigma_s": 0.3e-12, "dco_jitter_s": 0.15e-12, "dco_flicker_hz": 3e5}
+    params.update(change)
+    return {"params": params, "figures": {"budget.dco_rms_ps": 0.4}}
+
+
+def test_budget_missing_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "budget", None)
+    with pytest.raises(model.ModelBenchError, match="noise budget cannot be imported"):
+        model.noise_budget()
+
+
+def test_bench_without_the_budget_stops_at_once(tmp_path):
+    # The budget is hidden even once it is built. The corner's variables are removed, so that a
+    # bench that did not stop at the import still runs no deck.
+    script = ("import runpy, sys; sys.modules['budget'] = None; sys.argv = ['bench/model.py']; "
+              "runpy.run_path('bench/model.py', run_name='__main__')")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("model: the noise budget cannot be imported")
+
+
+def test_budget_noise_taken():
+    entries = model.noise_params(found())
+    assert entries["dco_jitter_s"] == 0.15e-12
+    assert entries["bbpd_sigma_s"] == 0.7e-12
+
+
+@pytest.mark.parametrize("change", [{"dco_jitter_s": None}, {"bbpd_sigma_s": math.nan}, {"refbuf_sigma_s": -1e-13},
+                                    {"dco_flicker_hz": "3e5"}])
+def test_budget_bad_noise_fails(change):
+    result = found(**change)
+    for name, value in change.items():
+        if value is None:
+            del result["params"][name]
+    with pytest.raises(model.ModelBenchError, match="noise budget gave"):
+        model.noise_params(result)
+
+
+@pytest.mark.parametrize("result", [{"params": found()["params"]}, {"figures": {}}, None])
+def test_budget_result_without_its_parts_fails(result):
+    with pytest.raises(model.ModelBenchError):
+        model.noise_params(result)
+
+
+def test_figures_printed_without_the_prefix(capsys):
+    model.print_figures({"model.rj_rms_ps": 1.23456789, "budget.dco_jitter_fs": 150.0, "model.dj_positions": 24,
+                         "model.rj_label": "estimate"})
+    assert capsys.readouterr().out.splitlines() == ["rj_rms_ps = 1.23457", "budget_dco_jitter_fs = 150",
+                                                    "dj_positions = 24", "model rj_label: estimate"]
+
+
+@pytest.mark.parametrize("value", [None, [1.2], {"ps": 1.2}])
+def test_figure_that_is_no_number_nor_label_fails(value):
+    with pytest.raises(model.ModelBenchError, match="neither a number nor a label"):
+        model.print_figures({"model.rj_rms_ps": value})
+
+
+# SUPPLY PUSHING
+
+def test_split_core_steps_the_dco_and_bias_alone():
+    lines = model.split_core()
+    owners = {}
+    owner = None
+    for line in lines:
+        words = line.split("$")[0].split()
+        if words[0] != "+":
+            owner = words[0]
+        owners.setdefault(owner, []).extend(words)
+    assert "vddosc" in owners["xbias"] and "vddosc" in owners["xdco"]
+    assert "vdd" not in owners["xbias"] + owners["xdco"]
+    for name in ("xrefbuf", "xbbpd", "xdiv2", "xc2c_q", "xc2c_i", "xtspc16", "xobuf"):
+        assert "vdd" in owners[name] and "vddosc" not in owners[name]
+    assert not any("vss" in words for words in owners.values())
+    assert "ctp tp 0 6f" in " ".join(lines)
+
+
+def test_split_core_without_the_stepped_instance_fails():
+    with pytest.raises(model.ModelBenchError, match="xsupply"):
+        model.split_core(("xdco", "xsupply"))
+
+
+def push_wave(before, after, low, high, step=6e-9, stop=14.5e-9):
+    """A tank that moves from before to after over 0.5 ns from step, and the supply with it."""
+    def ramp(t, start, end):
+        return start + (end - start) * np.clip((t - step) / 0.5e-9, 0, 1)
+    time, signal = tank(lambda t: ramp(t, before, after), stop + 0.1e-9)
+    return {"time": time, "v(tp)": signal / 2, "v(tn)": -signal / 2, "v(vddosc)": ramp(time, low, high)}
+
+
+@pytest.mark.parametrize("before, after", [(4.0100e9, 3.9805e9), (3.9805e9, 4.0100e9)])
+def test_pushing_of_a_known_step(before, after):
+    result = model.pushing(push_wave(before, after, 1.137, 1.256), 6e-9, 14.5e-9)
+    assert result["dco_push_hz_per_v"] == pytest.approx((after - before) / 0.119, rel=0.01)
+    assert result["before"] == pytest.approx(before, rel=1e-6)
+    assert result["after"] == pytest.approx(after, rel=1e-6)
+    assert abs(result["drift"]) < 20e3
+
+
+def test_pushing_without_a_supply_step_fails():
+    with pytest.raises(measure.MeasureError, match="supply moved"):
+        model.pushing(push_wave(4.01e9, 3.98e9, 1.14, 1.16), 6e-9, 14.5e-9)
+
+
+def test_pushing_of_a_short_run_fails():
+    with pytest.raises(measure.MeasureError):
+        model.pushing(push_wave(4.01e9, 3.98e9, 1.14, 1.26, stop=7e-9), 6e-9, 14.5e-9)

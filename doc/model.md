@@ -29,6 +29,22 @@ so the phase phi (DCO cycles) is exact between code changes. The DCO runs while 
 are both high and starts at once at its frequency. Its analog start-up is not modelled, because
 ctrl's own waits (64 cycles to dco_en, 128 to div_en) cover it.
 
+**DCO noise.** Each reference period the DCO runs at a fractional frequency error y, held for the
+period and added to the target frequency of the codes (f1 + 4.0 GHz y), so it settles in with the
+codes. y has two parts:
+
+- White FM, drawn afresh each period with rms dco_jitter_s / T (T = 1/ref_hz). The free-running
+  DCO's timing then walks by dco_jitter_s rms a period, and its fractional frequency density is
+  h0 = 2 dco_jitter_s^2 / T. From the phase noise L(df) of the 1/f^2 region,
+  dco_jitter_s^2 = L(df) df^2 T / f0^2.
+- Flicker FM, the sum of four first-order processes with corners at 10 kHz, 100 kHz, 1 MHz and
+  10 MHz. Each has a variance of ln(10) h0 dco_flicker_hz, which gives a density within 0.6 dB of
+  h0 dco_flicker_hz / f from 10 kHz to 5 MHz. The 1/f^3 part of L(df) therefore meets the 1/f^2
+  part at dco_flicker_hz.
+
+The DCO draws from a stream of its own, seeded from +seed, so the detector's draws are the same
+with or without it. The DCO's stream advances at every clk_ref edge, whether the DCO runs or not.
+
 **Dividers.** The divider is a delay. Its own phase is chi = phi - origin, and fdiv at the
 detector rises div_delay_s after chi passes a multiple of 32 (divide) and falls at the odd
 multiples of 16. The same fdiv feeds ctrl's counter. While div_rstn is low the TSPC stages hold
@@ -60,6 +76,11 @@ unknown, repeated or garbled entry stops both the model and model/run.py.
 | div_delay_s, ref_delay_s | DCO phase to fdiv at the detector, ref_in to clk_ref |
 | bbpd_offset_s, bbpd_sigma_s, bbpd_window_s | detector switching point, rms timing noise, resolving window |
 | refbuf_sigma_s | reference buffer rms timing noise at the detector, optional (0) |
+| dco_jitter_s | DCO timing jitter accumulated over one reference period from white FM, optional (0) |
+| dco_flicker_hz | offset at which the DCO's 1/f^3 phase noise meets its 1/f^2 part, optional (0 for none) |
+| dco_push_hz_per_v | DCO frequency against its own and the bias's supply, optional (0), read but not used |
+
+refbuf_sigma_s, dco_jitter_s and dco_flicker_hz must not be negative.
 
 ## Interface
 
@@ -83,8 +104,9 @@ hierarchy. A write takes effect at the next clk_ref edge.
 | Plusarg or variable | Default | Meaning |
 |---|---|---|
 | +params=PATH | params.txt | parameter file |
-| +seed=N (noise_seed) | 1 | seed of the detector noise and of the window's coin |
-| +noiseless (noiseless) | off | no detector noise and no random decisions |
+| +seed=N (noise_seed) | 1 | seed of the detector noise, of the window's coin and of the DCO noise |
+| +noiseless (noiseless) | off | no noise from any source and no random decisions |
+| +free_run (free_run) | off | the DCO runs at 4.0 GHz whenever it is enabled and ignores the codes, so the loop is open |
 | +early_delay_s=S (early_delay_s) | 0.3 ns | early after the clk_ref edge |
 | +ref_phase=X | 0 | reference phase, in periods, against the divider when it starts |
 | +start_error_s=S (start_error_s) | from ref_phase | error at the first decision after a divider start; overrides ref_phase |
@@ -158,8 +180,11 @@ processes at a time, each in its own folder under DIR.
   with T = 1/ref_hz and f0 = 4.0 GHz. From ctrl's reset values, the acquisition gear has
   Kp = 4 fine LSB through the thermometer and Ki = 1/4 LSB a cycle, and the tracking gear has
   Kp = half the prop unit (it is on for early and off for late) and Ki = 1/64 LSB a cycle, each
-  unit scaled to 4.0 GHz. The figure is the unity-gain frequency of L. The -3 dB frequency and
-  the peaking of L / (1 + L) are printed beside it and gate nothing.
+  unit scaled to 4.0 GHz. The figure is the unity-gain frequency of L.
+- **bw_acq_3db_mhz, bw_acq_peaking_db, bw_trk_3db_mhz, bw_trk_peaking_db.** The margins of the
+  same linearised loop: the -3 dB frequency and the peaking of L / (1 + L) up to half the
+  reference, with sigma from the noisy run of that gear with every noise source of the parameter
+  file. They gate nothing. A tracking run that drops lock in its window stops the script.
 - **step_response(params, folder, band, halves, start_error_s, cycles, writes).** A noiseless preset start
   with the loop bench's registers (lock window 32, threshold 4, tracking threshold 1, a 32-cycle
   check window) returns the detector error of each cycle from the first decision on, for the
@@ -192,6 +217,22 @@ The limit cycle is settled well inside the measured window. In every position th
 of the last 384 cycles is within 0.05 ps of the 384 before, apart from two positions whose
 quasi-periodic cycles gave 1.22 against 1.62 ps and 1.57 against 1.73 ps. The first 256 cycles
 after lock, which the window leaves out, reach at most 2.1 ps.
+
+With every noise source in, from tests/cases/model_params_noise.txt (the same table with
+bbpd_sigma_s 0.7 ps, refbuf_sigma_s 0.3 ps, dco_jitter_s 0.15 ps and dco_flicker_hz 300 kHz, all
+estimates), the run `build/venv/bin/python model/run.py tests/cases/model_params_noise.txt --out DIR`
+gave the figures below in 0.55 CPU minutes of vvp. Every noisy run held its gear, and every
+tracking run held lock, with lol never asserted.
+
+| Figure | Value |
+|---|---|
+| dj_pp_ps | 1.89 ps (noiseless, as above) |
+| lock_time_us | 37.05 µs, none unlocked |
+| bw_acq_mhz | 9.23 MHz (sigma 3.87 ps), -3 dB at 18.2 MHz with 13.9 dB of peaking |
+| bw_trk_mhz | 2.60 MHz (sigma 0.99 ps), -3 dB at 4.87 MHz with 3.0 dB of peaking |
+
+The tracking gear's bandwidth falls to less than half, because sigma grows from 0.42 to 0.99 ps
+with the larger detector noise and the DCO's own.
 
 ## Cold start
 

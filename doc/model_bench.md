@@ -5,12 +5,13 @@ model's parameters from them and runs the model on those parameters. It is a com
 signoff/doglock.toml with every block in its cell list, so its decks take the corner's models from
 $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST, in a run folder of their own. Nothing is
 shared between corners or benches, and nothing is cached. The parameters go into `params.txt` in
-the run folder, in the form of the model parameter file, and model/run.py reads that file and
-returns the figures that the rows dj_limit_cycle, lock_time, bw_acquisition and bw_tracking judge.
+the run folder, in the form of the model parameter file, with the noise entries from the noise
+budget. model/run.py reads that file and returns the figures that the rows dj_limit_cycle,
+lock_time, bw_acquisition and bw_tracking judge, and the budget combines them into rj_rms_ps.
 
-Every deck runs with the loop's numerics: 5 ps maximum step, trtol 3, one thread, and only the
-signals that the script reads are saved. The transistor decks of one corner cost 3.6 to 4.0 CPU
-minutes with every core busy.
+Every deck of bench/model.py runs with the loop's numerics: 5 ps maximum step, trtol 3, one thread,
+and only the signals that the script reads are saved. The transistor decks of one corner, the `push`
+deck and the budget's among them, cost 5.5 to 6.2 CPU minutes with most cores busy (Results).
 
 ## Oscillator
 
@@ -76,6 +77,27 @@ div2's q pair to the tank's last zero crossing. Each stage's edge is taken as th
 input before it, and the bench fails if a stage's delay exceeds its input's period, where that
 choice would no longer be the cause.
 
+## Supply pushing
+
+The `push` deck holds the instances and wire estimates of analog/core.sp at the top level, so the
+DCO is loaded by the same div2, converters, tspc16 and output buffer as in the `dco` deck, with the
+reference held still and the codes fixed at band 36, fine 24. The bias and the DCO run from a
+supply net of their own (vddosc), fed through 1 Ω from a source that holds 1.14 V for 6 ns and then
+rises to 1.26 V over 0.5 ns. Every other block stays on the corner's supply. The run ends 8 ns after
+the edge, 14.5 ns in all.
+
+The frequency is read as in the `dco` deck, over the last 1.5 ns before the edge and the last 1.5 ns
+of the run. The supply is the mean of vddosc over the same windows, which takes out the drop across
+the 1 Ω. dco_push_hz_per_v is the change in frequency over the change in supply. The bench prints it
+as dco_push_mhz_per_v, with both frequencies, both supply levels and the change between the last
+two windows (dco_push_drift_khz).
+
+The frequency follows the supply within about 2 ns of the edge. The tail mirror's gate sits behind
+its 1.1 µs filter and does not follow within the run, so the figure is the pushing that supply noise
+above the filter's corner sees. The slow part, as the tail current drifts behind the filter, is not
+included. In a trial at typical that ran 23.5 ns past the edge, the frequency fell by a further
+0.22 MHz between the end of the present window and the end of that run, under 1% of the step.
+
 ## Detector
 
 The detector is measured between its own drivers with the deck of bench/bbpd_offset.py (make
@@ -107,7 +129,7 @@ most 0.002 ps, bw_acq_mhz by 0.04 MHz, bw_trk_mhz by 0.02 MHz, and lock_time_us 
 | ref_delay_s | from the falling crossing of ref_in at vdd/2 to the rising clk_ref. The reference buffer inverts, so the falling ref_in edge times clk_ref |
 | bbpd_offset_s | midpoint between the highest error decided early and the lowest decided late |
 | bbpd_window_s | the StrongARM's decision time fitted as a - τ ln\|error - offset\| over the errors within 3 ps of the offset; the window is the distance from the offset inside which the decision would come later than the falling clk_ref edge, 4 ns on, where ctrl takes it |
-| bbpd_sigma_s | 0, see below |
+| bbpd_sigma_s | from the noise budget, below |
 
 The decision time is read where the two latch outputs part by half the supply, and early is read
 1.5 ns after the clk_ref edge.
@@ -117,17 +139,30 @@ and its input on en, so en floats. At the fast corner the operating point then f
 shunt to ground finds the bias off and fdiv running at 4.25 ns. Until that deck is mended, the
 model bench adds a second sg13g2_buf_1 that drives en from the same source.
 
-The detector's noise is not measured here. bbpd_sigma_s is written as 0, and the bench says so in
-its output and in params.txt. The detector's noise waits for the noise budget.
+## Noise
+
+The noise entries bbpd_sigma_s, refbuf_sigma_s, dco_jitter_s and dco_flicker_hz come from the noise
+budget (budget/). After the block decks the bench calls `budget.sources.measure(run, cpu)`, which
+runs its own decks at the corner and returns the entries and figures of its own. The entries go
+into params.txt, and the bench prints each of them and every figure of the budget. After the model
+has run, `budget.combine.jitter(found, params, figures, folder)` combines the sources with the
+model's figures, and the bench prints what it returns. Numbers are printed as figures, with a
+budget prefix joined by an underscore (budget_dco_jitter_fs), and labels as note lines.
+
+The budget is imported as the bench starts. If it cannot be imported, or an entry is missing, not
+a number or negative, the bench stops with the reason and prints no noise figure. bench/loop.py
+writes its own params.txt through measure_blocks, without the `push` deck or the budget, and runs
+the model noiseless.
 
 ## Results
 
-These are schematic figures from the model bench, one run of `signoff sim signoff/doglock.toml
-model --corner CORNER` at each corner, made while the other benches kept every core busy. The
-model's figures come from model/run.py on that corner's own parameters. The typical and fast columns
-come from the bench as it stands. The slow column comes from a run made before the second fine 24
-point was added, with a DCO deck of 39 ns, and its half and prop carry the bias described under
-Oscillator.
+These are schematic figures from the model bench, one run of `signoff sim signoff/doglock.toml model
+--corner CORNER` at each corner, made while the other benches kept every core busy. The model's
+figures come from model/run.py on that corner's own parameters. The runs were made before the `push`
+deck and the noise budget were added, so the detector noise was 0 and the DCO noiseless. The typical
+and fast columns come from the schedule of the `dco` deck described above. The slow column comes
+from a run made before the second fine 24 point was added, with a DCO deck of 39 ns, and its half
+and prop carry the bias described under Oscillator.
 
 | Parameter | typical | slow | fast |
 |---|---|---|---|
@@ -185,3 +220,41 @@ gave 37.8 µs there.
 | model runs | | 1.40 | 1.40 | 1.22 |
 
 Under the same load the earlier bench's transistor decks took 6.21, 5.21 and 6.30 CPU minutes.
+
+### Pushing and noise
+
+These runs hold the `push` deck and the noise budget, one run of `signoff sim signoff/doglock.toml
+model --corner CORNER` at each corner while other runs kept about six of the eight cores busy. Each
+run's cells.spice holds div2 as extracted by Magic and every other block as schematic. The noise
+entries are the budget's estimates.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| dco_push_mhz_per_v | -245.6 | -308.1 | -205.2 |
+| frequency at the low supply (GHz) | 4.00995 | 3.98047 | 4.02601 |
+| frequency at the high supply (GHz) | 3.98060 | 3.94370 | 4.00147 |
+| vddosc, low and high (V) | 1.1367, 1.2562 | 1.1367, 1.2561 | 1.1367, 1.2563 |
+| dco_push_drift_khz | -66.9 | -76.9 | -40.3 |
+| bbpd_sigma_s (fs) | 7.1 | 14.9 | 3.6 |
+| refbuf_sigma_s (fs) | 16.6 | 22.0 | 13.5 |
+| dco_jitter_s (fs) | 26.6 | 35.0 | 22.7 |
+| dco_flicker_hz (MHz) | 11.44 | 5.32 | 19.39 |
+| dj_pp_ps | 1.89 | 1.81 | 2.02 |
+| lock_time_us | 36.6 | 38.0 | 34.6 |
+| bw_acq_mhz (sigma_acq_ps) | 10.40 (3.40) | 10.18 (3.46) | 10.21 (3.65) |
+| bw_acq_3db_mhz, bw_acq_peaking_db | 19.18, 20.2 | 19.01, 18.7 | 19.04, 18.9 |
+| bw_trk_mhz (sigma_trk_ps) | 6.20 (0.378) | 5.99 (0.364) | 4.70 (0.438) |
+| bw_trk_3db_mhz, bw_trk_peaking_db | 14.48, 5.0 | 14.07, 4.7 | 11.05, 3.4 |
+| rj_rms_ps (estimate) | 0.115 | 0.112 | 0.145 |
+| CPU minutes, `push` deck | 0.48 | 0.52 | 0.47 |
+| CPU minutes, the budget's decks | 2.80 | 3.25 | 3.07 |
+| CPU minutes, all transistor decks | 5.48 | 6.16 | 5.47 |
+| CPU minutes, model runs | 0.67 | 0.79 | 0.58 |
+
+A higher supply lowers the frequency at every corner, by four to six times the 50 MHz/V that the
+DCO's operating point is to reach. Every noisy run held its gear over its window, and every
+tracking run held lock. With the four noise entries set to 0 in the typical run's params.txt,
+model/run.py gave bw_acq_mhz 10.74 and bw_trk_mhz 9.08 (sigma 3.30 and 0.257 ps), so the budget's
+noise lowers the tracking bandwidth by a third. With a stand-in detector noise of 0.7 ps (and
+refbuf_sigma_s 0.3 ps, dco_jitter_s 0.15 ps, dco_flicker_hz 300 kHz), the same bench gave a tracking
+bandwidth of 2.15 to 2.46 MHz with sigma_trk_ps near 1.05, and the same pushing figures.
