@@ -291,3 +291,20 @@ Each failure met while building doglock, with its cause and the fix that was kep
   edge, lasted 380 ps against 500 ps (read from the tank, ck and fdiv crossings of a rerun of the
   deck). The check now leaves out the first period, and every later period must still be within
   1%.
+
+- **Charge kicks at a fixed spacing left part of the cycle unsampled.** The budget's ISF deck first
+  kicked the tank every 2 ns with offsets of 250 ps/24, and at typical the kicks covered only 2.1
+  to 5.6 rad, because the offsets and the drift against the real 250.5 ps period cancelled. A
+  spacing of 1 ns plus a golden fraction of a nominal 250 ps left a 1.11 rad gap at slow, where
+  the spread check stopped the bench. The spacing is now 4.618 periods measured in the tail run,
+  so each kick lands a golden fraction of a cycle after the last.
+- **Flicker averaged as a mean of squares overstated the core's flicker corner.** Squaring each
+  bias point's ISF-weighted flicker injection before averaging gave the pairs a 1/f coefficient
+  22 times too large (flicker corner near 21 MHz). A flicker current is quasi-static over a cycle,
+  so the budget averages the weighted injection over the cycle first and squares the mean.
+- **Static .noise cannot give the dividers' jitter.** .noise of div2, c2c and obuf at their
+  balanced switching points, referred by each stage's output slope, gave 0.12 to 0.78 ps an edge,
+  and referred to the input through the static gain from the tank gave 0.0002 to 7.5 ps. At the
+  balanced point a latch's clock-to-output gain vanishes by symmetry, and static gains are not
+  those of a switching edge, so neither figure means anything. The dividers' and c2c's source of
+  the plan's budget is not built (signoff/pending, budget_dividers).
