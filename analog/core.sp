@@ -24,6 +24,15 @@ xtspc16 ck16 div_rstn fdiv fdivb vdd vss tspc16
 xc2c_i ip in ck_out vbn vdd vss c2c
 xobuf ck_out clk_out vdd vss obuf
 
+* DECOUPLING
+* 448 pF of thin-oxide MOS capacitance (12.7 fF/um2 at 1.2 V, 35,200 um2 of gate). The bulk
+* 407 pF sits behind 1.6 ohm of rsil, which damps its resonance with a 1 nH supply lead, so the
+* pin's impedance peaks near 2 ohm between 250 and 600 MHz, well above 125 MHz. The 41 pF
+* without a resistor holds the supply at the dividers' rates. The gates leak about 15 uA in all.
+xrdec vdd decap vss rsil w=50u l=10u b=0
+xcdec vss decap vss vss sg13_lv_nmos w=10u l=4u m=800
+xcdechf vss vdd vss vss sg13_lv_nmos w=10u l=4u m=80
+
 * WIRE ESTIMATES
 ctp tp vss 6f        $ wire estimate: tank to div2 clock pair, 60 um of M5
 ctn tn vss 6f        $ wire estimate: tank to div2 clock pair, 60 um of M5
