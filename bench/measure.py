@@ -37,6 +37,8 @@ def read_raw(path):
                 end = data.find(b"\n", offset)
                 fields = data[offset:end].decode("latin-1").split()
                 offset = end + 1
+                if end < 0 or len(fields) < 3:
+                    raise MeasureError(f"{path}: the variable list is cut short")
                 names.append(fields[1].lower())
         elif line.lower() in ("binary:", "values:"):
             header_end, binary = offset, line.lower() == "binary:"

@@ -416,3 +416,11 @@ def test_printed_values_of_a_logged_hold_point():
 def test_printed_values_missing_repeated_or_garbled_fail(text, says):
     with pytest.raises(measure.MeasureError, match=says):
         measure.printed(text, ["i_balanced", "i_iss"] if says == "not printed" else ["i_balanced"])
+
+
+def test_read_raw_fails_on_a_cut_variable_list(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_text("Title: cut\nPlotname: Transient Analysis\nNo. Variables: 3\nNo. Points: 2\n"
+                    "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)

@@ -308,3 +308,12 @@ Each failure met while building doglock, with its cause and the fix that was kep
   balanced point a latch's clock-to-output gain vanishes by symmetry, and static gains are not
   those of a switching edge, so neither figure means anything. The dividers' and c2c's source of
   the plan's budget is not built (signoff/pending, budget_dividers).
+- **Without decoupling the IP's supply pin rang at the tank's frequency.** With only the bench's
+  1 nH and 0.5 Ω lead, an AC analysis of the whole IP put the pin's impedance peak at 25.7 Ω at
+  5.0 GHz (24.5 Ω at 4 GHz), the spur bench's probe read the DCO 5.4 MHz (20 LSB) fast at the
+  lock code, and the pin rippled 126.6 mV peak to peak (scratch tree at typical). analog/core.sp
+  now carries 448 pF of MOS capacitance, most of it behind 1.6 Ω of rsil, and the ripple is 4.2 mV.
+- **The spur bench's lock-point sweep of one band missed at slow_cold and fast_wcs.** Sweeping the
+  guessed band alone raised "outside the fine range"; the bench now repeats the sweep with the
+  neighbouring bands. Its retrim on the supply lead was first bounded at 8 LSB, which slow_cold
+  exceeded (9.7 LSB, where the band's LSB reads 0.169 MHz), and the bound is now 16 LSB.
