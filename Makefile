@@ -12,7 +12,7 @@ BLOCKS := bbpd refbuf bias
 # The benches that signoff starts call python3, so the project's environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth test layout layout-png loop model standin offset bench blocks check clean sweep-long budget
+.PHONY: all venv rtl synth test layout layout-png loop model standin offset bench blocks check clean sweep-long budget spur
 
 all: rtl synth layout test
 
@@ -81,6 +81,9 @@ loop: venv
 
 model: venv
 	$(call sim,signoff/doglock.toml,model,command.log)
+
+spur: venv
+	$(call sim,signoff/doglock.toml,spur,command.log)
 
 standin: venv
 	$(call sim,bench/outside.toml,standin,command.log)

@@ -61,7 +61,9 @@ build/signoff/doglock/spec/table.md after a run.
 | Command | What it does |
 |---|---|
 | `make loop` | the whole closed loop on transistors at the typical corner through `signoff sim` (`CORNER=slow` or `fast` for the others), printing its figures |
-| `make model` | the block measurements and the loop model at one corner (bench model); its rj row stays unmeasured until the noise budget is built, and the target prints that row's pending reason |
+| `make model` | the block measurements, the noise budget's decks and the loop model at one corner (bench model) |
+| `make budget` | the model bench at typical, slow and fast, and doc/budget_phase_noise.png (phase noise by source) drawn from its runs |
+| `make spur` | the reference spur at one corner: the whole IP on a 1 nH, 0.5 Ω supply lead with the fine code switching at every reference edge (bench spur) |
 | `make standin` | the same loop with behavioural stand-ins for the DCO and the dividers |
 | `make offset` | the detector's switching point between the reference buffer and tspc16 at one corner |
 | `make bench` | the dco, div2 and duty benches at one corner |
@@ -92,6 +94,7 @@ signoff/pending with its reason, and `make check` prints that list.
 | analog/ | one subcircuit a block, the coil's pi model and the core netlist above the blocks |
 | rtl/ | ctrl, the logic |
 | model/ | the loop model in SystemVerilog around ctrl, and its runner |
+| budget/ | the noise budget: its decks, the combination through the loop and the plot by source |
 | bench/ | the sign-off benches, the loop bench script, the stand-ins, the cosimulation wrapper, the detector's offset bench and the configuration of the runs kept outside sign-off (outside.toml) |
 | tb/ | the logic's Icarus benches and the small blocks' verification decks |
 | tests/ | tests of the measurement scripts, with their cases |
