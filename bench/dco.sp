@@ -10,14 +10,16 @@ DCO bench: all 64 coarse bands at both fine-code ends in one transient, fed by t
 .csparam vddc={vdd}
 
 * SUPPLIES
-vdco vdd_dco 0 {vdd}                               $ the DCO alone, for its current
-vsup vdd 0 {vdd}                                   $ bias, dividers and code drivers
+* Piecewise-linear so that the pushing runs can step them, flat at the corner's vdd otherwise.
+vdco vdd_dco 0 pwl(0 {vdd} 1 {vdd})                $ the DCO alone, for its current
+vsup vdd 0 pwl(0 {vdd} 1 {vdd})                    $ bias, dividers and code drivers
 
 * BIAS
 ven den 0 {vdd}
 xbiasen bias_en den vdd 0 sg13g2_buf_1
 xdcoen dco_en den vdd 0 sg13g2_buf_1
-xbias vbn idco bias_en vdd 0 bias
+xbias vbn idcob bias_en vdd 0 bias
+vidco idcob idco 0                                 $ reads idco for the mirror's design current
 cwvbn vbn 0 10f                                    $ wire estimate: bias line to three tails, 100 um
 cwidco idco 0 5f                                   $ wire estimate: bias to dco tail mirror, 50 um
 * Both c2c cells load vbn through their tail devices alone, drains at vdd. The whole cells cost a
@@ -27,8 +29,8 @@ xc2citail vdd vbn 0 0 sg13_lv_nmos w=7.5u l=0.5u
 
 * TAIL STEP
 * vstep sits near the idco voltage, so the 1 Mohm draws under 0.1 uA in the main run. The two
-* sensitivity runs put it at 0.5 V and at vdd, a step of about 0.7% of idco.
-vstep step 0 0.5
+* sensitivity runs put it at 0.4 V and at vdd, a step of about 0.8% of idco.
+vstep step 0 0.4
 xrstep step idco 0 rhigh w=0.5u l=340u b=0
 
 * OSCILLATOR AND ITS LOADS
@@ -50,6 +52,8 @@ cqn qn 0 5f                                        $ c2c input gate (3 fF) and 2
 * NOISE HOLDS
 * Open in the transients. The noise run closes them, holding the tank nodes and the tail at the
 * tail's mean voltage, so the pairs carry no current and vtailhold takes the mirror's output.
+* The mirror's output curve is then swept with the tank nodes at 0 V, where both NMOS of the pair
+* stay off whatever the tail voltage.
 * ngspice's noise analysis needs an input source with an AC value, hence vnoisein.
 rholdp tp pairhold 1e12
 rholdn tn pairhold 1e12
@@ -164,16 +168,16 @@ define gray(x, k) bitof(x, k) + bitof(x, k+1) - 2*bitof(x, k)*bitof(x, k+1)
 * holds both fine-code ends, and the fine code toggles once a band. The post script measures
 * the last 0.6 ns before every code change. A band bit that turns off waits longer than one
 * that turns on, because its switch node must first charge to vdd through the pull-up. Each
-* wait is the longest settling (to within one fine LSB) that a first run measured at typical and
-* slow, plus 0.3 ns, and never under 1.1 ns. The post script prints the least margin left.
+* wait is the longest settling (to within one fine LSB) that a first run measured at typical, slow
+* and fast, plus 0.3 ns. The post script prints the least margin left.
 let window = 0.6n
 let edge = 40p
 let tstart = 6n                                    $ start-up of the first band
-let ktband = 36                                    $ code of the sensitivity runs
+let ktband = 26                                    $ code of the sensitivity and pushing runs
 let ktstop = 8n
-let fsettle = 1.1n                                 $ after a fine-code toggle
-compose onsettle values 1.1n 1.2n 1.4n 1.7n 2.1n 3.4n    $ after a band bit turns on
-compose offsettle values 1.3n 1.4n 2.1n 4.2n 5.1n 5.1n   $ after a band bit turns off
+let fsettle = 1.65n                                $ after a fine-code toggle
+compose onsettle values 1.4n 1.5n 2.1n 2.4n 2.8n 3.7n    $ after a band bit turns on
+compose offsettle values 1.6n 1.7n 2.8n 4.4n 5.3n 5.3n   $ after a band bit turns off
 let tband = vector(64)
 let tfine = vector(64)
 let t = tstart - window
@@ -273,7 +277,7 @@ alter @vprop[pwl] = wave
 * The run pauses every 20 ns for a progress line. ngspice reports the first pause as "Too many
 * iterations without convergence", and the run goes on unchanged. It expands $ and rewrites = in
 * a shell line, so the CPU time is read from /proc by a one-line Python script.
-save v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
+save v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
 let tnext = 20n
 stop when time > $&tnext
 tran 2.5p $&tstop
@@ -289,16 +293,16 @@ while tnext < tstop
 end
 echo "progress: range run done"
 shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
-wrdata dco_wave.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
+wrdata dco_wave.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
 
 * The first band again at half the step: its difference is the integration error.
 tran 1.25p $&tstart
 echo "progress: half-step run done"
 shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
-wrdata dco_half.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
+wrdata dco_half.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
 
 * TAIL SENSITIVITY
-* Band 36 with the fine code low, near the lock point at every corner, from the operating point
+* Band 26 with the fine code low, near the lock point at every corner, from the operating point
 * twice: once as in the range run and once with the tail step.
 let pts[0] = 0
 let pts[2] = ktstop + 1n
@@ -324,7 +328,28 @@ tran 2.5p $&ktstop
 wrdata dco_kt_step.txt v(tp) v(tn) i(vdco) v(xdco.tail)
 echo "progress: sensitivity runs done"
 shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
-alter vstep dc = 0.5
+alter vstep dc = 0.4
+
+* SUPPLY PUSHING
+* At the same code both supplies step from 1.14 V to 1.26 V in 1 ns at 8 ns, and the run goes on
+* for 5 ns. The bias path behind the tail filter takes tens of microseconds to follow, so the
+* settled frequency at 1.26 V comes from a second run started from its own operating point.
+compose pushlow values 0 1.14 8n 1.14 9n 1.26 20n 1.26
+alter @vdco[pwl] = pushlow
+alter @vsup[pwl] = pushlow
+save v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)
+tran 2.5p 14n
+wrdata dco_push_step.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)
+compose pushhigh values 0 1.26 20n 1.26
+alter @vdco[pwl] = pushhigh
+alter @vsup[pwl] = pushhigh
+tran 2.5p $&ktstop
+wrdata dco_push_high.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)
+compose flat values 0 $&vddc 1 $&vddc
+alter @vdco[pwl] = flat
+alter @vsup[pwl] = flat
+echo "progress: pushing runs done"
+shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 
 * TAIL NOISE
 option sparse
@@ -338,6 +363,11 @@ op
 noise v(sense) vnoisein dec 20 1k 100meg
 setplot previous
 wrdata dco_tail_noise.txt onoise_spectrum
+
+* MIRROR OUTPUT CURVE
+alter vpairhold dc = 0
+dc vtailhold 0 0.8 5m
+wrdata dco_tail_iv.txt v(xdco.tail) i(vtailhold) i(vidco)
 shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('cpu_min', chr(61), '%.2f'%((int(s[13])+int(s[14]))/6000))"
 .endc
 

@@ -15,11 +15,19 @@ TARGET = 4.0e9           # Hz, the loop's lock frequency
 KT_WINDOW = 2e-9         # s, the end of each tail-sensitivity run
 LOOP_CORNER = 4e6        # Hz, tracking bandwidth, the first-order high-pass applied to the tail noise
 JITTER_BAND = (1e4, 62.5e6)
+MIRROR_RATIO = 24        # tail fingers a reference finger in analog/gen_dco.py
+SATURATED = (0.55, 0.75)  # V, tail voltages where the mirror is saturated at every corner
+EDGE_SHARE = 0.03        # current below the saturated line that marks the edge of saturation
+PUSH_SUPPLY = (1.14, 1.26)  # V, the supply before and after the step
+PUSH_STEP = 8e-9         # s, when the step starts; it takes 1 ns
+PUSH_WINDOW = 2e-9       # s, measured before the step and at the end of each pushing run
 BAND_LINES = [f"v(db{bit})" for bit in range(6)]
 CODE_LINES = BAND_LINES + ["v(dfine)", "v(dhalf)", "v(dprop)"]
-COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)"] + CODE_LINES
+COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)", "v(xdco.tail)"] + CODE_LINES
 KT_COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(xdco.tail)"]
+PUSH_COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)", "v(xdco.tail)"]
 NOISE_COLUMNS = ["frequency", "onoise_spectrum"]
+CURVE_COLUMNS = ["v-sweep", "v(xdco.tail)", "i(vtailhold)", "i(vidco)"]
 
 
 class MeasureError(Exception):
@@ -120,6 +128,9 @@ def segments(data, window):
             "frequency": frequency(time, vd, end - window, end),
             "amplitude": (np.max(vd[mask]) - np.min(vd[mask])) / 4,
             "common_mode": np.mean((data["v(tp)"][mask] + data["v(tn)"][mask]) / 2),
+            "low": min(np.min(data["v(tp)"][mask]), np.min(data["v(tn)"][mask])),
+            "high": max(np.max(data["v(tp)"][mask]), np.max(data["v(tn)"][mask])),
+            "tail_min": np.min(data["v(xdco.tail)"][mask]),
             "current": -np.mean(data["i(vdco)"][mask]),
             "power": -np.mean(data["i(vdco)"][mask] * data["v(vdd_dco)"][mask]),
         })
@@ -232,6 +243,58 @@ def tail_sensitivity(base, step):
     return (f1 - f0) / (i1 - i0), f0, i0, v0
 
 
+def saturation_edge(curve):
+    """Tail voltage below which the mirror's current falls EDGE_SHARE under the straight line
+    through its saturated part, and the mean idco of the sweep."""
+    voltage, current = curve["v(xdco.tail)"], -curve["i(vtailhold)"]
+    if np.any(np.diff(voltage) <= 0):
+        raise MeasureError("the tail voltage of the mirror sweep does not increase")
+    fit = (voltage >= SATURATED[0]) & (voltage <= SATURATED[1])
+    if np.count_nonzero(fit) < 5:
+        raise MeasureError(f"the mirror sweep has {np.count_nonzero(fit)} points between "
+                           f"{SATURATED[0]} and {SATURATED[1]} V")
+    slope, offset = np.polyfit(voltage[fit], current[fit], 1)
+    line = offset + slope * voltage
+    if np.min(current[fit]) <= 0 or slope < 0:
+        raise MeasureError("the mirror carries no saturated current in the sweep")
+    bend = np.max(np.abs(current[fit] - line[fit])) / np.mean(current[fit])
+    if bend > 2e-3:
+        raise MeasureError(f"the mirror is out of saturation between {SATURATED[0]} and {SATURATED[1]} V "
+                           f"(its current bends {100 * bend:.2f}% off a line)")
+    shortfall = current - (1 - EDGE_SHARE) * line
+    below = np.where(shortfall < 0)[0]
+    if len(below) == 0:
+        raise MeasureError("the mirror sweep never leaves saturation")
+    last = below[-1]
+    if voltage[last] >= SATURATED[0]:
+        raise MeasureError(f"the mirror is out of saturation at {voltage[last]:.3f} V")
+    edge = voltage[last] - shortfall[last] * (voltage[last + 1] - voltage[last]) / (shortfall[last + 1] - shortfall[last])
+    idco = np.mean(curve["i(vidco)"])
+    if idco <= 0:
+        raise MeasureError(f"idco reads {1e6 * idco:.2f} uA")
+    return edge, idco
+
+
+def supply_pushing(step, high):
+    """Frequency change for the supply step, settled (from the run started at the upper supply)
+    and 5 ns after the step (the end of the step run), in Hz/V, with the two frequencies."""
+    def window(data, begin, end, supply):
+        vd = data["v(tp)"] - data["v(tn)"]
+        mask = (data["time"] >= begin) & (data["time"] <= end)
+        measured = np.mean(data["v(vdd_dco)"][mask]) if np.any(mask) else np.nan
+        if not abs(measured - supply) < 5e-3:
+            raise MeasureError(f"the supply reads {measured:.4f} V in {begin * 1e9:.2f} to {end * 1e9:.2f} ns, not {supply} V")
+        return frequency(data["time"], vd, begin, end), measured
+
+    low, high_supply = PUSH_SUPPLY
+    if step["time"][-1] < PUSH_STEP + 1e-9 + PUSH_WINDOW:
+        raise MeasureError("the pushing step run ends before its second window")
+    before, v0 = window(step, PUSH_STEP - PUSH_WINDOW, PUSH_STEP, low)
+    after, v1 = window(step, step["time"][-1] - PUSH_WINDOW, step["time"][-1], high_supply)
+    settled, v2 = window(high, high["time"][-1] - PUSH_WINDOW, high["time"][-1], high_supply)
+    return (settled - before) / (v2 - v0), (after - before) / (v1 - v0), before, settled
+
+
 def tail_noise(spectrum, sensitivity, carrier):
     """Phase noise from the tail current's noise at 1 and 10 MHz, and its jitter over the band
     after a first-order high-pass at the loop's tracking bandwidth."""
@@ -256,7 +319,7 @@ def tail_noise(spectrum, sensitivity, carrier):
     }
 
 
-def figures(main, half, kt_base, kt_step, noise):
+def figures(main, half, kt_base, kt_step, noise, push_step, push_high, curve):
     records = segments(main, WINDOW)
     table = band_table(records)
     share = overlaps(table)
@@ -293,6 +356,9 @@ def figures(main, half, kt_base, kt_step, noise):
         "amp_max_mv": 1e3 * max(record["amplitude"] for record in plain),
         "cm_min_v": min(record["common_mode"] for record in plain),
         "cm_max_v": max(record["common_mode"] for record in plain),
+        "tank_low_v": min(record["low"] for record in plain),
+        "tank_high_v": max(record["high"] for record in plain),
+        "tail_min_v": min(record["tail_min"] for record in plain),
         "idd_ma": 1e3 * np.mean([record["current"] for record in plain]),
         "power_mw": 1e3 * np.mean([record["power"] for record in plain]),
         "halfstep_diff_mhz": (finer[0]["frequency"] - first["frequency"]) / 1e6,
@@ -308,7 +374,21 @@ def figures(main, half, kt_base, kt_step, noise):
         "kt_idd_ma": 1e3 * current,
         "kt_tail_v": tail,
     })
+    edge, idco = saturation_edge(curve)
+    result.update({
+        "tail_edge_v": edge,
+        "tail_margin_v": result["tail_min_v"] - edge,
+        "tail_design_ma": 1e3 * MIRROR_RATIO * idco,
+        "tail_share_pct": 100 * current / (MIRROR_RATIO * idco),
+    })
     result.update(tail_noise(noise, sensitivity, carrier))
+    settled, fast, before, after = supply_pushing(push_step, push_high)
+    result.update({
+        "push_mhz_per_v": settled / 1e6,
+        "push_fast_mhz_per_v": fast / 1e6,
+        "push_f_low_ghz": before / 1e9,
+        "push_f_high_ghz": after / 1e9,
+    })
     return result
 
 
@@ -321,7 +401,9 @@ def main(argv=None):
     try:
         result = figures(load(folder / "dco_wave.txt"), load(folder / "dco_half.txt"),
                          load(folder / "dco_kt_base.txt", KT_COLUMNS), load(folder / "dco_kt_step.txt", KT_COLUMNS),
-                         load(folder / "dco_tail_noise.txt", NOISE_COLUMNS, "frequency"))
+                         load(folder / "dco_tail_noise.txt", NOISE_COLUMNS, "frequency"),
+                         load(folder / "dco_push_step.txt", PUSH_COLUMNS), load(folder / "dco_push_high.txt", PUSH_COLUMNS),
+                         load(folder / "dco_tail_iv.txt", CURVE_COLUMNS, "v-sweep"))
     except MeasureError as error:
         print(f"dco_post: {error}", file=sys.stderr)
         return 1

@@ -24,8 +24,8 @@ UNIT_DWELL = 3e-9
 BAND_WINDOW = 1.5e-9            # last part of a band point that is measured
 SKIP_CYCLES = 2                 # cycles after a fine, half or prop edge left out of its level
 FINE_SPAN = 8                   # half the fine step, in units
-STEP_BAND = 36                  # lock band at typical, between slow's 35 and fast's 37
-STEP_CODE = 24                  # within 9 MHz of 4.0 GHz in band 36 at every corner
+STEP_BAND = 36                  # mid-range band of the unit steps, which the model scales by f^3
+STEP_CODE = 24                  # fine code of the unit-step points
 DCO_BANDS = [0, 35, STEP_BAND, 37, 63]
 
 TANK = ["v(xcore.tp)", "v(xcore.tn)"]

@@ -23,14 +23,22 @@ vidco idco dcoref 0
 
 * DCO TAIL MIRROR INPUT
 * The idco side of analog/dco.sp: reference diode, filter, enable and fast-start bypass, with the
-* tail device's gate on the filter and its drain held at the 0.15 V it sits at in operation. The
-* DCO's enable rises with the bias's own here, so that the filter charges through the bypass
-* inside the measured start-up. In operation it rises 64 reference cycles later, onto a settled idco.
-xmref dcoref dcoref 0 0 sg13_lv_nmos w=5u l=0.26u
-xmtail dcotail ng 0 0 sg13_lv_nmos w=240u l=0.26u ng=48
-vdcotail dcotail 0 0.15
-xrf dcoref ng 0 rppd w=1u l=96u b=0
-xcf 0 ng 0 0 sg13_lv_nmos w=1000u l=4u ng=100
+* tail device's gate on the filter and its drain held at the 0.39 V it sits at in operation at
+* typical. The DCO's enable rises with the bias's own here, so that the filter charges through the
+* bypass inside the measured start-up. In operation it rises 64 reference cycles later, onto a
+* settled idco.
+xmref dcoref dcoref 0 0 sg13_lv_nmos w=20u l=1u
+xmtail dcotail ng 0 0 sg13_lv_nmos w=480u l=1u ng=24
+vdcotail dcotail 0 0.39
+xrf dcoref ng 0 rhigh w=0.5u l=255u b=0
+xcf0 ng 0 cap_cmim w=40u l=40u
+xcf1 ng 0 cap_cmim w=40u l=40u
+xcf2 ng 0 cap_cmim w=40u l=40u
+xcf3 ng 0 cap_cmim w=40u l=40u
+xcf4 ng 0 cap_cmim w=40u l=40u
+xcf5 ng 0 cap_cmim w=40u l=40u
+xcf6 ng 0 cap_cmim w=40u l=40u
+xcf7 ng 0 cap_cmim w=40u l=40u
 xmeni enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xmepi enb en vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xmoff dcoref enb 0 0 sg13_lv_nmos w=2u l=0.13u

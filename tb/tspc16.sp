@@ -27,9 +27,9 @@ cwidco idco 0 5f                                      $ wire estimate: bias to d
 
 * DCO TAIL MIRROR INPUT
 * The dco's reference diode. Its filter and the tail's gate behind it carry no current at DC
-* and, behind the filter's 1.1 us corner, do not move idco within a run. Their large gates
+* and, behind the filter's 16 us time constant, do not move idco within a run. Their large gates
 * made the operating point fail under mismatch, so they are left out.
-xdcoref idco idco 0 0 sg13_lv_nmos w=5u l=0.26u
+xdcoref idco idco 0 0 sg13_lv_nmos w=20u l=1.0u
 
 * TANK-LIKE CLOCK
 vckp ckps 0 sin({vcm} {vamp} {fin} 0 0 0)

@@ -36,9 +36,11 @@ def schedule():
 
 
 def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current=3e-3, first_offset=0.0,
-              settle_of=None, hold=HOLD):
+              settle_of=None, hold=HOLD, tail=0.35, levels=None):
     """Writes a wrdata-style file of a sine whose frequency follows the code schedule. settle_of(k)
-    gives the time constant with which code k approaches its frequency from the one before."""
+    gives the time constant with which code k approaches its frequency from the one before. The
+    tail node rides 10 mV either side of its level at twice the frequency. levels maps a band to
+    its own (common mode, tail level)."""
     durations = [START] + [UNIT_HOLD if code[2] or code[3] or k >= 127 else hold
                            for k, code in enumerate(codes[1:], start=1)]
     time = np.arange(0, sum(durations), STEP)
@@ -55,14 +57,20 @@ def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current
                 instant[mask] += (freq[k - 1] - freq[k]) * np.exp(-(time[mask] - bounds[k - 1]) / tau)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(instant[:-1] * STEP)))
     vd = 2 * amplitude * np.sin(phase + 0.3)
+    states = np.array(codes)[which]
+    middle = np.full_like(time, common_mode)
+    bottom = np.full_like(time, tail)
+    for band, (band_mode, band_tail) in (levels or {}).items():
+        middle[states[:, 0] == band] = band_mode
+        bottom[states[:, 0] == band] = band_tail
     columns = {
         "time": time,
-        "v(tp)": common_mode + vd / 2,
-        "v(tn)": common_mode - vd / 2,
+        "v(tp)": middle + vd / 2,
+        "v(tn)": middle - vd / 2,
         "i(vdco)": np.full_like(time, -current),
         "v(vdd_dco)": np.full_like(time, VDD),
+        "v(xdco.tail)": bottom + 0.01 * np.cos(2 * (phase + 0.3)),
     }
-    states = np.array(codes)[which]
     for bit in range(6):
         columns[f"v(db{bit})"] = VDD * ((states[:, 0] >> bit) & 1)
     columns["v(dfine)"] = VDD * states[:, 1]
@@ -110,17 +118,54 @@ def write_noise(path, density_of):
         np.savetxt(handle, np.column_stack([offset, density_of(offset)]), fmt="%.9e")
 
 
+def write_push_run(path, before, after, supplies=(1.14, 1.26), stop=14e-9, step_at=8e-9):
+    """A sine at `before` on the first supply that moves to `after` on the second through the
+    1 ns supply edge at step_at; a step_at beyond stop holds the first level throughout."""
+    time = np.arange(0, stop, STEP)
+    ramp = np.clip((time - step_at) / 1e-9, 0, 1)
+    instant = before + (after - before) * ramp
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(instant[:-1] * STEP)))
+    vd = 0.8 * np.sin(phase + 0.3)
+    supply = supplies[0] + (supplies[1] - supplies[0]) * ramp
+    columns = [time, 0.75 + vd / 2, 0.75 - vd / 2, np.full_like(time, -2.5e-3), supply, np.full_like(time, 0.38)]
+    with open(path, "w") as handle:
+        handle.write("time v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+
+
+def mirror_current(voltage, knee=0.25, saturated=2.4e-3, slope=0.8e-3):
+    """Square-law triode below the knee, a straight saturated line above it."""
+    line = saturated + slope * voltage
+    share = np.where(voltage < knee, 1 - (1 - voltage / knee) ** 2, 1.0)
+    return line * share
+
+
+def write_curve(path, current_of=mirror_current, idco=100e-6):
+    sweep = np.arange(0, 0.8001, 5e-3)
+    tail = sweep - 1.0 * current_of(sweep)       # the 1 ohm hold in series
+    columns = [sweep, tail, -current_of(tail), np.full_like(sweep, idco)]
+    with open(path, "w") as handle:
+        handle.write("v-sweep v(xdco.tail) i(vtailhold) i(vidco)\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+
+
 def make_case(folder, frequency_of, half_offset=0.0, tail_step=(4.0013e9, 3.625e-3),
-              density_of=lambda offset: np.full_like(offset, 100e-12), **options):
+              density_of=lambda offset: np.full_like(offset, 100e-12), push=(4.0e9, 4.003e9, 4.0024e9),
+              **options):
     folder.mkdir(parents=True, exist_ok=True)
     codes = schedule()
     write_run(folder / "dco_wave.txt", codes, frequency_of, **options)
     options.pop("settle_of", None)
     options.pop("hold", None)
+    options.pop("levels", None)
     write_run(folder / "dco_half.txt", codes[:1], frequency_of, first_offset=half_offset, **options)
     write_tail_run(folder / "dco_kt_base.txt", 4.0e9, 3.6e-3)
     write_tail_run(folder / "dco_kt_step.txt", *tail_step)
     write_noise(folder / "dco_tail_noise.txt", density_of)
+    before, after, settled = push
+    write_push_run(folder / "dco_push_step.txt", before, after)
+    write_push_run(folder / "dco_push_high.txt", settled, settled, supplies=(1.26, 1.26), stop=8e-9)
+    write_curve(folder / "dco_tail_iv.txt")
     return folder
 
 
@@ -193,7 +238,11 @@ def test_missing_file_fails(tmp_path, plain_case):
 
 @pytest.mark.parametrize("name", ["dco_wave_garbled.txt", "dco_wave_columns.txt", "dco_wave_flat.txt"])
 def test_bad_input_fails(tmp_path, plain_case, name):
-    shutil.copy(CASES / name, tmp_path / "dco_wave.txt")
+    # The flat case predates the tail column; it gets one, so that it still fails on its own fault.
+    lines = (CASES / name).read_text().splitlines()
+    if name == "dco_wave_flat.txt":
+        lines = [lines[0] + " v(xdco.tail)"] + [line + " 3.5e-01" for line in lines[1:]]
+    (tmp_path / "dco_wave.txt").write_text("\n".join(lines) + "\n")
     shutil.copy(plain_case / "dco_half.txt", tmp_path / "dco_half.txt")
     result = run_script(tmp_path)
     assert result.returncode != 0
@@ -292,3 +341,113 @@ def test_slowest_code_change_found_anywhere(tmp_path, kind, slow):
     # The last fine toggle holds for UNIT_HOLD only, so its 1.4 ns is the margin where settling leaves more.
     assert figures["settle_margin_ns"] == pytest.approx(min(2.4 - figures[f"{kind}_settle_ns"], 1.4), abs=0.01)
     assert figures[f"{other}_settle_ns"] < 0.2
+
+
+# TANK LEVELS AND TAIL MARGIN
+
+def test_tank_levels_and_tail(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    assert figures["tank_low_v"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["tank_high_v"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["tail_min_v"] == pytest.approx(0.34, abs=1e-3)
+
+
+@pytest.mark.parametrize("low_band, high_band", [(20, 45), (45, 20)])
+def test_tank_extremes_found_anywhere(tmp_path, low_band, high_band):
+    levels = {low_band: (0.5, 0.30), high_band: (0.7, 0.40)}
+    figures = figures_of(run_script(make_case(tmp_path / "levels", linear_dco(), levels=levels)).stdout)
+    assert figures["tank_low_v"] == pytest.approx(0.1, abs=2e-3)
+    assert figures["tank_high_v"] == pytest.approx(1.1, abs=2e-3)
+    assert figures["cm_min_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["cm_max_v"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["tail_min_v"] == pytest.approx(0.29, abs=1e-3)
+
+
+def test_saturation_edge_known_knee(tmp_path):
+    # Square law: the current is 3% under the line where (1 - V/knee)^2 = 0.03, at 0.8268 knee.
+    for knee in (0.25, 0.125):
+        write_curve(tmp_path / "curve.txt", lambda v: mirror_current(v, knee=knee))
+        curve = dco_post.load(tmp_path / "curve.txt", dco_post.CURVE_COLUMNS, "v-sweep")
+        edge, idco = dco_post.saturation_edge(curve)
+        assert edge == pytest.approx((1 - np.sqrt(0.03)) * knee, abs=1e-3)
+        assert idco == pytest.approx(100e-6)
+
+
+def test_tail_margin_and_design(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    edge = (1 - np.sqrt(0.03)) * 0.25
+    assert figures["tail_edge_v"] == pytest.approx(edge, abs=1e-3)
+    assert figures["tail_margin_v"] == pytest.approx(0.34 - edge, abs=2e-3)
+    assert figures["tail_design_ma"] == pytest.approx(2.4, rel=1e-6)
+    assert figures["tail_share_pct"] == pytest.approx(150, rel=1e-3)
+
+
+def test_swapped_mirror_current_fails(tmp_path):
+    write_curve(tmp_path / "curve.txt", lambda v: -mirror_current(v))
+    curve = dco_post.load(tmp_path / "curve.txt", dco_post.CURVE_COLUMNS, "v-sweep")
+    with pytest.raises(dco_post.MeasureError, match="no saturated current"):
+        dco_post.saturation_edge(curve)
+
+
+def test_mirror_in_triode_throughout_fails(tmp_path):
+    write_curve(tmp_path / "curve.txt", lambda v: mirror_current(v, knee=1.2))
+    curve = dco_post.load(tmp_path / "curve.txt", dco_post.CURVE_COLUMNS, "v-sweep")
+    with pytest.raises(dco_post.MeasureError, match="out of saturation"):
+        dco_post.saturation_edge(curve)
+
+
+def test_garbled_curve_fails(tmp_path, plain_case):
+    for path in plain_case.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    text = (tmp_path / "dco_tail_iv.txt").read_text().splitlines()
+    text[40] = text[40].replace("e-0", "x-0", 1)
+    (tmp_path / "dco_tail_iv.txt").write_text("\n".join(text) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "dco_tail_iv.txt" in result.stderr
+
+
+# SUPPLY PUSHING
+
+def test_pushing_known_answer(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    # 2.4 MHz settled and 3 MHz 5 ns after the step, over 0.12 V
+    assert figures["push_mhz_per_v"] == pytest.approx(20.0, abs=0.05)
+    assert figures["push_fast_mhz_per_v"] == pytest.approx(25.0, abs=0.05)
+    assert figures["push_f_low_ghz"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["push_f_high_ghz"] == pytest.approx(4.0024, rel=1e-6)
+
+
+def test_pushing_sign(tmp_path):
+    case = make_case(tmp_path / "down", linear_dco(), push=(4.0e9, 3.994e9, 3.997e9))
+    figures = figures_of(run_script(case).stdout)
+    assert figures["push_mhz_per_v"] == pytest.approx(-25.0, abs=0.05)
+    assert figures["push_fast_mhz_per_v"] == pytest.approx(-50.0, abs=0.05)
+
+
+def test_pushing_without_step_fails(tmp_path, plain_case):
+    for path in plain_case.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    write_push_run(tmp_path / "dco_push_step.txt", 4.0e9, 4.0e9, step_at=1.0)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "supply reads" in result.stderr
+
+
+def test_pushing_upper_run_at_wrong_supply_fails(tmp_path, plain_case):
+    for path in plain_case.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    write_push_run(tmp_path / "dco_push_high.txt", 4.0e9, 4.0e9, supplies=(1.2, 1.2), stop=8e-9)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "supply reads" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["dco_push_step.txt", "dco_push_high.txt", "dco_tail_iv.txt"])
+def test_missing_new_file_fails(tmp_path, plain_case, name):
+    for path in plain_case.iterdir():
+        if path.name != name:
+            shutil.copy(path, tmp_path / path.name)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr
