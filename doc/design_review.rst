@@ -7,9 +7,10 @@ worked through the plan and the specification later. Each finding keeps its fail
 severity, what was done and the test or run that covers it. Where the test belongs to work that
 is not built yet, the row says so, and the part is on the pending list. Rows 13 to 24 are findings
 about the first landed design, from reading its files and runs, and row 25 came from the loop model.
-Rows 26 to 29 are the findings of the review of the change to the DCO and the lock policy, whose
-circuits and logic are not built yet. Rows 30 onward came with the drawn divider's return to the
-loop, from its runs and from using the project on a fresh clone.
+Rows 26 to 29 are the findings of the review of the change to the DCO and the lock policy; the
+DCO's part is built, and the lock policy's fall-back is not. Rows 30 to 35 came with the drawn
+divider's return to the loop, from its runs and from using the project on a fresh clone, and rows
+36 to 39 from the runs of the DCO before its new operating point.
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +289,17 @@ loop, from its runs and from using the project on a fresh clone.
        falls back once a droop, and with a droop every 8 µs lock is low 14% of the time while lol
        never rises.
      - risks the core clock under supply droop
-     - The DCO is to move to an operating point with pushing under 50 MHz/V, measured by the dco
-       bench from 1.14 to 1.26 V, the model to carry it, and four fall-backs within one count
-       window to assert lol. Not built yet (signoff/pending, dco_operating_point and fallback).
-     - Not built yet. A droop case in lock is planned for the logic bench and the model.
+     - The DCO moved to an operating point with its tail mirror in saturation and a capacitor at
+       the common source (row 36). The dco bench now measures pushing from 1.14 to 1.26 V at one
+       code and one step, and the model bench measures the fast part as a model parameter
+       (dco_push_hz_per_v). The fast part fell to -6 to -35 MHz/V, but the settled figure is
+       -105 to -134 MHz/V over the corners, because the bias block's idco moves by 6.6% over
+       that supply range; the 50 MHz/V goal needs a change in the bias block and is listed
+       (signoff/pending, dco_operating_point). The droop case in the model and the count of
+       fall-backs belong to the lock policy's fall-back, which is not built (signoff/pending,
+       fallback).
+     - Bench dco at every corner (push_mhz_per_v, push_fast_mhz_per_v); bench model at every
+       corner (dco_push_mhz_per_v). The droop case is not built yet.
    * - 28
      - With the run check off until tracking declares lock, a hit just after a gear shift takes 10
        to 128 µs to relock, so no relock bound separates a hit from a real loss.
@@ -303,11 +311,14 @@ loop, from its runs and from using the project on a fresh clone.
      - The tank's common mode is vdd less the PMOS source-gate voltage, so it follows the supply
        one for one: 0.495 V at slow, 0.573 V typical and 0.650 V fast at band 36 (bench div2).
      - risks div2's drive and pushing at the supply ends
-     - The div2 and duty benches take their clock from the corner's own tank, so they are driven
-       at both ends of the range. The move to about 0.8 V differential peak with the tail in
-       saturation waits for the DCO's new operating point (signoff/pending, dco_operating_point).
-     - Bench div2 at every corner, which prints the tank's common mode and amplitude (tank_cm_v,
-       tank_amp_v) and holds row div2_swing_op.
+     - The DCO's new operating point puts the common mode at 0.70 to 0.71 V at slow, 0.79 V at
+       typical and 0.86 to 0.87 V at fast with about 0.39 V a side (doc/dco.md states this range
+       as the tank's interface). The div2 and duty benches take their clock from the corner's own
+       tank, so they are driven at both ends of it; latch i swings 354.9 mV at typical and
+       370.4 mV at slow at 4.0 GHz, where it read 343.9 and 280.5 mV before.
+     - Bench dco at every corner (cm_min_v, cm_max_v, tank_low_v, tank_high_v); bench div2 at
+       every corner, which prints the tank's common mode and amplitude and holds row
+       div2_swing_op; bench duty at every corner.
    * - 30
      - The div2 bench clocked every corner from one sine (0.5 V common mode, 0.35 V peak), and
        the extracted divider's swing in operation at slow read 249 mV at 4.0 GHz, under the
@@ -386,3 +397,54 @@ loop, from its runs and from using the project on a fresh clone.
        and cycles: every row met but rj, which waits for the noise budget);
        tests/test_measure.py (a short first period passes only when
        skipped, a short second period fails); bench loop at typical in CI.
+
+   * - 36
+     - The tank's lowest point was 0.08 to 0.10 V at every corner against a tail near 0.15 V, so
+       the NMOS pair and the 1:48 tail mirror ran in triode for part of every cycle; the mirror,
+       designed for 4.8 mA, gave 3.07 to 3.70 mA, and about 0.2 V was unused at the top.
+     - risks pushing, tail noise and div2's drive
+     - The pairs were widened to 300 µm (NMOS) and 270 µm (PMOS), the mirror became 1:24 of
+       20 by 1 µm fingers for 2.4 mA, and 0.94 pF of cap_cmim holds the common source against
+       the pairs' current at 2f0. The tank now runs from 0.30 to 1.11 V at slow and 0.45 to
+       1.27 V at fast, and the tail keeps 0.148 (typical), 0.034 (slow) and 0.213 V (fast) over
+       its saturation edge, with 2.50, 2.73 and 2.54 mA against 2.41, 2.77 and 2.32 mA by design.
+       At the slow_bcs crossing the tail dips 43 mV under its edge (listed,
+       crossing_dco_tail_bcs). A 3.8 pF common-source capacitor was tried first and set the
+       DCO 40 MHz low for a nanosecond after the operating point, which put the whole transistor
+       loop 64% off the model (doc/failures.md).
+     - Bench dco at every corner (tank_low_v, tank_high_v, tail_margin_v, tail_share_pct) and at
+       the crossings (doc/crossings.md); bench loop at typical (model_agreement).
+   * - 37
+     - The tail path alone was estimated at 180 pA/√Hz, -103.4 dBc/Hz at 1 MHz from 4 GHz, 31%
+       of the power that rj allows before any other source, with the filter's corner at 150 kHz
+       and a MOS capacitor whose gate current dropped 0.4 to 0.7 mV across the filter resistor.
+     - risks rj
+     - The mirror's fingers are 1 µm long at 100 µA each, and the filter is 0.82 MΩ of rhigh
+       with 19 pF of cap_cmim (16 µs, a corner near 10 kHz), with the fast-start bypass kept.
+       The tail path now reads -112.1 (typical), -116.4 (slow) and -107.7 dBc/Hz (fast) at 1 MHz;
+       the -115 dBc/Hz goal is missed at typical and fast, where kitail is largest, and listed
+       (signoff/pending, dco_operating_point). Through the tracking loop it remains the largest
+       source of random jitter, well inside row rj.
+     - Bench dco at every corner (tail_noise_1mhz_pa, tail_pn_1mhz_dbc, kitail_mhz_per_ma); bench
+       model at every corner (rj_rms_ps and the tail's share, doc/budget.md).
+   * - 38
+     - A 60 mV step of the DCO's and the bias's supply moved the DCO 244 to 387 MHz/V within
+       3 ns, almost all of it through the tail node, and a -60 mV step for 100 ns accumulated
+       -422 ps of phase at typical and -575 ps at slow. A slope at 1.2 V alone understates
+       pushing where a droop enters the voltage-limited regime.
+     - risks the core clock under supply droop
+     - With the tail in saturation the step's fast part is -6 to -35 MHz/V; the settled part
+       follows the bias block's idco (row 27). The dco bench steps both supplies from 1.14 to
+       1.26 V and also starts a run at 1.26 V from its operating point for the settled figure.
+     - Bench dco at every corner; bench model at every corner (dco_push_mhz_per_v).
+   * - 39
+     - The loop bench is CI's critical path, and it ran at about 62 CPU minutes a simulated µs on
+       another machine, twice the project's own figure, so a bench added after it or a fault
+       that reruns a long bench at every corner stretches CI's wall time past its limit.
+     - risks CI's time limit
+     - The spur bench (about 5 CPU minutes a corner) and the noise budget's decks (about 3 CPU
+       minutes a corner, inside the model bench) run beside the loop bench. The fine_width
+       fault aims at a row on dj_pp_ps at typical alone (dj_limit_cycle_typical), so it reruns
+       the model bench at one corner instead of three. Every bench prints its CPU minutes, and
+       the loop's cost is bounded by counts (rows loop_points and loop_cycles).
+     - CI's wall and CPU minutes in doc/cpu.md; rows loop_points and loop_cycles.

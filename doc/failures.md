@@ -317,3 +317,24 @@ Each failure met while building doglock, with its cause and the fix that was kep
   guessed band alone raised "outside the fine range"; the bench now repeats the sweep with the
   neighbouring bands. Its retrim on the supply lead was first bounded at 8 LSB, which slow_cold
   exceeded (9.7 LSB, where the band's LSB reads 0.169 MHz), and the bound is now 16 LSB.
+- **A larger coarse unit cost the band overlap.** The first sizing of the new operating point
+  (34 fF unit with an 80 µm switch, PMOS pair 240 µm, NMOS pair 270 µm) read 25.8% overlap at
+  typical and 19.8% at slow, under the row's 30%, because band steps of 8.4 to 10.6 MHz were too
+  large for a fine span of 11 to 20 MHz, and its waits left -0.34 to -0.40 ns of settling margin.
+  The unit went back to 28 fF with a 72 µm switch.
+- **A wider PMOS pair lost the top of the range at fast_hot.** With 280 µm of PMOS the three
+  corners were met, but fast_hot's highest frequency read 4.0893 GHz (under 4.10) with its
+  3.74 mA tail and the pair's larger gate, and slow_cold's overlap fell to 6.5%. The pair is
+  270 µm.
+- **A 3.8 pF common-source capacitor put the transistor loop 64% off the model.** With it the
+  DCO started from the operating point 40 MHz low in its second nanosecond, and the charge that
+  the tail node's move from its resting to its oscillating level coupled into the mirror gate,
+  behind the 16 µs filter, held the loop deck's DCO 1.44 MHz under the model's table at the same
+  code (preset_error_mhz -1.437). The gear shift came at cycle 98 against the model's 66, and
+  step_err_pct read 63.97 (loop bench at typical). With 0.94 pF the preset error is +0.49 MHz and
+  step_err_pct 10.23%; the smaller capacitor costs 3 to 7 dB of tail noise through a larger
+  kitail, which is not explained yet.
+- **A 1.5 MΩ filter resistor left the tail off after the first wait.** The tail current was
+  still 0.38% (typical) and 0.67% (slow) off at 2 µs, so the resistor was halved to 0.82 MΩ. A
+  weaker pull-down on the mirror gate (0.5 by 2 µm) made the offset larger (1.0% at slow) and
+  was not kept.
