@@ -19,6 +19,7 @@ START_MARGIN = 1.5e-12      # first decision this far on the late side of the sw
 START_LIMIT = 8e-12         # the acquisition gear's limit cycle, from a reference-edge recursion
 PRESET_LIMIT_LSB = 3
 PRESET_RETRIM_LSB = 0.75
+START_ATTEMPTS = 3           # start runs, each at the code retrimmed from the last
 FINE_MARGIN = 20            # half LSB to either end of the fine range, over the prop step and drift
 CODE_SETTLE = 0.5e-9        # code lines read this long after each reference edge
 DECISION_WAIT = 3e-9
@@ -199,6 +200,16 @@ def closed_run(run, name, delay, stop, presets):
     return cpu, measure.read_raw(run["dir"] / f"{name}.raw")
 
 
+def start_slope(history, lsb):
+    """Hz a half LSB between the last two start runs, or the lock-point sweep's -lsb/2 before
+    there are two. The sweep's own slope carries the drift of the mirror gate between its points."""
+    if len(history) >= 2:
+        (before, low), (after, high) = history[-2], history[-1]
+        if after != before and (high - low) / (after - before) < 0:
+            return (high - low) / (after - before)
+    return -lsb / 2
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -273,37 +284,58 @@ def main():
     print(f"offset_swept_from_ps = {detector['from'] * 1e12:.2f}")
     print(f"offset_swept_to_ps = {detector['to'] * 1e12:.2f}")
 
-    # lock point, fine codes in the guessed band only unless it leaves too little range
+    # lock point, fine codes in the guessed band only unless it misses 4.0 GHz or leaves too little range
     started = children_cpu()
-    point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=0)
-    if min(point["halves"], 128 - point["halves"]) < FINE_MARGIN:
+    try:
+        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=0)
+    except loop.LoopError as error:
+        print(f"lock point in the guessed band alone: {error}")
+        point = None
+    if point is None or min(point["halves"], 128 - point["halves"]) < FINE_MARGIN:
         point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=1)
     cpu["lock_point"] = children_cpu() - started
     band, halves, lsb = point["band"], point["halves"], point["lsb_hz"]
-
-    # operating point with the divider state, for the converters' coupling nodes
     coupling = point["threshold"] - vdd / 2
-    codes = loop.code_presets(vdd, band, halves)
     probe = [f"v(xcore.{instance}.{node})" for instance in ("xc2c_q", "xc2c_i") for node in ("a", "b", "ga")]
-    cpu["operating_point"], wave = fixed_run(run, "cycles_op", band, halves, START_DELAY, 20e-12,
-                                             [refbuf_preset(coupling)] + codes + divider_presets(vdd, {}), probe)
-    dividers = divider_presets(vdd, converter_levels(wave))
+    cpu["operating_point"] = cpu["start"] = 0.0
 
-    # start run at fixed codes: the preset's frequency and the divider phase at the first decision
-    stop = START_DELAY + START_STOP
-    cpu["start"], wave = fixed_run(run, "cycles_start", band, halves, START_DELAY, stop,
-                                   [refbuf_preset(coupling)] + codes + dividers,
-                                   ["v(clk_ref)", "v(fdiv)", f"v({loop.REFBUF_INPUT})"] + TANK)
-    waiting = wave[f"v({loop.REFBUF_INPUT})"]
-    drift = (np.interp(START_DELAY, wave["time"], waiting) - waiting[0]) / START_DELAY
-    reference = measure.crossings(wave["time"], wave["v(clk_ref)"], vdd / 2)
-    feedback = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
-    tank = tank_edges(wave)
-    if reference.size < 1 or feedback.size < 1:
-        raise CyclesError("the start run gave no clk_ref or fdiv rising edge")
-    measured = tank[tank > 2e-9]
-    frequency = (measured.size - 1) / (measured[-1] - measured[0])
-    error_lsb = (frequency - loop.TARGET_HZ) / lsb
+    # The DCO's mirror gate keeps, behind its 16 us filter, the charge that the sweep's band
+    # changes couple into it, so the sweep's code can read several LSB off in a run that starts at
+    # that code. The start run is repeated at a retrimmed code until it lies within the limit.
+    history = []
+    for attempt in range(START_ATTEMPTS):
+        # operating point with the divider state, for the converters' coupling nodes
+        codes = loop.code_presets(vdd, band, halves)
+        seconds, wave = fixed_run(run, "cycles_op", band, halves, START_DELAY, 20e-12,
+                                  [refbuf_preset(coupling)] + codes + divider_presets(vdd, {}), probe)
+        cpu["operating_point"] += seconds
+        dividers = divider_presets(vdd, converter_levels(wave))
+
+        # start run at fixed codes: the preset's frequency and the divider phase at the first decision
+        stop = START_DELAY + START_STOP
+        seconds, wave = fixed_run(run, "cycles_start", band, halves, START_DELAY, stop,
+                                  [refbuf_preset(coupling)] + codes + dividers,
+                                  ["v(clk_ref)", "v(fdiv)", f"v({loop.REFBUF_INPUT})"] + TANK)
+        cpu["start"] += seconds
+        waiting = wave[f"v({loop.REFBUF_INPUT})"]
+        drift = (np.interp(START_DELAY, wave["time"], waiting) - waiting[0]) / START_DELAY
+        reference = measure.crossings(wave["time"], wave["v(clk_ref)"], vdd / 2)
+        feedback = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
+        tank = tank_edges(wave)
+        if reference.size < 1 or feedback.size < 1:
+            raise CyclesError("the start run gave no clk_ref or fdiv rising edge")
+        measured = tank[tank > 2e-9]
+        frequency = (measured.size - 1) / (measured[-1] - measured[0])
+        history.append((halves, frequency))
+        slope = start_slope(history, lsb)
+        error_lsb = (frequency - loop.TARGET_HZ) / (-2 * slope)
+        print(f"start_run_{attempt}_halves = {halves}")
+        print(f"start_run_{attempt}_preset_error_mhz = {(frequency - loop.TARGET_HZ) / 1e6:.3f}")
+        if abs(error_lsb) <= PRESET_LIMIT_LSB or attempt == START_ATTEMPTS - 1:
+            break
+        halves += int(round(-(frequency - loop.TARGET_HZ) / slope))
+        if not 0 < halves < 128:
+            raise CyclesError(f"the retrimmed preset {halves} half LSB leaves the fine range of band {band}")
     print(f"lock_band = {band}")
     print(f"lock_fine_halves = {halves}")
     print(f"fine_lsb_mhz = {lsb / 1e6:.4f}")
@@ -356,7 +388,10 @@ def main():
     codes = line_codes(wave["time"], lines, reference + CODE_SETTLE, vdd)
     steps = corrections(codes)
     check = sign_check(errors, steps, detector["offset"], detector["resolution"] / 2)
-    bands = [wave[f"v({name})"] for name in loop.BANDS]
+    # ctrl drives its reset band for about 25 ps before the preset's go, which dips the lightly
+    # loaded band lines from their preset; only a move after the first reference edge is a band step
+    judged = wave["time"] >= reference[0]
+    bands = [wave[f"v({name})"][judged] for name in loop.BANDS]
     if any(np.ptp(level) > vdd / 2 for level in bands):
         raise CyclesError("a band line moved during the run")
 

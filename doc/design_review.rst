@@ -10,7 +10,8 @@ about the first landed design, from reading its files and runs, and row 25 came 
 Rows 26 to 29 are the findings of the review of the change to the DCO and the lock policy; the
 DCO's part is built, and the lock policy's fall-back is not. Rows 30 to 35 came with the drawn
 divider's return to the loop, from its runs and from using the project on a fresh clone, and rows
-36 to 39 from the runs of the DCO before its new operating point.
+36 to 39 from the runs of the DCO before its new operating point, and row 40 from CI's first run
+with it.
 
 .. list-table::
    :header-rows: 1
@@ -448,3 +449,17 @@ divider's return to the loop, from its runs and from using the project on a fres
        the model bench at one corner instead of three. Every bench prints its CPU minutes, and
        the loop's cost is bounded by counts (rows loop_points and loop_cycles).
      - CI's wall and CPU minutes in doc/cpu.md; rows loop_points and loop_cycles.
+   * - 40
+     - The new DCO's mirror gate sits behind 16 µs of filter, and the tail device's gate-drain
+       capacitance, about 1% of the filter's, couples every move of the tail node's mean into it.
+       A run started from the operating point holds the DCO about 2 MHz off for tens of
+       microseconds, and a code reached through a sweep of bands reads up to 8.4 LSB off a run
+       started at it (fast), so the cycles bench stopped at every corner in CI.
+     - stops CI; offsets the model's DCO table from the transistor loop
+     - The cycles bench sweeps the neighbouring bands when the guessed band misses 4.0 GHz and
+       repeats its start run at a retrimmed code until it lies within 3 LSB. The whole loop at
+       typical reads preset_error_mhz +0.49 and step_err_pct within the row. The DCO's own mend,
+       a filter capacitor several times larger with a smaller resistor for the same corner, is
+       not made (signoff/pending, dco_gate_memory).
+     - Bench cycles at every corner (start_run_N_preset_error_mhz); bench loop at typical
+       (preset_error_mhz, model_agreement).

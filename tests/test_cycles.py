@@ -219,3 +219,14 @@ def test_sweep_moves_one_fdiv_period_when_no_unused_edge_fits():
     assert cycles.sweep_start(early) == pytest.approx(early + 8.001e-9, abs=1e-15)
     assert cycles.sweep_start(4.7e-9) == pytest.approx(12.701e-9, abs=1e-15)
     assert cycles.OFFSET_FDIV - cycles.PERIOD == pytest.approx(cycles.OFFSET_STEP, rel=1e-6)
+
+
+def test_start_slope_takes_the_last_two_runs():
+    assert cycles.start_slope([(50, 4.001448e9)], 0.3e6) == pytest.approx(-0.15e6)
+    history = [(50, 4.001448e9), (67, 3.998822e9)]
+    assert cycles.start_slope(history, 0.3e6) == pytest.approx(-2.626e6 / 17)
+    assert cycles.start_slope(history[::-1], 0.3e6) == pytest.approx(-2.626e6 / 17)
+
+
+def test_start_slope_ignores_a_rising_pair():
+    assert cycles.start_slope([(50, 4.0e9), (60, 4.001e9)], 0.3e6) == pytest.approx(-0.15e6)

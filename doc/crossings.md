@@ -17,7 +17,36 @@ on signoff/pending with its figure until it is mended.
 
 ## DCO
 
-Bench dco (bench/dco.sp), the committed DCO with its filtered tail gate.
+Bench dco (bench/dco.sp) with the DCO's present operating point, commit e672837 (`signoff sim
+bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs`, schematic DCO loaded by the
+extracted div2).
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| f_low_ghz (at most 3.90) | 3.7618 | 3.7124 | 3.8336 | 3.6666 |
+| f_high_ghz (at least 4.10) | 4.3572 | 4.1285 | 4.2759 | 4.2431 |
+| overlap_min_pct (at least 30) | **7.81** (band 31) | 67.20 | 61.19 | 34.07 |
+| fine_lsb_khz | 214.4 | 370.6 | 281.8 | 291.9 |
+| amp_min_mv | 308 | 399 | 444 | 329 |
+| tank low and high (V) | 0.378, 1.054 | 0.333, 1.155 | 0.219, 1.138 | 0.540, 1.240 |
+| common mode (V) | 0.709 to 0.721 | 0.739 to 0.744 | 0.668 to 0.674 | 0.892 to 0.898 |
+| tail_margin_v | 0.046 | 0.050 | **-0.060** | 0.270 |
+| idd_ma | 1.52 | 3.74 | 3.33 | 2.03 |
+| kitail_mhz_per_ma | -24.6 | -99.6 | -61.0 | -57.0 |
+| tail_pn_1mhz_dbc, estimate | -127.1 | -108.8 | -114.5 | -118.5 |
+| push_mhz_per_v, settled (fast part) | -41.4 (-1.7) | -148.3 (-20.6) | -255.4 (-76.7) | -61.0 (-9.5) |
+| settle_margin_ns | 0.019 | 0.272 | 0.049 | 0.038 |
+| CPU minutes | 13.2 | 13.3 | 12.7 | 13.4 |
+
+- slow_bcs now reaches 3.83 GHz, inside dco_f_low, which the earlier DCO missed.
+- At slow_cold two adjacent bands overlap by only 7.8% (band 31, where the five low bits turn off
+  and bit 5 turns on), under the row's 30%. The low bits step less than their binary share
+  there (bit 0 steps 9.2 MHz against 11.1 ideal on the 3.8 pF netlist). This is listed.
+- At slow_bcs the tail's least voltage over the cycle is 60 mV under its saturation edge, with
+  the tank's common mode at its lowest (0.67 V) and the most current (3.33 mA). This is listed.
+- The waits after a code change now leave a positive margin at every crossing.
+
+The earlier DCO, with its tail in triode, read as follows (bench dco, commit c15a76e).
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
@@ -157,10 +186,43 @@ reference cycle) was run at slow, fast, slow_cold and fast_hot from commit fca7d
 The offset at fast_hot is as large as the tracking limit cycle, as the review found at ss and
 -40 °C. slow_bcs and fast_wcs were not run.
 
+## Reference spur
+
+Bench spur (bench/spur.py), the whole IP on a 1 nH, 0.5 Ω supply lead with the fine code
+switching at every reference edge, with the DCO of commit e672837 (`signoff sim bench/outside.toml
+spur --corner slow_cold,fast_hot,slow_bcs,fast_wcs`, div2 extracted, every other block schematic).
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| ref_spur_dbc (at most -40) | -79.12 | -84.91 | -81.30 | -84.43 |
+| CPU minutes | 4.44 | 4.51 | 5.83 | 7.10 |
+
+## Loop model and noise budget
+
+Bench model (block decks, the noise budget's decks, then the loop model) with the DCO of commit
+e672837 (`signoff sim bench/outside.toml model --corner slow_cold,fast_hot,slow_bcs,fast_wcs`).
+Every figure of the budget is an estimate.
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| rj_rms_ps, estimate (at most 1.5) | stopped | stopped | 0.124 | 0.076 |
+| largest random source | | | DCO core | DCO core |
+| DCO core, tail at 1 MHz (dBc/Hz) | | | -115.6, -113.5 | -117.9, -118.1 |
+| dj_pp_ps (at most 3) | | | 1.97 | 2.08 |
+| lock_time_us (at most 100) | | | 36.6 | 38.5 |
+| bw_acq_mhz, peaking (dB) | | | 10.31, 19.6 | 10.61, 21.9 |
+| bw_trk_mhz, peaking (dB) | | | 9.51, 15.2 | 7.87, 9.3 |
+| dco_push_mhz_per_v (fast part) | | | -132.2 | -99.3 |
+
+- At slow_cold and fast_hot the bench stopped in its detector deck: the sweep of the start error
+  never crossed the detector's switching point. This is the detector's offset at the crossings
+  (bbpd_offset_corners), and it is listed (crossing_model_detector).
+- At slow_bcs the tracking gear peaks by 15.2 dB, against 5 to 10 dB at the three corners.
+
 ## Still to run
 
-- The model, settle and cycles benches, which hold the whole loop's behaviour, were not run at
-  the crossings.
+- The settle and cycles benches, which hold the whole loop's behaviour, were not run at the
+  crossings.
 
 ## The converter at the cold corner
 

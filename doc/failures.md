@@ -338,3 +338,12 @@ Each failure met while building doglock, with its cause and the fix that was kep
   still 0.38% (typical) and 0.67% (slow) off at 2 µs, so the resistor was halved to 0.82 MΩ. A
   weaker pull-down on the mirror gate (0.5 by 2 µm) made the offset larger (1.0% at slow) and
   was not kept.
+- **The cycles bench stopped at every corner in CI with the new DCO.** At typical and slow the
+  lock-point sweep of the guessed band alone missed 4.0 GHz (3.997 and 3.993 GHz at its ends),
+  and at fast the start run at the sweep's code read 8.37 LSB off 4.0 GHz, over the bench's
+  3 LSB (CI run of commit e672837). The mirror gate behind the 16 µs filter keeps the charge that
+  the tail device's gate-drain capacitance couples in at each move of the tail node, so a code
+  reached through a sweep of bands reads differently from a run started at it. The bench now
+  repeats a failed one-band sweep with the neighbouring bands, as the spur bench does, and
+  repeats its start run at a code retrimmed from the last, up to three times, until it lies
+  within 3 LSB. The DCO's own mend is listed (dco_gate_memory).
