@@ -32,6 +32,7 @@ EARLIEST_DELAY = cycles.EARLIEST_DELAY
 CODE_LAG = 2e-12
 LAG_LIMIT = 10e-12          # measured lag of a code edge behind its clk_ref edge, either way of CODE_LAG
 PRESET_LIMIT_LSB = 16       # the probe has read up to 1.8 MHz (10 LSB) fast of the lock point
+PROBE_ATTEMPTS = 3          # probes, each at the code retrimmed from the last
 SETTLE_PERIODS = 2
 WINDOW_PERIODS = 16         # a multiple of 4, so every offset printed falls on a whole bin
 
@@ -256,21 +257,32 @@ def main():
         print(f"supply_{label}_ohm = {impedance[name]:.3f}")
 
     # probe at the low code: DCO frequency, clk_ref latency and the divider's phase
+    # The lock-point sweep's codes and slope carry the drift of the DCO's mirror gate between its
+    # points, so the probe is repeated at a code retrimmed by the slope of the last two probes.
     signals = ["v(clk_ref)", "v(fdiv)", f"v({loop.REFBUF_INPUT})"] + TANK
-    _, wave = spur_deck(run, "spur_probe", START_DELAY, START_DELAY + PROBE_STOP, entries, prop,
-                        [cycles.refbuf_preset(coupling)] + codes + dividers, signals)
-    required(wave, signals)
-    frequency = tank_frequency(wave, START_DELAY)
-    mean_error = frequency - lsb / 2 - loop.TARGET_HZ
-    print(f"probe_error_mhz = {mean_error / 1e6:.3f}")
-    if abs(mean_error) > PRESET_LIMIT_LSB * lsb:
-        raise SpurError(f"the mean code runs {mean_error / lsb:.1f} LSB from 4.0 GHz on the lead")
-    if abs(mean_error) > lsb / 2:
-        # a fast DCO needs more capacitance, so a higher code
-        integer += int(round(mean_error / lsb))
+    history = []
+    for attempt in range(PROBE_ATTEMPTS):
         low = pattern(integer)[0]
         codes = loop.code_presets(vdd, band, low[0])
-        print(f"mean_code_retrimmed = {integer}")
+        entries, prop = schedule(band, integer, [])
+        _, wave = spur_deck(run, "spur_probe", START_DELAY, START_DELAY + PROBE_STOP, entries, prop,
+                            [cycles.refbuf_preset(coupling)] + codes + dividers, signals)
+        required(wave, signals)
+        frequency = tank_frequency(wave, START_DELAY)
+        history.append((2 * integer, frequency))
+        step = -2 * cycles.start_slope(history, lsb)
+        mean_error = frequency - step / 2 - loop.TARGET_HZ
+        print(f"probe_{attempt}_code_lsb = {integer}")
+        print(f"probe_{attempt}_error_mhz = {mean_error / 1e6:.3f}")
+        if abs(mean_error) <= step / 2 or attempt == PROBE_ATTEMPTS - 1:
+            break
+        # a fast DCO needs more capacitance, so a higher code
+        integer += int(round(mean_error / step))
+        if not 1 <= integer <= 63:
+            raise SpurError(f"the retrimmed mean code {integer} leaves the fine range of band {band}")
+    print(f"probe_error_mhz = {mean_error / 1e6:.3f}")
+    if abs(mean_error) > PRESET_LIMIT_LSB * step:
+        raise SpurError(f"the mean code runs {mean_error / step:.1f} LSB from 4.0 GHz on the lead")
     print(f"mean_code_lsb = {integer}")
     # clk_ref can cross vdd/2 once as the reference buffer leaves its operating point, before
     # the source's first edge, so only edges after that edge are counted

@@ -347,3 +347,9 @@ Each failure met while building doglock, with its cause and the fix that was kep
   repeats a failed one-band sweep with the neighbouring bands, as the spur bench does, and
   repeats its start run at a code retrimmed from the last, up to three times, until it lies
   within 3 LSB. The DCO's own mend is listed (dco_gate_memory).
+- **The spur bench stopped at fast in the same CI run.** Its one probe on the supply lead read
+  the DCO 2.97 MHz off 4.0 GHz, 17.2 LSB by the lock-point sweep's slope (0.173 MHz a LSB against
+  the bench dco's 0.309), over the bench's 16 LSB. The sweep's slope carries the mirror gate's
+  drift between its points (dco_gate_memory). The probe is now repeated at a code retrimmed by
+  the slope of the last two probes, up to three times; at fast it read 2.97, -2.42 and then
+  0.08 MHz.
