@@ -125,6 +125,17 @@ typical shifted gear at reference cycle 98 against the model's 66 (step_err_pct 
 0.94 pF it shifted at cycle 66 like the model (step_err_pct 10.2%), so the smaller capacitor was
 kept.
 
+The move of the tail node also reaches the mirror gate. The tail device's gate-drain capacitance
+is about 1% of the filter's 19 pF, so a 0.14 V move of the tail node's mean moves the gate about
+1.3 mV, and the filter then holds that for tens of microseconds (a rerun of the loop's 50 ns deck
+at typical with the gate saved read the gate 1.2 mV above its operating point 5 ns after the
+start). Every band change of a code sweep does the same on a smaller scale, so a code reached
+through a sweep reads up to 8.4 LSB (fast) off a run that starts at it, and the sweep's own slope
+reads as little as 0.17 MHz a LSB at fast against the 0.31 MHz of this bench. The cycles and spur
+benches therefore retrim their start codes from their own start runs. A filter capacitor several
+times larger, with a smaller resistor for the same corner, would cut the effect in proportion;
+it is listed and not made (dco_gate_memory).
+
 ## Bench
 
 The dco bench (bench/dco.sp) runs the DCO with the coil, the div2 load and the bias block, whose
@@ -201,40 +212,41 @@ With the 3.8 pF tail capacitor, the same bench read the same range within 6 MHz,
 49.0, 44.4 and 55.1, tail_margin_v 0.162, 0.043 and 0.227, kitail_mhz_per_ma -68.4, -57.9 and
 -65.7, and tail_pn_1mhz_dbc -115.2, -117.3 and -114.3 (typical, slow, fast). The smaller
 capacitor costs 3 to 7 dB of tail-path noise through the larger sensitivity, which we have not
-explained. The crossing runs below and the start-up runs above were made with the 3.8 pF capacitor,
-which does not bear on the filter's start-up.
+explained. The start-up runs above were made with the 3.8 pF capacitor, which does not bear on
+the filter's start-up.
 
 The first design read f_low_ghz 3.7941 to 3.8439, f_high_ghz 4.2236 to 4.2755, overlap_min_pct
 52.6 to 62.4, a tail at 0.145 V and 3.07 to 3.70 mA against 4.8 mA by design, and -101.5 to
 -105.8 dBc/Hz from the tail path at 1 MHz.
 
-The same bench at the four crossings of bench/outside.toml (`signoff sim bench/outside.toml dco
---corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 3`, schematic, div2 extracted):
+The same bench at the four crossings of bench/outside.toml, commit e672837 (`signoff sim
+bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2`, schematic, div2
+extracted):
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
-| f_low_ghz (at most 3.90) | 3.7530 | 3.7155 | 3.8316 | 3.6601 |
-| f_high_ghz (at least 4.10) | 4.3475 | 4.1377 | 4.2769 | 4.2326 |
-| overlap_min_pct (at least 30) | **-1.0** (band 39) | 67.2 | 60.8 | 30.5 (band 47) |
-| fine_lsb_khz | 225.4 | 374.9 | 284.1 | 302.1 |
-| idd_ma | 1.52 | 3.74 | 3.34 | 2.04 |
-| tail_margin_v | 0.062 | 0.077 | **-0.043** | 0.287 |
-| kitail_mhz_per_ma | -30.0 | -90.5 | -58.9 | -55.5 |
-| tail_pn_1mhz_dbc | -125.4 | -109.6 | -114.8 | -118.8 |
-| push_mhz_per_v, push_fast_mhz_per_v | -46.5, -5.9 | -144.7, -19.2 | -259.0, -79.2 | -57.0, -12.6 |
-| settle_margin_ns | 0.001 | 0.251 | 0.048 | 0.000 |
-| cpu_min | 10.1 | 10.0 | 10.1 | 10.4 |
+| f_low_ghz (at most 3.90) | 3.7618 | 3.7124 | 3.8336 | 3.6666 |
+| f_high_ghz (at least 4.10) | 4.3572 | 4.1285 | 4.2759 | 4.2431 |
+| overlap_min_pct (at least 30) | **7.8** (band 31) | 67.2 | 61.2 | 34.1 (band 59) |
+| fine_lsb_khz | 214.4 | 370.6 | 281.8 | 291.9 |
+| idd_ma | 1.52 | 3.74 | 3.33 | 2.03 |
+| tail_margin_v | 0.046 | 0.050 | **-0.060** | 0.270 |
+| kitail_mhz_per_ma | -24.6 | -99.6 | -61.0 | -57.0 |
+| tail_pn_1mhz_dbc | -127.1 | -108.8 | -114.5 | -118.5 |
+| push_mhz_per_v, push_fast_mhz_per_v | -41.4, -1.7 | -148.3, -20.6 | -255.4, -76.7 | -61.0, -9.5 |
+| settle_margin_ns | 0.019 | 0.272 | 0.049 | 0.038 |
+| cpu_min | 13.2 | 13.3 | 12.7 | 13.4 |
 
 - The slow_bcs crossing now reaches 3.83 GHz at its lowest band, within the 3.90 GHz of
-  dco_f_low, and fast_hot keeps 38 MHz above the 4.10 GHz of dco_f_high.
-- At slow_cold bands 39 and 40 do not overlap. The worst pairs at both cold crossings are those
-  where bit 3 or bit 4 turns on and the bits below it turn off (7 to 8, 39 to 40, 47 to 48). Bit 0
-  moves the top band by 9.2 MHz at slow_cold against 11.1 MHz for an eighth of bit 3, so the
-  lower bits are weak. Bits 0 to 3 share one 2 µm pull-up, which for bit 0 is eight times the
-  pull-up a unit of bit 3 gets. We expect the pull-up's conductance to load the off cell of the
-  small bits most, and most at -40 °C, but this has not been confirmed by a run. With the low
-  idco of slow_cold (63 µA) the amplitude is 0.30 V a side and the fine span is the smallest.
-- At slow_bcs idco is 147 µA, the tail carries 3.3 mA and the tail node sits 43 mV under the
+  dco_f_low, and fast_hot keeps 28 MHz above the 4.10 GHz of dco_f_high.
+- At slow_cold bands 31 and 32 overlap by only 7.8%. With the 3.8 pF capacitor the worst pairs
+  at both cold crossings were those where bit 3 or bit 4 turns on and the bits below it turn off,
+  and bit 0 moved the top band by 9.2 MHz at slow_cold against 11.1 MHz for an eighth of bit 3,
+  so the lower bits are weak. Bits 0 to 3 share one 2 µm pull-up, which for bit 0 is eight times
+  the pull-up a unit of bit 3 gets. We expect the pull-up's conductance to load the off cell of
+  the small bits most, and most at -40 °C, but this has not been confirmed by a run. With the low
+  idco of slow_cold (63 µA) the amplitude is 0.31 V a side and the fine span is the smallest.
+- At slow_bcs idco is 147 µA, the tail carries 3.3 mA and the tail node sits 60 mV under the
   mirror's edge of saturation. The pushing is also the largest there.
 
 The settled pushing is almost all the bias's. With the DCO's reference diode as its load, idco
