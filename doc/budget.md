@@ -132,57 +132,63 @@ The budget itself integrates the measured spectrum.
 
 ## Results
 
-Every figure is an estimate. The decks ran with the header and netlist of `signoff sim
-signoff/doglock.toml model --corner C` (schematic, with div2 extracted by Magic as that run's
-cells.spice holds it), and the combination took that run's model figures. bench/model.py does not
-call the budget yet, so those model runs held bbpd_sigma_s at 0 and no budget parameter fed
-`model.sigma_trk_ps` (0.257, 0.214 and 0.204 ps).
+Every figure is an estimate. They come from the model bench in the CI run of commit e672837
+(schematic, with div2 extracted by Magic as each run's cells.spice holds it), with the budget's
+four parameters in the model, so `model.sigma_trk_ps` holds every source (0.315, 0.343 and
+0.325 ps).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| model.rj_rms_ps (10 kHz to 62.5 MHz) | 0.111 | 0.147 | 0.125 |
-| model.rj_dco_core_ps | 0.062 | 0.095 | 0.065 |
-| model.rj_dco_tail_ps | 0.090 | 0.103 | 0.105 |
-| model.rj_refbuf_ps | 0.020 | 0.037 | 0.021 |
-| model.rj_bbpd_ps | 0.009 | 0.025 | 0.006 |
-| model.rj_largest | dco_tail | dco_tail | dco_tail |
-| model.dj_rms_ps (from dj_pp_ps 1.887, 1.807, 2.018 as a triangle) | 0.545 | 0.521 | 0.583 |
-| model.tj_rms_ps, deterministic plus random | 0.556 | 0.542 | 0.596 |
-| budget.dco_core_dbc_1mhz | -116.8 | -114.4 | -118.5 |
-| budget.dco_tail_dbc_1mhz | -103.2 | -105.6 | -101.7 |
-| budget.dco_kitail_mhz_per_ma | -54.6 | -60.0 | -56.2 |
-| budget.dco_carrier_ghz | 3.9912 | 3.9808 | 3.9938 |
-| budget.dco_isf_rms_per_pc (rad/pC) | 0.231 | 0.266 | 0.213 |
-| budget.dco_isf_dc_per_pc (rad/pC) | 0.038 | 0.019 | 0.048 |
-| budget.dco_isf_residual_per_pc (rad/pC) | 0.004 | 0.003 | 0.004 |
-| budget.dco_jitter_fs | 26.6 | 35.0 | 22.7 |
-| budget.dco_flicker_khz | 11436 | 5315 | 19392 |
+| model.rj_rms_ps (10 kHz to 62.5 MHz) | 0.087 | 0.086 | 0.093 |
+| model.rj_dco_core_ps | 0.068 | 0.072 | 0.071 |
+| model.rj_dco_tail_ps | 0.051 | 0.044 | 0.059 |
+| model.rj_refbuf_ps | 0.013 | 0.016 | 0.013 |
+| model.rj_bbpd_ps | 0.006 | 0.011 | 0.004 |
+| model.rj_largest | dco_core | dco_core | dco_core |
+| model.dj_rms_ps (from dj_pp_ps as a triangle) | 0.555 | 0.556 | 0.603 |
+| model.tj_rms_ps, deterministic plus random | 0.562 | 0.563 | 0.610 |
+| budget.dco_core_dbc_1mhz | -116.9 | -116.2 | -116.8 |
+| budget.dco_tail_dbc_1mhz | -114.6 | -116.6 | -112.5 |
+| budget.dco_kitail_mhz_per_ma | -73.5 | -62.7 | -81.3 |
+| budget.dco_carrier_ghz | 3.9600 | 3.9105 | 3.9730 |
+| budget.dco_isf_rms_per_pc (rad/pC) | 0.303 | 0.290 | 0.314 |
+| budget.dco_isf_dc_per_pc (rad/pC) | 0.081 | 0.067 | 0.101 |
+| budget.dco_isf_residual_per_pc (rad/pC) | 0.009 | 0.007 | 0.010 |
+| budget.dco_jitter_fs | 36.3 | 37.8 | 36.3 |
+| budget.dco_flicker_khz | 874 | 546 | 1373 |
 | budget.bbpd_sigma_ps | 0.0071 | 0.0149 | 0.0036 |
 | budget.bbpd_slope_v_per_ns | 41.2 | 28.4 | 57.9 |
 | budget.refbuf_sigma_ps (square) | 0.017 | 0.022 | 0.013 |
 | budget.refbuf_sine_sigma_ps | 0.282 | 0.355 | 0.240 |
 | budget.refbuf_sine_edge_ps, clk_ref rising (falling) | 67.1 (61.7) | 84.3 (79.2) | 54.0 (50.8) |
 
-The core's phase noise at 1 MHz by group at typical is -118.2 dBc/Hz for the pairs, -127.9 for
-the coil, -124.9 for the tail group's white part, -135.5 for the switches, -136.4 for the loads and
--156.0 for the fine units.
+The core's phase noise at 1 MHz by group at typical is -118.6 dBc/Hz for the pairs, -125.7 for
+the coil, -125.6 for the tail group's white part, -131.5 for the switches, -133.1 for the loads
+and -148.7 for the fine units.
 
-The tail path is the largest source at every corner. Its -103.2 dBc/Hz at 1 MHz (typical) sits
-12 dB over the -115 dBc/Hz budgeted for the tail path, which the DCO's new operating point and
-tail filter are meant to meet. kitail is measured from a step of about 1.2 MHz, and the dco bench saw it move by 7%
-with the measured window, so the tail figures carry about that much uncertainty.
+With the DCO's new operating point the tail path fell from -103.2 to -114.6 dBc/Hz at 1 MHz at
+typical (the budget's own deck), and the DCO core is now the largest source at every corner.
+kitail is measured from a step of about 1.2 MHz, and the dco bench saw it move by 7% with the
+measured window, so the tail figures carry about that much uncertainty. The detector's figure
+is small because its inverters see fdiv's fast edges (28 to 58 V/ns); it holds the white noise of
+the balanced latch only.
+
+The first budget, with the earlier DCO and no budget parameters in the model, read 0.111, 0.147
+and 0.125 ps, the tail path the largest source at -103.2, -105.6 and -101.7 dBc/Hz.
 
 ### CPU time
 
+CPU minutes of the budget's decks in the model bench, CI run of commit e672837.
+
 | Deck | typical | slow | fast |
 |---|---|---|---|
-| budget_tail, two 8 ns transients | 32.6 s | 31.5 s | 33.7 s |
-| budget_kicks, 40.5 ns | 75.0 s | 73.6 s | 76.2 s |
-| budget_noise, 65 .noise runs | 38.6 s | 36.7 s | 50.1 s |
-| budget_edges and its start | 5.3 s | 5.7 s | 6.5 s |
-| budget_detector and its sweep | 0.9 s | 1.0 s | 0.9 s |
-| budget_refbuf_noise and budget_refbuf_sine | 2.1 s | 2.2 s | 2.6 s |
-| all decks | 154.5 s | 150.8 s | 169.9 s |
+| budget_tail, two 8 ns transients | 0.54 | 0.52 | 0.66 |
+| budget_kicks | 1.65 | 1.64 | 1.50 |
+| budget_noise, .noise at 16 points | 0.72 | 0.67 | 0.81 |
+| budget_edges and its start | 0.11 | 0.10 | 0.10 |
+| budget_detector and its sweep | 0.01 | 0.01 | 0.01 |
+| budget_refbuf_noise and budget_refbuf_sine | 0.03 | 0.03 | 0.03 |
+| all decks | 3.06 | 2.97 | 3.11 |
 
 ## Not covered
 
