@@ -18,7 +18,8 @@ The budget is Python (budget/). The model bench calls it at each corner:
 
 `make budget` runs the model bench at typical, slow and fast and draws
 doc/budget_phase_noise.png from the three budget.json files with budget/plot.py. The PNG is
-generated and should not be edited by hand.
+generated and should not be edited by hand. The committed PNG was drawn by budget/plot.py from
+the budget.json files of the model bench in the CI run of commit e672837.
 
 ## Sources
 
