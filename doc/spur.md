@@ -81,9 +81,13 @@ fails when one strays more than 10 ps from 2 ps.
    preset as in the cycles bench.
 3. A 5 ns probe at the low code of the pattern gives the DCO frequency on the lead, the clk_ref
    latency and the phase of fdiv. When the mean code runs more than half an LSB from 4.0 GHz it is
-   retrimmed by whole LSB. Over the corners the probe reads the DCO 0.1 to 1.8 MHz fast of the
-   lock point measured on the ideal supply, although the lead's IR drop alone would slow it. A mean
-   code more than 16 LSB off fails the bench.
+   retrimmed by whole LSB and probed again, up to three probes, each retrim taken from the slope
+   of the last two probes. The lock-point sweep's own slope is not used after the first probe,
+   because the DCO's mirror gate drifts between the sweep's points (doc/dco.md); at fast the
+   sweep's slope read 0.17 MHz a LSB against the bench dco's 0.31. With the earlier DCO the probe
+   read the DCO 0.1 to 1.8 MHz fast of the lock point measured on the ideal supply, and with the
+   present one 3.0 MHz at fast. A mean code more than 16 LSB off after the last probe fails the
+   bench.
 4. The reference is moved so that its first clk_ref edge falls on an fdiv edge, as in lock, and the
    coupling node's preset follows the drift seen in the probe. The code pattern starts at that edge.
 5. The spur run lasts 2 reference periods to settle and 16 periods of window. At typical the
@@ -128,7 +132,8 @@ with phase and amplitude modulation chosen to give sidebands of -40 and -60 dBc 
 
 ## Results
 
-Every run simulated div2 as extracted by Magic (the second line of its cells.spice) and every
+The table below was made with the earlier DCO, whose tail ran in triode; the present DCO's figures
+are given after it. Every run simulated div2 as extracted by Magic (the second line of its cells.spice) and every
 other block from its schematic. The runs used the corners of signoff/doglock.limits.toml and the
 crossings of bench/outside.toml with the spur entry of signoff/doglock.toml, as
 `signoff sim bench/outside.toml spur --corner CORNER`. Sidebands are in dBc at 2 GHz, upper and
