@@ -223,6 +223,9 @@ Every figure of the budget is an estimate.
 
 - The settle and cycles benches, which hold the whole loop's behaviour, were not run at the
   crossings.
+- The div2, duty and tspc16 benches below were run with the earlier DCO. They take their clock
+  from the DCO's own tank, whose common mode at the crossings is now 0.67 to 0.90 V, and were
+  not run again.
 
 ## The converter at the cold corner
 
