@@ -25,35 +25,35 @@ build/signoff/doglock/spec/table.md after a run.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| DCO lowest and highest frequency over the corners | 3.7001 (slow) to 3.7927 GHz (fast), 4.2549 (slow) to 4.2782 GHz (typical), loaded by the extracted div2 | bench dco in the CI run of commit e672837 | schematic, div2 extracted |
+| DCO lowest and highest frequency over the corners | 3.7001 (slow) to 3.7927 GHz (fast), 4.2549 (slow) to 4.2782 GHz (typical), loaded by the extracted div2 | bench dco in the CI run of commit 398866d | schematic, div2 extracted |
 | DCO least band overlap | 48.7% typical, 44.6% slow, 55.4% fast | the same run | schematic, div2 extracted |
-| DCO fine step, half and prop units at typical | 274.3 kHz a fine LSB, half unit 132.4 kHz, prop unit 131.7 kHz | bench dco in the CI run of commit e672837 | schematic, div2 extracted |
-| DCO frequency against tail current | -98.0 (typical), -64.7 (slow), -140.3 MHz/mA (fast) | bench dco in the CI run of commit e672837 | schematic, div2 extracted |
-| DCO operating point | tank 0.388 to 1.186 V at typical (common mode 0.79 V), 0.302 to 1.113 V at slow, 0.454 to 1.268 V at fast, 385 mV least amplitude a side; tail 0.148, 0.034, 0.213 V over its saturation edge; tail current 2.50, 2.73, 2.54 mA against 2.41, 2.77, 2.32 mA by design | bench dco in the CI run of commit e672837 | schematic, div2 extracted |
+| DCO fine step, half and prop units at typical | 274.3 kHz a fine LSB, half unit 132.4 kHz, prop unit 131.7 kHz | bench dco in the CI run of commit 398866d | schematic, div2 extracted |
+| DCO frequency against tail current | -98.0 (typical), -64.7 (slow), -140.3 MHz/mA (fast) | bench dco in the CI run of commit 398866d | schematic, div2 extracted |
+| DCO operating point | tank 0.388 to 1.186 V at typical (common mode 0.79 V), 0.302 to 1.113 V at slow, 0.454 to 1.268 V at fast, 385 mV least amplitude a side; tail 0.148, 0.034, 0.213 V over its saturation edge; tail current 2.50, 2.73, 2.54 mA against 2.41, 2.77, 2.32 mA by design | bench dco in the CI run of commit 398866d | schematic, div2 extracted |
 | DCO tail path and supply pushing | tail noise -112.1, -116.4, -107.7 dBc/Hz at 1 MHz (typical, slow, fast; an estimate, goal -115); pushing from 1.14 to 1.26 V -104.9, -104.9, -133.8 MHz/V settled, -10.6, -6.2, -34.6 MHz/V in the first nanoseconds (goal 50, listed) | the same run | schematic, div2 extracted |
-| DCO power at typical | 2.99 mW | bench dco in the CI run of commit e672837 | schematic, div2 extracted |
+| DCO power at typical | 2.99 mW | bench dco in the CI run of commit 398866d | schematic, div2 extracted |
 | div2 layout | DRC clean, LVS matched, 1037.2 µm² (30.56 by 33.94 µm), 147.7 fF of wiring | `signoff run signoff/div2.toml --only drc,lvs,pex` | extracted |
 | div2 highest input that divides, clocked at the corner's own tank level | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | bench div2 of both configurations in the CI run of commit c15a76e | extracted |
-| div2 swing of latch i / q in operation at 4.0 GHz, loaded by both converters | 354.7/373.2 mV (typical), 370.1/391.6 mV (slow), 341.8/358.4 mV (fast), clocked at the tank's common mode of 0.79, 0.71 and 0.86 V | bench div2 in the CI run of commit e672837 | extracted |
+| div2 swing of latch i / q in operation at 4.0 GHz, loaded by both converters | 354.7/373.2 mV (typical), 370.1/391.6 mV (slow), 341.8/358.4 mV (fast), clocked at the tank's common mode of 0.79, 0.71 and 0.86 V | bench div2 in the CI run of commit 398866d | extracted |
 | div2 regeneration gain, swing at typical | 1.691, 344.1 mV | the CI run of commit c15a76e | extracted |
-| output duty cycle over the corners | 49.58% (typical), 50.30% (slow), 49.78% (fast), div2 clocked by the DCO in the deck at band 36 | bench duty in the CI run of commit e672837 | div2 extracted, converters and buffer schematic |
+| output duty cycle over the corners | 49.58% (typical), 50.30% (slow), 49.78% (fast), div2 clocked by the DCO in the deck at band 36 | bench duty in the CI run of commit 398866d | div2 extracted, converters and buffer schematic |
 | output duty cycle, 30 mismatch samples | 48.07% to 51.00% at typical, 48.42% to 52.29% at slow | the same run | div2 extracted, converters and buffer schematic |
 | tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at typical and slow, and at every corner and crossing in the runs of doc/crossings.md; converter edges into it 60.2/45.8 ps typical, 70.2/64.6 ps slow, rise/fall (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner typical,slow` at commit c15a76e | schematic, div2 extracted |
 | block power at typical | bias 239.7 µW, refbuf 28.4 µW, bbpd 11.6 µW | `signoff sim bench/outside.toml BLOCK --corner typical` | schematic |
 | bbpd switching point between its own drivers | -1.91 (typical), +0.88 (slow), +0.37 ps (fast); +0.64 ps at fast and +5.4 ps at fast_hot from `make offset` of commit fca7d7c (doc/crossings.md) | bench model in the CI run of commit c15a76e | schematic, div2 extracted |
 | loop model parameters | fine LSB 263.4, 260.0, 278.3 kHz; divider delay 840, 1128, 641 ps (typical, slow, fast) | bench model in the CI run of commit c15a76e | schematic, div2 extracted |
-| limit-cycle jitter, worst of 24 positions | 1.92 (typical), 1.93 (slow), 2.09 ps (fast) | bench model in the CI run of commit e672837 | model, parameters from the schematic with div2 extracted |
+| limit-cycle jitter, worst of 24 positions | 1.92 (typical), 1.93 (slow), 2.09 ps (fast) | bench model in the CI run of commit 398866d | model, parameters from the schematic with div2 extracted |
 | lock time, worst of 16 reference phases | 37.6 (typical), 36.6 (slow), 34.6 µs (fast) | the same run | model, parameters from the schematic with div2 extracted |
-| linearised bandwidth with every noise source, acquisition and tracking | 10.54 and 7.01 (typical), 10.51 and 6.22 (slow), 10.58 and 7.99 MHz (fast); closed-loop -3 dB frequency 19.3 and 15.7, 19.3 and 14.5, 19.3 and 17.0 MHz, peaking 21.3 and 7.0, 21.1 and 5.2, 21.7 and 9.5 dB | bench model in the CI run of commit e672837 | model, parameters and noise from the schematic with div2 extracted |
-| random jitter, 10 kHz to 62.5 MHz at the 2 GHz output, an estimate | 0.087 (typical), 0.086 (slow), 0.093 ps (fast), largest source the DCO core; with the limit cycle's rms (not random) 0.56, 0.56, 0.61 ps | bench model in the CI run of commit e672837 (doc/budget.md) | noise budget and model, from the schematic with div2 extracted |
-| reference spur at the 2 GHz output, untrimmed | -80.97 (typical), -83.98 dBc (slow); -79.12 to -84.91 dBc at the four crossings | bench spur in the CI run of commit e672837; crossings from `signoff sim bench/outside.toml spur` at commit e672837 | schematic, div2 extracted |
-| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle in the CI run of commit e672837 | schematic, fitted stand-ins |
+| linearised bandwidth with every noise source, acquisition and tracking | 10.54 and 7.01 (typical), 10.51 and 6.22 (slow), 10.58 and 7.99 MHz (fast); closed-loop -3 dB frequency 19.3 and 15.7, 19.3 and 14.5, 19.3 and 17.0 MHz, peaking 21.3 and 7.0, 21.1 and 5.2, 21.7 and 9.5 dB | bench model in the CI run of commit 398866d | model, parameters and noise from the schematic with div2 extracted |
+| random jitter, 10 kHz to 62.5 MHz at the 2 GHz output, an estimate | 0.087 (typical), 0.086 (slow), 0.093 ps (fast), largest source the DCO core; with the limit cycle's rms (not random) 0.56, 0.56, 0.61 ps | bench model in the CI run of commit 398866d (doc/budget.md) | noise budget and model, from the schematic with div2 extracted |
+| reference spur at the 2 GHz output, untrimmed | -80.87 (typical), -83.98 (slow), -84.35 dBc (fast); -79.12 to -84.91 dBc at the four crossings | bench spur in the CI run of commit 398866d; crossings from `signoff sim bench/outside.toml spur` at commit e672837, before the repeated probe | schematic, div2 extracted |
+| settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle in the CI run of commit 398866d | schematic, fitted stand-ins |
 | ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (5 judged at each corner), detector switching point -2.29, +0.75, +0.17 ps (typical, slow, fast) | bench cycles in the CI run of commit c15a76e | schematic, div2 extracted |
-| whole transistor loop at typical | locked: 43.3 ps start error, held in the tracking gear to the end of the run, phase error within 2.87 ps over the last 32 cycles; lock band 31, fine preset 44 half LSB, the DCO 0.49 MHz off 4.0 GHz at the preset | bench loop in the CI run of commit e672837 | schematic, div2 extracted |
+| whole transistor loop at typical | locked: 43.3 ps start error, held in the tracking gear to the end of the run, phase error within 2.87 ps over the last 32 cycles; lock band 31, fine preset 44 half LSB, the DCO 0.49 MHz off 4.0 GHz at the preset | bench loop in the CI run of commit 398866d | schematic, div2 extracted |
 | model against the transistor run, same preset and start error | step_err_pct 10.23% at typical, gear shift at cycle 66 in both, lock at 131 against the model's 99; 4.75% with the earlier DCO (CI run of commit c15a76e) | the same run | schematic and model |
-| power of the analog blocks in lock | 8.142 mW at typical with 100 fF on the output | bench loop in the CI run of commit e672837 | schematic, div2 extracted |
-| cost of the loop bench's closed loop at typical | 268,303 accepted time points, 166.1 reference cycles (rows loop_points and loop_cycles, bounds 310,000 and 168); 40.1 CPU minutes (30.2 a simulated µs) with other runs beside it | bench loop in the CI run of commit e672837 | schematic, div2 extracted |
-| CI on this machine of 8 cores | 40.7 minutes of wall time, 120.4 CPU minutes with the faults, SIGNOFF OPEN for both configurations; a 1.4-minute div2 run on three cores ran beside it (doc/cpu.md) | `.ci/run` in a fresh clone of commit c15a76e | |
+| power of the analog blocks in lock | 8.142 mW at typical with 100 fF on the output | bench loop in the CI run of commit 398866d | schematic, div2 extracted |
+| cost of the loop bench's closed loop at typical | 268,303 accepted time points, 166.1 reference cycles (rows loop_points and loop_cycles, bounds 310,000 and 168); 38.1 CPU minutes (28.7 a simulated µs), 41.8 for the whole bench | bench loop in the CI run of commit 398866d | schematic, div2 extracted |
+| CI on this machine of 8 cores | 57.6 minutes of wall time, 180.6 CPU minutes with the faults, SIGNOFF OPEN for both configurations (doc/cpu.md) | `.ci/run` in a fresh clone of commit 398866d | |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |

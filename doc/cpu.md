@@ -29,6 +29,29 @@ least twice the slowest run of its bench that either machine gives or would give
 bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
 grew by half with the extracted divider, as it did here.
 
+## CI with the DCO's new operating point
+
+One `.ci/run` in a fresh clone of commit 398866d on this machine of 8 cores, both configurations
+side by side, ended SIGNOFF OPEN for each and exit 0. It took 57 minutes 38 seconds of wall time
+and 180.6 CPU minutes (178.5 user, 2.1 system). One spur run of 5.5 CPU minutes ran beside it at
+its start; otherwise the machine was quiet. The spur bench and the noise budget's decks inside
+the model bench are new, and the DCO bench's waits are longer.
+
+| Bench | typical | slow | fast | Notes |
+|---|---|---|---|---|
+| dco | 11.76 | 11.55 | 11.82 | the pushing runs and the longer waits |
+| loop | 41.81 | | | closed loop 38.11 for 1.33 µs (28.7 a simulated µs), 268,303 time points, 166.1 reference cycles |
+| model | 6.44 | 6.38 | 6.51 | block decks with the budget's 3.0 and the pushing deck's 0.4, the model 0.6 to 0.7 |
+| spur | 5.28 | 5.16 | 5.41 | |
+| cycles | 5.30 | 5.12 | 4.83 | the start run repeated at a retrimmed code where needed |
+| settle | 2.27 | 2.30 | 2.57 | |
+| div2 (doglock) | 1.48 | 1.47 | 1.64 | |
+
+The three faults of signoff/doglock.toml took 408 s of wall time, the fine_width fault now
+rerunning the model bench at typical alone. The wall time is set by the loop bench, which ran
+166.1 reference cycles against 134.1 before because the transistor loop now locks at cycle 131,
+and the faults after it. The spur and model benches fit beside the loop bench.
+
 ## CI with the present converter
 
 One `.ci/run` in a fresh clone of commit c15a76e on this machine of 8 cores, both configurations

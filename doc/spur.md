@@ -149,6 +149,11 @@ lower.
 | slow_bcs | -77.53 | -77.69, -77.53 | -63.33, -63.29 | -60.36, -60.80 | -102.8 | 15.8 µV | 2.02 Ω at 372 MHz | -0.32 MHz | 4.35 min |
 | fast_wcs | -82.24 | -82.24, -82.36 | -63.46, -63.45 | -67.27, -67.10 | -97.6 | 16.4 µV | 1.87 Ω at 282 MHz | +0.61 MHz | 5.27 min |
 
+With the present DCO, bench spur in the CI run of commit 398866d read -80.87 (typical), -83.98
+(slow) and -84.35 dBc (fast), in 5.28, 5.16 and 5.41 CPU minutes. At the crossings it read -79.12
+(slow_cold), -84.91 (fast_hot), -81.30 (slow_bcs) and -84.43 dBc (fast_wcs) at commit e672837,
+before the probe was repeated.
+
 The worst reference spur is -77.5 dBc at slow_bcs, 37.5 dB inside the row and 32.5 dB inside the
 stretch row. We note the following:
 
