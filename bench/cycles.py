@@ -210,6 +210,19 @@ def start_slope(history, lsb):
     return -lsb / 2
 
 
+def guessed_lock_point(run, folder):
+    """Lock point from the fine codes of the guessed band alone, or of it and its neighbours when
+    that band misses 4.0 GHz (slow_cold, fast_wcs) or leaves too little fine range."""
+    try:
+        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=0)
+    except loop.LoopError as error:
+        print(f"lock point in the guessed band alone: {error}")
+        point = None
+    if point is None or min(point["halves"], 128 - point["halves"]) < FINE_MARGIN:
+        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=1)
+    return point
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -284,15 +297,9 @@ def main():
     print(f"offset_swept_from_ps = {detector['from'] * 1e12:.2f}")
     print(f"offset_swept_to_ps = {detector['to'] * 1e12:.2f}")
 
-    # lock point, fine codes in the guessed band only unless it misses 4.0 GHz or leaves too little range
+    # lock point
     started = children_cpu()
-    try:
-        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=0)
-    except loop.LoopError as error:
-        print(f"lock point in the guessed band alone: {error}")
-        point = None
-    if point is None or min(point["halves"], 128 - point["halves"]) < FINE_MARGIN:
-        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=1)
+    point = guessed_lock_point(run, folder)
     cpu["lock_point"] = children_cpu() - started
     band, halves, lsb = point["band"], point["halves"], point["lsb_hz"]
     coupling = point["threshold"] - vdd / 2

@@ -22,8 +22,6 @@ TWICE_RATE_HZ = 2 * REFERENCE_HZ
 FLOOR_OFFSETS = (3 * REFERENCE_HZ / 4, 5 * REFERENCE_HZ / 4)
 SUPPLY_OHMS = 0.5
 SUPPLY_HENRY = 1e-9
-LOCK_DWELL = cycles.LOCK_DWELL
-FINE_MARGIN = cycles.FINE_MARGIN
 START_DELAY = cycles.STEADY_WAIT
 PROBE_STOP = 5e-9
 EARLIEST_DELAY = cycles.EARLIEST_DELAY
@@ -226,15 +224,7 @@ def main():
     loop.spiceinit(folder)
 
     # lock point, as the cycles bench measures it
-    # The guessed band can miss 4.0 GHz at the crossings (slow_cold, fast_wcs), so a failed
-    # sweep of that band alone is repeated with its neighbours.
-    try:
-        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=0)
-    except loop.LoopError as error:
-        print(f"lock point in the guessed band alone: {error}")
-        point = None
-    if point is None or min(point["halves"], 128 - point["halves"]) < FINE_MARGIN:
-        point = loop.lock_point(run, folder, [], {}, dwell=LOCK_DWELL, neighbours=1)
+    point = cycles.guessed_lock_point(run, folder)
     band, lsb = point["band"], point["lsb_hz"]
     integer = int(round(point["halves"] / 2))
     coupling = point["threshold"] - vdd / 2

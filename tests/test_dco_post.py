@@ -296,7 +296,8 @@ def test_tail_step_without_current_change_fails(tmp_path):
     assert "tail step" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["dco_kt_step.txt", "dco_tail_noise.txt"])
+@pytest.mark.parametrize("name", ["dco_kt_step.txt", "dco_tail_noise.txt", "dco_push_step.txt",
+                                  "dco_push_high.txt", "dco_tail_iv.txt"])
 def test_missing_tail_file_fails(tmp_path, plain_case, name):
     for path in plain_case.iterdir():
         if path.name != name:
@@ -441,13 +442,3 @@ def test_pushing_upper_run_at_wrong_supply_fails(tmp_path, plain_case):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "supply reads" in result.stderr
-
-
-@pytest.mark.parametrize("name", ["dco_push_step.txt", "dco_push_high.txt", "dco_tail_iv.txt"])
-def test_missing_new_file_fails(tmp_path, plain_case, name):
-    for path in plain_case.iterdir():
-        if path.name != name:
-            shutil.copy(path, tmp_path / path.name)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert name in result.stderr
