@@ -184,7 +184,7 @@ def fixed_run(run, name, band, halves, delay, stop, presets, signals):
     text += loop.fixed_codes(run["vdd"], [(0.0, band, halves)])
     text += loop.ics([], presets)
     text += loop.control(signals, f"{name}.raw")
-    cpu = loop.ngspice(run["dir"], name, "\n".join(text) + "\n")
+    cpu = loop.ngspice(run["dir"], name, "\n".join(text) + "\n", watch=True, report=bbpd_offset.progress)
     return cpu, measure.read_raw(run["dir"] / f"{name}.raw")
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bbpd_offset  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -224,7 +225,8 @@ def sweep_deck(run, common, amplitude):
 
 def sweep_run(run, common, amplitude):
     folder = run["dir"]
-    loop.ngspice(folder, "sweep", "\n".join(sweep_deck(run, common, amplitude)) + "\n")
+    loop.ngspice(folder, "sweep", "\n".join(sweep_deck(run, common, amplitude)) + "\n", watch=True,
+                 report=bbpd_offset.progress)
     points = {}
     for ghz in SWEEP_GHZ:
         frequency = ghz * 1e9

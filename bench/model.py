@@ -589,6 +589,7 @@ def main():
     params, dco, detector = block_params(run, cpu)
     push = measure_push(run, cpu)
     params["dco_push_hz_per_v"] = push["dco_push_hz_per_v"]
+    print(f"progress model: block decks done, {sum(cpu.values()) / 60:.1f} CPU min", flush=True)
     found = sources.measure(run, cpu)
     params.update(noise_params(found))
     path = folder / "params.txt"

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bbpd_offset  # noqa: E402
 import cycles  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
@@ -101,7 +102,7 @@ def spur_deck(run, name, delay, stop, codes, prop, presets, signals):
     text += loop.fixed_codes(run["vdd"], codes, prop)
     text += loop.ics([], presets)
     text += loop.control(signals, f"{name}.raw")
-    cpu = loop.ngspice(run["dir"], name, "\n".join(text) + "\n")
+    cpu = loop.ngspice(run["dir"], name, "\n".join(text) + "\n", watch=True, report=bbpd_offset.progress)
     return cpu, read_wave(run["dir"] / f"{name}.raw")
 
 

@@ -455,7 +455,10 @@ def noise_deck(run, points, tail_volts):
 # DCO CORE AND TAIL
 
 def run_deck(run, cpu, name, text):
-    cpu[name] = loop.ngspice(run["dir"], name, text)
+    """One deck, with a progress line each minute while it runs and one when it ends. Most of the
+    budget's decks take under a minute, and the line at the end keeps them from going unreported."""
+    cpu[name] = loop.ngspice(run["dir"], name, text, watch=True, report=bbpd_offset.progress)
+    print(f"progress {name}: done, {cpu[name] / 60:.1f} CPU min", flush=True)
 
 
 def read(run, name):

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand and by
-reference-edge recursions; no circuit was simulated for the review. A second set of cases was
+The plan was reviewed before design work by working concrete cases through it by arithmetic and
+by reference-edge recursions; no circuit was simulated for the review. A second set of cases was
 worked through the plan and the specification later. Each finding keeps its failing case, its
 severity, what was done and the test or run that covers it. Where the test belongs to work that
 is not built yet, the row says so, and the part is on the pending list. Rows 13 to 24 are findings
@@ -11,7 +11,9 @@ Rows 26 to 29 are the findings of the review of the change to the DCO and the lo
 DCO's part is built, and the lock policy's fall-back is not. Rows 30 to 35 came with the drawn
 divider's return to the loop, from its runs and from using the project on a fresh clone, and rows
 36 to 39 from the runs of the DCO before its new operating point, and row 40 from CI's first run
-with it.
+with it. Rows 41 to 45 are the findings of the review of the change for every corner, the loop's
+margins, the noise and the spur, most of whose fixes are not built yet. Rows 46 to 49 came from
+using the project on a fresh clone and from reading the noise budget and the spur bench.
 
 .. list-table::
    :header-rows: 1
@@ -463,3 +465,93 @@ with it.
        not made (signoff/pending, dco_gate_memory).
      - Bench cycles at every corner (start_run_N_preset_error_mhz); bench loop at typical
        (preset_error_mhz, model_agreement).
+   * - 41
+     - With two cycles of latency the closed loop's -3 dB point sits about 2.4 times above the
+       crossover, so a -3 dB frequency under 12.5 MHz needs a crossover at or under 5 MHz. The
+       acquisition gear's σ is its own limit cycle, which scales with its proportional step, so
+       its gain per cycle stays at 0.44 to 0.47 and its -3 dB frequency near 19 MHz whatever
+       gains are chosen. The tracking gear reads 15.7, 14.5 and 17.0 MHz at -3 dB with every
+       noise source in (crossover 7.0, 6.2 and 8.0 MHz).
+     - risks both bandwidth rows as a customer reads them
+     - The plan holds the tracking gear's -3 dB frequency under 12.5 MHz with 45 degrees of
+       margin, and reports the acquisition gear's -3 dB frequency and peaking as those of a
+       slewing mode, its crossover row holding. The tracking gains for a crossover at or under
+       5 MHz are not placed yet (signoff/pending, bw_tracking_3db).
+     - Bench model at every corner (bw_trk_3db_mhz, bw_trk_peaking_db, bw_acq_3db_mhz); the
+       gains that meet them are not built.
+   * - 42
+     - Coarse cells drawn as separate devices would take the DCO from 172 to 400 MOS devices and
+       add about 90 CPU minutes to the benches that hold it. The overlap loss at slow and cold
+       came from the pull-ups: bit 0's 2 µm pull-up (about 1.2 kΩ) is near its switch node's
+       1.18 kΩ reactance and leaves 17 fF in the off cell instead of 15 fF.
+     - costs CI's time limit; blocks dco_band_overlap at the crossings
+     - The plan sizes each bit's switch and pull-up as exactly 2^b copies of the unit's (m = 2^b
+       on the kit device), electrically separate cells at no extra unknowns, with a netlist of
+       separate cells run once at slow and cold as the record. Not built yet: the present bank
+       shares one pull-up over bits 0 to 3 (signoff/pending, crossing_dco_range).
+     - Bench dco of bench/outside.toml at slow_cold (overlap_min_pct, 7.81% today); bench dco of
+       signoff/doglock.toml at every corner.
+   * - 43
+     - With the gate of the fine unit on the tank, a unit has its high capacitance when its code
+       line is low. ctrl raises the integrator and turns prop on for an early decision, which
+       with the flipped unit raises the frequency, so both gears become positive feedback. The
+       logic bench would stay green, because its hand-written table keeps a negative fine slope.
+     - blocks every lock row once the fine unit is flipped
+     - The polarity is carried through ctrl's output registers, the model's table and the logic
+       bench, each with the measured sign. The fine units still have the gate on the code line,
+       so the sign has not changed yet (signoff/pending, dco_fine_units).
+     - Bench logic with the measured sign in its table, and bench loop at typical (lock_tt),
+       once the units are flipped; not built.
+   * - 44
+     - div2 needs the bias block's vbn and both converters as loads. With the bias block in the
+       bench, signoff fails the row of the div2 configuration (a block with no layout); with a
+       bench source for vbn, an ideal source stands in for an IP block and loses the bias's
+       spread of tail current (812 to 1640 µA), which sets fmax and swing. At slow and cold
+       ISS·RD with the clock parked is 250 mV, from the bias's 1/(μR), which AC coupling of the
+       clock pair does not mend.
+     - leaves the div2 configuration open; blocks div2_swing_op at the cold crossings
+     - The div2 configuration stays OPEN on its 'tool:' row, and the div2_fmax row of
+       signoff/doglock.toml, on the same extracted netlist, is the own check until the bias and
+       c2c are drawn as well. ISS·RD is to be re-centred about 8% up (about 370 mV at typical);
+       not built yet (signoff/pending, crossing_div2_swing_cold and crossing_div2_swing_bcs).
+     - `signoff run signoff/div2.toml` in CI (SIGNOFF OPEN on div2:spec:div2_fmax alone); row
+       div2_fmax of signoff/doglock.toml at every corner; bench div2 of bench/outside.toml at
+       the crossings.
+   * - 45
+     - At the fast corner the DCO moves -140.3 MHz per mA of tail at 2.32 mA, so 2% of idco over
+       the supply range is 54 MHz/V from the bias alone; at slow_bcs the DCO's own -76.7 MHz/V
+       (tail in triode) misses 50 MHz/V without the bias. The bias block's idco moves 6.6% from
+       1.14 to 1.26 V at typical.
+     - risks the core clock under supply droop (row 27)
+     - The plan holds idco within 0.5% over the supply at every corner by cascoded or regulated
+       mirrors, the DCO's own pushing at a fixed idco within 35 MHz/V, and pushing printed at
+       every corner and crossing. The bias block is not changed yet (signoff/pending,
+       dco_operating_point).
+     - Bench dco at every corner and crossing (push_mhz_per_v, push_fast_mhz_per_v).
+   * - 46
+     - model.rj_rms_ps (0.087 ps at typical) is the linear small-signal sum of the sources
+       through the tracking gear's linearised loop. In a bang-bang loop the noise dithers the
+       limit cycle into a hump between about 1 and 10 MHz, which that sum leaves out: a
+       quantised recursion of the tracking gear with the same sources gave 0.46 to 0.51 ps, and
+       the model bench's noisy tracking logs hold 0.27 to 0.62 ps rms. The dividers and c2c have
+       no line in the budget.
+     - risks the rj figure that the datasheet states
+     - The figure is to be the phase noise of the noisy model itself, integrated from 10 kHz to
+       62.5 MHz over 8 positions and 2 seeds of 100 µs records, with a line for the dividers; not
+       built. Until then signoff/pending holds the method item rj_method with these figures, and
+       the datasheet prints it beside the row rj.
+     - Row rj in CI (linear figure); the noisy model's figure is not built (rj_method,
+       budget_dividers).
+   * - 47
+     - ref_spur_dbc (-80.87 dBc at typical) is read at ±125 MHz only, while the fine code
+       switching at every reference edge is a period-2 pattern whose tones lie at odd multiples
+       of 62.5 MHz: the same run's clk_out holds -63.0 dBc at ±62.5 MHz and -65.6 dBc at
+       ±250 MHz. The bench feeds only vdd through a lead, drives the code lines from ideal
+       sources and runs the DCO 1.31 MHz off 4.0 GHz.
+     - risks the spur figure that the datasheet states
+     - The bench is to feed vdd and vss each through 1 nH and 0.5 Ω, drive the code lines from
+       kit buffers on a logic supply with its own lead, start the DCO on frequency, and print the
+       largest tone at every multiple of 62.5 MHz up to 1 GHz with the deck's numerical floor; not
+       built. Until then signoff/pending holds the method item spur_tones with these figures, and
+       the datasheet prints it beside ref_spur.
+     - Row ref_spur in CI (±125 MHz only); the bench of every tone is not built (spur_tones).

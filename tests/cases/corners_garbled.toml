@@ -1,0 +1,4 @@
+include = "signoff/doglock.limits.toml"
+
+[[corner]
+name = "slow_cold"

@@ -1,0 +1,5 @@
+include = "tests/cases/corners_nokit.limits.toml"
+
+[[corner]]
+name = "slow_cold"
+process = "ss"

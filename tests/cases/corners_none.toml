@@ -1,0 +1,3 @@
+[library]
+cells = ["bias"]
+schematic = "analog/{cell}.sp"

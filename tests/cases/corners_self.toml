@@ -1,0 +1,1 @@
+include = "tests/cases/corners_self.toml"
