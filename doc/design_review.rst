@@ -555,3 +555,26 @@ using the project on a fresh clone and from reading the noise budget and the spu
        built. Until then signoff/pending holds the method item spur_tones with these figures, and
        the datasheet prints it beside ref_spur.
      - Row ref_spur in CI (±125 MHz only); the bench of every tone is not built (spur_tones).
+   * - 48
+     - Tried as a new user would on a fresh clone: ``make model`` stopped in 2 s on 14 rows with no
+       div2 GDS and no word of ``make layout``; after it, the bench printed nothing for about
+       9 minutes while the noise budget's decks ran; ``make model CORNER=nokit`` gave a clear
+       error, then a misleading second one, and left an empty run folder; model/run.py on a
+       parameter file whose loop cannot hold lock ended in a traceback and left 24 run folders.
+     - costs a new user's first hour
+     - Every bench target builds the venv and the div2 layout; bench/corners.py stops an unknown
+       corner before anything is removed or started; the budget's, spur, cycles and div2 decks
+       print a progress line each CPU minute and at their end; model/run.py ends such a run with
+       one error line naming the parameter file and the case, and removes the folders it made.
+       The README opens with the prerequisites, the set-up, the main job and the test command.
+     - tests/test_corners.py, tests/test_progress.py and tests/test_model.py; ``make model
+       CORNER=nokit`` on a fresh clone (one error, exit 2, no run folder).
+   * - 49
+     - The fine_width fault reran the whole model bench (every block deck, the noise budget's
+       decks and the model) after the loop bench, about 12 CPU minutes on a machine twice as slow
+       as this one, where CI took 124 minutes against its limit of 120.
+     - risks CI's time limit
+     - The fault is aimed at a short bench, fine, which runs the model bench's DCO and detector
+       decks and the model's noiseless limit-cycle sweep alone (row dj_fine_typical, 3 ps at
+       typical), 2.3 CPU minutes. The logic's flow runs beside the loop bench, never after it.
+     - Bench fine at typical (1.92 ps, the model bench's figure); the fault entry in CI.

@@ -49,6 +49,15 @@ class ParamsError(ValueError):
     pass
 
 
+class CaseError(RuntimeError):
+    """A model case that ran but gave no figure. Its folders are removed unless keep is set,
+    which a case whose console must be read needs."""
+
+    def __init__(self, message, keep=False):
+        super().__init__(message)
+        self.keep = keep
+
+
 def read_params(path):
     """Model parameters as a dict, with the bands under "dco_band" as {band: Hz}."""
     try:
@@ -316,15 +325,28 @@ def run_case(binary, params_path, folder, name, plusargs, writes=None):
     with open(case / "console.txt", "w") as console:
         result = subprocess.run(arguments, cwd=case, stdout=console, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise RuntimeError(f"model run {name} failed, see {case / 'console.txt'}")
+        raise CaseError(f"{params_path}: model run {name} failed, see {case / 'console.txt'}", keep=True)
     log = read_log(case / "model_log.txt")
     print(f"progress model: {name} ended at cycle {log['end'].get('cycle')}", file=sys.stderr, flush=True)
     return log
 
 
-def run_all(jobs):
+def run_all(jobs, check=None):
+    """Logs of the jobs in order. check(k, log) may raise on a log, and the jobs not yet started
+    are then dropped, so that a table the loop cannot lock on fails after a case or two."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: run_case(*job), jobs))
+        futures = [pool.submit(run_case, *job) for job in jobs]
+        logs = []
+        try:
+            for k, future in enumerate(futures):
+                logs.append(future.result())
+                if check is not None:
+                    check(k, logs[-1])
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return logs
 
 
 def step_response(params_path, folder, band, halves, start_error_s, cycles, binary=None, writes=BENCH_WRITES):
@@ -340,16 +362,13 @@ def step_response(params_path, folder, band, halves, start_error_s, cycles, bina
     return log["error_ps"][valid[0]:valid[0] + cycles] * 1e-12
 
 
-def figures(params_path, folder):
+def limit_cycle(params_path, folder, binary=None):
+    """Noiseless limit cycle in the tracking gear, worst over DJ_POSITIONS positions of the
+    nominal frequency between the two fine codes around the lock point."""
     params = read_params(params_path)
-    folder = Path(folder)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    binary = build(folder)
+    binary = binary or build(folder)
     band, code = lock_point(params)
     base = math.floor(code)
-    result = {}
-
-    # limit cycle over positions of the nominal frequency between two fine codes
     jobs = []
     for k in range(DJ_POSITIONS):
         position = base + k / DJ_POSITIONS
@@ -358,15 +377,26 @@ def figures(params_path, folder):
                       "+start_error_s=20e-12", f"+hold={DJ_HOLD}", f"+cycles={DJ_HOLD + 4000}"]
                      + preset(band, round(2 * position)), BENCH_WRITES))
     positions = []
-    for k, log in enumerate(run_all(jobs)):
+
+    def held(k, log):
         try:
             positions.append(limit_cycle_pp_ps(log, DJ_WINDOW))
         except ValueError as error:
-            raise RuntimeError(f"limit-cycle run dj_{k:02d}: {error}") from None
-    result["model.dj_pp_ps"] = worst(positions)
-    result["model.dj_positions"] = DJ_POSITIONS
-    result["model.dj_lock_band"] = band
-    result["model.dj_fine_code"] = base
+            raise CaseError(f"{params_path}: limit-cycle case dj_{k:02d} (band {band}, fine code "
+                            f"{base + k / DJ_POSITIONS:.3f}): {error}") from None
+    run_all(jobs, held)
+    return {"model.dj_pp_ps": worst(positions), "model.dj_positions": DJ_POSITIONS,
+            "model.dj_lock_band": band, "model.dj_fine_code": base}
+
+
+def figures(params_path, folder):
+    params = read_params(params_path)
+    folder = Path(folder)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    binary = build(folder)
+    band, code = lock_point(params)
+    base = math.floor(code)
+    result = limit_cycle(params_path, folder, binary)
 
     # cold start over reference phases at release
     jobs = [(binary, params_path, folder, f"lock_{k:02d}",
@@ -400,9 +430,9 @@ def figures(params_path, folder):
         for k in range(SIGMA_POSITIONS):
             log = logs[2 * k + wanted]
             if np.any(log["gear"][-SIGMA_WINDOW:] != wanted):
-                raise RuntimeError(f"run sigma_{gear}_{k} is not in its gear over the window")
+                raise CaseError(f"{params_path}: noisy case sigma_{gear}_{k} is not in its gear over the window")
             if wanted and np.any(log["lock"][-SIGMA_WINDOW:] != 1):
-                raise RuntimeError(f"run sigma_{gear}_{k} loses lock in the window")
+                raise CaseError(f"{params_path}: noisy case sigma_{gear}_{k} loses lock in the window")
             sigma = rms_timing_error_s(log, params["bbpd_offset_s"], SIGMA_WINDOW)
 
             def loop(f, sigma=sigma):
@@ -420,13 +450,35 @@ def figures(params_path, folder):
     return result
 
 
+def remove_new(folder, before):
+    """Everything in folder that was not in before, and folder itself if it was not there."""
+    if before is None:
+        shutil.rmtree(folder, ignore_errors=True)
+        return
+    for path in folder.iterdir():
+        if path.name in before:
+            continue
+        if path.is_dir():
+            shutil.rmtree(path)
+        else:
+            path.unlink()
+
+
 def main():
     parser = argparse.ArgumentParser(description="doglock model figures")
     parser.add_argument("params", help="model parameter file")
     parser.add_argument("--out", required=True, help="run folder")
     args = parser.parse_args()
+    out = Path(args.out)
+    before = {path.name for path in out.iterdir()} if out.is_dir() else None
+    try:
+        result = figures(args.params, out)
+    except CaseError as error:
+        if not error.keep:
+            remove_new(out, before)
+        raise
     # printed without the bench's prefix, which sign-off adds
-    for name, value in figures(args.params, args.out).items():
+    for name, value in result.items():
         name = name.removeprefix("model.")
         if isinstance(value, float):
             print(f"{name} = {value:.4g}")
@@ -438,6 +490,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except ParamsError as error:
+    except (ParamsError, CaseError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(2)

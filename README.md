@@ -17,6 +17,25 @@ devices, and the logic is synthesisable SystemVerilog.
  bias ─► vbn (div2 and c2c tails), idco (dco tail)
 ```
 
+## Getting started
+
+The project needs on PATH: make, Python 3 with venv, ngspice (with d_cosim's Icarus pieces),
+Icarus Verilog, Yosys with read_slang built in, Magic, Netgen, KLayout and `signoff`. PDK_ROOT
+must hold ihp-sg13g2, PYTHON_EXE must name a Python with the klayout module, and FLOW_HOME names
+the OpenROAD flow scripts for `make flow`. On a fresh clone:
+
+```
+make test model     # set-up, tests of the scripts and logic, then the main job
+make check          # the test command: everything from source, then signoff run
+```
+
+`make test` builds build/venv and the RTL benches and runs the tests (about 1 minute). `make model`
+draws div2 and runs the model bench at typical: every block measured on transistors, the noise
+budget and the loop model (about 5.5 minutes and 5.7 CPU minutes on a machine of 8 cores).
+`make check` runs both configurations side by side, about an hour of wall time on 8 cores. Every
+bench target builds the environment and the layout that it needs, and stops at once on a corner
+that its configuration does not define.
+
 ## Results
 
 Every figure below is from the schematic, the extracted layout of div2 (the one drawn block), the
@@ -54,6 +73,8 @@ build/signoff/doglock/spec/table.md after a run.
 | power of the analog blocks in lock | 8.142 mW at typical with 100 fF on the output | bench loop in the CI run of commit 398866d | schematic, div2 extracted |
 | cost of the loop bench's closed loop at typical | 268,303 accepted time points, 166.1 reference cycles (rows loop_points and loop_cycles, bounds 310,000 and 168); 38.1 CPU minutes (28.7 a simulated µs), 41.8 for the whole bench | bench loop in the CI run of commit 398866d | schematic, div2 extracted |
 | CI on this machine of 8 cores | 57.6 minutes of wall time, 180.6 CPU minutes with the faults, SIGNOFF OPEN for both configurations (doc/cpu.md) | `.ci/run` in a fresh clone of commit 398866d | |
+| logic through the kit's OpenROAD flow | setup slack 0.260 ns (slow), 1.835 ns (fast); hold slack 0.322 ns (slow), 0.102 ns (fast); 0 DRC and 0 antenna violations; 4782 cells, 72,522 µm² of cells; 13.21 mW at typical with an input activity of 0.1 | `signoff sim signoff/doglock.toml flow` with the flow of commit a55ac0d | routed logic |
+| limit cycle with the fine array's own steps at typical (the fine_width fault's row) | 1.92 ps, fine LSB from the DCO deck, 2.3 CPU minutes for the bench | `signoff sim signoff/doglock.toml fine --corner typical` with bench/fine.py as first committed | model, parameters from the schematic with div2 extracted |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) | RTL |
 | logic bench around the loop model | 10 cases, 0 failures | bench logic (`sh tb/logic.sh`, Icarus) | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 19 mutant patches, all caught | `make test`, `make mutants` | RTL |
@@ -75,10 +96,12 @@ build/signoff/doglock/spec/table.md after a run.
 | `make test` | the logic's Icarus benches and the tests of the measurement scripts |
 | `make mutants` | every mutant patch of ctrl under tests/faults/ against ctrl's own bench, caught or missed |
 | `make layout` | draws div2 into build/layout/div2.gds with the kit's PCells (KLayout's Python, named by PYTHON_EXE) |
+| `make flow` | ctrl through the kit's OpenROAD flow on two cores, printing its slacks at the slow and fast corners, violations, cells, area and power |
+| `make datasheet RUN="..."` | draws doc/datasheet.md, doc/dco_tuning.png and doc/lock_transient.png from a whole sign-off run in build/signoff, naming the run |
 | `make check` | builds everything from source, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending |
 
-The single-bench targets (loop, model, standin, offset, bench, block-NAME) run `signoff sim`
-and then bench/pending_rows.py, which prints the pending reason of every failing row that
+The single-bench targets (loop, model, standin, offset, bench, block-NAME) check the corner with
+bench/corners.py, run `signoff sim` and then bench/pending_rows.py, which prints the pending reason of every failing row that
 signoff/pending lists and fails on a failing row that it does not.
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`.
@@ -96,6 +119,7 @@ signoff/pending with its reason, and `make check` prints that list.
 |---|---|
 | analog/ | one subcircuit a block, the coil's pi model and the core netlist above the blocks |
 | rtl/ | ctrl, the logic |
+| flow/ | the logic's OpenROAD flow settings and constraints, run by bench/flow.py |
 | model/ | the loop model in SystemVerilog around ctrl, and its runner |
 | budget/ | the noise budget: its decks, the combination through the loop and the plot by source |
 | bench/ | the sign-off benches, the loop bench script, the stand-ins, the cosimulation wrapper, the detector's offset bench and the configuration of the runs kept outside sign-off (outside.toml) |
