@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# The kit lies under PDK_ROOT, which the machine sets; an unset PDK_ROOT stops the first deck.
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 
 REFERENCE_HZ = 125e6
 DIVIDE = 32
@@ -82,6 +83,8 @@ def corner():
 
 def spiceinit(folder):
     folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nset ngbehavior=hsa\nset xtrtol={TRTOL}\n")
 

@@ -4,8 +4,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corners  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -21,9 +23,9 @@ class ReportError(Exception):
 def config_names(path):
     """The names that NAME in a pending key can take: the file's own, and its name key with [vars]."""
     try:
-        config = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ReportError(f"{path}: cannot be read: {error}") from None
+        config = corners.read_config(path)
+    except corners.CornerError as error:
+        raise ReportError(str(error)) from None
     names = {Path(path).stem}
     name = config.get("name")
     if isinstance(name, str):

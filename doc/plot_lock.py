@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import importlib.util
 import sys
 from pathlib import Path
@@ -101,14 +100,10 @@ def draw(start, corner, run, model_origin, loop, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="lock transient from the model bench's run folder")
-    parser.add_argument("spec", help="the run's spec folder, holding model/CORNER and, if run, loop/typical")
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--run", required=True, help="label of the run")
-    parser.add_argument("--out", required=True, help="PNG to write")
-    arguments = parser.parse_args(argv)
-    out = Path(arguments.out)
-    out.unlink(missing_ok=True)
+    arguments = plots.arguments("lock transient from the model bench's run folder", "spec",
+                                "the run's spec folder, holding model/CORNER and, if run, loop/typical",
+                                argv, [("--corner", "typical")])
+    out = arguments.out
     spec = Path(arguments.spec)
     model = spec / "model" / arguments.corner
     loop_folder = spec / "loop" / "typical"

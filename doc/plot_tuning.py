@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -67,14 +66,10 @@ def draw(tables, run, origin, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="DCO tuning curves from the dco bench's run folders")
-    parser.add_argument("bench", help="the dco bench's folder of the run (spec/dco), one folder a corner")
-    parser.add_argument("--corners", default="typical,slow,fast")
-    parser.add_argument("--run", required=True, help="label of the run")
-    parser.add_argument("--out", required=True, help="PNG to write")
-    arguments = parser.parse_args(argv)
-    out = Path(arguments.out)
-    out.unlink(missing_ok=True)
+    arguments = plots.arguments("DCO tuning curves from the dco bench's run folders", "bench",
+                                "the dco bench's folder of the run (spec/dco), one folder a corner",
+                                argv, [("--corners", "typical,slow,fast")])
+    out = arguments.out
     corners = [name for name in arguments.corners.split(",") if name]
     folders = [Path(arguments.bench) / corner for corner in corners]
     try:

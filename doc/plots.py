@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -124,3 +125,18 @@ def save(canvas, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     canvas.png(path)
+
+
+def arguments(description, source, source_help, argv, options=()):
+    """A plot script's command line: its source folder, its own options as (flag, default) pairs,
+    --run and --out. The old PNG is removed first, so that a plot that fails leaves none behind."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(source, help=source_help)
+    for flag, default in options:
+        parser.add_argument(flag, default=default)
+    parser.add_argument("--run", required=True, help="label of the run")
+    parser.add_argument("--out", required=True, help="PNG to write")
+    parsed = parser.parse_args(argv)
+    parsed.out = Path(parsed.out)
+    parsed.out.unlink(missing_ok=True)
+    return parsed
