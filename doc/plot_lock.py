@@ -13,7 +13,7 @@ import plots  # noqa: E402
 from datasheet import extracted_cells  # noqa: E402
 
 WIDTH = 900
-LEFT, PANEL_WIDTH, PANEL_HEIGHT, GAP, TOP = 120, 620, 130, 40, 90
+LEFT, PANEL_WIDTH, PANEL_HEIGHT, GAP, TOP = 120, 620, 130, 40, 110
 COLOUR = (31, 119, 180)
 LOCK_COLOUR = (214, 39, 40)
 LOOP_REFERENCE_HZ = 125e6
@@ -76,9 +76,10 @@ def draw(start, corner, run, model_origin, loop, path):
     height = TOP + count * (PANEL_HEIGHT + GAP) + 40
     canvas = plots.new_canvas(WIDTH, height)
     phase = name.removeprefix("lock_")
-    canvas.text(LEFT, 16, f"MODEL COLD START AT {corner}, REFERENCE PHASE {phase} OF 16, LOCK AT {lock_us:.1f} US")
-    for index, line in enumerate(plots.wrap(f"BENCH MODEL, {run}, PARAMETERS FROM THE {model_origin}", 64)):
-        canvas.text(LEFT, 40 + 20 * index, line)
+    title = (f"MODEL COLD START AT {corner}, REFERENCE PHASE {phase} OF 16, LOCK AT {lock_us:.1f} US. "
+             f"BENCH MODEL, {run}, PARAMETERS FROM THE {model_origin}")
+    for index, line in enumerate(plots.wrap(title, 64)):
+        canvas.text(LEFT, 16 + 20 * index, line)
     x_range = (0.0, float(time[-1]))
     top = TOP
     for index, (title, values, held) in enumerate(panels):

@@ -29,6 +29,30 @@ least twice the slowest run of its bench that either machine gives or would give
 bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
 grew by half with the extracted divider, as it did here.
 
+## CI with the logic's flow and the fine bench
+
+One `.ci/run` in a fresh clone of commit 2e10cdb on this machine of 8 cores, with an empty HOME,
+ended SIGNOFF PASS for doglock and SIGNOFF OPEN for div2 on its 'tool:' row, and exit 0. It took
+48 minutes 0 seconds of wall time and 188.5 CPU minutes (185.7 user, 2.8 system). Design runs of
+other work shared the machine for most of the hour, two to six ngspice processes at a time, so
+the wall time is an upper bound. The flow bench (on two cores) and the fine bench are new.
+
+| Bench | typical | slow | fast | Notes |
+|---|---|---|---|---|
+| dco | 11.95 | 11.95 | 11.85 | |
+| loop | 36.64 | | | closed loop 32.99 for 1.33 µs (24.8 a simulated µs), 268,303 time points, 166.1 reference cycles |
+| model | 6.29 | 6.26 | 6.76 | block decks 5.68, 5.65 and 6.19 with the budget's, the model about 0.6 |
+| spur | 5.40 | 5.34 | 5.51 | |
+| cycles | 5.31 | 4.60 | 4.87 | |
+| settle | 2.00 | 1.95 | 2.53 | |
+| fine | 1.95 | | | the model bench's DCO and detector decks, then the limit cycle |
+| div2 (doglock) | 1.46 | 1.48 | 1.54 | |
+
+The three faults of signoff/doglock.toml took 128 s of wall time against 408 s before, because
+the fine_width fault now reruns the fine bench at typical instead of the model bench. The
+spec's 2654 s of wall time are set by the loop bench, and the flow and every other bench fit
+beside it.
+
 ## CI with the DCO's new operating point
 
 One `.ci/run` in a fresh clone of commit 398866d on this machine of 8 cores, both configurations
