@@ -1,8 +1,9 @@
 * Behavioural stand-ins for the oscillator and the dividers, with the ports of the
 * transistor cells. They share the oscillator phase on the global node phase_dco
 * (in DCO cycles), so any mix of stand-ins and transistor cells stays consistent.
-* Parameters come from the deck: behav_f0 (Hz, every code low), behav_kband and
-* behav_kfine (Hz a unit at every code low, falling with a high line), behav_theta16
+* Parameters come from the deck: behav_f0 (Hz, every code line low), behav_kband and
+* behav_kfine (Hz a line at every line low, a positive value lowering the frequency as its line
+* rises; the flipped fine units give a negative behav_kfine), behav_theta16
 * (fdiv phase at t = 0, in cycles of fdiv). The values below are defaults, and a .param
 * of the deck after this file replaces them.
 * behav_carrier=0 holds the tank and div2 outputs at one fixed state instead of the carrier.

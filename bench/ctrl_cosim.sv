@@ -144,17 +144,18 @@ module ctrl_cosim (
     end
 
   // LOG
-  // early is the decision taken on the falling edge before this rising edge
+  // early is the decision taken on the falling edge before this rising edge. The log gives
+  // ctrl's fine code rather than its lines, which are low for a unit that is on.
   always @(posedge clk_ref) begin
     if (use_ref) begin
       #1;
       if (u_ctrl.count_done)
         $fdisplay(log_file, "%0d %b %0d %0.6f %0d %b %b %b %b %b %0d %0d %0d", $time, u_ctrl.decision,
-                  u_ctrl.integ, u_ctrl.integ / 64.0, $countones(fine), half, prop, gear, lock, lol,
+                  u_ctrl.integ, u_ctrl.integ / 64.0, 7'd64 - 7'($countones(fine)), !half, !prop, gear, lock, lol,
                   band, u_ctrl.state, u_ctrl.count);
       else
         $fdisplay(log_file, "%0d %b %0d %0.6f %0d %b %b %b %b %b %0d %0d -", $time, u_ctrl.decision,
-                  u_ctrl.integ, u_ctrl.integ / 64.0, $countones(fine), half, prop, gear, lock, lol,
+                  u_ctrl.integ, u_ctrl.integ / 64.0, 7'd64 - 7'($countones(fine)), !half, !prop, gear, lock, lol,
                   band, u_ctrl.state);
       $fflush(log_file);
     end

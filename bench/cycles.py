@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bbpd_offset  # noqa: E402
+from codes import units_on  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -84,8 +85,8 @@ def period_counts(tank_edges, feedback_edges):
 
 
 def line_codes(time, lines, moments, vdd):
-    """DCO code in fine LSB at each moment: the thermometer lines, half and prop as half units.
-    lines maps fine0..fine63, half and prop to their waveforms."""
+    """ctrl's fine code in LSB at each moment, read back from the thermometer lines with half and
+    prop as half units. lines maps fine0..fine63, half and prop to their waveforms."""
     names = loop.FINES + ["half", "prop"]
     missing = [name for name in names if name not in lines]
     if missing:
@@ -98,7 +99,7 @@ def line_codes(time, lines, moments, vdd):
     if np.any(~np.isfinite(levels)) or np.any((levels > LINE_LEVEL) & (levels < 1 - LINE_LEVEL)):
         raise CyclesError("a code line sits between the rails when it is read")
     bits = levels > 0.5
-    return bits[:64].sum(axis=0) + 0.5 * bits[64] + 0.5 * bits[65]
+    return units_on(bits[:64].sum(axis=0), bits[64].astype(int), bits[65].astype(int))
 
 
 def corrections(codes, latency=LATENCY):

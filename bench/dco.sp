@@ -11,13 +11,14 @@ DCO bench: all 64 coarse bands at both fine-code ends in one transient, fed by t
 
 * SUPPLIES
 * Piecewise-linear so that the pushing runs can step them, flat at the corner's vdd otherwise.
+* The code lines' high level is the logic supply too, written into their drivers' waveforms.
 vdco vdd_dco 0 pwl(0 {vdd} 1 {vdd})                $ the DCO alone, for its current
-vsup vdd 0 pwl(0 {vdd} 1 {vdd})                    $ bias, dividers and code drivers
+vsup vdd 0 pwl(0 {vdd} 1 {vdd})                    $ bias and dividers
+vlogic vdd_logic 0 pwl(0 {vdd} 1 {vdd})            $ enable buffers and code drivers
 
 * BIAS
-ven den 0 {vdd}
-xbiasen bias_en den vdd 0 sg13g2_buf_1
-xdcoen dco_en den vdd 0 sg13g2_buf_1
+xbiasen bias_en vdd_logic vdd_logic 0 sg13g2_buf_1
+xdcoen dco_en vdd_logic vdd_logic 0 sg13g2_buf_1
 xbias vbn idcob bias_en vdd 0 bias
 vidco idcob idco 0                                 $ reads idco for the mirror's design current
 cwvbn vbn 0 10f                                    $ wire estimate: bias line to three tails, 100 um
@@ -67,7 +68,8 @@ rnoisein noisein 0 1k
 * CODE LINES
 * Each band line carries up to 13 pF of switch gates, so the logic drives it with an
 * sg13g2_buf_16 (100 ohm). The fine, half and prop lines see 1 fF and take an sg13g2_buf_1
-* (2 kohm). The control section below writes the piecewise-linear codes.
+* (2 kohm). The control section below writes the piecewise-linear codes. The fine lines come
+* in two groups of 32, so that the pushing runs can hold half the array high.
 vb0 db0 0 pwl(0 0 1 0)
 vb1 db1 0 pwl(0 0 1 0)
 vb2 db2 0 pwl(0 0 1 0)
@@ -80,7 +82,8 @@ rb2 db2 band2 100
 rb3 db3 band3 100
 rb4 db4 band4 100
 rb5 db5 band5 100
-vfine dfine 0 pwl(0 0 1 0)
+vfine dfine 0 pwl(0 0 1 0)                        $ fine0 to fine31
+vfineb dfineb 0 pwl(0 0 1 0)                      $ fine32 to fine63
 rf0 dfine fine0 2k
 rf1 dfine fine1 2k
 rf2 dfine fine2 2k
@@ -113,38 +116,38 @@ rf28 dfine fine28 2k
 rf29 dfine fine29 2k
 rf30 dfine fine30 2k
 rf31 dfine fine31 2k
-rf32 dfine fine32 2k
-rf33 dfine fine33 2k
-rf34 dfine fine34 2k
-rf35 dfine fine35 2k
-rf36 dfine fine36 2k
-rf37 dfine fine37 2k
-rf38 dfine fine38 2k
-rf39 dfine fine39 2k
-rf40 dfine fine40 2k
-rf41 dfine fine41 2k
-rf42 dfine fine42 2k
-rf43 dfine fine43 2k
-rf44 dfine fine44 2k
-rf45 dfine fine45 2k
-rf46 dfine fine46 2k
-rf47 dfine fine47 2k
-rf48 dfine fine48 2k
-rf49 dfine fine49 2k
-rf50 dfine fine50 2k
-rf51 dfine fine51 2k
-rf52 dfine fine52 2k
-rf53 dfine fine53 2k
-rf54 dfine fine54 2k
-rf55 dfine fine55 2k
-rf56 dfine fine56 2k
-rf57 dfine fine57 2k
-rf58 dfine fine58 2k
-rf59 dfine fine59 2k
-rf60 dfine fine60 2k
-rf61 dfine fine61 2k
-rf62 dfine fine62 2k
-rf63 dfine fine63 2k
+rf32 dfineb fine32 2k
+rf33 dfineb fine33 2k
+rf34 dfineb fine34 2k
+rf35 dfineb fine35 2k
+rf36 dfineb fine36 2k
+rf37 dfineb fine37 2k
+rf38 dfineb fine38 2k
+rf39 dfineb fine39 2k
+rf40 dfineb fine40 2k
+rf41 dfineb fine41 2k
+rf42 dfineb fine42 2k
+rf43 dfineb fine43 2k
+rf44 dfineb fine44 2k
+rf45 dfineb fine45 2k
+rf46 dfineb fine46 2k
+rf47 dfineb fine47 2k
+rf48 dfineb fine48 2k
+rf49 dfineb fine49 2k
+rf50 dfineb fine50 2k
+rf51 dfineb fine51 2k
+rf52 dfineb fine52 2k
+rf53 dfineb fine53 2k
+rf54 dfineb fine54 2k
+rf55 dfineb fine55 2k
+rf56 dfineb fine56 2k
+rf57 dfineb fine57 2k
+rf58 dfineb fine58 2k
+rf59 dfineb fine59 2k
+rf60 dfineb fine60 2k
+rf61 dfineb fine61 2k
+rf62 dfineb fine62 2k
+rf63 dfineb fine63 2k
 vhalf dhalf 0 pwl(0 0 1 0)
 rhalf dhalf half 2k
 vprop dprop 0 pwl(0 0 1 0)
@@ -169,15 +172,16 @@ define gray(x, k) bitof(x, k) + bitof(x, k+1) - 2*bitof(x, k)*bitof(x, k+1)
 * the last 0.6 ns before every code change. A band bit that turns off waits longer than one
 * that turns on, because its switch node must first charge to vdd through the pull-up. Each
 * wait is the longest settling (to within one fine LSB) that a first run measured at typical, slow
-* and fast, plus 0.3 ns. The post script prints the least margin left.
+* and fast, plus 0.3 ns. Every cell now has its own pull-up, so a low bit recovers as slowly as
+* bit 3 and waits as long. The post script prints the least margin left.
 let window = 0.6n
 let edge = 40p
 let tstart = 6n                                    $ start-up of the first band
-let ktband = 26                                    $ code of the sensitivity and pushing runs
+let ktband = 26                                    $ code of the sensitivity runs
 let ktstop = 8n
 let fsettle = 1.65n                                $ after a fine-code toggle
 compose onsettle values 1.4n 1.5n 2.1n 2.4n 2.8n 3.7n    $ after a band bit turns on
-compose offsettle values 1.6n 1.7n 2.8n 4.4n 5.3n 5.3n   $ after a band bit turns off
+compose offsettle values 4.4n 4.4n 4.4n 4.4n 5.3n 5.3n   $ after a band bit turns off
 let tband = vector(64)
 let tfine = vector(64)
 let t = tstart - window
@@ -251,6 +255,7 @@ let pts[n] = tstop + 1n
 let pts[n+1] = 0
 let wave = pts[0,n+1]
 alter @vfine[pwl] = wave
+alter @vfineb[pwl] = wave
 
 let pts[0] = 0
 let pts[1] = 0
@@ -301,6 +306,78 @@ echo "progress: half-step run done"
 shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 wrdata dco_half.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dhalf) v(dprop)
 
+* SUPPLY PUSHING
+* Two cases at the lock point's code, each in two runs from the operating point. The step run
+* holds 1.14 V to 8 ns, ramps the supplies to 1.26 V over 1 ns and stops at 14 ns, so the post
+* script compares 6 to 8 ns with the 2 ns that end 5 ns after the ramp. The second run starts at
+* 1.26 V and gives the settled figure, because the mirror gate's filter takes tens of
+* microseconds to follow. In the ip case every supply steps, the code lines' high level with
+* them. In the held case the DCO, the bias and the dividers step while the logic supply and the
+* code lines stay at the corner's vdd.
+*
+* LOCK POINT OF THE PUSHING RUNS
+* Line levels, 1 for a line driven high. The units have their gate on the tank, so a unit is
+* large while its line is low: half the array is large and the half and prop units are small.
+* Every vector of this section goes into the const plot, which each new run leaves in reach.
+setplot const
+let pushband = 31
+let pushfine = 1                                   $ fine0 to fine31
+let pushfineb = 0                                  $ fine32 to fine63
+let pushhalf = 1
+let pushprop = 1
+let linelevel = vector(4)
+let linelevel[0] = pushfine
+let linelevel[1] = pushfineb
+let linelevel[2] = pushhalf
+let linelevel[3] = pushprop
+
+compose supplystep values 0 1.14 8n 1.14 9n 1.26 20n 1.26
+compose supplyhigh values 0 1.26 20n 1.26
+compose zerowave values 0 0 20n 0
+let ipstep = supplystep
+let iphigh = supplyhigh
+compose heldstep values 0 $&vddc 20n $&vddc
+let heldhigh = heldstep
+save v(tp) v(tn) i(vdco) v(vdd_dco) v(vdd_logic) v(xdco.tail) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dfineb) v(dhalf) v(dprop)
+foreach case ip held
+  foreach run step high
+    setplot const
+    let supply = supply{$run}
+    let logic = {$case}{$run}
+    alter @vdco[pwl] = supply
+    alter @vsup[pwl] = supply
+    alter @vlogic[pwl] = logic
+    foreach bit 0 1 2 3 4 5
+      if bitof(pushband, $bit) = 1
+        alter @vb{$bit}[pwl] = logic
+      else
+        alter @vb{$bit}[pwl] = zerowave
+      end
+    end
+    let k = 0
+    foreach line fine fineb half prop
+      if linelevel[k] = 1
+        alter @v{$line}[pwl] = logic
+      else
+        alter @v{$line}[pwl] = zerowave
+      end
+      let k = k + 1
+    end
+    if length(supply) > 4
+      tran 2.5p 14n
+    else
+      tran 2.5p $&ktstop
+    end
+    wrdata dco_push_{$case}_{$run}.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(vdd_logic) v(xdco.tail) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(dfine) v(dfineb) v(dhalf) v(dprop)
+    echo "progress: pushing run $case $run done"
+  end
+end
+compose flat values 0 $&vddc 1 $&vddc
+alter @vdco[pwl] = flat
+alter @vsup[pwl] = flat
+alter @vlogic[pwl] = flat
+shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
+
 * TAIL SENSITIVITY
 * Band 26 with the fine code low, near the lock point at every corner, from the operating point
 * twice: once as in the range run and once with the tail step.
@@ -316,6 +393,7 @@ let pts[1] = 0
 let pts[3] = 0
 let wave = pts[0,3]
 alter @vfine[pwl] = wave
+alter @vfineb[pwl] = wave
 alter @vhalf[pwl] = wave
 alter @vprop[pwl] = wave
 save v(tp) v(tn) i(vdco) v(xdco.tail)
@@ -329,27 +407,6 @@ wrdata dco_kt_step.txt v(tp) v(tn) i(vdco) v(xdco.tail)
 echo "progress: sensitivity runs done"
 shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 alter vstep dc = 0.4
-
-* SUPPLY PUSHING
-* At the same code both supplies step from 1.14 V to 1.26 V in 1 ns at 8 ns, and the run goes on
-* for 5 ns. The bias path behind the tail filter takes tens of microseconds to follow, so the
-* settled frequency at 1.26 V comes from a second run started from its own operating point.
-compose pushlow values 0 1.14 8n 1.14 9n 1.26 20n 1.26
-alter @vdco[pwl] = pushlow
-alter @vsup[pwl] = pushlow
-save v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)
-tran 2.5p 14n
-wrdata dco_push_step.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)
-compose pushhigh values 0 1.26 20n 1.26
-alter @vdco[pwl] = pushhigh
-alter @vsup[pwl] = pushhigh
-tran 2.5p $&ktstop
-wrdata dco_push_high.txt v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)
-compose flat values 0 $&vddc 1 $&vddc
-alter @vdco[pwl] = flat
-alter @vsup[pwl] = flat
-echo "progress: pushing runs done"
-shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]!='(ngspice)' else p;s=open('/proc/%d/stat'%p).read().split();print('progress: %.2f CPU min'%((int(s[13])+int(s[14]))/6000))"
 
 * TAIL NOISE
 option sparse

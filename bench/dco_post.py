@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from codes import INVERTED  # noqa: E402
+
 BANDS = 64
 FINE_UNITS = 64
 WINDOW = 0.6e-9          # s, measured before every code change, as the deck schedules it
@@ -21,11 +24,15 @@ EDGE_SHARE = 0.03        # current below the saturated line that marks the edge 
 PUSH_SUPPLY = (1.14, 1.26)  # V, the supply before and after the step
 PUSH_STEP = 8e-9         # s, when the step starts; it takes 1 ns
 PUSH_WINDOW = 2e-9       # s, measured before the step and at the end of each pushing run
+PUSH_AFTER = 5e-9        # s, from the end of the ramp to the end of the step run
+PUSH_CASES = ("ip", "held")
+LEVEL_TOLERANCE = 5e-3   # V
 BAND_LINES = [f"v(db{bit})" for bit in range(6)]
 CODE_LINES = BAND_LINES + ["v(dfine)", "v(dhalf)", "v(dprop)"]
 COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)", "v(xdco.tail)"] + CODE_LINES
 KT_COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(xdco.tail)"]
-PUSH_COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)", "v(xdco.tail)"]
+PUSH_LINES = BAND_LINES + ["v(dfine)", "v(dfineb)", "v(dhalf)", "v(dprop)"]
+PUSH_COLUMNS = ["time", "v(tp)", "v(tn)", "i(vdco)", "v(vdd_dco)", "v(vdd_logic)", "v(xdco.tail)"] + PUSH_LINES
 NOISE_COLUMNS = ["frequency", "onoise_spectrum"]
 CURVE_COLUMNS = ["v-sweep", "v(xdco.tail)", "i(vtailhold)", "i(vidco)"]
 
@@ -138,12 +145,15 @@ def segments(data, window):
 
 
 def band_table(records):
-    """f[band, end], end 0 for every fine line low and 1 for every line high."""
+    """f[band, end] at the fine code's ends as ctrl counts it, end 0 for code 0 and 1 for code 64.
+    The deck drives every fine line together, so a line level is one end or the other, and with
+    the units' gate on the tank code 0 is every line high."""
     table = np.full((BANDS, 2), np.nan)
     for record in records:
         band, fine, half, prop = record["state"]
-        if half == 0 and prop == 0 and np.isnan(table[band, fine]):
-            table[band, fine] = record["frequency"]
+        end = fine ^ int(INVERTED)
+        if half == 0 and prop == 0 and np.isnan(table[band, end]):
+            table[band, end] = record["frequency"]
     missing = [f"{band}/{FINE_UNITS * end}" for band, end in zip(*np.where(np.isnan(table)))]
     if missing:
         raise MeasureError(f"no measurement of band/fine {', '.join(missing[:8])}"
@@ -173,7 +183,8 @@ def lock_point(table):
 
 
 def unit_steps(records, data):
-    """Frequency drop when the half or the prop unit turns on, against the plain code around it."""
+    """Frequency drop when the half or the prop unit turns on, against the plain code around it.
+    The deck raises the line for one measurement, which turns a unit with its gate on the tank off."""
     time, vd = data["time"], data["v(tp)"] - data["v(tn)"]
 
     def measured(record):
@@ -192,7 +203,8 @@ def unit_steps(records, data):
         if not before or not after:
             raise MeasureError(f"no plain code on both sides of the {name} measurement")
         reference = np.mean([measured(records[j]) for j in before + after])
-        steps[name] = reference - measured(records[k])
+        drop = reference - measured(records[k])
+        steps[name] = -drop if INVERTED else drop
     return steps
 
 
@@ -275,24 +287,105 @@ def saturation_edge(curve):
     return edge, idco
 
 
-def supply_pushing(step, high):
-    """Frequency change for the supply step, settled (from the run started at the upper supply)
-    and 5 ns after the step (the end of the step run), in Hz/V, with the two frequencies."""
-    def window(data, begin, end, supply):
-        vd = data["v(tp)"] - data["v(tn)"]
-        mask = (data["time"] >= begin) & (data["time"] <= end)
-        measured = np.mean(data["v(vdd_dco)"][mask]) if np.any(mask) else np.nan
-        if not abs(measured - supply) < 5e-3:
-            raise MeasureError(f"the supply reads {measured:.4f} V in {begin * 1e9:.2f} to {end * 1e9:.2f} ns, not {supply} V")
-        return frequency(data["time"], vd, begin, end), measured
+def push_code(data):
+    """Line levels of a pushing run as a tuple of 0 and 1. Every line must sit at ground or at the
+    logic supply throughout."""
+    logic = data["v(vdd_logic)"]
+    if np.min(logic) < 0.5:
+        raise MeasureError(f"the logic supply reads {np.min(logic):.3f} V")
+    levels = []
+    for name in PUSH_LINES:
+        line = data[name]
+        if np.all(np.abs(line) < LEVEL_TOLERANCE):
+            levels.append(0)
+        elif np.all(np.abs(line - logic) < LEVEL_TOLERANCE):
+            levels.append(1)
+        else:
+            raise MeasureError(f"{name} sits neither at ground nor at the logic supply")
+    if not any(levels):
+        raise MeasureError("no code line of the pushing run is high")
+    return tuple(levels)
 
+
+def window_mean(data, name, begin, end):
+    mask = (data["time"] >= begin) & (data["time"] <= end)
+    if not np.any(mask):
+        raise MeasureError(f"no samples of {name} in {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return np.mean(data[name][mask])
+
+
+def supply_pushing(step, high, held):
+    """Frequency change over the supply step, 5 ns after the ramp (end of the step run) and
+    settled (the run started at the upper supply), in Hz/V, with the frequency before the step and
+    the settled one. With held set the logic supply must stay put, otherwise it must follow the
+    stepping supply."""
     low, high_supply = PUSH_SUPPLY
-    if step["time"][-1] < PUSH_STEP + 1e-9 + PUSH_WINDOW:
-        raise MeasureError("the pushing step run ends before its second window")
-    before, v0 = window(step, PUSH_STEP - PUSH_WINDOW, PUSH_STEP, low)
-    after, v1 = window(step, step["time"][-1] - PUSH_WINDOW, step["time"][-1], high_supply)
-    settled, v2 = window(high, high["time"][-1] - PUSH_WINDOW, high["time"][-1], high_supply)
-    return (settled - before) / (v2 - v0), (after - before) / (v1 - v0), before, settled
+    if abs(step["time"][-1] - (PUSH_STEP + 1e-9 + PUSH_AFTER)) > 0.1e-9:
+        raise MeasureError(f"the pushing step run ends at {step['time'][-1] * 1e9:.2f} ns, not 5 ns after its ramp")
+    code = push_code(step)
+    if push_code(high) != code:
+        raise MeasureError("the two pushing runs of a case hold different codes")
+
+    spans = [(step, PUSH_STEP - PUSH_WINDOW, PUSH_STEP, low),
+             (step, step["time"][-1] - PUSH_WINDOW, step["time"][-1], high_supply),
+             (high, high["time"][-1] - PUSH_WINDOW, high["time"][-1], high_supply)]
+    measured = []
+    for data, begin, end, supply in spans:
+        reading = window_mean(data, "v(vdd_dco)", begin, end)
+        if not abs(reading - supply) < LEVEL_TOLERANCE:
+            raise MeasureError(f"the supply reads {reading:.4f} V in {begin * 1e9:.2f} to {end * 1e9:.2f} ns, not {supply} V")
+        logic = window_mean(data, "v(vdd_logic)", begin, end)
+        vd = data["v(tp)"] - data["v(tn)"]
+        measured.append((frequency(data["time"], vd, begin, end), reading, logic))
+
+    logic_levels = [logic for _, _, logic in measured]
+    if held:
+        if max(logic_levels) - min(logic_levels) > LEVEL_TOLERANCE:
+            raise MeasureError("the logic supply of the held case moves: "
+                               + ", ".join(f"{level:.4f}" for level in logic_levels) + " V")
+    elif any(abs(logic - supply) > LEVEL_TOLERANCE for _, supply, logic in measured):
+        raise MeasureError("the logic supply of the ip case does not follow the stepping supply")
+
+    (before, v0, _), (after, v1, _), (settled, v2, _) = measured
+    return {
+        "fast": (after - before) / (v1 - v0),
+        "settled": (settled - before) / (v2 - v0),
+        "before": before,
+        "after": settled,
+        "code": code,
+        "logic": logic_levels[0],
+    }
+
+
+def pushing_figures(runs):
+    """Both cases from {case: (step, high)}, with the worst magnitude of the four slopes."""
+    result = {}
+    cases = {}
+    for case in PUSH_CASES:
+        if case not in runs:
+            raise MeasureError(f"no pushing runs of the {case} case")
+        cases[case] = supply_pushing(*runs[case], held=(case == "held"))
+    if cases["ip"]["code"] != cases["held"]["code"]:
+        raise MeasureError("the ip and held cases hold different codes")
+    code = cases["ip"]["code"]
+    band = sum(level << bit for bit, level in enumerate(code[:6]))
+    slopes = []
+    for case in PUSH_CASES:
+        for name, key in (("5ns", "fast"), ("settled", "settled")):
+            value = cases[case][key] / 1e6
+            result[f"push_{case}_{name}_mhz_per_v"] = value
+            slopes.append(value)
+    result["push_worst_mhz_per_v"] = max(abs(value) for value in slopes)
+    result.update({
+        "push_band": band,
+        "push_fine_high": (code[6] + code[7]) * FINE_UNITS // 2,
+        "push_half_line": code[8],
+        "push_prop_line": code[9],
+        "push_held_logic_v": cases["held"]["logic"],
+        "push_f_low_ghz": cases["ip"]["before"] / 1e9,
+        "push_f_high_ghz": cases["ip"]["after"] / 1e9,
+    })
+    return result
 
 
 def tail_noise(spectrum, sensitivity, carrier):
@@ -319,7 +412,7 @@ def tail_noise(spectrum, sensitivity, carrier):
     }
 
 
-def figures(main, half, kt_base, kt_step, noise, push_step, push_high, curve):
+def figures(main, half, kt_base, kt_step, noise, push_runs, curve):
     records = segments(main, WINDOW)
     table = band_table(records)
     share = overlaps(table)
@@ -333,7 +426,7 @@ def figures(main, half, kt_base, kt_step, noise, push_step, push_high, curve):
     plain = [record for record in records if record["state"][2:] == (0, 0)]
     first = records[0]
     if first["state"] != (0, 0, 0, 0):
-        raise MeasureError("the run does not start on band 0 with the fine code low")
+        raise MeasureError("the run does not start on band 0 with every code line low")
     finer = segments(half, WINDOW)
     if not finer or finer[0]["state"] != first["state"]:
         raise MeasureError("the half-step run does not repeat the first code")
@@ -382,13 +475,7 @@ def figures(main, half, kt_base, kt_step, noise, push_step, push_high, curve):
         "tail_share_pct": 100 * current / (MIRROR_RATIO * idco),
     })
     result.update(tail_noise(noise, sensitivity, carrier))
-    settled, fast, before, after = supply_pushing(push_step, push_high)
-    result.update({
-        "push_mhz_per_v": settled / 1e6,
-        "push_fast_mhz_per_v": fast / 1e6,
-        "push_f_low_ghz": before / 1e9,
-        "push_f_high_ghz": after / 1e9,
-    })
+    result.update(pushing_figures(push_runs))
     return result
 
 
@@ -402,7 +489,8 @@ def main(argv=None):
         result = figures(load(folder / "dco_wave.txt"), load(folder / "dco_half.txt"),
                          load(folder / "dco_kt_base.txt", KT_COLUMNS), load(folder / "dco_kt_step.txt", KT_COLUMNS),
                          load(folder / "dco_tail_noise.txt", NOISE_COLUMNS, "frequency"),
-                         load(folder / "dco_push_step.txt", PUSH_COLUMNS), load(folder / "dco_push_high.txt", PUSH_COLUMNS),
+                         {case: tuple(load(folder / f"dco_push_{case}_{run}.txt", PUSH_COLUMNS) for run in ("step", "high"))
+                          for case in PUSH_CASES},
                          load(folder / "dco_tail_iv.txt", CURVE_COLUMNS, "v-sweep"))
     except MeasureError as error:
         print(f"dco_post: {error}", file=sys.stderr)

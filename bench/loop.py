@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import codes  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,8 +41,8 @@ FIRST_REFERENCE_EDGE = 2e-9
 # otherwise the clk_ref edges drift by several hundred ps over the first microsecond.
 REFBUF_INPUT = "xcore.xrefbuf.a"
 
-BANDS = [f"band{i}" for i in range(6)]
-FINES = [f"fine{i}" for i in range(64)]
+BANDS = codes.BANDS
+FINES = codes.FINES
 
 # ctrl_cosim's vectors in the order that d_cosim lists them, most significant bit first
 OUTPUTS = FINES[::-1] + BANDS[::-1] + ["half", "prop", "div_rstn", "bias_en", "dco_en", "div_en", "lock", "lol", "cal_fail", "gear", "done"]
@@ -245,7 +246,7 @@ def driver(name):
 
 def fixed_codes(vdd, schedule, prop=None):
     """Code lines from PWL sources through the driver resistance; schedule is [(t, band, fine_halves)],
-    and prop, where given, the prop level (0 or 1) of each entry."""
+    and prop, where given, the prop bit of each entry. The lines take ctrl's levels for each code."""
     lines = []
 
     def pwl(levels):
@@ -256,10 +257,8 @@ def fixed_codes(vdd, schedule, prop=None):
 
     nets = {}
     for entry, (moment, band, halves) in enumerate(schedule):
-        integer, half = divmod(halves, 2)
-        values = {name: (band >> bit) & 1 for bit, name in enumerate(BANDS)}
-        values.update({name: int(index < integer) for index, name in enumerate(FINES)})
-        values.update(half=half, prop=prop[entry] if prop else 0, bias_en=1, dco_en=1, div_rstn=1)
+        values = codes.line_levels(band, halves, prop[entry] if prop else 0)
+        values.update(bias_en=1, dco_en=1, div_rstn=1)
         for name, value in values.items():
             nets.setdefault(name, []).append((moment, vdd * value))
     for name, levels in nets.items():
@@ -301,10 +300,7 @@ def ics(behavioural, extra):
 def code_presets(vdd, band, halves):
     """The code lines are held at the preset through the operating point, so the DCO starts in the
     preset band rather than in the band of ctrl's reset, which the run would first have to leave."""
-    integer, half = divmod(halves, 2)
-    values = {name: (band >> bit) & 1 for bit, name in enumerate(BANDS)}
-    values.update({name: int(index < integer) for index, name in enumerate(FINES)})
-    values.update(half=half, prop=0)
+    values = codes.line_levels(band, halves)
     return [f".ic v({name})={vdd * value:.4g}" for name, value in values.items()]
 
 
@@ -353,18 +349,20 @@ def lock_point(run, folder, behavioural, params, dwell=6e-9, neighbours=1):
     guess = int(round(np.interp(TARGET_HZ, np.array(coarse)[order], np.array(coarse_bands)[order])))
     bands = [band for band in range(guess - neighbours, guess + neighbours + 1) if 0 <= band <= 63]
     fine = sweep("lockpoint_fine", [(band, halves) for band in bands for halves in (32, 96)])
-    best = None
-    for index, band in enumerate(bands):
-        low_code, high_code = fine[2 * index], fine[2 * index + 1]
-        slope = (high_code - low_code) / 64.0           # Hz per half LSB, negative
-        halves = 32 + (TARGET_HZ - low_code) / slope
-        margin = min(halves, 128 - halves)
-        if best is None or margin > best[2]:
-            best = (band, halves, margin, slope)
-    band, halves, margin, slope = best
+    measured = {band: (fine[2 * index], fine[2 * index + 1]) for index, band in enumerate(bands)}
+
+    def line(band, halves):
+        low, high = measured[band]
+        return low + (high - low) * (halves - 32) / 64.0
+
+    try:
+        band, halves, margin = codes.lock_point(line, bands, TARGET_HZ)
+    except codes.CodeError as error:
+        raise LoopError(f"fine codes 32 and 96 read {fine}: {error}") from None
     if margin < 8:
         raise LoopError(f"4.0 GHz lies outside the fine range of every band measured: {fine}")
-    return {"band": band, "halves": int(round(halves)), "lsb_hz": -2 * slope, "coarse": coarse, "fine": fine,
+    low, high = measured[band]
+    return {"band": band, "halves": int(round(halves)), "lsb_hz": (low - high) / 32.0, "coarse": coarse, "fine": fine,
             "threshold": threshold[0]}
 
 
@@ -397,8 +395,10 @@ def model_lock_point(params, threshold):
     if list(params["dco_band"]) != sorted(params["dco_band"]):
         raise LoopError("the DCO table's bands are out of order")
     measured = [band for band in params["dco_band"] if 0 < band < 63]
-    band = min(measured, key=lambda candidate: abs(runner.lock_code(params, candidate) - 32))
-    code = runner.lock_code(params, band)
+    try:
+        band, code = runner.lock_point(params, measured)
+    except runner.ParamsError as error:
+        raise LoopError(str(error)) from None
     if not 4 <= code <= 60:
         raise LoopError(f"4.0 GHz falls at fine code {code:.1f} in band {band}, too near an end of the range")
     lsb = abs(params["dco_fine_hz"]) * runner.unit_scale(params, TARGET_HZ)
@@ -485,7 +485,8 @@ def main():
     if "dco" not in behavioural and {"div2", "tspc16"} & set(behavioural):
         raise LoopError("the div2 and tspc16 stand-ins follow the stand-in oscillator's phase, so they need it")
     prepare(folder)
-    params = {"f0": 4.27e9, "kband": 8.5e6, "kfine": 0.25e6, "theta16": 0.0}
+    # the plan's law, every line low at band 0 (see PLAN_LAW in bench/settle.py)
+    params = {"f0": 4.25375e9, "kband": 8.5e6, "kfine": -0.25e6, "theta16": 0.0}
 
     # The stand-ins have their own lock point. On transistors the model's DCO decks give it, with
     # the same loads, drivers, step and trtol as the closed loop.

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bbpd_offset  # noqa: E402
+import codes  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -408,22 +409,47 @@ def code_levels(rising, falling, switches, indices):
     return levels
 
 
-def unit_steps(low, high, middle, half, prop, again):
-    """Unit steps from the levels of the fine step and the points after it: the fine unit from the
-    2 FINE_SPAN step, scaled to the middle code by the cube of the frequency, and half and prop
-    against the middle code's level drawn straight between its two points, which takes out a
-    steady drift."""
+def unit_steps(low, high, middle, half, prop, again, inverted=codes.INVERTED):
+    """Steps of the model's table, each for one line raised, from the levels of the fine step and
+    the points after it. The deck's points are ctrl codes, so each difference is divided by the
+    change that its two codes make on the lines. The fine step is the 2 FINE_SPAN step, scaled to
+    the middle code by the cube of the frequency, and half and prop are taken against the middle
+    code's level drawn straight between its two points, which takes out a steady drift."""
+    fine_lines = (codes.lines_high(STEP_CODE, inverted=inverted)[0]
+                  - codes.lines_high(STEP_CODE - 2 * FINE_SPAN, inverted=inverted)[0])
+    unit_line = codes.lines_high(0, 1, 1, inverted)[1] - codes.lines_high(0, 0, 0, inverted)[1]
     reference = (middle + again) / 2
-    fine = (high - low) / (2 * FINE_SPAN) * (reference / ((low + high) / 2)) ** 3
-    return {"dco_fine_hz": fine, "dco_fine_ref_hz": reference, "dco_half_hz": half - (2 * middle + again) / 3,
-            "dco_prop_hz": prop - (middle + 2 * again) / 3}
+    fine = (high - low) / fine_lines * (reference / ((low + high) / 2)) ** 3
+    return {"dco_fine_hz": fine, "dco_fine_ref_hz": reference,
+            "dco_half_hz": (half - (2 * middle + again) / 3) / unit_line,
+            "dco_prop_hz": (prop - (middle + 2 * again) / 3) / unit_line}
+
+
+def band_table(measured, steps, inverted=codes.INVERTED):
+    """The model's band frequencies, every fine, half and prop line low, from the frequencies that
+    band_points measured at fine code 0 with prop off."""
+    fine, half, prop = codes.lines_high(0, 0, 0, inverted)
+    raised = fine * steps["dco_fine_hz"] + half * steps["dco_half_hz"] + prop * steps["dco_prop_hz"]
+    scale = model_run().unit_scale
+    table = {}
+    for band, frequency in measured.items():
+        base = frequency
+        for _ in range(4):
+            base = frequency - scale(steps, base) * raised
+        table[band] = base
+    return table
 
 
 def unmeasured_lock_band(bands, steps):
-    """The model's lock band if the DCO deck did not measure it, else None."""
+    """The model's lock band if the DCO deck did not measure it, else None. bands is the model's
+    table, every line low."""
     table = {"dco_band": dict(sorted(bands.items())), "divide": loop.DIVIDE, "ref_hz": loop.REFERENCE_HZ}
     table.update(steps)
-    band, _ = model_run().lock_point(table)
+    runner = model_run()
+    try:
+        band, _ = runner.lock_point(table)
+    except runner.ParamsError as error:
+        raise ModelBenchError(str(error)) from None
     return None if band in bands else band
 
 
@@ -431,7 +457,7 @@ def measure_dco(run, cpu):
     points = dco_points()
     wave, switches = dco_deck(run, "dco", points, TANK + DIVIDER_CHAIN, cpu)
     rising, falling = tank_edges(wave)
-    bands = band_frequencies(rising, falling, points, switches, band_indices(points))
+    measured = band_frequencies(rising, falling, points, switches, band_indices(points))
     steps = [index for index, point in enumerate(points) if point[0] == STEP_BAND and point[1:3] != (0, 0)]
     low, high, middle, half, prop, again = code_levels(rising, falling, switches, steps)
     result = unit_steps(low, high, middle, half, prop, again)
@@ -443,6 +469,7 @@ def measure_dco(run, cpu):
 
     # A lock band outside the deck gets a deck of its own with its neighbours, so that the
     # table holds the band that the loop settles in.
+    bands = band_table(measured, result)
     lock = unmeasured_lock_band(bands, result)
     if lock is not None:
         around = [band for band in (lock - 1, lock + 1, lock) if 0 < band < 63]
@@ -450,7 +477,7 @@ def measure_dco(run, cpu):
         points = min((band_points(order) for order in orders), key=lambda points: sum(point[3] for point in points))
         wave, switches = dco_deck(run, "dco_lock", points, TANK, cpu)
         rising, falling = tank_edges(wave)
-        bands.update(band_frequencies(rising, falling, points, switches, range(len(points))))
+        bands.update(band_table(band_frequencies(rising, falling, points, switches, range(len(points))), result))
     result.update(dco_band=dict(sorted(bands.items())), dco_settle_s=settle["equivalent"])
     return result
 

@@ -9,12 +9,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_post  # noqa: E402
 import loop  # noqa: E402
+from codes import HALVES, INVERTED, CodeError, code_at, lines_high  # noqa: E402
 import measure  # noqa: E402
 
 STAND_INS = ["dco", "div2", "c2c", "tspc16"]
 TANK_POWER = 0.5            # f = 1/sqrt(LC), every unit adding capacitance
 LINEAR_POWER = -1           # the straight line f0 - s
-PLAN_LAW = {"f0": 4.27e9, "kband": 8.5e6, "kfine": 0.25e6, "whalf": 0.5, "wprop": 0.5, "power": LINEAR_POWER}
+# The plan's 4.27 GHz at band 0 with every unit off, 0.25 MHz an LSB, in the law's terms of the lines.
+PLAN_LAW = {"f0": 4.25375e9, "kband": 8.5e6, "kfine": -0.25e6, "whalf": 0.5, "wprop": 0.5, "power": LINEAR_POWER}
 START = 6e-9                # the tank's start from its kick
 # The far bands are read to a few MHz, and 4 ns after the kick the tank sits within 50 kHz of
 # its frequency at 6 ns (dco_span at the three corners), so the span deck starts sooner.
@@ -47,13 +49,14 @@ class SettleError(Exception):
 # FREQUENCY LAW
 
 def law(codes, f0, kband, kfine, whalf, wprop, power):
-    """Frequency at codes given as rows of band, thermometer count, half, prop."""
+    """Frequency at line levels given as rows of band, fine lines high, half line and prop line,
+    the terms in which bench/behav.sp reads the lines."""
     codes = np.asarray(codes, dtype=float).reshape(-1, 4)
     drop = kband * codes[:, 0] + kfine * (codes[:, 1] + whalf * codes[:, 2] + wprop * codes[:, 3])
     return f0 * (1 + drop / (power * f0)) ** (-power)
 
 
-def fit_law(codes, frequencies, power):
+def fit_law(codes, frequencies, power, inverted=INVERTED):
     """Fit the law to measured points. The fine, half and prop terms come from the band that holds
     most points, and kband from the other bands against it, so that the coarse bank's own step
     errors stay out of the fine terms. f^(-1/p) is linear in the codes, so each part is one
@@ -61,7 +64,7 @@ def fit_law(codes, frequencies, power):
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if codes.ndim != 2 or codes.shape[1] != 4 or codes.shape[0] != frequencies.size:
-        raise SettleError("codes must be rows of band, thermometer, half and prop, one row a frequency")
+        raise SettleError("codes must be rows of band, fine lines high, half and prop line, one row a frequency")
     if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
         raise SettleError("the points hold a frequency or code that is not a finite positive number")
     bands, counts = np.unique(codes[:, 0], return_counts=True)
@@ -84,18 +87,30 @@ def fit_law(codes, frequencies, power):
 
     fit = {"f0": f0, "kband": slopes[0], "kfine": slopes[1], "whalf": slopes[2] / slopes[1],
            "wprop": slopes[3] / slopes[1], "power": power}
-    if fit["kband"] <= 0 or fit["kfine"] <= 0:
-        raise SettleError(f"the frequency rises with the code (band {fit['kband']:.4g}, fine {fit['kfine']:.4g} Hz a unit)")
+    # a unit switched on by ctrl must lower the frequency, whichever way its line moves
+    fine_sign = lines_high(1, inverted=inverted)[0] - lines_high(0, inverted=inverted)[0]
+    if fit["kband"] <= 0 or fit["kfine"] * fine_sign <= 0:
+        raise SettleError(f"the frequency rises with the code (band {fit['kband']:.4g} Hz a step, "
+                          f"fine {fit['kfine']:.4g} Hz a line)")
     if not (0 < fit["whalf"] < 1 and 0 < fit["wprop"] < 1):
         raise SettleError(f"half and prop units of {fit['whalf']:.3f} and {fit['wprop']:.3f} LSB")
     return fit, law(codes, **fit) - frequencies
 
 
-def lock_code(fit, band, target=loop.TARGET_HZ):
-    """Fine preset in half LSB that puts the law nearest target in the given band."""
-    halves = np.arange(129)
-    frequencies = law([[band, code // 2, code % 2, 0] for code in halves], **fit)
-    best = int(np.argmin(np.abs(frequencies - target)))
+def code_law(band, halves, prop, fit, inverted=INVERTED):
+    """The law at ctrl's code: a fine code in half LSB and the prop bit."""
+    return law([[band, *lines_high(code // 2, code % 2, prop, inverted)] for code in np.atleast_1d(halves)], **fit)
+
+
+def lock_code(fit, band, target=loop.TARGET_HZ, inverted=INVERTED):
+    """Fine preset in half LSB that puts the law nearest target in the given band, and the law's
+    error there; a target beyond the fine range gives the nearer end."""
+    frequencies = code_law(band, np.arange(HALVES + 1), 0, fit, inverted)
+    try:
+        position = code_at(frequencies, target)
+    except CodeError as error:
+        raise SettleError(str(error)) from None
+    best = int(np.clip(round(position), 0, HALVES))
     return best, float(frequencies[best] - target)
 
 
@@ -197,7 +212,8 @@ def sweep(run, folder, name, points, start=START):
 
 
 def codes_of(points):
-    return [[band, halves // 2, halves % 2, prop] for band, halves, prop in points]
+    """Rows of the law's line levels for points of (band, fine code in half LSB, prop bit)."""
+    return [[band, *lines_high(halves // 2, halves % 2, prop)] for band, halves, prop in points]
 
 
 def unit_step(frequencies, index):
@@ -241,7 +257,7 @@ def transistor_fit(run, folder):
     frequencies = np.array(local)
     far = np.array(codes_of(span_points), dtype=float)
     np.savetxt(folder / "dco_points.txt", np.column_stack([np.vstack([far, codes]), span + local]), fmt="%d %d %d %d %.1f",
-               header="written by bench/settle.py: band thermometer half prop frequency_hz (transistors, loop step and trtol)")
+               header="written by bench/settle.py: band fine_lines_high half_line prop_line frequency_hz (transistors, loop step and trtol)")
 
     # FIT
     # The law is fitted to the lock band and its neighbours, where the run stays. The two far bands
@@ -251,7 +267,7 @@ def transistor_fit(run, folder):
     halves, preset_error = lock_code(fit, band)
     if not MARGIN <= halves <= 128 - MARGIN:
         raise SettleError(f"4.0 GHz sits at {halves} half LSB in band {band}, within {MARGIN} of an end of the fine range")
-    lsb = law([[band, halves // 2, 0, 0]], **fit)[0] - law([[band, halves // 2 + 1, 0, 0]], **fit)[0]
+    lsb = code_law(band, 2 * (halves // 2), 0, fit)[0] - code_law(band, 2 * (halves // 2) + 2, 0, fit)[0]
     print(f"lock_band = {band}")
     print(f"lock_fine_halves = {halves}")
     print(f"fine_lsb_khz = {lsb / 1e3:.2f}")
@@ -313,7 +329,7 @@ def settling_run(run, folder, band, halves, threshold, params, window, cycles, s
     print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
     # One or two fdiv periods read the stand-in to about 0.15 MHz, enough to show that the deck
     # took the fitted law rather than the defaults of bench/behav.sp, which sit tens of MHz away.
-    expected = law([[band, halves // 2, halves % 2, 0]], **{key: params[key] for key in LAW_KEYS})[0] - loop.TARGET_HZ
+    expected = code_law(band, halves, 0, {key: params[key] for key in LAW_KEYS})[0] - loop.TARGET_HZ
     if abs(preset_error - expected) > PRESET_TOLERANCE:
         raise SettleError(f"the stand-in runs {preset_error / 1e6:.3f} MHz off at the preset, the law {expected / 1e6:.3f} MHz")
 

@@ -46,8 +46,8 @@ class SpurError(Exception):
 
 def pattern(integer):
     """The two codes that the tracking gear alternates between when the integrator sits on the
-    boundary of integer LSB and early changes every cycle: fine[integer-1] and prop rise while
-    half falls, then back. Returns (half LSB, prop) of the low and the high code."""
+    boundary of integer LSB and early changes every cycle: unit integer-1 and prop switch on while
+    half switches off, then back. Returns (half LSB, prop bit) of the low and the high code."""
     if not 1 <= integer <= 63:
         raise SpurError(f"a mean code of {integer} LSB leaves no thermometer line to switch")
     return (2 * integer - 1, 0), (2 * integer, 1)

@@ -13,7 +13,7 @@ import measure as waves  # noqa: E402
 
 # DCO OPERATING POINT
 BAND = 36
-FINE_HALVES = 64                # half the fine code, 32 units high
+FINE_HALVES = 64                # half the fine code, 32 units on
 STEP = 2.5e-12                  # 100 steps a cycle, as the dco bench's range run
 START = 8e-9                    # tank start from its .ic, the sensitivity window ends here
 BASE_WINDOW = 2e-9

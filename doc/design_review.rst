@@ -497,11 +497,14 @@ using the project on a fresh clone and from reading the noise budget and the spu
        with the flipped unit raises the frequency, so both gears become positive feedback. The
        logic bench would stay green, because its hand-written table keeps a negative fine slope.
      - blocks every lock row once the fine unit is flipped
-     - The polarity is carried through ctrl's output registers, the model's table and the logic
-       bench, each with the measured sign. The fine units still have the gate on the code line,
-       so the sign has not changed yet (signoff/pending, dco_fine_units).
-     - Bench logic with the measured sign in its table, and bench loop at typical (lock_tt),
-       once the units are flipped; not built.
+     - ctrl drives every fine, half and prop line as the complement of its bit. The model's
+       table gives each step per line raised, with the measured sign, and bench/codes.py maps
+       codes to lines for every Python bench. The fine units in analog/dco.sp still have the
+       gate on the code line (signoff/pending, dco_fine_units).
+     - Bench logic, case fine-code polarity, with the flipped unit's sign in its table;
+       tests/test_logic_polarity.py runs it with a table of the old sign and with
+       tests/faults/ctrl_fine_polarity.patch, and both fail. Bench loop at typical (lock_tt)
+       once the units are flipped; not run.
    * - 44
      - div2 needs the bias block's vbn and both converters as loads. With the bias block in the
        bench, signoff fails the row of the div2 configuration (a block with no layout); with a

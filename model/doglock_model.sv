@@ -149,8 +149,6 @@ module doglock_model (
   bit     noiseless;
   bit     free_run;                     // the DCO runs at divide * ref_hz whatever the codes
   bit     params_loaded = 1'b0;
-  int     lock_band;
-  real    lock_code;
 
   initial begin
     if (!$value$plusargs("params=%s", params_path))
@@ -172,36 +170,33 @@ module doglock_model (
     end
     noiseless = $test$plusargs("noiseless");
     free_run = $test$plusargs("free_run");
-    dco_offset_hz = 0.0;
-    if ($value$plusargs("lock_band=%d", lock_band)) begin
-      if (!$value$plusargs("lock_code=%f", lock_code))
-        $fatal(1, "doglock_model: +lock_band needs +lock_code");
-      place_lock_point(lock_band, lock_code);
-    end else if (!$value$plusargs("dco_offset_hz=%f", dco_offset_hz))
+    if (!$value$plusargs("dco_offset_hz=%f", dco_offset_hz))
       dco_offset_hz = 0.0;
     params_loaded = 1'b1;
   end
 
   // DCO
-  // Every code is a capacitance code, so a high line lowers the frequency. A unit's step
-  // follows (f / dco_fine_ref_hz)^3, as df/dC does at a fixed inductance.
+  // The table holds each band with every fine, half and prop line low, and each high line adds
+  // its own measured step. A fine unit is large while its line is low, so the steps are positive.
+  // A step follows (f / dco_fine_ref_hz)^3, as df/dC does at a fixed inductance.
   function automatic real unit_scale(input real base);
     return (base / dco_fine_ref_hz) ** 3;
   endfunction
 
-  function automatic real dco_hz(input int band_code, input real units, input real half_on,
-                                 input real prop_on);
+  function automatic real dco_hz(input int band_code, input real fine_lines, input real half_line,
+                                 input real prop_line);
     real base;
     base = band_hz[band_code] + dco_offset_hz;
-    return base + unit_scale(base) * (units * dco_fine_hz + half_on * dco_half_hz + prop_on * dco_prop_hz);
+    return base + unit_scale(base) * (fine_lines * dco_fine_hz + half_line * dco_half_hz
+                                      + prop_line * dco_prop_hz);
   endfunction
 
-  // The whole table moves so that divide * ref_hz falls at a fine code of lock_code LSB in
-  // band lock_band.
-  task automatic place_lock_point(input int band_code, input real code);
+  // The whole table moves so that divide * ref_hz falls at the given line levels in band_code.
+  task automatic place_lock_point(input int band_code, input real fine_lines, input real half_line,
+                                  input real prop_line);
     dco_offset_hz = 0.0;
     repeat (4)
-      dco_offset_hz += divide * ref_hz - dco_hz(band_code, code, 0.0, 0.0);
+      dco_offset_hz += divide * ref_hz - dco_hz(band_code, fine_lines, half_line, prop_line);
   endtask
 
   // DCO NOISE

@@ -87,9 +87,11 @@ module doglock_run;
   end
 
   // LOG
+  // The log gives ctrl's fine code, not its lines: a unit is on while its line is low.
   integer run_cycle = 0;
   integer held = 0;
   integer lock_cycle = -1;
+  wire [6:0] units_on = 7'd64 - 7'($countones(fine));
 
   initial
     $fdisplay(log_file, "# cycle time_ps early error_ps noise_ps deviation_ps deviation_peak_ps frequency_hz integ thermometer half prop gear lock lol cal_fail band state");
@@ -102,13 +104,13 @@ module doglock_run;
                   run_cycle, u_model.edge_s * 1.0e12, u_model.decision, u_model.error_s * 1.0e12,
                   u_model.noise_s * 1.0e12, u_model.deviation_s * 1.0e12,
                   u_model.deviation_peak_s * 1.0e12, u_model.frequency_hz, u_model.u_ctrl.integ,
-                  $countones(fine), half, prop, gear, lock, lol, cal_fail, band, u_model.u_ctrl.state);
+                  units_on, !half, !prop, gear, lock, lol, cal_fail, band, u_model.u_ctrl.state);
       else
         $fdisplay(log_file, "%0d %0.3f %b nan nan %0.5f %0.5f %0.1f %0d %0d %b %b %b %b %b %b %0d %0d",
                   run_cycle, u_model.edge_s * 1.0e12, u_model.decision,
                   u_model.deviation_s * 1.0e12, u_model.deviation_peak_s * 1.0e12,
                   u_model.frequency_hz, u_model.u_ctrl.integ,
-                  $countones(fine), half, prop, gear, lock, lol, cal_fail, band, u_model.u_ctrl.state);
+                  units_on, !half, !prop, gear, lock, lol, cal_fail, band, u_model.u_ctrl.state);
 
       if (lock && lock_cycle < 0)
         lock_cycle = run_cycle;
@@ -117,7 +119,7 @@ module doglock_run;
       if (run_cycle % progress == 0)
         $display("doglock_run: cycle %0d, %0.2f us, state %0d, gear %0d, lock %0d, band %0d, fine %0d",
                  run_cycle, u_model.edge_s * 1.0e6, u_model.u_ctrl.state, gear, lock, band,
-                 $countones(fine));
+                 units_on);
 
       if ((hold > 0 && held >= hold) || run_cycle >= cycles) begin
         $fdisplay(log_file, "# end cycle %0d lock_cycle %0d cal_fail %0d", run_cycle, lock_cycle, cal_fail);

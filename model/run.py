@@ -12,6 +12,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT / "bench") not in sys.path:
+    sys.path.insert(0, str(ROOT / "bench"))
+import codes  # noqa: E402
 SOURCES = [ROOT / "model" / "doglock_model.sv", ROOT / "model" / "doglock_run.sv"]
 
 # PARAMETERS
@@ -117,6 +120,9 @@ def read_params(path):
 
 
 # DCO
+# The table holds each band with every fine, half and prop line low, and every high line adds its
+# measured step, scaled by the cube of the frequency. ctrl's code reaches the lines through
+# bench/codes.py, the one place that holds their polarity.
 def band_hz(params, band):
     listed = params["dco_band"]
     return float(np.interp(band, list(listed), list(listed.values())))
@@ -126,10 +132,15 @@ def unit_scale(params, frequency):
     return (frequency / params["dco_fine_ref_hz"]) ** 3
 
 
-def dco_hz(params, band, units, half=0, prop=0):
-    base = band_hz(params, band)
-    steps = units * params["dco_fine_hz"] + half * params["dco_half_hz"] + prop * params["dco_prop_hz"]
+def dco_hz(params, band, fine_lines, half_line=0, prop_line=0, offset=0.0):
+    base = band_hz(params, band) + offset
+    steps = fine_lines * params["dco_fine_hz"] + half_line * params["dco_half_hz"] + prop_line * params["dco_prop_hz"]
     return base + unit_scale(params, base) * steps
+
+
+def code_hz(params, band, units, half=0, prop=0, offset=0.0):
+    """Frequency at ctrl's code: units fine units on (real for a code between steps), half and prop bits."""
+    return dco_hz(params, band, *codes.lines_high(units, half, prop), offset=offset)
 
 
 def nominal_hz(params):
@@ -137,15 +148,39 @@ def nominal_hz(params):
 
 
 def lock_code(params, band):
-    """Fine code (LSB, continuous) that puts the DCO at the nominal frequency in a band."""
+    """Fine code (LSB, continuous, half and prop off) that puts the DCO at the nominal frequency
+    in a band. The lines are a straight function of the code, of either sign."""
     base = band_hz(params, band)
-    return (nominal_hz(params) - base) / (unit_scale(params, base) * params["dco_fine_hz"])
+    fine, half, prop = codes.lines_high(0)
+    slope = codes.lines_high(1)[0] - fine
+    steps = (nominal_hz(params) - base) / unit_scale(params, base)
+    return (steps - half * params["dco_half_hz"] - prop * params["dco_prop_hz"] - fine * params["dco_fine_hz"]) / (
+        slope * params["dco_fine_hz"])
 
 
-def lock_point(params):
-    """The band whose lock code sits nearest the middle of the fine range, and that code."""
-    band = min(range(64), key=lambda b: abs(lock_code(params, b) - 32))
+def lock_point(params, bands=range(64)):
+    """The band whose lock code lies farthest inside the fine range, and that code."""
+    try:
+        band, _, _ = codes.lock_point(lambda b, halves: code_hz(params, b, halves // 2, halves % 2), bands,
+                                      nominal_hz(params))
+    except codes.CodeError as error:
+        raise ParamsError(f"no lock point in the DCO table: {error}") from None
     return band, lock_code(params, band)
+
+
+def table_lock_point(params_path, params):
+    try:
+        return lock_point(params)
+    except ParamsError as error:
+        raise ParamsError(f"{params_path}: {error}") from None
+
+
+def lock_offset_hz(params, band, units):
+    """Offset of the whole table that puts the nominal frequency at a code between steps."""
+    offset = 0.0
+    for _ in range(4):
+        offset += nominal_hz(params) - code_hz(params, band, units, offset=offset)
+    return offset
 
 
 # LOG
@@ -366,14 +401,14 @@ def limit_cycle(params_path, folder, binary=None):
     """Noiseless limit cycle in the tracking gear, worst over DJ_POSITIONS positions of the
     nominal frequency between the two fine codes around the lock point."""
     params = read_params(params_path)
+    band, code = table_lock_point(params_path, params)
     binary = binary or build(folder)
-    band, code = lock_point(params)
     base = math.floor(code)
     jobs = []
     for k in range(DJ_POSITIONS):
         position = base + k / DJ_POSITIONS
         jobs.append((binary, params_path, folder, f"dj_{k:02d}",
-                     ["+noiseless", f"+lock_band={band}", f"+lock_code={position:.6f}",
+                     ["+noiseless", f"+dco_offset_hz={lock_offset_hz(params, band, position):.6f}",
                       "+start_error_s=20e-12", f"+hold={DJ_HOLD}", f"+cycles={DJ_HOLD + 4000}"]
                      + preset(band, round(2 * position)), BENCH_WRITES))
     positions = []
@@ -393,8 +428,8 @@ def figures(params_path, folder):
     params = read_params(params_path)
     folder = Path(folder)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    band, code = table_lock_point(params_path, params)
     binary = build(folder)
-    band, code = lock_point(params)
     base = math.floor(code)
     result = limit_cycle(params_path, folder, binary)
 
@@ -415,7 +450,7 @@ def figures(params_path, folder):
     jobs = []
     for k in range(SIGMA_POSITIONS):
         position = base + k / SIGMA_POSITIONS
-        shift = [f"+lock_band={band}", f"+lock_code={position:.6f}", "+start_error_s=20e-12"]
+        shift = [f"+dco_offset_hz={lock_offset_hz(params, band, position):.6f}", "+start_error_s=20e-12"]
         jobs.append((binary, params_path, folder, f"sigma_acq_{k}",
                      [f"+seed={101 + k}", f"+cycles={SIGMA_CYCLES}"] + shift
                      + preset(band, round(2 * position)),

@@ -9,7 +9,7 @@ module ctrl (
   input  logic [7:0]  reg_wdata,
   output logic [7:0]  reg_rdata,
   output logic [5:0]  band,
-  output logic [63:0] fine,
+  output logic [63:0] fine,          // a low line switches its unit on
   output logic        half,
   output logic        prop,
   output logic        bias_en,

@@ -17,7 +17,7 @@ module ctrl_filter (
   input  logic [6:0]  band_step,
   input  logic        shift,
   output logic [12:0] integ,         // fine LSB with 6 fractional bits
-  output logic [63:0] fine,
+  output logic [63:0] fine,          // line low switches a unit on
   output logic        half,
   output logic        prop,
   output logic        at_top,
@@ -89,18 +89,21 @@ module ctrl_filter (
 
   assign half_next = integ_next[5];
 
+  // OUTPUT REGISTERS
+  // A fine, half or prop unit is at its large capacitance while its line is low, so every line
+  // is registered as the complement of its bit. A larger integrator still lowers the frequency.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       integ <= MID;
-      fine  <= {32'h0, 32'hFFFF_FFFF};
-      half  <= 1'b0;
-      prop  <= 1'b0;
+      fine  <= {32'hFFFF_FFFF, 32'h0};
+      half  <= 1'b1;
+      prop  <= 1'b1;
     end else if (!freeze) begin
       integ <= integ_next;
       for (int i = 0; i < 64; i++)
-        fine[i] <= 7'(i) < count_next;
-      half  <= half_next;
-      prop  <= prop_next;
+        fine[i] <= !(7'(i) < count_next);
+      half  <= !half_next;
+      prop  <= !prop_next;
     end
   end
 

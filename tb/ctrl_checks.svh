@@ -28,10 +28,16 @@
     $display("cases = %0d", cases);
   endtask
 
+  // FINE CODE FROM THE LINES
+  // ctrl drives a unit's line low to switch it on, so the code is the count of low lines.
+  function automatic integer units_on();
+    return 64 - $countones(fine);
+  endfunction
+
   // thermometer shape of the fine code
   always @(negedge clk_ref)
-    if (rst_n && fine !== (64'hFFFF_FFFF_FFFF_FFFF >> (64 - $countones(fine))) && $countones(fine) != 0)
-      check(1'b0, $sformatf("fine code not a thermometer: %h", fine));
+    if (rst_n && ~fine !== (64'hFFFF_FFFF_FFFF_FFFF >> (64 - units_on())) && units_on() != 0)
+      check(1'b0, $sformatf("fine code not a thermometer: lines %h", fine));
 
   // REGISTER ACCESS
   // The including bench declares PARK_STATUS. When it is set, reg_addr returns to the status

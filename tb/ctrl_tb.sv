@@ -17,8 +17,10 @@ module ctrl_tb;
   ctrl dut (.*);
 
   // MODEL
-  // The DCO is a linear capacitance-code table, the divider a phase accumulator with a
-  // fixed delay, and the detector samples fdiv at each reference edge.
+  // The DCO is a linear table of the code lines, the divider a phase accumulator with a
+  // fixed delay, and the detector samples fdiv at each reference edge. As on the flipped MOS
+  // units, a high fine, half or prop line raises the frequency. f0 is the frequency at band 0
+  // with every unit off, which is every fine, half and prop line high (65 LSB above all on).
   localparam real TREF_PS  = 8000.0;
   localparam real TARGET   = 4.0e9;
   localparam real KBAND    = 8.5e6;
@@ -53,7 +55,7 @@ module ctrl_tb;
   end
 
   function automatic real dco_frequency();
-    return f0 - KBAND * band - KFINE * ($countones(fine) + 0.5 * half + 0.5 * prop);
+    return f0 - KBAND * band - KFINE * 65.0 + KFINE * ($countones(fine) + 0.5 * half + 0.5 * prop);
   endfunction
 
   always @(posedge clk_ref) begin : model
@@ -228,7 +230,7 @@ module ctrl_tb;
     #1 check(div_rstn, "divider released after four cycles");
     wait_for(12500 - (cycle - start), to_lock, LOCK_HIGH);
     $display("cold start: lock at %0.2f us from reset release, band %0d, fine %0d",
-             (cycle - start) * TREF_PS / 1.0e6, band, $countones(fine));
+             (cycle - start) * TREF_PS / 1.0e6, band, units_on());
     check(to_lock > 0 && (cycle - start) * TREF_PS <= 41.0e6, "lock within the planned 41 us");
     check(band == 6'd31, "locked on band 31");
     if (to_lock > 0)
@@ -246,7 +248,7 @@ module ctrl_tb;
     $display("loss of lock: lol after %0d cycles", t);
     wait_for(12500, t, LOCK_HIGH);
     check(t > 0 && lol, "relock with lol held");
-    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, $countones(fine));
+    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, units_on());
     write_reg(4'h0, 8'h04);
     @(posedge clk_ref);
     #1 check(!lol && lock, "lol cleared by a write");
@@ -336,7 +338,7 @@ module ctrl_tb;
     wait_for(5000, t, LOCK_HIGH);
     check(t > 0, "lock after the band step");
     check(band == 6'd31 && !cal_fail, $sformatf("stepped to band 31, band %0d", band));
-    $display("band step: lock after %0d cycles on band %0d, fine %0d", t, band, $countones(fine));
+    $display("band step: lock after %0d cycles on band %0d, fine %0d", t, band, units_on());
   endtask
 
   task automatic case_latency();
@@ -355,7 +357,7 @@ module ctrl_tb;
     #1 check(dut.integ < integ_then, "code still falling one edge after the decision");
     integ_then = dut.integ;
     @(posedge clk_ref);
-    #1 check(dut.integ == integ_then + 13'd16 && $countones(fine) == dut.integ[12:6] + 4,
+    #1 check(dut.integ == integ_then + 13'd16 && units_on() == dut.integ[12:6] + 4,
              "code raised two edges after the decision");
     model_drives_early = 1'b1;
   endtask
@@ -519,9 +521,9 @@ module ctrl_tb;
     ref_at_bottom = ref_integ == 0 ? ref_at_bottom + 1 : 0;
 
     check(dut.integ == ref_integ, $sformatf("open loop: integrator %0d, expected %0d", dut.integ, ref_integ));
-    check($countones(fine) == code, $sformatf("open loop: thermometer %0d, expected %0d", $countones(fine), code));
-    check(half == ref_integ[5], $sformatf("open loop: half %b with the integrator at %0d", half, ref_integ));
-    check(prop == expect_prop, $sformatf("open loop: prop %b, expected %b", prop, expect_prop));
+    check(units_on() == code, $sformatf("open loop: thermometer %0d, expected %0d", units_on(), code));
+    check(half == !ref_integ[5], $sformatf("open loop: half line %b with the integrator at %0d", half, ref_integ));
+    check(prop == !expect_prop, $sformatf("open loop: prop line %b, expected %b", prop, !expect_prop));
 
     if (we && address == 4'h3) begin
       ref_acq_prop = data[7:5];

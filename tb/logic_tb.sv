@@ -28,7 +28,7 @@ module logic_tb;
     cycles_run++;
     if (cycles_run % 8192 == 0)
       $display("logic_tb: cycle %0d, %0.1f us, state %0d, band %0d, fine %0d, lock %b",
-               cycles_run, $realtime / 1.0e6, u_model.u_ctrl.state, band, $countones(fine), lock);
+               cycles_run, $realtime / 1.0e6, u_model.u_ctrl.state, band, units_on(), lock);
   end
 
   // STIMULUS
@@ -104,7 +104,7 @@ module logic_tb;
     check(first_dco == 64 && first_div == 128, $sformatf("%s: dco_en after %0d cycles, div_en after %0d", name, first_dco, first_div));
     check(lock_cycles > 0 && gear, $sformatf("%s: lock in the tracking gear within 100 us", name));
     $display("%s: lock %0.2f us after reset release, band %0d, fine %0d", name,
-             lock_cycles * TREF_PS / 1.0e6, band, $countones(fine));
+             lock_cycles * TREF_PS / 1.0e6, band, units_on());
   endtask
 
   // CASES
@@ -116,6 +116,42 @@ module logic_tb;
     check(band == 6'd37, $sformatf("cold start: locked on band %0d, the table holds 4.0 GHz in band 37", band));
     if (t > 0)
       hold_lock(2000, "cold start");
+  endtask
+
+  // FINE-CODE POLARITY
+  // From a preset at the lock point the loop must lock on its band, and a DCO made 0.5 MHz fast
+  // must be met by about 1.9 LSB more units on. A sign reversed anywhere between the integrator
+  // and the DCO table sends the integrator to a clamp instead, and lock never comes.
+  task automatic mean_integrator(input integer cycles, output real mean);
+    mean = 0.0;
+    repeat (cycles) begin
+      @(posedge clk_ref);
+      #1 mean += u_model.u_ctrl.integ / 64.0;
+    end
+    mean /= cycles;
+  endtask
+
+  task automatic case_polarity();
+    integer t;
+    real    settled, stepped;
+    start_case("fine-code polarity");
+    restore_model();
+    reset_ctrl();
+    start_preset(6'd37, 8'd51);
+    wait_for(5000, t, LOCK_HIGH);
+    check(t > 0 && band == 6'd37, $sformatf("polarity: lock on band %0d from the lock point", band));
+    $display("polarity: lock after %0d cycles, band %0d, fine %0d", t, band, units_on());
+    if (t > 0) begin
+      hold_lock(500, "polarity");
+      mean_integrator(256, settled);
+      u_model.dco_offset_hz = 0.5e6;
+      repeat (2000) @(posedge clk_ref);
+      mean_integrator(256, stepped);
+      $display("polarity: integrator %0.2f LSB before and %0.2f LSB after a 0.5 MHz step up", settled, stepped);
+      check(lock && stepped - settled > 1.2 && stepped - settled < 2.6,
+            $sformatf("polarity: integrator moved %0.2f LSB for a 0.5 MHz step up", stepped - settled));
+    end
+    restore_model();
   endtask
 
   // A 3 MHz step at the DCO outruns the tracking gear and ends in a run of equal decisions;
@@ -130,7 +166,7 @@ module logic_tb;
     $display("loss of lock: lol %0d cycles after a 3 MHz step", t);
     wait_for(LIMIT_CYCLES, t, LOCK_HIGH);
     check(t > 0 && lol, "loss of lock: relock with lol held");
-    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, $countones(fine));
+    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, units_on());
     write_reg(4'h0, 8'h04);
     @(posedge clk_ref);
     #1 check(!lol && lock, "loss of lock: lol cleared by a write");
@@ -142,7 +178,7 @@ module logic_tb;
     $display("loss of lock: lol %0d cycles after a 40 MHz step", t);
     wait_for(LIMIT_CYCLES, t, LOCK_HIGH);
     check(t > 0, "loss of lock: relock after a 40 MHz step");
-    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, $countones(fine));
+    $display("loss of lock: relock %0d cycles after lol, band %0d, fine %0d", t, band, units_on());
     write_reg(4'h0, 8'h04);
     if (t > 0)
       hold_lock(500, "relock after 40 MHz");
@@ -176,7 +212,7 @@ module logic_tb;
     held_half = half;
     repeat (500) begin
       @(posedge clk_ref);
-      #1 check(!lock && cal_fail && fine == held_fine && band == held_band && half == held_half && !prop,
+      #1 check(!lock && cal_fail && fine == held_fine && band == held_band && half == held_half && prop,
                $sformatf("%s: codes held and lock low after cal_fail", name));
     end
     restore_model();
@@ -210,13 +246,13 @@ module logic_tb;
     integer t, first_step, steps, down_steps;
     start_case("fine-code saturation");
     restore_model();
-    u_model.place_lock_point(37, 36.0);
+    u_model.place_lock_point(37, 28.0, 1.0, 1.0);   // 36 fine units on, half and prop off
     reset_ctrl();
     start_preset(6'd36, 8'd64);
     run_to_lock(6'd36, t, first_step, steps, down_steps);
     check(t > 0 && band == 6'd37 && steps == 1 && !cal_fail,
           $sformatf("saturation: lock on band %0d after %0d band steps", band, steps));
-    $display("saturation: lock after %0d cycles on band %0d, fine %0d, %0d band steps", t, band, $countones(fine), steps);
+    $display("saturation: lock after %0d cycles on band %0d, fine %0d, %0d band steps", t, band, units_on(), steps);
     if (t > 0)
       hold_lock(500, "saturation");
     restore_model();
@@ -272,7 +308,7 @@ module logic_tb;
     read_reg(4'hD, data);
     check(data == {2'b0, band}, $sformatf("registers: band read back: %h", data));
     read_reg(4'hE, data);
-    check(data == {half, 7'($countones(fine))}, $sformatf("registers: fine read back: %h", data));
+    check(data == {!half, 7'(units_on())}, $sformatf("registers: fine read back: %h", data));
     check_go("registers: ");
   endtask
 
@@ -287,7 +323,7 @@ module logic_tb;
     repeat (20) @(posedge clk_ref);
     check(t > 0 && !gear && !lock, "reset in acquisition: in the loop's acquisition gear");
     #3300 rst_n = 1'b0;
-    #1 check(band == 6'd32 && fine == {32'h0, 32'hFFFF_FFFF} && !half && !prop &&
+    #1 check(band == 6'd32 && fine == {32'hFFFF_FFFF, 32'h0} && half && prop &&
              !bias_en && !dco_en && !div_en && div_rstn && !lock && !lol && !cal_fail && !gear,
              "reset in acquisition: outputs at their reset values at once");
     repeat (3) @(negedge clk_ref);
@@ -309,7 +345,7 @@ module logic_tb;
     start_preset(6'd37, 8'd51);
     wait_for(5000, t, LOCK_HIGH);
     check(t > 0, $sformatf("%s: lock from a preset start", name));
-    $display("%s: lock after %0d cycles, band %0d, fine %0d", name, t, band, $countones(fine));
+    $display("%s: lock after %0d cycles, band %0d, fine %0d", name, t, band, units_on());
     if (t > 0)
       hold_lock(1000, name);
     restore_model();
@@ -321,6 +357,8 @@ module logic_tb;
       case_cold_start();
       case_loss_of_lock();
     end
+    if (selected("polarity"))
+      case_polarity();
     if (selected("above"))
       case_outside(-610.0e6, 6'd0, "reference above every band");
     if (selected("below"))

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+from codes import FINES, line_levels  # noqa: E402
 import cycles  # noqa: E402
 
 VDD = 1.2
@@ -51,13 +52,10 @@ LATENCY = cycles.LATENCY
 
 
 def code_lines(levels):
-    """Code line waveforms over two samples: levels is [(thermometer, half, prop)] a sample."""
-    lines = {}
-    for index in range(64):
-        lines[f"fine{index}"] = np.array([VDD * (index < count) for count, _, _ in levels], dtype=float)
-    lines["half"] = np.array([VDD * half for _, half, _ in levels], dtype=float)
-    lines["prop"] = np.array([VDD * prop for _, _, prop in levels], dtype=float)
-    return lines
+    """Code line waveforms as ctrl drives them, a sample for each (units on, half bit, prop bit)."""
+    samples = [line_levels(0, 2 * count + half, prop) for count, half, prop in levels]
+    return {name: np.array([VDD * sample[name] for sample in samples], dtype=float)
+            for name in FINES + ["half", "prop"]}
 
 
 # DIVIDER PERIODS
@@ -126,8 +124,15 @@ def test_periods_fail_on_missing_or_garbled_edges():
 
 def test_code_from_the_lines():
     lines = code_lines([(25, 1, 0), (29, 0, 1)])
-    codes = cycles.line_codes(np.array([0.0, 1e-9]), lines, np.array([0.0, 1e-9]), VDD)
-    assert list(codes) == [25.5, 29.5]
+    read = cycles.line_codes(np.array([0.0, 1e-9]), lines, np.array([0.0, 1e-9]), VDD)
+    assert list(read) == [25.5, 29.5]
+
+
+def test_code_from_lines_of_the_wrong_sign_reads_otherwise():
+    # 25 fine lines and the half line high: 25.5 LSB were the lines high, 39 + 0.5 + 0.5 as ctrl drives them
+    lines = {name: np.full(2, VDD * (name in FINES[:25] + ["half"])) for name in FINES + ["half", "prop"]}
+    read = cycles.line_codes(np.array([0.0, 1e-9]), lines, np.array([0.0, 1e-9]), VDD)
+    assert list(read) == [39.5, 39.5]
 
 
 def test_code_fails_on_a_missing_or_half_driven_line():

@@ -83,10 +83,11 @@ def write_run(path, codes, frequency_of, amplitude=0.4, common_mode=0.6, current
 
 
 def linear_dco(top=4.30e9, step=7e6, span=16e6, wide=None, half=120e3, prop=130e3):
-    """f = top - band*step - fine*span; wide = (band, extra step below that band)."""
+    """f = top - band*step - code*span, the fine code ctrl's (1 - fine line), and a half or prop line
+    raised turns its unit off; wide = (band, extra step below that band)."""
     def frequency_of(code):
-        band, fine, half_on, prop_on = code
-        f = top - band * step - fine * span - half_on * half - prop_on * prop
+        band, fine_line, half_line, prop_line = code
+        f = top - band * step - (1 - fine_line) * span + half_line * half + prop_line * prop
         if wide is not None and band > wide[0]:
             f -= wide[1]
         return f
@@ -118,19 +119,33 @@ def write_noise(path, density_of):
         np.savetxt(handle, np.column_stack([offset, density_of(offset)]), fmt="%.9e")
 
 
-def write_push_run(path, before, after, supplies=(1.14, 1.26), stop=14e-9, step_at=8e-9):
+PUSH_CODE = (1, 1, 1, 1, 1, 0, 1, 0, 1, 1)   # band 31, fine0 to fine31 high, half and prop units off
+
+
+def write_push_run(path, before, after, supplies=(1.14, 1.26), stop=14e-9, step_at=8e-9, held=None,
+                   code=PUSH_CODE):
     """A sine at `before` on the first supply that moves to `after` on the second through the
-    1 ns supply edge at step_at; a step_at beyond stop holds the first level throughout."""
-    time = np.arange(0, stop, STEP)
+    1 ns supply edge at step_at; a step_at beyond stop holds the first level throughout. The
+    logic supply and every high code line follow the supply, or stay at `held`."""
+    time = np.arange(0, stop + STEP / 2, STEP)
     ramp = np.clip((time - step_at) / 1e-9, 0, 1)
     instant = before + (after - before) * ramp
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(instant[:-1] * STEP)))
     vd = 0.8 * np.sin(phase + 0.3)
     supply = supplies[0] + (supplies[1] - supplies[0]) * ramp
-    columns = [time, 0.75 + vd / 2, 0.75 - vd / 2, np.full_like(time, -2.5e-3), supply, np.full_like(time, 0.38)]
+    logic = supply if held is None else np.full_like(time, held)
+    columns = [time, 0.75 + vd / 2, 0.75 - vd / 2, np.full_like(time, -2.5e-3), supply, logic,
+               np.full_like(time, 0.38)] + [level * logic for level in code]
     with open(path, "w") as handle:
-        handle.write("time v(tp) v(tn) i(vdco) v(vdd_dco) v(xdco.tail)\n")
+        handle.write(" ".join(dco_post.PUSH_COLUMNS) + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+
+
+def write_push_case(folder, case, before, after, settled, held=1.2, code=PUSH_CODE):
+    level = held if case == "held" else None
+    write_push_run(folder / f"dco_push_{case}_step.txt", before, after, held=level, code=code)
+    write_push_run(folder / f"dco_push_{case}_high.txt", settled, settled, supplies=(1.26, 1.26), stop=8e-9,
+                   held=level, code=code)
 
 
 def mirror_current(voltage, knee=0.25, saturated=2.4e-3, slope=0.8e-3):
@@ -150,8 +165,8 @@ def write_curve(path, current_of=mirror_current, idco=100e-6):
 
 
 def make_case(folder, frequency_of, half_offset=0.0, tail_step=(4.0013e9, 3.625e-3),
-              density_of=lambda offset: np.full_like(offset, 100e-12), push=(4.0e9, 4.003e9, 4.0024e9),
-              **options):
+              density_of=lambda offset: np.full_like(offset, 100e-12),
+              push_ip=(4.0e9, 4.003e9, 4.0024e9), push_held=(4.0e9, 3.9994e9, 3.9964e9), **options):
     folder.mkdir(parents=True, exist_ok=True)
     codes = schedule()
     write_run(folder / "dco_wave.txt", codes, frequency_of, **options)
@@ -162,9 +177,8 @@ def make_case(folder, frequency_of, half_offset=0.0, tail_step=(4.0013e9, 3.625e
     write_tail_run(folder / "dco_kt_base.txt", 4.0e9, 3.6e-3)
     write_tail_run(folder / "dco_kt_step.txt", *tail_step)
     write_noise(folder / "dco_tail_noise.txt", density_of)
-    before, after, settled = push
-    write_push_run(folder / "dco_push_step.txt", before, after)
-    write_push_run(folder / "dco_push_high.txt", settled, settled, supplies=(1.26, 1.26), stop=8e-9)
+    write_push_case(folder, "ip", *push_ip)
+    write_push_case(folder, "held", *push_held)
     write_curve(folder / "dco_tail_iv.txt")
     return folder
 
@@ -296,8 +310,9 @@ def test_tail_step_without_current_change_fails(tmp_path):
     assert "tail step" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["dco_kt_step.txt", "dco_tail_noise.txt", "dco_push_step.txt",
-                                  "dco_push_high.txt", "dco_tail_iv.txt"])
+@pytest.mark.parametrize("name", ["dco_kt_step.txt", "dco_tail_noise.txt", "dco_push_ip_step.txt",
+                                  "dco_push_ip_high.txt", "dco_push_held_step.txt", "dco_push_held_high.txt",
+                                  "dco_tail_iv.txt"])
 def test_missing_tail_file_fails(tmp_path, plain_case, name):
     for path in plain_case.iterdir():
         if path.name != name:
@@ -410,35 +425,135 @@ def test_garbled_curve_fails(tmp_path, plain_case):
 
 # SUPPLY PUSHING
 
+def copy_case(source, target):
+    for path in source.iterdir():
+        shutil.copy(path, target / path.name)
+    return target
+
+
 def test_pushing_known_answer(plain_case):
     figures = figures_of(run_script(plain_case).stdout)
-    # 2.4 MHz settled and 3 MHz 5 ns after the step, over 0.12 V
-    assert figures["push_mhz_per_v"] == pytest.approx(20.0, abs=0.05)
-    assert figures["push_fast_mhz_per_v"] == pytest.approx(25.0, abs=0.05)
+    # ip: 3 MHz 5 ns after the step and 2.4 MHz settled; held: -0.6 and -3.6 MHz; all over 0.12 V
+    assert figures["push_ip_5ns_mhz_per_v"] == pytest.approx(25.0, abs=0.05)
+    assert figures["push_ip_settled_mhz_per_v"] == pytest.approx(20.0, abs=0.05)
+    assert figures["push_held_5ns_mhz_per_v"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["push_held_settled_mhz_per_v"] == pytest.approx(-30.0, abs=0.05)
+    assert figures["push_worst_mhz_per_v"] == pytest.approx(30.0, abs=0.05)
     assert figures["push_f_low_ghz"] == pytest.approx(4.0, rel=1e-6)
     assert figures["push_f_high_ghz"] == pytest.approx(4.0024, rel=1e-6)
 
 
+def test_pushing_code(plain_case):
+    figures = figures_of(run_script(plain_case).stdout)
+    assert figures["push_band"] == 31
+    assert figures["push_fine_high"] == 32
+    assert figures["push_half_line"] == 1
+    assert figures["push_prop_line"] == 1
+    assert figures["push_held_logic_v"] == pytest.approx(1.2, abs=1e-6)
+
+
 def test_pushing_sign(tmp_path):
-    case = make_case(tmp_path / "down", linear_dco(), push=(4.0e9, 3.994e9, 3.997e9))
+    case = make_case(tmp_path / "down", linear_dco(), push_ip=(4.0e9, 3.994e9, 3.997e9),
+                     push_held=(4.0e9, 4.0012e9, 4.0006e9))
     figures = figures_of(run_script(case).stdout)
-    assert figures["push_mhz_per_v"] == pytest.approx(-25.0, abs=0.05)
-    assert figures["push_fast_mhz_per_v"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["push_ip_5ns_mhz_per_v"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["push_ip_settled_mhz_per_v"] == pytest.approx(-25.0, abs=0.05)
+    assert figures["push_held_5ns_mhz_per_v"] == pytest.approx(10.0, abs=0.05)
+    assert figures["push_held_settled_mhz_per_v"] == pytest.approx(5.0, abs=0.05)
+    assert figures["push_worst_mhz_per_v"] == pytest.approx(50.0, abs=0.05)
+
+
+# Each slope in turn is the largest in magnitude, with both signs, against smaller ones of the other sign.
+@pytest.mark.parametrize("ip, held, worst", [
+    ((4.0e9, 3.9928e9, 4.0012e9), (4.0e9, 4.0024e9, 3.9976e9), 60.0),
+    ((4.0e9, 4.0012e9, 3.9928e9), (4.0e9, 4.0024e9, 3.9976e9), 60.0),
+    ((4.0e9, 4.0012e9, 3.9976e9), (4.0e9, 4.0084e9, 3.9976e9), 70.0),
+    ((4.0e9, 4.0012e9, 3.9976e9), (4.0e9, 3.9976e9, 4.0084e9), 70.0),
+])
+def test_pushing_worst_found_in_either_case(tmp_path, ip, held, worst):
+    case = make_case(tmp_path / "worst", linear_dco(), push_ip=ip, push_held=held)
+    figures = figures_of(run_script(case).stdout)
+    assert figures["push_worst_mhz_per_v"] == pytest.approx(worst, abs=0.05)
 
 
 def test_pushing_without_step_fails(tmp_path, plain_case):
-    for path in plain_case.iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    write_push_run(tmp_path / "dco_push_step.txt", 4.0e9, 4.0e9, step_at=1.0)
+    copy_case(plain_case, tmp_path)
+    write_push_run(tmp_path / "dco_push_ip_step.txt", 4.0e9, 4.0e9, step_at=1.0)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "supply reads" in result.stderr
 
 
 def test_pushing_upper_run_at_wrong_supply_fails(tmp_path, plain_case):
-    for path in plain_case.iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    write_push_run(tmp_path / "dco_push_high.txt", 4.0e9, 4.0e9, supplies=(1.2, 1.2), stop=8e-9)
+    copy_case(plain_case, tmp_path)
+    write_push_run(tmp_path / "dco_push_held_high.txt", 4.0e9, 4.0e9, supplies=(1.2, 1.2), stop=8e-9, held=1.2)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "supply reads" in result.stderr
+
+
+def test_pushing_short_step_run_fails(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    write_push_run(tmp_path / "dco_push_ip_step.txt", 4.0e9, 4.003e9, stop=12e-9)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "5 ns after its ramp" in result.stderr
+
+
+def test_swapped_cases_fail(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    for run in ("step", "high"):
+        (tmp_path / f"dco_push_ip_{run}.txt").rename(tmp_path / "swap.txt")
+        (tmp_path / f"dco_push_held_{run}.txt").rename(tmp_path / f"dco_push_ip_{run}.txt")
+        (tmp_path / "swap.txt").rename(tmp_path / f"dco_push_held_{run}.txt")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "logic supply of the ip case" in result.stderr
+
+
+def test_held_logic_that_steps_fails(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    write_push_case(tmp_path, "ip", 4.0e9, 4.003e9, 4.0024e9)
+    for run in ("step", "high"):
+        shutil.copy(tmp_path / f"dco_push_ip_{run}.txt", tmp_path / f"dco_push_held_{run}.txt")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "logic supply of the held case moves" in result.stderr
+
+
+def test_cases_at_different_codes_fail(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    write_push_case(tmp_path, "held", 4.0e9, 3.9994e9, 3.9964e9, code=(1, 1, 1, 1, 1, 0, 1, 1, 0, 0))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "different codes" in result.stderr
+
+
+def test_code_line_off_level_fails(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    write_push_run(tmp_path / "dco_push_ip_step.txt", 4.0e9, 4.003e9, code=(1, 1, 1, 1, 1, 0, 0.5, 0, 0, 0))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "v(dfine) sits neither" in result.stderr
+
+
+def test_garbled_pushing_run_fails(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    text = (tmp_path / "dco_push_held_step.txt").read_text().splitlines()
+    text[100] = text[100].replace("e-0", "e-", 1).replace(" ", " nan ", 1)
+    (tmp_path / "dco_push_held_step.txt").write_text("\n".join(text) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "dco_push_held_step.txt" in result.stderr
+
+
+def test_pushing_run_without_logic_column_fails(tmp_path, plain_case):
+    copy_case(plain_case, tmp_path)
+    lines = (tmp_path / "dco_push_ip_high.txt").read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("v(vdd_logic)")
+    rows = [" ".join(field for k, field in enumerate(line.split()) if k != drop) for line in lines]
+    (tmp_path / "dco_push_ip_high.txt").write_text("\n".join(rows) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "missing columns v(vdd_logic)" in result.stderr

@@ -35,8 +35,8 @@ def appended(tmp_path, line):
 def test_typical_params_read():
     params = run.read_params(TYPICAL)
     assert params["ref_hz"] == 125e6
-    assert params["dco_fine_hz"] == -0.2685e6
-    assert params["dco_band"][37] == 4.00688e9
+    assert params["dco_fine_hz"] == 0.2685e6
+    assert params["dco_band"][37] == 3.98945e9
     assert params["refbuf_sigma_s"] == 0.0
 
 
@@ -69,7 +69,7 @@ def test_garbled_entry_fails(tmp_path, line):
 
 def test_too_few_bands_fail(tmp_path):
     with pytest.raises(run.ParamsError, match="band 0 and 63"):
-        run.read_params(edited(tmp_path, "dco_band 63 3.8615e9", ""))
+        run.read_params(edited(tmp_path, "dco_band 63 3.84589e9", ""))
 
 
 def test_zero_fine_step_fails_on_its_line():
@@ -77,7 +77,7 @@ def test_zero_fine_step_fails_on_its_line():
         run.read_params(CASES / "model_params_zero_fine.txt")
 
 
-@pytest.mark.parametrize("old, new, number", [("dco_fine_ref_hz 4.0e9", "dco_fine_ref_hz 0", 18),
+@pytest.mark.parametrize("old, new, number", [("dco_fine_ref_hz 4.0e9", "dco_fine_ref_hz 0", 20),
                                                ("divide 32", "divide 0.0", 6)])
 def test_other_zero_divisors_fail(tmp_path, old, new, number):
     name = new.split()[0]
@@ -152,26 +152,54 @@ def test_command_names_a_zero_fine_step(tmp_path):
 
 def test_bands_between_listed_ones_are_interpolated():
     params = run.read_params(TYPICAL)
-    assert run.band_hz(params, 18) == pytest.approx((4.28e9 + 4.01538e9) / 2)
-    assert run.band_hz(params, 50) == pytest.approx(3.99838e9 - 12 / 25 * (3.99838e9 - 3.8615e9))
+    assert run.band_hz(params, 18) == pytest.approx((4.25877e9 + 3.99783e9) / 2)
+    assert run.band_hz(params, 50) == pytest.approx(3.98106e9 - 12 / 25 * (3.98106e9 - 3.84589e9))
 
 
 def test_unit_steps_scale_with_the_cube_of_frequency():
     params = run.read_params(TYPICAL)
     params["dco_band"] = {0: 8.0e9, 1: 8.0e9, 62: 8.0e9, 63: 8.0e9}
-    assert run.dco_hz(params, 5, 1) - 8.0e9 == pytest.approx(8 * -0.2685e6)
-    assert run.dco_hz(params, 5, 0, half=1) - 8.0e9 == pytest.approx(8 * -0.1316e6)
+    assert run.dco_hz(params, 5, 1) - 8.0e9 == pytest.approx(8 * 0.2685e6)
+    assert run.dco_hz(params, 5, 0, half_line=1) - 8.0e9 == pytest.approx(8 * 0.1316e6)
+    assert run.dco_hz(params, 5, 0, prop_line=1) - 8.0e9 == pytest.approx(8 * 0.145e6)
 
 
-def test_high_codes_lower_the_frequency():
+def test_high_lines_raise_and_high_codes_lower_the_frequency():
     params = run.read_params(TYPICAL)
-    assert run.dco_hz(params, 37, 30) < run.dco_hz(params, 37, 20) < run.dco_hz(params, 36, 20)
+    assert run.dco_hz(params, 37, 30) > run.dco_hz(params, 37, 20)
+    assert run.code_hz(params, 37, 30) < run.code_hz(params, 37, 20) < run.code_hz(params, 36, 20)
+
+
+def test_frequency_of_a_code_from_its_lines():
+    params = run.read_params(TYPICAL)
+    scale = (3.98945 / 4.0) ** 3
+    # 20 units and half on, prop off: 44 fine lines and the prop line high, the half line low
+    expected = 3.98945e9 + scale * (44 * 0.2685e6 + 0.145e6)
+    assert run.code_hz(params, 37, 20, half=1) == pytest.approx(expected, abs=1.0)
+    # read with the lines as the bits, the same table would sit about 6 MHz higher
+    assert run.dco_hz(params, 37, 20, 1, 0) == pytest.approx(3.98945e9 + scale * (20 * 0.2685e6 + 0.1316e6), abs=1.0)
+    assert run.code_hz(params, 37, 20, half=1) - run.dco_hz(params, 37, 20, 1, 0) > 5e6
 
 
 def test_lock_point_of_the_typical_table():
     band, code = run.lock_point(run.read_params(TYPICAL))
     assert band == 37
-    assert code == pytest.approx(6.88e6 / (0.2685e6 * (4.00688 / 4) ** 3), abs=0.001)
+    scale = (3.98945 / 4.0) ** 3
+    assert code == pytest.approx(64 + (0.1316e6 + 0.145e6) / 0.2685e6 - 10.55e6 / (scale * 0.2685e6), abs=0.001)
+    assert code == pytest.approx(25.43, abs=0.01)
+
+
+def test_lock_offset_puts_the_nominal_frequency_between_codes():
+    params = run.read_params(TYPICAL)
+    offset = run.lock_offset_hz(params, 37, 30.25)
+    assert run.code_hz(params, 37, 30.25, offset=offset) == pytest.approx(4.0e9, abs=0.01)
+    # 4.82 LSB above the lock code at about 0.266 MHz an LSB
+    assert offset == pytest.approx(4.82 * 0.2664e6, rel=0.01)
+
+
+def test_a_table_of_the_old_sign_has_no_lock_point():
+    with pytest.raises(run.ParamsError, match="disagree on the sign"):
+        run.lock_point(run.read_params(CASES / "model_params_gate_on_line.txt"))
 
 
 # MEASUREMENTS

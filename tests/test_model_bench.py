@@ -20,8 +20,8 @@ def parameters():
     return {
         "ref_hz": 125e6, "divide": 32,
         "dco_band": {0: 4.2699e9, 36: 4.0151e9, 37: 4.0069e9, 38: 3.9987e9, 63: 3.8487e9},
-        "dco_fine_hz": -0.2704e6, "dco_fine_ref_hz": 3.9979e9, "dco_half_hz": -0.1337e6,
-        "dco_prop_hz": -0.1416e6, "dco_settle_s": 19e-12, "div_delay_s": 854e-12, "ref_delay_s": 172e-12,
+        "dco_fine_hz": 0.2704e6, "dco_fine_ref_hz": 3.9979e9, "dco_half_hz": 0.1337e6,
+        "dco_prop_hz": 0.1416e6, "dco_settle_s": 19e-12, "div_delay_s": 854e-12, "ref_delay_s": 172e-12,
         "bbpd_offset_s": -1.9e-12, "bbpd_sigma_s": 0.0, "bbpd_window_s": 1e-60,
     }
 
@@ -212,19 +212,40 @@ def test_no_decision_fails():
 # DCO PLAN AND STEPS
 
 def test_unit_steps_known_levels():
-    fine, half, prop, reference = -0.27e6, -0.133e6, -0.145e6, 3.9979e9
-    low, high = reference - 8 * fine, reference + 8 * fine
-    steps = model.unit_steps(low, high, reference, reference + half, reference + prop, reference)
+    # a high line raises the frequency by these steps, and every unit switched on lowers it
+    fine, half, prop, reference = 0.27e6, 0.133e6, 0.145e6, 3.9979e9
+    low, high = reference + 8 * fine, reference - 8 * fine
+    steps = model.unit_steps(low, high, reference, reference - half, reference - prop, reference)
     assert steps["dco_fine_hz"] == pytest.approx(fine, rel=1e-3)
     assert steps["dco_half_hz"] == pytest.approx(half, rel=1e-6)
     assert steps["dco_prop_hz"] == pytest.approx(prop, rel=1e-6)
     assert steps["dco_fine_ref_hz"] == pytest.approx(reference)
 
 
+def test_unit_steps_of_lines_that_follow_the_bits():
+    fine, half, prop, reference = -0.27e6, -0.133e6, -0.145e6, 3.9979e9
+    low, high = reference - 8 * fine, reference + 8 * fine
+    steps = model.unit_steps(low, high, reference, reference + half, reference + prop, reference, inverted=False)
+    assert steps["dco_fine_hz"] == pytest.approx(fine, rel=1e-3)
+    assert steps["dco_half_hz"] == pytest.approx(half, rel=1e-6)
+    assert steps["dco_prop_hz"] == pytest.approx(prop, rel=1e-6)
+
+
 def test_unit_steps_swapped_order_changes_sign():
     reference = 3.9979e9
-    steps = model.unit_steps(reference - 2.16e6, reference + 2.16e6, reference, reference, reference, reference)
+    steps = model.unit_steps(reference + 2.16e6, reference - 2.16e6, reference, reference, reference, reference)
     assert steps["dco_fine_hz"] > 0
+    steps = model.unit_steps(reference - 2.16e6, reference + 2.16e6, reference, reference, reference, reference)
+    assert steps["dco_fine_hz"] < 0
+
+
+def test_band_table_from_the_top_of_each_band():
+    steps = {"dco_fine_hz": 0.27e6, "dco_half_hz": 0.135e6, "dco_prop_hz": 0.14e6, "dco_fine_ref_hz": 4.0e9}
+    table = model.band_table({36: 4.0173e9, 37: 4.0088e9}, steps)
+    for band, top in ((36, 4.0173e9), (37, 4.0088e9)):
+        # every unit off is every line high: 64 fine lines, half and prop
+        assert model_run.dco_hz(dict(steps, dco_band=table), band, 64, 1, 1) == pytest.approx(top, abs=1.0)
+        assert top - table[band] == pytest.approx(17.555e6, rel=0.01)
 
 
 def test_band_points_dwell():
@@ -248,11 +269,11 @@ def test_dco_points_schedule():
 
 
 def table(shift):
-    """Bands 7 MHz apart, band 36 at its lock code 32 before the shift."""
-    return {band: 4.0086e9 + 7.0e6 * (36 - band) + shift for band in model.DCO_BANDS}
+    """Bands 7 MHz apart with every line low, band 36 at its lock code 32 before the shift."""
+    return {band: 3.99104e9 + 7.0e6 * (36 - band) + shift for band in model.DCO_BANDS}
 
 
-STEPS = {"dco_fine_hz": -0.27e6, "dco_fine_ref_hz": 4.0e9}
+STEPS = {"dco_fine_hz": 0.27e6, "dco_half_hz": 0.135e6, "dco_prop_hz": 0.14e6, "dco_fine_ref_hz": 4.0e9}
 
 
 @pytest.mark.parametrize("shift", [-10e6, 0.0, 10e6])
@@ -276,9 +297,9 @@ def test_reference_start_copies_probe_phase(fall, expected):
 
 
 def test_unit_steps_steady_drift_taken_out():
-    reference, drift, half, prop = 3.9979e9, -2.4e3, -0.133e6, -0.145e6
-    levels = [reference + 2.16e6, reference - 2.16e6, reference, reference + drift + half,
-              reference + 2 * drift + prop, reference + 3 * drift]
+    reference, drift, half, prop = 3.9979e9, -2.4e3, 0.133e6, 0.145e6
+    levels = [reference + 2.16e6, reference - 2.16e6, reference, reference + drift - half,
+              reference + 2 * drift - prop, reference + 3 * drift]
     steps = model.unit_steps(*levels)
     assert steps["dco_half_hz"] == pytest.approx(half, abs=1.0)
     assert steps["dco_prop_hz"] == pytest.approx(prop, abs=1.0)

@@ -14,9 +14,9 @@ import run  # noqa: E402
 
 def wrong_sign(tmp_path):
     text = TYPICAL.read_text()
-    assert "dco_fine_hz -0.2685e6" in text
+    assert "dco_fine_hz 0.2685e6" in text
     path = tmp_path / "params.txt"
-    path.write_text(text.replace("dco_fine_hz -0.2685e6", "dco_fine_hz 0.2685e6"))
+    path.write_text(text.replace("dco_fine_hz 0.2685e6", "dco_fine_hz -0.2685e6"))
     return path
 
 
@@ -30,8 +30,8 @@ def test_wrong_sign_fine_step_ends_on_one_line(tmp_path):
     assert "Traceback" not in result.stderr
     lines = result.stderr.splitlines()
     assert all(line.startswith("progress model:") for line in lines[:-1])
-    assert lines[-1].startswith(f"run.py: {params}: limit-cycle case dj_00 ")
-    assert "not held in lock" in lines[-1]
+    assert lines[-1].startswith(f"run.py: {params}: no lock point in the DCO table")
+    assert "disagree on the sign" in lines[-1]
     assert not out.exists()
 
 
@@ -39,7 +39,7 @@ def test_wrong_sign_keeps_what_the_folder_held(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     (out / "notes.txt").write_text("kept\n")
-    with pytest.raises(run.CaseError, match="dj_00"):
+    with pytest.raises(run.ParamsError, match="disagree on the sign"):
         run.limit_cycle(wrong_sign(tmp_path), out)
     run.remove_new(out, {"notes.txt"})
     assert [path.name for path in out.iterdir()] == ["notes.txt"]

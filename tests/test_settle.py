@@ -9,7 +9,8 @@ import measure  # noqa: E402
 import settle  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-TANK = {"f0": 4.3e9, "kband": 9.0e6, "kfine": 0.27e6, "whalf": 0.48, "wprop": 0.54, "power": settle.TANK_POWER}
+# rows are band, fine lines high, half line and prop line; a high line raises the frequency
+TANK = {"f0": 4.3e9, "kband": 9.0e6, "kfine": -0.27e6, "whalf": 0.48, "wprop": 0.54, "power": settle.TANK_POWER}
 CODES = np.array([[36, 16, 0, 0], [36, 48, 0, 0], [37, 16, 0, 0], [37, 48, 0, 0], [38, 16, 0, 0],
                   [38, 48, 0, 0], [37, 12, 0, 0], [37, 12, 1, 0], [37, 12, 0, 1]])
 
@@ -18,10 +19,10 @@ CODES = np.array([[36, 16, 0, 0], [36, 48, 0, 0], [37, 16, 0, 0], [37, 48, 0, 0]
 
 def test_law_of_a_known_tank():
     assert settle.law([0, 0, 0, 0], **TANK)[0] == pytest.approx(4.3e9)
-    drop = 9.0e6 * 37 + 0.27e6 * (12 + 0.54)
+    drop = 9.0e6 * 37 - 0.27e6 * (12 + 0.54)
     assert settle.law([37, 12, 0, 1], **TANK)[0] == pytest.approx(4.3e9 / np.sqrt(1 + 2 * drop / 4.3e9), rel=1e-12)
     line = dict(TANK, power=settle.LINEAR_POWER)
-    assert settle.law([37, 12, 1, 0], **line)[0] == pytest.approx(4.3e9 - 9.0e6 * 37 - 0.27e6 * 12.48)
+    assert settle.law([37, 12, 1, 0], **line)[0] == pytest.approx(4.3e9 - 9.0e6 * 37 + 0.27e6 * 12.48)
 
 
 def test_fit_recovers_a_tank_exactly():
@@ -34,7 +35,7 @@ def test_fit_recovers_a_tank_exactly():
 def test_fit_catches_a_doubled_fine_step():
     doubled = dict(TANK, kfine=2 * TANK["kfine"])
     fit, _ = settle.fit_law(CODES, settle.law(CODES, **doubled), settle.TANK_POWER)
-    assert fit["kfine"] == pytest.approx(0.54e6, rel=1e-6)
+    assert fit["kfine"] == pytest.approx(-0.54e6, rel=1e-6)
     assert fit["whalf"] == pytest.approx(0.48, rel=1e-6)
 
 
@@ -85,19 +86,26 @@ def test_fit_keeps_band_errors_out_of_the_fine_terms():
 
 
 def test_fit_of_the_recorded_typical_points():
+    # recorded on fine units with the gate on the code line, which a high line made large
     table = np.loadtxt(CASES / "settle_points_typical.txt")
     local = table[2:]
-    fit, residual = settle.fit_law(local[:, :4], local[:, 4], settle.TANK_POWER)
+    with pytest.raises(settle.SettleError, match="rises with the code"):
+        settle.fit_law(local[:, :4], local[:, 4], settle.TANK_POWER)
+    fit, residual = settle.fit_law(local[:, :4], local[:, 4], settle.TANK_POWER, inverted=False)
     assert np.max(np.abs(residual[local[:, 0] == 36])) < 20e3
     assert 0.2e6 < fit["kfine"] < 0.35e6
     assert 0.4 < fit["whalf"] < 0.6 and 0.4 < fit["wprop"] < 0.6
-    assert settle.lock_code(fit, 36)[0] == pytest.approx(70, abs=2)
+    assert settle.lock_code(fit, 36, inverted=False)[0] == pytest.approx(70, abs=2)
+    with pytest.raises(settle.SettleError):
+        settle.lock_code(fit, 36)
 
 
 def test_lock_code_of_a_known_law():
-    target = settle.law([37, 20, 1, 0], **TANK)[0]
+    # 20 units and half on: 44 fine lines high, the half line low and the prop line high
+    target = settle.law([37, 44, 0, 1], **TANK)[0]
+    assert settle.code_law(37, 41, 0, TANK)[0] == target
     assert settle.lock_code(TANK, 37, target) == (41, pytest.approx(0.0, abs=1e-3))
-    target = settle.law([37, 10, 0, 0], **TANK)[0]
+    target = settle.law([37, 54, 1, 1], **TANK)[0]
     assert settle.lock_code(TANK, 37, target)[0] == 20
     assert settle.lock_code(TANK, 38, target)[0] == 0
 

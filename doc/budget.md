@@ -26,7 +26,7 @@ the budget.json files of the model bench in the CI run of commit e672837.
 ### DCO core
 
 The DCO is run with its coil, the bias block, div2, both c2c cells and obuf into 100 fF, at band
-36 with half the fine code (32 units high), the code lines driven through the output resistance
+36 with half the fine code (32 units on), the code lines driven through the output resistance
 of the logic's buffers. The DCO has a supply of its own.
 
 - **ISF.** One transient at a 2.5 ps step gives 30 charge kicks of 20 fC into tp, each a 10 ps

@@ -1,6 +1,6 @@
 # ctrl
 
-ctrl is the logic of doglock. It runs on clk_ref (125 MHz) with an asynchronous active-low reset and holds the start-up sequencer, the band search, the PI loop filter with its two gears, lock and loss-of-lock detection and a small register block. Every code it drives is a capacitance code, so the logic raises the fine code when early is high (DCO fast).
+ctrl is the logic of doglock. It runs on clk_ref (125 MHz) with an asynchronous active-low reset and holds the start-up sequencer, the band search, the PI loop filter with its two gears, lock and loss-of-lock detection and a small register block. Every code is a capacitance code, so the logic raises the fine code when early is high (DCO fast).
 
 ## Decision path
 
@@ -8,7 +8,9 @@ early settles 0.05 to 1.0 ns after a rising edge of clk_ref, while the clock tre
 
 ## Loop filter
 
-The integrator holds the fine code in units of 1/64 LSB from 0 to 64 LSB, with an anti-windup clamp at both ends. The thermometer fine[i] is high for i below the integer part, and half carries the first fractional bit, so the DCO sees the integrator resolved to half an LSB.
+The integrator holds the fine code in units of 1/64 LSB from 0 to 64 LSB, with an anti-windup clamp at both ends. The thermometer takes the integer part (unit i is on for i below it), and half carries the first fractional bit, so the DCO sees the integrator resolved to half an LSB.
+
+The fine, half and prop units are MOS capacitors with the gate on the tank, which are large while their line is low. The output registers therefore drive fine[i], half and prop as the complement of their bits: a line is low while its unit is on. The reset values and the preset follow the same rule, and the read-back registers give the integrator's code, not the lines. bench/codes.py holds the same mapping for every Python bench that drives the lines.
 
 | Gear | Thermometer | prop | Integral gain |
 |---|---|---|---|
@@ -35,7 +37,7 @@ fdiv is counted by a 12-bit Gray counter in its own domain and synchronised into
 
 ## Calibration
 
-In reset every enable is low, div_rstn is high, the band is 32 and the fine code is 32 LSB. After reset in normal mode the sequencer asserts bias_en, then dco_en after 64 cycles and div_en after 128, and starts the band search at 256 cycles. The search sets the band bits MSB first with the fine code at 32 LSB. For each bit it waits 32 cycles, counts fdiv over 512 cycles and keeps the bit unless the count is below 512 (DCO already slow). The divider is then held in reset by div_rstn for four cycles and released on a reference edge, and acquisition starts.
+In reset every enable is low, div_rstn is high, the band is 32 and the fine code is 32 LSB (fine[31:0] low, fine[63:32], half and prop high). After reset in normal mode the sequencer asserts bias_en, then dco_en after 64 cycles and div_en after 128, and starts the band search at 256 cycles. The search sets the band bits MSB first with the fine code at 32 LSB. For each bit it waits 32 cycles, counts fdiv over 512 cycles and keeps the bit unless the count is below 512 (DCO already slow). The divider is then held in reset by div_rstn for four cycles and released on a reference edge, and acquisition starts.
 
 One count over 512 cycles is 7.8 MHz at the DCO, about one band step. Keeping the bit only on a count above 512 would end the search on a band at least a count fast at 32 LSB, whose lock code lies between 32 and 95 LSB, so the cold start would usually need a band step. Keeping it on a count of 512 or more puts the lock code between about 1 and 63 LSB.
 
@@ -53,7 +55,7 @@ The clamp count now holds while the integrator is away from the clamp. It clears
 - A shorter acquisition timeout steps by the sign of the fdiv count. A loop that slips once in about 400 cycles reads only one or two counts off over the first 512-cycle window, which is within the tolerance or just beyond it, and the timeout must also leave room for the transient of a start that needs no band step.
 - The integrator's mean over a slip period sat near 46 LSB in the band 35 runs, a value that a band holding its lock code also reaches, so the mean cannot tell the two cases apart.
 
-In the loop model's bench (logic_tb, fine-code saturation under cycle slips) every start error from -4 to 3 ns now steps the band from the clamp, the first step after 261 to 2496 cycles, and locks after 2011 to 4295 cycles. Before the change the same case locked after 5686 to 5899 cycles in the seven starts that waited for the timeout. Every start there steps twice, from band 35 to 36 and then to 37. The first step lands the integrator at 30 LSB while band 36 holds 4.0 GHz at 57 LSB, and the acquisition transient overshoots into the top clamp for 128 cycles, as in the cold starts whose search ends on band 36. Both bands hold the lock code, so this costs time only.
+In the loop model's bench (logic_tb, fine-code saturation under cycle slips) every start error from -4 to 3 ns now steps the band from the clamp, the first step after 261 to 2477 cycles, and locks after 2003 to 4228 cycles (tb/logic.sh with tests/cases/model_params_typical.txt). Before the change the same case locked after 5686 to 5899 cycles in the seven starts that waited for the timeout. Every start there steps twice, from band 35 to 36 and then to 37. The first step lands the integrator at 30 LSB while band 36 holds 4.0 GHz at 57 LSB, and the acquisition transient overshoots into the top clamp for 128 cycles, as in the cold starts whose search ends on band 36. Both bands hold the lock code, so this costs time only.
 
 ### Cold-start timing
 
@@ -116,6 +118,9 @@ We check ctrl in two Icarus benches. tb/ctrl_tb.sv closes the loop around its ow
 | register access | reset values, read back, read-only fields, the run-limit floor |
 | reset in mid-acquisition | every output at its reset value as soon as rst_n falls, then a whole cold start |
 | early at 0.05 ns and 1.0 ns | lock from a preset start |
+| fine-code polarity | lock from a preset at the lock point on its band, 500 cycles held, then a DCO 0.5 MHz fast met by 1.2 to 2.6 LSB more units on |
+
+With the typical table the polarity case moved the integrator by 1.96 LSB. With a table of the old sign (tests/cases/model_params_gate_on_line.txt) or with the planted bug tests/faults/ctrl_fine_polarity.patch, which drops the output inversion, ctrl still raised lock after 1157 cycles while the loop slipped cycles (detector error ±4 ns), and the integrator moved 1.96 LSB the wrong way. The case fails on both, and tests/test_logic_polarity.py runs all three. The lock detector alone therefore does not show a loop of the wrong sign.
 
 ctrl_tb's open-loop case for band steps under cycle slips drives stays at the top clamp between excursions of 100 cycles. It checks that the band steps on exactly the 128th cycle at the clamp, that a passing lock window clears the count and that a visit to the bottom clamp restarts it.
 
@@ -130,6 +135,8 @@ bench/ctrl_cosim.sv places ctrl in ngspice's d_cosim through Icarus. It takes di
 | 79:16 | fine[63:0] |
 | 15:10 | band[5:0] |
 | 9, 8 | half, prop |
+
+The fine, half and prop bits of dout are ctrl's lines, low for a unit that is on.
 | 7, 6, 5, 4 | div_rstn, bias_en, dco_en, div_en |
 | 3, 2, 1, 0 | lock, lol, cal_fail, gear |
 
@@ -144,6 +151,6 @@ ctrl_log.txt has one line per rising edge of clk_ref after the writes:
 | time_ps | time of the edge |
 | early | decision taken on the falling edge before this edge |
 | integ, integ_lsb | integrator in 1/64 LSB and in LSB |
-| thermometer, half, prop | fine code after this edge |
+| thermometer, half, prop | fine code after this edge: units on and the half and prop bits, read back from the lines |
 | gear, lock, lol, band, state | status after this edge |
 | fdiv_count | count of the window that ended at this edge, or "-" |

@@ -13,13 +13,17 @@ corner. tests/cases/model_params_typical.txt is a hand-written stand-in for the 
 Both ctrl and the detector run on clk_ref, so ref_delay_s moves only the time stamps and nothing
 in the loop.
 
-**DCO.** Every code is a capacitance code, so a high line lowers the frequency. The band frequency
-F(b) is linear between the listed bands, and
+**DCO.** The model reads the code lines as the transistor DCO does. F(b) is the frequency of band b
+with every fine, half and prop line low, linear between the listed bands, and
 
     f(b, n, h, p) = F(b) + (F(b) / dco_fine_ref_hz)^3 (n dco_fine_hz + h dco_half_hz + p dco_prop_hz)
 
-where n is the number of high thermometer lines and h, p are the half and prop lines. The
-unit steps scale with f^3 because df/dC does at a fixed inductance. The codes are read just after
+where n is the number of high fine lines and h, p are the half and prop line levels. The fine
+units have their gate on the tank, so a unit is large while its line is low and each step is
+positive. ctrl drives every line as the complement of its bit, so a larger integrator still
+lowers the frequency. The model holds no polarity of its own, and a table of the wrong sign
+makes the loop run away from lock. The unit steps scale with f^3 because df/dC does at a fixed
+inductance. The codes are read just after
 each clk_ref rising edge, and the frequency settles to the new value with a first-order response,
 
     f(s) = f1 + (f0 - f1) exp(-s / dco_settle_s)
@@ -71,7 +75,7 @@ unknown, repeated or garbled entry stops both the model and model/run.py.
 |---|---|
 | ref_hz, divide | reference frequency, DCO cycles a fdiv cycle |
 | dco_band B F | frequency of band B with every fine, half and prop line low; at least 4 bands, 0 and 63 among them |
-| dco_fine_hz, dco_half_hz, dco_prop_hz | change for one high unit (negative), measured at dco_fine_ref_hz |
+| dco_fine_hz, dco_half_hz, dco_prop_hz | change for one line raised (positive for the flipped units), measured at dco_fine_ref_hz |
 | dco_settle_s | time constant of the frequency after a code change |
 | div_delay_s, ref_delay_s | DCO phase to fdiv at the detector, ref_in to clk_ref |
 | bbpd_offset_s, bbpd_sigma_s, bbpd_window_s | detector switching point, rms timing noise, resolving window |
@@ -110,7 +114,6 @@ hierarchy. A write takes effect at the next clk_ref edge.
 | +early_delay_s=S (early_delay_s) | 0.3 ns | early after the clk_ref edge |
 | +ref_phase=X | 0 | reference phase, in periods, against the divider when it starts |
 | +start_error_s=S (start_error_s) | from ref_phase | error at the first decision after a divider start; overrides ref_phase |
-| +lock_band=B +lock_code=C | none | moves the table so that 4.0 GHz falls at fine code C (LSB) in band B |
 | +dco_offset_hz=F (dco_offset_hz) | 0 | added to every band |
 
 Every analog start in the model follows ctrl's edges, so the phase of the reference at reset
@@ -201,38 +204,40 @@ tests/cases/model_params_typical.txt, not from block simulations. Its detector n
 0.3 ps budget, and its settle time and delays are estimates.
 
 The run was `build/venv/bin/python model/run.py tests/cases/model_params_typical.txt --out DIR` on ctrl with
-the clamp count that holds across cycle slips (see the ctrl note, Band step under cycle slips).
-It took 1.36 CPU minutes of vvp in all. The same run on ctrl before that change gave the same
-figures to the last digit, because the only band steps of these cold starts come from one unbroken
-stay of 128 cycles at the clamp, which both rules count alike.
+its output lines inverted for the flipped fine units, with the table given per line raised. It took
+0.54 CPU minutes of vvp in all. The run before the sign change, with ctrl's lines following their
+bits and the old table, gave dj_pp_ps 1.89, the same lock times, bw_acq_mhz 10.5 and bw_trk_mhz 5.8;
+the new table matches the old one at 32 units on and departs from it by up to 0.11 MHz at the
+ends of the fine range, through the f^3 scaling of the steps.
 
 | Figure | Value | Limit of the specification |
 |---|---|---|
-| dj_pp_ps | 1.89 ps, the worst of 24 positions from fine code 25 to 26 in band 37 (best 1.11 ps) | at most 3 ps |
+| dj_pp_ps | 1.86 ps, the worst of 24 positions from fine code 25 to 26 in band 37 | at most 3 ps |
 | lock_time_us | 37.0 µs, the worst of 16 phases (13 of them at 34.6 µs, none unlocked) | at most 100 µs |
-| bw_acq_mhz | 10.5 MHz (sigma 3.42 ps), -3 dB at 19.2 MHz with 20.7 dB of peaking | at most 12.5 MHz |
-| bw_trk_mhz | 5.8 MHz (sigma 0.42 ps), -3 dB at 13.7 MHz with 4.2 dB of peaking | at most 12.5 MHz |
+| bw_acq_mhz | 10.3 MHz (sigma 3.49 ps), -3 dB at 19.1 MHz with 19.2 dB of peaking | at most 12.5 MHz |
+| bw_trk_mhz | 5.3 MHz (sigma 0.46 ps), -3 dB at 12.7 MHz with 3.4 dB of peaking | at most 12.5 MHz |
 
-The limit cycle is settled well inside the measured window. In every position the peak to peak
-of the last 384 cycles is within 0.05 ps of the 384 before, apart from two positions whose
-quasi-periodic cycles gave 1.22 against 1.62 ps and 1.57 against 1.73 ps. The first 256 cycles
-after lock, which the window leaves out, reach at most 2.1 ps.
+Before the sign change the limit cycle was settled well inside the measured window. In every
+position the peak to peak of the last 384 cycles was within 0.05 ps of the 384 before, apart from
+two positions whose quasi-periodic cycles gave 1.22 against 1.62 ps and 1.57 against 1.73 ps. The
+first 256 cycles after lock, which the window leaves out, reached at most 2.1 ps. This check was
+not repeated on the new table.
 
 With every noise source in, from tests/cases/model_params_noise.txt (the same table with
 bbpd_sigma_s 0.7 ps, refbuf_sigma_s 0.3 ps, dco_jitter_s 0.15 ps and dco_flicker_hz 300 kHz, all
 estimates), the run `build/venv/bin/python model/run.py tests/cases/model_params_noise.txt --out DIR`
-gave the figures below in 0.55 CPU minutes of vvp. Every noisy run held its gear, and every
-tracking run held lock, with lol never asserted.
+gave the figures below in 0.65 CPU minutes of vvp, after the sign change. Every noisy run held
+its gear, and every tracking run held lock.
 
 | Figure | Value |
 |---|---|
-| dj_pp_ps | 1.89 ps (noiseless, as above) |
-| lock_time_us | 37.05 µs, none unlocked |
-| bw_acq_mhz | 9.23 MHz (sigma 3.87 ps), -3 dB at 18.2 MHz with 13.9 dB of peaking |
-| bw_trk_mhz | 2.60 MHz (sigma 0.99 ps), -3 dB at 4.87 MHz with 3.0 dB of peaking |
+| dj_pp_ps | 1.86 ps (noiseless, as above) |
+| lock_time_us | 37.1 µs, none unlocked |
+| bw_acq_mhz | 9.21 MHz (sigma 3.89 ps), -3 dB at 18.2 MHz with 13.8 dB of peaking |
+| bw_trk_mhz | 2.64 MHz (sigma 0.98 ps), -3 dB at 4.97 MHz with 3.0 dB of peaking |
 
-The tracking gear's bandwidth falls to less than half, because sigma grows from 0.42 to 0.99 ps
-with the larger detector noise and the DCO's own.
+The tracking gear's bandwidth falls to half, because sigma grows from 0.46 to 0.98 ps with the
+larger detector noise and the DCO's own.
 
 ## Cold start
 
@@ -242,12 +247,12 @@ after release, and the loop starts four cycles later from the realigned divider.
 
 | Phases | Band after the search | Band steps | Gear shift | Lock |
 |---|---|---|---|---|
-| 13 of 16 | 37 (lock code 25.5 LSB) | none | cycle 4197 | cycle 4326 (34.6 µs) |
-| k = 10, 11, 12 | 36 (lock code 56.6 LSB) | to 37 at cycle 3856 | cycle 4497 | cycle 4626 (37.0 µs) |
+| 13 of 16 | 37 (lock code 25.4 LSB) | none | cycle 4197 | cycle 4326 (34.6 µs) |
+| k = 10, 11, 12 | 36 (lock code 56.9 LSB) | to 37 at cycle 3860 | cycle 4501 | cycle 4630 (37.0 µs) |
 
 At a fine code of 32 LSB band 37 runs about 1.7 MHz slow, a fifth of a count over 512 cycles, so
 its count reads 511 or 512 with the phase. Where it read 511 the search kept band 36. The
-acquisition transient from 32 LSB toward 56.6 LSB overshoots into the top clamp, and the band
+acquisition transient from 32 LSB toward 56.9 LSB overshoots into the top clamp, and the band
 steps to 37 after 128 cycles there. Both bands hold 4.0 GHz, so the step costs 300 cycles only.
 
 ## Saturation under cycle slips
@@ -270,3 +275,7 @@ leaving the clamp never reached 128. The count that holds reaches it within four
 start error sets how long the loop slips before its first stay and how long that stay is, which
 is why the first step spreads from 265 to 2500 cycles. Every start then steps a second time, from
 band 36 to 37, for the same overshoot as the cold starts that end the search on band 36.
+
+These runs used the table before the fine-code sign change. With the present table the logic
+bench's case (tb/logic.sh) steps first after 261 to 2477 cycles and locks after 2003 to 4228,
+counted from its own preset writes.

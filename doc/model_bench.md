@@ -17,7 +17,10 @@ deck and the budget's among them, cost 5.5 to 6.2 CPU minutes with most cores bu
 
 The DCO is measured inside the whole core (analog/core.sp), with the deck pieces of the loop bench,
 so it sees the same loads, code drivers and numerics as in the closed loop. Fixed codes drive the
-code lines through the driver resistance, and the reference is held still.
+code lines through the driver resistance, and the reference is held still. Every point of the
+schedule is a ctrl code (fine code in LSB, half and prop bits), and bench/codes.py sets the lines
+from it as ctrl does, each line low for a unit that is on. The model's parameters are per line, so
+each measured difference is divided by the change that its two codes make on the lines.
 
 One deck, `dco`, holds every point in a schedule of 42 ns:
 
@@ -57,10 +60,10 @@ straight between its two points, which removes a steady drift of the band's sett
 
 | Parameter | Measurement |
 |---|---|
-| dco_band | bands 0, 35, 36, 37 and 63 at fine 0, and the bands of `dco_lock` when it runs |
-| dco_fine_hz | the 16-unit step from fine 8 to fine 24 over 16, scaled to dco_fine_ref_hz by the cube of the frequency |
+| dco_band | bands 0, 35, 36, 37 and 63 at fine 0, and the bands of `dco_lock` when it runs, taken to every line low by the lines that fine 0 holds high (64 fine, half and prop) and the measured steps |
+| dco_fine_hz | the 16-unit step from fine 8 to fine 24 over the change in fine lines high (-16), scaled to dco_fine_ref_hz by the cube of the frequency |
 | dco_fine_ref_hz | mean of the second fine 24 point and the last |
-| dco_half_hz, dco_prop_hz | the level with half or prop high, less the level at fine 24 drawn straight between the second fine 24 point and the last |
+| dco_half_hz, dco_prop_hz | the level with half or prop on, less the level at fine 24 drawn straight between the second fine 24 point and the last, over the change in its line (-1) |
 | dco_settle_s | the 16-unit step, see below |
 | div_delay_s | every fdiv rising edge from the fine step on, traced back to the tank, below |
 
@@ -163,6 +166,10 @@ deck and the noise budget were added, so the detector noise was 0 and the DCO no
 and fast columns come from the schedule of the `dco` deck described above. The slow column comes
 from a run made before the second fine 24 point was added, with a DCO deck of 39 ns, and its half
 and prop carry the bias described under Oscillator.
+
+These runs were made before ctrl's lines were inverted for the flipped fine units. Their lines
+followed the bits, so each band was read with every line low and the steps were those of a line
+raised on units with the gate on the code line (negative).
 
 | Parameter | typical | slow | fast |
 |---|---|---|---|

@@ -73,7 +73,7 @@ phase error differed by 1.15 ps rms. It took 10.9 CPU minutes against 5.1.
 | locked | 1 when lock is high in the tracking gear over the last 32 cycles and the phase error at the detector stays within ±10 ps over them |
 | lock_band, lock_fine_halves | the preset from the fitted law |
 | fine_lsb_khz, half_unit_khz, prop_unit_khz | the fine step at the preset, and the half and prop units measured between plain codes |
-| fit_f0_ghz, fit_kband_mhz, fit_kfine_khz, fit_half_lsb, fit_prop_lsb | the fitted law (f0, kband and kfine at every code low) |
+| fit_f0_ghz, fit_kband_mhz, fit_kfine_khz, fit_half_lsb, fit_prop_lsb | the fitted law (f0, kband and kfine at every code line low; kfine is negative for the flipped fine units) |
 | fit_lock_band_max_khz, fit_neighbour_max_khz, fit_far_max_mhz | largest residual of the law in the lock band, at its neighbours and at bands 8 and 56 |
 | linear_neighbour_max_khz, linear_far_max_mhz, plan_law_max_mhz | the same for a straight line fitted to the points, and the miss of the plan's numbers |
 | tank_cm_v, tank_swing_mv, div2_cm_v, div2_swing_mv | common mode and peak-to-peak swing a side of the tank and of div2 at the plain code |
