@@ -20,7 +20,7 @@ START_MARGIN = 1.5e-12      # first decision this far on the late side of the sw
 START_LIMIT = 8e-12         # the acquisition gear's limit cycle, from a reference-edge recursion
 PRESET_LIMIT_LSB = 3
 PRESET_RETRIM_LSB = 0.75
-START_ATTEMPTS = 3           # start runs, each at the code retrimmed from the last
+START_ATTEMPTS = 4           # start runs, each at the code retrimmed from the last
 FINE_MARGIN = 20            # half LSB to either end of the fine range, over the prop step and drift
 CODE_SETTLE = 0.5e-9        # code lines read this long after each reference edge
 DECISION_WAIT = 3e-9
@@ -211,6 +211,21 @@ def start_slope(history, lsb):
     return -lsb / 2
 
 
+def band_hz(point):
+    """Mean band step of the lock-point sweep's coarse bands 0, 32 and 63, in Hz."""
+    return (point["coarse"][0] - point["coarse"][-1]) / 63.0
+
+
+def carry(band, code, top, step):
+    """A code retrimmed past either end of the fine range (0 to top) carried into the next band,
+    step being the band step in the code's units. A higher band has the lower frequency."""
+    if code <= 0 and band > 0:
+        return band - 1, code + int(round(step))
+    if code >= top and band < 63:
+        return band + 1, code - int(round(step))
+    return band, code
+
+
 def guessed_lock_point(run, folder):
     """Lock point from the fine codes of the guessed band alone, or of it and its neighbours when
     that band misses 4.0 GHz (slow_cold, fast_wcs) or leaves too little fine range."""
@@ -342,6 +357,11 @@ def main():
         if abs(error_lsb) <= PRESET_LIMIT_LSB or attempt == START_ATTEMPTS - 1:
             break
         halves += int(round(-(frequency - loop.TARGET_HZ) / slope))
+        if not 0 < halves < 128:
+            # the sweep's guess lay a band off: the next band, with this band's measured slope
+            band, halves = carry(band, halves, 128, band_hz(point) / -slope)
+            history, lsb = [], -2 * slope
+            print(f"start_run_{attempt}_carried_to_band = {band}")
         if not 0 < halves < 128:
             raise CyclesError(f"the retrimmed preset {halves} half LSB leaves the fine range of band {band}")
     print(f"lock_band = {band}")

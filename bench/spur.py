@@ -31,7 +31,7 @@ EARLIEST_DELAY = cycles.EARLIEST_DELAY
 CODE_LAG = 2e-12
 LAG_LIMIT = 10e-12          # measured lag of a code edge behind its clk_ref edge, either way of CODE_LAG
 PRESET_LIMIT_LSB = 16       # the probe has read up to 1.8 MHz (10 LSB) fast of the lock point
-PROBE_ATTEMPTS = 3          # probes, each at the code retrimmed from the last
+PROBE_ATTEMPTS = 4          # probes, each at the code retrimmed from the last
 SETTLE_PERIODS = 2
 WINDOW_PERIODS = 16         # a multiple of 4, so every offset printed falls on a whole bin
 
@@ -270,11 +270,17 @@ def main():
         # a fast DCO needs more capacitance, so a higher code
         integer += int(round(mean_error / step))
         if not 1 <= integer <= 63:
+            # the sweep's guess lay a band off: the next band, with this band's measured step
+            band, integer = cycles.carry(band, integer, 64, cycles.band_hz(point) / step)
+            history, lsb = [], step
+            print(f"probe_{attempt}_carried_to_band = {band}")
+        if not 1 <= integer <= 63:
             raise SpurError(f"the retrimmed mean code {integer} leaves the fine range of band {band}")
     print(f"probe_error_mhz = {mean_error / 1e6:.3f}")
     if abs(mean_error) > PRESET_LIMIT_LSB * step:
         raise SpurError(f"the mean code runs {mean_error / step:.1f} LSB from 4.0 GHz on the lead")
     print(f"mean_code_lsb = {integer}")
+    print(f"mean_code_band = {band}")
     # clk_ref can cross vdd/2 once as the reference buffer leaves its operating point, before
     # the source's first edge, so only edges after that edge are counted
     reference = measure.crossings(wave["time"], wave["v(clk_ref)"], vdd / 2)

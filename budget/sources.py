@@ -388,7 +388,7 @@ def transient_deck(run, title, extra, stop, runs):
         "set filetype=binary",
     ]
     for raw, level in runs:
-        lines += [f"alter vstep dc = {level:.6g}", f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f"write {raw} {SAVED}"]
+        lines += [f"alter vstep dc = {level:.6g}", f"tran {STEP:.3g} {stop:.12g} 0 {STEP:.3g}", f"write {raw} {SAVED}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 

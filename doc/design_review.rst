@@ -13,7 +13,8 @@ divider's return to the loop, from its runs and from using the project on a fres
 36 to 39 from the runs of the DCO before its new operating point, and row 40 from CI's first run
 with it. Rows 41 to 45 are the findings of the review of the change for every corner, the loop's
 margins, the noise and the spur, most of whose fixes are not built yet. Rows 46 to 49 came from
-using the project on a fresh clone and from reading the noise budget and the spur bench.
+using the project on a fresh clone and from reading the noise budget and the spur bench, and rows
+50 to 52 from the runs of the DCO's bands and current at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -485,12 +486,12 @@ using the project on a fresh clone and from reading the noise budget and the spu
        came from the pull-ups: bit 0's 2 µm pull-up (about 1.2 kΩ) is near its switch node's
        1.18 kΩ reactance and leaves 17 fF in the off cell instead of 15 fF.
      - costs CI's time limit; blocks dco_band_overlap at the crossings
-     - The plan sizes each bit's switch and pull-up as exactly 2^b copies of the unit's (m = 2^b
-       on the kit device), electrically separate cells at no extra unknowns, with a netlist of
-       separate cells run once at slow and cold as the record. Not built yet: the present bank
-       shares one pull-up over bits 0 to 3 (signoff/pending, crossing_dco_range).
-     - Bench dco of bench/outside.toml at slow_cold (overlap_min_pct, 7.81% today); bench dco of
-       signoff/doglock.toml at every corner.
+     - Every bit is the unit cell (28 fF cap_cmim, 64 µm switch, 0.25 µm pull-up) with m=2^b on
+       each of its three devices, so the DCO keeps 172 MOS devices. A netlist of separate cells
+       (analog/gen_dco.py --separate) read the same f_low, f_high, overlaps and steps at
+       slow_cold within 0.4 kHz, for 4.56 CPU minutes against 2.31.
+     - Bench dco_cells of bench/outside.toml at slow_cold; bench dco of signoff/doglock.toml at
+       every corner and of bench/outside.toml at the four crossings (doc/crossings.md).
    * - 43
      - With the gate of the fine unit on the tank, a unit has its high capacitance when its code
        line is low. ctrl raises the integrator and turns prop on for an early decision, which
@@ -499,12 +500,12 @@ using the project on a fresh clone and from reading the noise budget and the spu
      - blocks every lock row once the fine unit is flipped
      - ctrl drives every fine, half and prop line as the complement of its bit. The model's
        table gives each step per line raised, with the measured sign, and bench/codes.py maps
-       codes to lines for every Python bench. The fine units in analog/dco.sp still have the
-       gate on the code line (signoff/pending, dco_fine_units).
+       codes to lines for every Python bench. The fine units in analog/dco.sp have the gate on
+       the tank and the code on source and drain.
      - Bench logic, case fine-code polarity, with the flipped unit's sign in its table;
        tests/test_logic_polarity.py runs it with a table of the old sign and with
-       tests/faults/ctrl_fine_polarity.patch, and both fail. Bench loop at typical (lock_tt)
-       once the units are flipped; not run.
+       tests/faults/ctrl_fine_polarity.patch, and both fail. Bench loop at typical (lock_tt,
+       model_agreement) with the flipped units in CI.
    * - 44
      - div2 needs the bias block's vbn and both converters as loads. With the bias block in the
        bench, signoff fails the row of the div2 configuration (a block with no layout); with a
@@ -528,9 +529,12 @@ using the project on a fresh clone and from reading the noise budget and the spu
      - risks the core clock under supply droop (row 27)
      - The plan holds idco within 0.5% over the supply at every corner by cascoded or regulated
        mirrors, the DCO's own pushing at a fixed idco within 35 MHz/V, and pushing printed at
-       every corner and crossing. The bias block is not changed yet (signoff/pending,
-       dco_operating_point).
-     - Bench dco at every corner and crossing (push_mhz_per_v, push_fast_mhz_per_v).
+       every corner and crossing. The bias block's core and output mirrors are cascoded, and
+       idco moves 0.22 to 0.45% from 1.14 to 1.26 V at the seven points. The DCO's own pushing at
+       slow_bcs, where the tail is in triode, is not mended (signoff/pending,
+       crossing_dco_tail_bcs).
+     - Bench bias_supply of bench/outside.toml at the seven points (row bias_idco_supply); bench
+       dco at every corner and crossing (push_*_mhz_per_v).
    * - 46
      - model.rj_rms_ps (0.087 ps at typical) is the linear small-signal sum of the sources
        through the tracking gear's linearised loop. In a bang-bang loop the noise dithers the
@@ -581,3 +585,33 @@ using the project on a fresh clone and from reading the noise budget and the spu
        decks and the model's noiseless limit-cycle sweep alone (row dj_fine_typical, 3 ps at
        typical), 2.3 CPU minutes. The logic's flow runs beside the loop bench, never after it.
      - Bench fine at typical (1.92 ps, the model bench's figure); the fault entry in CI.
+   * - 50
+     - The fine unit with its gate on the code line and source and drain on the tank at 0.7 to
+       0.9 V has only about 0.43 V of gate drive when on, near threshold at slow and cold, so the
+       fine LSB spread from 214 kHz (slow_cold) to 371 kHz (fast_hot).
+     - risks dco_band_overlap and dj_limit_cycle at the crossings
+     - The unit has its gate on the tank and the code on source and drain: two copies of a 0.15
+       by 0.195 µm device, with the half and prop units one copy each (doc/failures.md).
+     - Bench dco at every corner and crossing (fine_lsb_khz, kdco_half_khz, kdco_prop_khz).
+   * - 51
+     - The constant-gm core's drains followed vdd, so idco rose 6.6% from 1.14 to 1.26 V at
+       typical and 9.5% at slow_bcs. Its current law also puts 47% more tail current at slow_bcs
+       than at typical, where the tail's headroom is least.
+     - blocks the pushing goal; the tail leaves saturation at slow_bcs
+     - Cascoded core and output mirrors (the supply part, met). A current law that does not rise
+       at slow_bcs is not found: every resistor-based law tried, a core with rs mostly rsil among
+       them, still rose 1.3 to 1.45 times from typical to hot (signoff/pending,
+       crossing_dco_tail_bcs).
+     - Bench bias_supply of bench/outside.toml at the seven points; bench dco at slow_bcs
+       (tail_margin_v).
+   * - 52
+     - Supply pushing was measured under conditions that disagreed tenfold: the dco bench stepped
+       the DCO, the bias and the code drivers together at band 26 with every fine line low, and
+       the model bench's deck held the fine lines high from fixed sources. In lock about half the
+       fine lines are high, and their level follows the code drivers' supply.
+     - risks the pushing figure that the datasheet states
+     - The dco bench measures pushing at a lock-like code (band 31, half the array large) in two
+       stated cases, the whole IP's supply stepping and the code drivers held, each 5 ns after the
+       step and settled, and prints the worse of the four.
+     - Bench dco at every corner and crossing (push_ip_5ns, push_ip_settled, push_held_5ns,
+       push_held_settled, push_worst); tests/test_dco_post.py.

@@ -235,3 +235,16 @@ def test_start_slope_takes_the_last_two_runs():
 
 def test_start_slope_ignores_a_rising_pair():
     assert cycles.start_slope([(50, 4.0e9), (60, 4.001e9)], 0.3e6) == pytest.approx(-0.15e6)
+
+
+def test_carry_into_the_next_band():
+    # a code under the range moves to the lower band (higher frequency), over it to the higher band
+    assert cycles.carry(32, -25, 128, 59.0) == (31, 34)
+    assert cycles.carry(32, 140, 128, 59.0) == (33, 81)
+    assert cycles.carry(32, 60, 128, 59.0) == (32, 60)
+    assert cycles.carry(0, -3, 128, 59.0) == (0, -3)
+    assert cycles.carry(63, 130, 128, 59.0) == (63, 130)
+
+
+def test_band_step_from_the_coarse_sweep():
+    assert cycles.band_hz({"coarse": [4.28e9, 4.0e9, 3.776e9]}) == pytest.approx(8e6)

@@ -17,7 +17,16 @@ on signoff/pending with its figure until it is mended.
 
 ## DCO
 
-Bench dco (bench/dco.sp) with the DCO's present operating point, commit e672837 (`signoff sim
+With the unit-cell bank, the flipped fine units and the cascoded bias, commit 8321cb3 (`signoff sim
+bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2`), the dco bench meets
+dco_f_low, dco_f_high and dco_band_overlap at fast_hot, slow_bcs and fast_wcs, with least overlaps
+of 59.6, 48.6 and 47.8%. At slow_cold it stops in its noise run's operating point after the range
+run, whose data read 33.2% of least overlap, 3.7506 to 4.3541 GHz and a 224.1 kHz fine LSB. The
+tail leaves saturation at slow_bcs (tail_margin_v -0.064), where pushing reads -91.4 MHz/V.
+doc/dco.md has every figure. idco moves 0.22 to 0.45% from 1.14 to 1.26 V at all seven points
+(`signoff sim bench/outside.toml bias_supply --corner ...`, row bias_idco_supply).
+
+The earlier bank, with the DCO's operating point of commit e672837 (`signoff sim
 bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs`, schematic DCO loaded by the
 extracted div2).
 

@@ -353,3 +353,33 @@ Each failure met while building doglock, with its cause and the fix that was kep
   drift between its points (dco_gate_memory). The probe is now repeated at a code retrimmed by
   the slope of the last two probes, up to three times; at fast it read 2.97, -2.42 and then
   0.08 MHz.
+- **Shared pull-ups cost the small bits their step at slow and cold.** Bits 0 to 3 each had one
+  2 µm pull-up a side, so bit 0 carried eight times the pull-up conductance a unit that bit 3
+  did. Its pull-up (about 1.2 kΩ) sat close to the switch node's reactance (1.18 kΩ) and left
+  about 17 fF in the off cell instead of 15 fF, so bit 0 stepped 7.96 MHz at slow_cold against
+  9.30 MHz a unit for bits 3 to 5, and bands 31 and 32 overlapped by 7.81% (dco bench of
+  bench/outside.toml, commit e672837). Every bit is now the unit cell with m=2^b on its
+  capacitor, switch and pull-up (0.25 by 0.13 µm), and a netlist of separate cells reads the
+  same range and steps at slow_cold (bench dco_cells). With the unit pull-ups a low bit recovers
+  as slowly as bit 3 did after it turns off, and the range run's shorter waits for bits 0 to 2
+  read 30.4% at slow until they were raised to 4.4 ns.
+- **The fine unit had too little gate drive at slow and cold.** With its gate on the code line
+  and source and drain on the tank at 0.7 to 0.9 V, an on unit had about 0.43 V of gate drive,
+  near threshold at slow_cold, and the fine LSB spread from 214 kHz (slow_cold) to 371 kHz
+  (fast_hot). The unit now has its gate on the tank and the code on source and drain, two copies
+  of a 0.15 by 0.195 µm device, with the half and prop units one copy each. It is large while its
+  line is low, so ctrl drives each line as the complement of its bit. The LSB now spans 211 to
+  309 kHz over the seven points.
+- **A larger mirror-gate filter delayed the DCO's start at the bcs crossings.** A 77 pF, 0.2 MΩ
+  filter cut the gate's step for a 0.14 V move of the tail node from 1.10 to 0.31 mV, but the
+  fast-start timer's rhigh runs short at bcs and releases the bypass 0.83 µs after en, which left
+  the gate 5.6 mV short of the diode at slow_bcs. The filter is back at 19 pF and 0.82 MΩ until
+  the timer is lengthened with it (dco_gate_memory).
+- **The cycles and spur benches stopped at typical with the new DCO.** Their lock-point sweep,
+  short and across bands, read a 0.58 MHz fine LSB and placed band 32, whose start runs then read
+  -9.3 and -5.1 MHz, so the retrimmed code left the fine range (CI run of commit 8321cb3). A code
+  retrimmed past either end now carries into the next band with the measured slope, and both
+  benches allow one more start run; at typical both then started in band 31, within 0.1 MHz.
+- **The noise budget's kick run stopped at fast on a rounding.** The deck wrote its stop time to
+  six figures, which fell 1.2 ppm short of the time that the script then required, beyond its
+  1 ppm allowance. The stop is now written to twelve figures.
