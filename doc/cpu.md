@@ -29,6 +29,27 @@ least twice the slowest run of its bench that either machine gives or would give
 bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
 grew by half with the extracted divider, as it did here.
 
+## CI with the unit-cell bank and the flipped fine units
+
+One `.ci/run` in a fresh clone of commit 3d3af15 on this machine of 8 cores, with an empty HOME,
+ended SIGNOFF PASS for doglock and SIGNOFF OPEN for div2 on its 'tool:' row, and exit 0. It took
+40 minutes 8 seconds of wall time and 178.5 CPU minutes (175.6 user, 2.9 system), with no other
+run on the machine.
+
+| Bench | typical | slow | fast | Notes |
+|---|---|---|---|---|
+| dco | 13.79 | 13.62 | 13.78 | the longer waits after a band bit turns off and the two pushing cases |
+| loop | 28.98 | | | closed loop 25.02 (23.3 a simulated µs), 216,951 time points, 134.1 reference cycles |
+| model | 6.65 | 5.60 | 6.40 | block decks 6.11, 5.07 and 5.93 with the budget's, the model about 0.5 |
+| spur | 5.10 | 4.13 | 4.67 | |
+| cycles | 5.23 | 3.71 | 3.88 | |
+| settle | 2.57 | 2.24 | 2.40 | |
+| fine | 2.33 | | | |
+| div2 (doglock) | 1.45 | 1.38 | 1.63 | |
+
+The three faults took 134 s of wall time after the spec's 2188 s. The transistor loop now locks
+at cycle 99 and stops at 134.1 reference cycles, against 166.1 before.
+
 ## CI with the logic's flow and the fine bench
 
 One `.ci/run` in a fresh clone of commit 2e10cdb on this machine of 8 cores, with an empty HOME,
