@@ -15,9 +15,9 @@ DESIGN = {
     "ref_w": 20, "tail_l": 1.0,            # um, mirror finger
     "ratio": 24,                           # tail fingers a reference finger
     "tailcap_side": 25,                    # um, cap_cmim at the tail, 0.94 pF
-    "filter_l": 255,                       # um of 0.5 um rhigh, 0.82 Mohm
-    "filter_units": 8,                     # 40 um cap_cmim units, 19 pF
-    "timer_l": 340,                        # um of 0.5 um rhigh, 1 Mohm
+    "filter_l": 62,                        # um of 0.5 um rhigh, 0.20 Mohm
+    "filter_units": 32,                    # 40 um cap_cmim squares, 77 pF
+    "timer_l": 1540,                       # um of 0.5 um rppd, 0.78 Mohm
     "unit_side": 4.28,                     # um, coarse unit cap_cmim, 28 fF
     "switch_finger": 16,                   # um, four fingers a unit switch
     "fine_l": 0.195,                       # um, gate of the half-size device
@@ -40,34 +40,39 @@ xmp2 tn tp vdd vdd sg13_lv_pmos w={pmos_w}u l=0.13u ng={pmos_ng}
 xctail tail vss cap_cmim w={tailcap_side}u l={tailcap_side}u
 
 * TAIL MIRROR, 1:{ratio}
-* Long fingers at 100 uA each, for output resistance and low flicker noise. Twice the width left
+* Long fingers at about 85 uA each, for output resistance and low flicker noise. Twice the width left
 * the edge of saturation where it was and doubled the DCO's own pushing at the fast corner. The
 * tail current follows idco, so it moves with the bias over the corners rather than with the tail
 * voltage.
-xmref idco idco vss vss sg13_lv_nmos w={ref_w}u l={tail_l}u          $ 100 uA in from the bias
+xmref idco idco vss vss sg13_lv_nmos w={ref_w}u l={tail_l}u          $ idco, 83 uA at typical
 xmtail tail ng vss vss sg13_lv_nmos w={tail_w}u l={tail_l}u ng={ratio}
 * RC low-pass between the reference diode and the mirror gate, corner near 10 kHz. Without it the
 * noise of the bias core and of the diode reaches the tail {ratio} times over. The capacitor is
 * cap_cmim because a MOS capacitor's gate current would drop millivolts across the resistor.
+* The tail device's gate-drain capacitance couples every move of the tail node's mean into ng,
+* and the filter holds that charge for tens of microseconds. The capacitor is therefore about
+* four times what the noise alone needs, with the resistor cut to keep the corner, so that a
+* 0.14 V move of the tail node moves ng 0.3 to 0.6 mV rather than 1.1 to 2.1 mV.
 xrf idco ng vss rhigh w=0.5u l={filter_l}u b=0
-{filter_caps}
+xcf ng vss cap_cmim w=40u l=40u m={filter_units}
 
 * ENABLE AND FAST START
-* en low grounds idco and ng and clears the timer. For 1.2 to 1.7 us after en rises, xbyp shorts
-* the filter resistor, so ng slews on the bias current and settles on the diode's 1/gm
-* instead of on the 16 us filter. The timer is an RC from en into a NOR gate.
+* en low grounds idco, clears the timer and closes xbyp, so ng follows idco to vss. After en
+* rises, xbyp shorts the filter resistor until the timer crosses the inverter's threshold, 1.9 to
+* 2.9 us later, so ng slews on the bias current and settles on the diode's 1/gm instead of on
+* the 15 us filter. Nothing pulls ng itself to vss, because the leakage of a pull-down there
+* drops across the filter resistor (11 nA at fast_hot).
+* The timer resistor is rppd because rhigh's process spread and temperature coefficient spread
+* the release threefold over the corners, which left the bcs crossings short of settling.
 xmeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmepi enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmoff idco enb vss vss sg13_lv_nmos w=2u l=0.13u           $ sinks the whole idco at 60 mV
-xmoffg ng enb vss vss sg13_lv_nmos w=4u l=0.13u            $ about 100 ohm on
-xrt en timer vss rhigh w=0.5u l={timer_l}u b=0
-xct timer vss cap_cmim w=36u l=36u                         $ 2 pF, about 1.5 us to the NOR threshold at typical
-xmofft timer enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnorp1 norm enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnorp2 fast timer norm vdd sg13_lv_pmos w=1u l=0.13u
-xnorn1 fast enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnorn2 fast timer vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbyp idco fast ng vss sg13_lv_nmos w=5u l=0.13u            $ a few hundred ohm on, well under the diode's 1/gm
+xrt en timer vss rppd w=0.5u l={timer_l}u b=0
+xct timer vss cap_cmim w=52u l=52u                         $ 4 pF, 3.2 us with xrt at typical
+xmofft timer enb vss vss sg13_lv_nmos w=0.5u l=0.13u       $ near minimum, the timer has only to clear before en rises again
+xinvp fast timer vdd vdd sg13_lv_pmos w=1u l=0.13u         $ threshold near vdd/2
+xinvn fast timer vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbyp idco fast ng vss sg13_lv_nmos w=5u l=0.13u            $ a few hundred ohm on, under the diode's 1/gm
 
 * COARSE BANK
 * Unit cell, on each side: a 28 fF cap_cmim from the tank node to a switch node, a 64 um NMOS
@@ -86,14 +91,13 @@ xbyp idco fast ng vss sg13_lv_nmos w=5u l=0.13u            $ a few hundred ohm o
 
 def header(design, name="dco"):
     fine_ports = " ".join(f"fine{unit}" for unit in range(FINE_UNITS))
-    caps = [f"xcf{unit} ng vss cap_cmim w=40u l=40u" for unit in range(design["filter_units"])]
     return [
         "* Generated by analog/gen_dco.py; edit the script and run it again rather than this file.",
         f".subckt {name} tp tn band0 band1 band2 band3 band4 band5",
         f"+ {fine_ports}",
         "+ half prop idco en vdd vss",
         "",
-    ] + PAIRS.format(tail_w=design["ratio"] * design["ref_w"], filter_caps="\n".join(caps), **design).splitlines()
+    ] + PAIRS.format(tail_w=design["ratio"] * design["ref_w"], **design).splitlines()
 
 
 def coarse_bit(bit, design, separate=False):

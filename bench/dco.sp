@@ -12,9 +12,13 @@ DCO bench: all 64 coarse bands at both fine-code ends in one transient, fed by t
 * SUPPLIES
 * Piecewise-linear so that the pushing runs can step them, flat at the corner's vdd otherwise.
 * The code lines' high level is the logic supply too, written into their drivers' waveforms.
-vdco vdd_dco 0 pwl(0 {vdd} 1 {vdd})                $ the DCO alone, for its current
-vsup vdd 0 pwl(0 {vdd} 1 {vdd})                    $ bias and dividers
-vlogic vdd_logic 0 pwl(0 {vdd} 1 {vdd})            $ enable buffers and code drivers
+* The transients and their operating points read the waveforms, and the noise run and the
+* mirror sweep read the dc values. ngspice's source stepping scales a piecewise-linear source
+* without a dc value only in a transient's operating point, and at slow_cold the held circuit's
+* operating point is reached by source stepping alone.
+vdco vdd_dco 0 dc {vdd} pwl(0 {vdd} 1 {vdd})       $ the DCO alone, for its current
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})           $ bias and dividers
+vlogic vdd_logic 0 dc {vdd} pwl(0 {vdd} 1 {vdd})   $ enable buffers and code drivers
 
 * BIAS
 xbiasen bias_en vdd_logic vdd_logic 0 sg13g2_buf_1
@@ -180,7 +184,7 @@ let tstart = 6n                                    $ start-up of the first band
 let ktband = 26                                    $ code of the sensitivity runs
 let ktstop = 8n
 let fsettle = 1.65n                                $ after a fine-code toggle
-compose onsettle values 1.4n 1.5n 2.1n 2.4n 2.8n 3.7n    $ after a band bit turns on
+compose onsettle values 1.4n 1.5n 2.1n 2.8n 2.8n 3.7n    $ after a band bit turns on
 compose offsettle values 4.4n 4.4n 4.4n 4.4n 5.3n 5.3n   $ after a band bit turns off
 let tband = vector(64)
 let tfine = vector(64)

@@ -44,15 +44,13 @@ EARLY_WAIT = 1.5e-9             # early settles within 1 ns of the clk_ref edge
 DETECTOR = ["v(xbbpd.o1)", "v(xbbpd.o2)"]
 
 PUSH_LOW, PUSH_HIGH = 1.14, 1.26    # the supply range, 5% either side of 1.2 V
-PUSH_AT = START_DWELL
-PUSH_EDGE = 0.5e-9
-# The frequency moves within 2 ns of the edge and then drifts slowly behind the tail mirror's
-# filter, which a run of tens of ns does not wait for.
-PUSH_SETTLE = 8e-9
-PUSH_WINDOW = 1.5e-9
+PUSH_WINDOW = 2e-9
+PUSH_AT = START_DWELL + PUSH_WINDOW     # the window before the ramp starts once the tank is up
+PUSH_EDGE = 1e-9
+PUSH_AFTER = 5e-9               # from the end of the ramp to the end of the step run, as in the dco bench
 SUPPLY_OHMS = 1.0
-STEPPED = ("xbias", "xdco")     # instances of the core on the stepped supply
-PUSH_SIGNALS = ["v(tp)", "v(tn)", "v(vddosc)"]
+RELEASE = 0.2e-9                # tspc16's reset released after the operating point
+PUSH_SIGNALS = ["v(xcore.tp)", "v(xcore.tn)", "v(vdd_analog)", "v(vdd_logic)"]
 
 
 class ModelBenchError(Exception):
@@ -236,74 +234,110 @@ def divider_edges(wave, vdd):
 
 # SUPPLY PUSHING
 
-def split_core(stepped=STEPPED):
-    """The instances and wire estimates of analog/core.sp at the top level, with vss as ground
-    and the stepped instances on vddosc."""
-    lines, header, owner = [], False, None
-    for raw in (ROOT / "analog/core.sp").read_text().splitlines():
-        line, _, comment = raw.partition("$")
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            header = True
-            continue
-        if words[0] == ".ends":
-            break
-        if words[0] == "+":
-            if header:
-                continue
-        else:
-            header = False
-            owner = words[0]
-        supply = "vddosc" if owner in stepped else "vdd"
-        words = [{"vss": "0", "vdd": supply}.get(word, word) for word in words]
-        lines.append(" ".join(words) + (f" ${comment}" if comment else ""))
-    found = {line.split()[0] for line in lines}
-    if not set(stepped) <= found:
-        raise ModelBenchError(f"analog/core.sp holds no {', '.join(sorted(set(stepped) - found))}")
-    return lines
+def analog_core():
+    """The core instance of the loop decks with its supply pin on vdd_analog."""
+    return [" ".join("vdd_analog" if word == "vdd" else word for word in line.split()) for line in loop.core_instance()]
 
 
-def push_deck(run):
-    vdd = run["vdd"]
-    stop = PUSH_AT + PUSH_EDGE + PUSH_SETTLE
-    supply = (f"vosc osc_source 0 pwl(0 {PUSH_LOW} {PUSH_AT:.6g} {PUSH_LOW} "
-              f"{PUSH_AT + PUSH_EDGE:.6g} {PUSH_HIGH})")
-    text = loop.deck_head(run, f"doglock model supply pushing at band {STEP_BAND}", [])
-    text += split_core() + loop.bench_sources(vdd, 1.0, stop)
-    text += ["* DCO AND BIAS SUPPLY", supply, f"rosc osc_source vddosc {SUPPLY_OHMS}"]
-    text += loop.fixed_codes(vdd, [(0.0, STEP_BAND, 2 * STEP_CODE)])
-    text += [".ic v(tp)=0.9 v(tn)=0.3"]
-    text += loop.control(PUSH_SIGNALS, "push.raw")
+def stepped_codes(band, halves):
+    """Code lines, bias_en and dco_en at ctrl's levels for a band and a fine code in half LSB,
+    each through its driver's resistance to the logic supply when high and to ground when low."""
+    levels = codes.line_levels(band, halves)
+    levels.update(bias_en=1, dco_en=1)
+    return [f"rcode_{name} {'vdd_logic' if level else '0'} {name} {loop.driver(name)}" for name, level in levels.items()]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points) + ")"
+
+
+def push_deck(run, settled=False):
+    """The step run, or with settled the run that starts from the operating point at the high
+    supply. Returns the deck and its stop time."""
+    if settled:
+        stop, supply = PUSH_AT, [(0.0, PUSH_HIGH)]
+    else:
+        stop = PUSH_AT + PUSH_EDGE + PUSH_AFTER
+        supply = [(0.0, PUSH_LOW), (PUSH_AT, PUSH_LOW), (PUSH_AT + PUSH_EDGE, PUSH_HIGH)]
+    name = "push_settled" if settled else "push"
+    text = loop.deck_head(run, f"doglock model supply pushing at band {STEP_BAND}, {name}", [])
+    text.append(".include sg13g2_stdcell.spice")
+
+    # The corner's vdd source is dropped, because no block is left on it. The reference comes
+    # from outside the IP and keeps the corner's level.
+    sources = [line for line in loop.bench_sources(run["vdd"], 1.0, stop) if line.split()[:1] != ["vdd"]]
+    text += analog_core() + sources
+
+    # The code drivers sit on the source itself and the analog pin behind its lead, so the
+    # lines' high level steps with the analog blocks.
+    text += ["* ONE SUPPLY ON TWO PINS", f"vsupply vdd_logic 0 {pwl(supply) if len(supply) > 1 else supply[0][1]}",
+             f"rsupply vdd_logic vdd_analog {SUPPLY_OHMS}"]
+    text += stepped_codes(STEP_BAND, 2 * STEP_CODE)
+
+    # tspc16 is held in reset through the operating point and released through a kit buffer, as
+    # the logic drives div_rstn. With tspc16 running from the start at 1.14 V, Newton found no
+    # operating point at typical and ngspice fell back to a transient one of many CPU minutes.
+    release = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + loop.EDGE, supply[0][1])] + supply[1:]
+    text += [f"vrstn rstn_logic 0 {pwl(release)}", "xrstn div_rstn rstn_logic vdd_logic 0 sg13g2_buf_1"]
+    text += loop.ics([], [])
+    text += loop.control(PUSH_SIGNALS, f"{name}.raw")
     return "\n".join(text) + "\n", stop
 
 
-def pushing(wave, step, stop, window=PUSH_WINDOW):
-    """Frequency against supply over the last window before the step and the last one of the
-    run, and the drift of the frequency between the last two windows."""
+def push_readings(wave, stop, name):
+    """Tank edges of a pushing run, checked for its signals and its length."""
+    for signal in ["time"] + PUSH_SIGNALS:
+        values = wave.get(signal)
+        if values is None or np.size(values) < 2 or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"the {name} run holds no finite {signal}")
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"the {name} run stopped at {wave['time'][-1]:.4g} s, short of {stop:.4g} s")
+    differential = wave[PUSH_SIGNALS[0]] - wave[PUSH_SIGNALS[1]]
+    return smooth_crossings(wave["time"], differential), smooth_crossings(wave["time"], differential, rising=False)
+
+
+def push_window(wave, edges, start, stop):
+    """Frequency, analog supply and logic supply over one window."""
     time = wave["time"]
-    differential = wave["v(tp)"] - wave["v(tn)"]
-    rising = smooth_crossings(time, differential)
-    falling = smooth_crossings(time, differential, rising=False)
-    before = window_frequency(rising, falling, step - window, step)
-    after = window_frequency(rising, falling, stop - window, stop)
-    earlier = window_frequency(rising, falling, stop - 2 * window, stop - window)
-    low = measure.mean_over(time, wave["v(vddosc)"], step - window, step)
-    high = measure.mean_over(time, wave["v(vddosc)"], stop - window, stop)
-    if not high - low > (PUSH_HIGH - PUSH_LOW) / 2:
-        raise measure.MeasureError(f"the supply moved by {high - low:.4g} V across the step")
-    return {"dco_push_hz_per_v": (after - before) / (high - low), "before": before, "after": after,
-            "drift": after - earlier, "low": low, "high": high}
+    return (window_frequency(*edges, start, stop), measure.mean_over(time, wave["v(vdd_analog)"], start, stop),
+            measure.mean_over(time, wave["v(vdd_logic)"], start, stop))
+
+
+def pushing(step, settled, window=PUSH_WINDOW):
+    """Frequency against supply. The step run's window before the ramp is the reference for both
+    figures: the fast one is read over the window that ends PUSH_AFTER past the ramp, and the
+    settled one over the same window as the reference in the run started at the high supply.
+    Both supplies must step, so that the code lines' high level follows the analog pin."""
+    stop = PUSH_AT + PUSH_EDGE + PUSH_AFTER
+    step_edges = push_readings(step, stop, "step")
+    settled_edges = push_readings(settled, PUSH_AT, "settled")
+
+    before, low, logic_low = push_window(step, step_edges, PUSH_AT - window, PUSH_AT)
+    after, high, logic_high = push_window(step, step_edges, stop - window, stop)
+    earlier = window_frequency(*step_edges, stop - 2 * window, stop - window)
+    final, settled_supply, logic_settled = push_window(settled, settled_edges, PUSH_AT - window, PUSH_AT)
+
+    least = (PUSH_HIGH - PUSH_LOW) / 2
+    for label, analog, logic in (("step", high, logic_high), ("settled", settled_supply, logic_settled)):
+        if not analog - low > least:
+            raise measure.MeasureError(f"the analog supply of the {label} run moved by {analog - low:.4g} V")
+        if not logic - logic_low > least:
+            raise measure.MeasureError(f"the logic supply of the {label} run moved by {logic - logic_low:.4g} V, "
+                                       "so the code lines did not step")
+    return {"dco_push_hz_per_v": (after - before) / (high - low),
+            "settled_hz_per_v": (final - before) / (settled_supply - low),
+            "before": before, "after": after, "settled": final, "drift": after - earlier,
+            "low": low, "high": high, "settled_supply": settled_supply}
 
 
 def measure_push(run, cpu):
-    text, stop = push_deck(run)
-    cpu["push"] = loop.ngspice(run["dir"], "push", text, watch=True, report=bbpd_offset.progress)
-    wave = measure.read_raw(run["dir"] / "push.raw")
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise ModelBenchError(f"the push deck stopped at {wave['time'][-1]:.4g} s")
-    return pushing(wave, PUSH_AT, stop)
+    waves = {}
+    for settled in (False, True):
+        text, _ = push_deck(run, settled)
+        name = "push_settled" if settled else "push"
+        cpu[name] = loop.ngspice(run["dir"], name, text, watch=True, report=bbpd_offset.progress)
+        waves[name] = measure.read_raw(run["dir"] / f"{name}.raw")
+    return pushing(waves["push"], waves["push_settled"])
 
 
 # DETECTOR MEASUREMENTS
@@ -633,11 +667,14 @@ def main():
     print(f"dco_settle_slow_share = {dco['settle']['share']:.4f}")
     print(f"dco_repeat_khz = {dco['repeat_hz'] / 1e3:.2f}")
     print(f"dco_push_mhz_per_v = {push['dco_push_hz_per_v'] / 1e6:.3f}")
+    print(f"dco_push_settled_mhz_per_v = {push['settled_hz_per_v'] / 1e6:.3f}")
     print(f"dco_push_before_ghz = {push['before'] / 1e9:.6f}")
     print(f"dco_push_after_ghz = {push['after'] / 1e9:.6f}")
+    print(f"dco_push_settled_ghz = {push['settled'] / 1e9:.6f}")
     print(f"dco_push_drift_khz = {push['drift'] / 1e3:.1f}")
     print(f"dco_push_supply_low_v = {push['low']:.4f}")
     print(f"dco_push_supply_high_v = {push['high']:.4f}")
+    print(f"dco_push_supply_settled_v = {push['settled_supply']:.4f}")
     print(f"div_delay_ps = {params['div_delay_s'] * 1e12:.2f}")
     print(f"ref_delay_ps = {params['ref_delay_s'] * 1e12:.2f}")
     print(f"bbpd_offset_ps = {params['bbpd_offset_s'] * 1e12:.3f}")

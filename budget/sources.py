@@ -47,7 +47,7 @@ SINE_PERIODS = 3
 # tail current, which the tail source counts, so only their white part at the carrier is kept here.
 GROUPS = [
     ("bench", r"^(xrstep|rcode_|rnoisein|vnoisein)"),
-    ("tail", r"^(xdco\.(xmtail|xmref|xrf|xcf|xbyp|xmoff\w*|xmen\w*|xmep\w*|xnor\w*|xrt|xct)|xbias\.)"),
+    ("tail", r"^(xdco\.(xmtail|xmref|xrf|xcf|xbyp|xmoff\w*|xmen\w*|xmep\w*|xinv\w*|xrt|xct)|xbias\.)"),
     ("pairs", r"^xdco\.xm[np]\d"),
     ("switches", r"^xdco\.x[su][pn]\d"),
     ("fine", r"^xdco\.x(f[pn]\d|half|prop)"),

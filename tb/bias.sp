@@ -30,26 +30,16 @@ vidco idco dcoref 0
 xmref dcoref dcoref 0 0 sg13_lv_nmos w=20u l=1u
 xmtail dcotail ng 0 0 sg13_lv_nmos w=480u l=1u ng=24
 vdcotail dcotail 0 0.39
-xrf dcoref ng 0 rhigh w=0.5u l=255u b=0
-xcf0 ng 0 cap_cmim w=40u l=40u
-xcf1 ng 0 cap_cmim w=40u l=40u
-xcf2 ng 0 cap_cmim w=40u l=40u
-xcf3 ng 0 cap_cmim w=40u l=40u
-xcf4 ng 0 cap_cmim w=40u l=40u
-xcf5 ng 0 cap_cmim w=40u l=40u
-xcf6 ng 0 cap_cmim w=40u l=40u
-xcf7 ng 0 cap_cmim w=40u l=40u
+xrf dcoref ng 0 rhigh w=0.5u l=62u b=0
+xcf ng 0 cap_cmim w=40u l=40u m=32
 xmeni enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xmepi enb en vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xmoff dcoref enb 0 0 sg13_lv_nmos w=2u l=0.13u
-xmoffg ng enb 0 0 sg13_lv_nmos w=4u l=0.13u
-xrt en timer 0 rhigh w=0.5u l=340u b=0
-xct timer 0 cap_cmim w=36u l=36u
+xrt en timer 0 rppd w=0.5u l=1540u b=0
+xct timer 0 cap_cmim w=52u l=52u
 xmofft timer enb 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xnorp1 norm enb vcell vcell sg13_lv_pmos w=1u l=0.13u
-xnorp2 fast timer norm vcell sg13_lv_pmos w=1u l=0.13u
-xnorn1 fast enb 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xnorn2 fast timer 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xinvp fast timer vcell vcell sg13_lv_pmos w=1u l=0.13u
+xinvn fast timer 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xbyp dcoref fast ng 0 sg13_lv_nmos w=5u l=0.13u
 
 * TAILS

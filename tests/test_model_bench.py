@@ -390,50 +390,143 @@ def test_figure_that_is_no_number_nor_label_fails(value):
 
 # SUPPLY PUSHING
 
-def test_split_core_steps_the_dco_and_bias_alone():
-    lines = model.split_core()
-    owners = {}
-    owner = None
-    for line in lines:
-        words = line.split("$")[0].split()
-        if words[0] != "+":
-            owner = words[0]
-        owners.setdefault(owner, []).extend(words)
-    assert "vddosc" in owners["xbias"] and "vddosc" in owners["xdco"]
-    assert "vdd" not in owners["xbias"] + owners["xdco"]
-    for name in ("xrefbuf", "xbbpd", "xdiv2", "xc2c_q", "xc2c_i", "xtspc16", "xobuf"):
-        assert "vdd" in owners[name] and "vddosc" not in owners[name]
-    assert not any("vss" in words for words in owners.values())
-    assert "ctp tp 0 6f" in " ".join(lines)
+RUN = {"header": "header.sp", "netlist": "netlist.sp", "dir": Path("."), "vdd": 1.2}
 
 
-def test_split_core_without_the_stepped_instance_fails():
-    with pytest.raises(model.ModelBenchError, match="xsupply"):
-        model.split_core(("xdco", "xsupply"))
+def elements(deck):
+    """Every element line of a deck with its continuation lines joined, by name."""
+    joined = []
+    for line in deck.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += line[1:]
+        elif line and not line.startswith(("*", ".")):
+            joined.append(line)
+    return {line.split()[0]: line.split() for line in joined[1:]}
 
 
-def push_wave(before, after, low, high, step=6e-9, stop=14.5e-9):
-    """A tank that moves from before to after over 0.5 ns from step, and the supply with it."""
-    def ramp(t, start, end):
-        return start + (end - start) * np.clip((t - step) / 0.5e-9, 0, 1)
-    time, signal = tank(lambda t: ramp(t, before, after), stop + 0.1e-9)
-    return {"time": time, "v(tp)": signal / 2, "v(tn)": -signal / 2, "v(vddosc)": ramp(time, low, high)}
+def core_ports():
+    header = []
+    for line in (ROOT / "analog/core.sp").read_text().splitlines():
+        if line.startswith(".subckt") or (header and line.startswith("+")):
+            header += line.lstrip("+").split()
+        elif header:
+            break
+    return header[2:]
 
 
-@pytest.mark.parametrize("before, after", [(4.0100e9, 3.9805e9), (3.9805e9, 4.0100e9)])
-def test_pushing_of_a_known_step(before, after):
-    result = model.pushing(push_wave(before, after, 1.137, 1.256), 6e-9, 14.5e-9)
+def test_push_deck_steps_every_analog_block_and_the_code_lines():
+    deck, stop = model.push_deck(RUN)
+    parts = elements(deck)
+    assert stop == pytest.approx(14e-9)
+
+    # every block of the core on the analog pin, nothing on the corner's vdd
+    pins = dict(zip(core_ports(), parts["xcore"][1:-1]))
+    assert pins["vdd"] == "vdd_analog" and pins["vss"] == "0"
+    blocks = {"xrefbuf", "xbbpd", "xbias", "xdco", "xdiv2", "xc2c_q", "xtspc16", "xc2c_i", "xobuf"}
+    inside = elements("title\n" + (ROOT / "analog/core.sp").read_text().split(".ends")[0].split("\n", 1)[1])
+    powered = {name for name, words in inside.items() if "vdd" in words}
+    assert blocks <= powered
+    assert not any("vdd" in words for words in parts.values())
+    assert [name for name, words in parts.items() if "vdd_analog" in words] == ["xcore", "rsupply"]
+
+    # the source steps, the analog pin behind 1 ohm, every high line on the source
+    assert parts["vsupply"][1:3] == ["vdd_logic", "0"]
+    assert " ".join(parts["vsupply"][3:]) == "pwl(0 1.14 8e-09 1.14 9e-09 1.26)"
+    assert parts["rsupply"][1:] == ["vdd_logic", "vdd_analog", "1.0"]
+    high = {words[2] for name, words in parts.items() if name.startswith("rcode_") and words[1] == "vdd_logic"}
+    low = {words[2] for name, words in parts.items() if name.startswith("rcode_") and words[1] == "0"}
+    assert high == {"band2", "band5", "half", "prop", "bias_en", "dco_en"} | {f"fine{i}" for i in range(24, 64)}
+    assert low == {"band0", "band1", "band3", "band4"} | {f"fine{i}" for i in range(24)}
+
+    # div_rstn through a kit buffer on the source, released after the operating point
+    assert parts["xrstn"][1:] == ["div_rstn", "rstn_logic", "vdd_logic", "0", "sg13g2_buf_1"]
+    assert " ".join(parts["vrstn"][3:]) == "pwl(0 0 2e-10 0 2.3e-10 1.14 8e-09 1.14 9e-09 1.26)"
+
+
+def test_push_deck_settled_run_holds_the_high_supply():
+    deck, stop = model.push_deck(RUN, settled=True)
+    parts = elements(deck)
+    assert stop == pytest.approx(8e-9)
+    assert parts["vsupply"][1:] == ["vdd_logic", "0", "1.26"]
+    assert " ".join(parts["vrstn"][3:]) == "pwl(0 0 2e-10 0 2.3e-10 1.26)"
+    assert "write push_settled.raw" in deck
+    assert model.stepped_codes(36, 48) == [line for line in deck.splitlines() if line.startswith("rcode_")]
+
+
+def supply(time, low, high, start=8e-9, ramp=1e-9):
+    return low + (high - low) * np.clip((time - start) / ramp, 0, 1)
+
+
+def push_wave(frequency_of, analog, logic, stop=14e-9):
+    """A tank whose frequency follows frequency_of, and both supplies as functions of time."""
+    time, signal = tank(frequency_of, stop + 0.1e-9)
+    return {"time": time, "v(xcore.tp)": 0.8 + signal / 2, "v(xcore.tn)": 0.8 - signal / 2,
+            "v(vdd_analog)": analog(time), "v(vdd_logic)": logic(time)}
+
+
+def push_pair(before, after, settled, analog=(1.137, 1.256), logic=(1.14, 1.26), step_stop=14e-9, settled_stop=8e-9):
+    """A step run ramping from before to after over 8 to 9 ns, and a run held at settled."""
+    step = push_wave(lambda t: supply(t, before, after), lambda t: supply(t, *analog),
+                     lambda t: supply(t, *logic), step_stop)
+    held = push_wave(lambda t: np.full_like(t, settled), lambda t: np.full_like(t, analog[1]),
+                     lambda t: np.full_like(t, logic[1]), settled_stop)
+    return step, held
+
+
+@pytest.mark.parametrize("before, after, settled", [(4.0100e9, 4.0070e9, 4.0082e9), (4.0070e9, 4.0100e9, 4.0088e9)])
+def test_pushing_of_a_known_step(before, after, settled):
+    result = model.pushing(*push_pair(before, after, settled))
     assert result["dco_push_hz_per_v"] == pytest.approx((after - before) / 0.119, rel=0.01)
+    assert result["settled_hz_per_v"] == pytest.approx((settled - before) / 0.119, rel=0.01)
     assert result["before"] == pytest.approx(before, rel=1e-6)
     assert result["after"] == pytest.approx(after, rel=1e-6)
+    assert result["settled"] == pytest.approx(settled, rel=1e-6)
+    assert result["low"] == pytest.approx(1.137, abs=1e-4) and result["high"] == pytest.approx(1.256, abs=1e-4)
     assert abs(result["drift"]) < 20e3
 
 
+def test_pushing_reads_the_window_that_ends_5_ns_after_the_ramp():
+    """After the ramp the frequency keeps falling by 2 MHz a ns, so the reading lands at the
+    middle of the window that is read (13 ns)."""
+    def frequency(t):
+        return 4.01e9 - 2e6 * np.clip(t - 9e-9, 0, None) * 1e9
+    step = push_wave(frequency, lambda t: supply(t, 1.14, 1.26), lambda t: supply(t, 1.14, 1.26))
+    _, held = push_pair(4.01e9, 4.0e9, 4.0e9)
+    result = model.pushing(step, held)
+    assert result["after"] == pytest.approx(4.01e9 - 8e6, abs=0.2e6)
+    assert result["drift"] == pytest.approx(-4e6, abs=0.2e6)
+
+
 def test_pushing_without_a_supply_step_fails():
-    with pytest.raises(measure.MeasureError, match="supply moved"):
-        model.pushing(push_wave(4.01e9, 3.98e9, 1.14, 1.16), 6e-9, 14.5e-9)
+    with pytest.raises(measure.MeasureError, match="analog supply of the step run"):
+        model.pushing(*push_pair(4.01e9, 4.008e9, 4.008e9, analog=(1.14, 1.16)))
 
 
-def test_pushing_of_a_short_run_fails():
-    with pytest.raises(measure.MeasureError):
-        model.pushing(push_wave(4.01e9, 3.98e9, 1.14, 1.26, stop=7e-9), 6e-9, 14.5e-9)
+def test_pushing_with_the_code_lines_held_fails():
+    with pytest.raises(measure.MeasureError, match="code lines did not step"):
+        model.pushing(*push_pair(4.01e9, 4.008e9, 4.008e9, logic=(1.2, 1.2)))
+
+
+def test_pushing_settled_at_the_low_supply_fails():
+    step, _ = push_pair(4.01e9, 4.008e9, 4.008e9)
+    _, low = push_pair(4.01e9, 4.008e9, 4.008e9, analog=(1.137, 1.137), logic=(1.14, 1.14))
+    with pytest.raises(measure.MeasureError, match="settled run"):
+        model.pushing(step, low)
+
+
+@pytest.mark.parametrize("which, stop", [("step", 12e-9), ("settled", 6e-9)])
+def test_pushing_of_a_short_run_fails(which, stop):
+    pair = push_pair(4.01e9, 4.008e9, 4.008e9, **{f"{which}_stop": stop})
+    with pytest.raises(measure.MeasureError, match=f"{which} run stopped"):
+        model.pushing(*pair)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_pushing_of_a_garbled_run_fails(garble):
+    step, held = push_pair(4.01e9, 4.008e9, 4.008e9)
+    if garble == "missing":
+        del step["v(vdd_logic)"]
+    else:
+        held["v(xcore.tn)"][1000] = np.nan
+    with pytest.raises(measure.MeasureError, match="no finite"):
+        model.pushing(step, held)

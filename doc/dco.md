@@ -72,43 +72,121 @@ The frequency moves by 65 to 140 MHz for every mA of tail current, so the noise 
 of the reference diode reaches the frequency 24 times over through the mirror. An RC low-pass
 between the diode and the mirror gate removes it:
 
-- The resistor is 0.82 MΩ of rhigh (0.5 µm by 255 µm), and the capacitor is 19 pF of cap_cmim
-  (eight 40 µm squares). The corner is near 10 kHz (16 µs).
+- The resistor is 0.20 MΩ of rhigh (0.5 µm by 62 µm), and the capacitor is 77 pF of cap_cmim
+  (32 squares of 40 µm). The corner is near 10 kHz (15.5 µs).
 - The capacitor is a MIM because the earlier NMOS capacitor's gate current dropped 0.4 to 0.7 mV
-  across a 25 kΩ resistor, which would be 13 to 23 mV across this one.
-- Above the corner the resistor's own noise at the gate falls as 1/(C √R) for a given corner, so
-  the largest capacitor we could afford was used. In sizing runs at typical, halving the
-  capacitor raised the tail noise at 1 MHz from 36 to 40 pA/√Hz, and doubling the resistor
-  lowered it to 31 pA/√Hz.
-- The mirror gate still leaks about 0.2 nA at typical (inferred from the offset below), which drops
-  0.2 mV across the resistor. This offset settles with the filter's 16 µs after the fast start.
+  across a 25 kΩ resistor.
+- Above the corner the resistor's own noise at the gate falls as 1/(C √R) for a given corner. In
+  sizing runs at typical with the earlier 19 pF, 0.82 MΩ filter, halving the capacitor raised the
+  tail noise at 1 MHz from 36 to 40 pA/√Hz, and doubling the resistor lowered it to 31 pA/√Hz.
+- The capacitor is about four times what the noise needed, to shorten the gate's memory (below).
+  It adds 24 squares, 0.038 mm² of cap_cmim, to the earlier filter.
+- The tail device's own gate current, 0.1 to 1.4 nA over the seven points (most at fast_hot),
+  drops 0.02 to 0.28 mV across the resistor. That offset is at most 0.17% of the tail current
+  and builds up with the filter's 15.5 µs after the fast start ends.
 
-The filter would make the DCO start slowly. For 1.2 to 1.7 µs after en rises, an NMOS switch shorts
-the filter resistor, so the gate charges from the bias current and settles on the diode's 1/gm
-instead. The switch is driven by a NOR of the inverted enable and a 1 MΩ, 2 pF timer on en. While
-en is low, idco, the mirror gate and the timer are held at vss, so every rise of en starts the
-same way.
+In the dco bench at typical on the schematic (`signoff sim signoff/doglock.toml dco --corner
+typical`, div2 extracted, commit dd9e392 with this filter) the tail noise at 1 MHz read
+30.8 pA/√Hz and tail_pn_1mhz_dbc -116.7 dBc/Hz, against 36.5 pA/√Hz and -115.5 dBc/Hz with the
+19 pF filter in the CI run of commit 8321cb3. The same run read tail_margin_v 0.151 V,
+fine_lsb_khz 260.5, f_low_ghz 3.7602, f_high_ghz 4.2865 and overlap_min_pct 49.5 (0.147, 260.0,
+3.7581, 4.2834 and 49.5 before). The range sits 2 to 3 MHz higher, which fits the smaller charge
+that the gate keeps from the start of the run, but no run has separated the two. Its pushing
+read -12.6 MHz/V 5 ns after the step (-22.4 before), and its settle_margin_ns fell from 0.045
+to 0.010 ns, set by band 52 to 60 (bit 3 turning on, 2.39 ns of settling against a 2.4 ns wait).
+
+### Gate memory
+
+The tail device's gate-drain capacitance couples every move of the tail node's mean into the
+gate, and the filter holds that charge for tens of microseconds. It was measured in the runs
+named under Start-up, with the bias block and the DCO enabled, the tank nodes at 0 V and the
+tail node held by a source at its operating voltage, then stepped up by 0.14 V in 1 ns. The
+gate's move is read 0.2 µs after the step. The part of the tail current that the gate moves is
+the current at that time less the current 100 µs later, when the filter has brought the gate
+back.
+
+| Point | Tail (mA) | Gate move, 19 pF (mV) | Gate move, 77 pF (mV) | Tail moved by the gate, 19 pF (µA) | 77 pF (µA) | 77 pF, share of the tail (%) |
+|---|---|---|---|---|---|---|
+| typical | 2.46 | 1.22 | 0.34 | 31.8 | 9.0 | 0.37 |
+| slow | 2.26 | 1.15 | 0.32 | 21.0 | 5.9 | 0.26 |
+| fast | 2.95 | 1.35 | 0.39 | 49.1 | 14.1 | 0.48 |
+| slow_cold | 1.71 | 1.11 | 0.31 | 26.7 | 7.8 | 0.45 |
+| fast_hot | 3.63 | 1.41 | 0.41 | 33.8 | 10.2 | 0.28 |
+| slow_bcs | 3.30 | 2.05 | 0.59 | 47.7 | 13.7 | 0.41 |
+| fast_wcs | 2.04 | 1.12 | 0.31 | 31.3 | 8.9 | 0.44 |
+
+The gate moves 3.5 to 3.6 times less rather than four, because the tail device's own gate
+capacitance sits beside either capacitor. Through the kitail of the CI run of commit 8321cb3 the
+gate's share is 0.6 MHz at typical (2.1 MHz with 19 pF) and 1.4 MHz at fast (4.8 MHz).
+
+### Fast start
+
+The filter would make the DCO start slowly. After en rises, an NMOS switch (xbyp) shorts the
+filter resistor until an RC timer on en crosses the threshold of an inverter, so the gate slews
+on the bias current and settles on the diode's 1/gm instead. The timer is 0.78 MΩ of rppd
+(0.5 µm by 1540 µm) into 4 pF of cap_cmim (52 µm square, 0.0014 mm² more than the earlier 2 pF),
+and the switch opens 1.93 to 2.94 µs after en over the seven points. While en is low, idco and
+the timer are held at vss and the switch is closed, so the gate follows idco to vss and every
+rise of en starts the same way. Two parts of the earlier enable circuit did not suit the larger
+filter:
+
+- Its timer was rhigh, whose process spread (1020 to 1700 Ω a square) and temperature
+  coefficient (-2300 ppm/K) released the switch anywhere from 0.84 µs (fast_hot, slow_bcs) to
+  2.48 µs (slow_cold, fast_wcs). Scaled in proportion, a timer long enough for the hot bcs
+  crossings would have held the cold ones past 5 µs (estimate, not run). rppd spreads the
+  release 1.5 to 1.
+- A 4 µm NMOS pulled the gate itself to vss while en was low. Its leakage at fast_hot (11 nA)
+  dropped 9.3 mV across the 0.82 MΩ resistor. No device other than the switch, the filter and the
+  tail device now touches the gate.
 
 ## Start-up
 
-The start-up was simulated with the bias block and the DCO at each corner, both enables rising
-through kit buffers at 200 ns, the tank nodes held at 0 V and the tail node held at its operating
-voltage (0.40, 0.32 and 0.48 V at typical, slow and fast), so that no oscillation is simulated.
-The times run from the rise of en to the last moment at which the tail current is off its value
-at 150 µs by more than the stated share. One percent of the tail current is 1.6 to 1.7 MHz, and
-0.1% is under one fine LSB.
+The start-up was simulated with the bias block and the DCO at each of the seven points, both
+enables rising through kit buffers at 200 ns, the tank nodes held at 0 V and the tail node held
+at its operating voltage, so that nothing oscillates. The tail is held at 0.40, 0.32 and 0.48 V at
+typical, slow and fast, and at the crossings at the lowest tank point plus 20 mV (0.40, 0.37, 0.25
+and 0.56 V at slow_cold, fast_hot, slow_bcs and fast_wcs). The times run from the rise of en to
+the last moment at which the tail current is off its value at 150 µs by more than the stated
+share. The column "on the diode" takes the current 0.3 µs before the release as its reference
+instead, which leaves out the gate-current offset that builds up only once the switch is open.
+At typical 1% of the tail current is 1.6 MHz, and 0.1% is under one fine LSB.
 
-| Corner | Within 1% | Within 0.1% | Off at 2 µs | Bypass released |
-|---|---|---|---|---|
-| typical | 0.20 µs | 11.2 µs | +0.16% | 1.55 µs |
-| slow | 0.27 µs | 29.2 µs | +0.39% | 1.70 µs |
-| fast | 0.14 µs | 16.2 µs | +0.25% | 1.21 µs |
+| Point | idco (µA) | Within 1% (µs) | Within 0.1% (µs) | On the diode, 0.1% (µs) | Off at 2 µs (%) | Bypass released (µs) | Off at release (%) |
+|---|---|---|---|---|---|---|---|
+| typical | 102.6 | 0.80 | 0.98 | 1.03 | +0.062 | 2.38 | +0.037 |
+| slow | 94.1 | 1.20 | 1.53 | 1.56 | +0.018 | 2.94 | +0.008 |
+| fast | 123.1 | 0.54 | 1.90 | 0.69 | +0.081 | 1.93 | +0.095 |
+| slow_cold | 71.3 | 1.22 | 1.52 | 1.55 | +0.025 | 2.78 | -0.004 |
+| fast_hot | 151.3 | 0.74 | 5.70 | 0.97 | +0.171 | 2.03 | +0.168 |
+| slow_bcs | 137.6 | 0.94 | 1.20 | 1.22 | +0.002 | 1.97 | +0.005 |
+| fast_wcs | 84.8 | 0.78 | 3.75 | 1.01 | +0.168 | 2.86 | +0.134 |
 
-The tail is within 1% well before the sequencer's 2 µs wait ends. What remains is the gate-current
-offset of the filter, which decays with the filter's 16 µs over the band search. At the worst
-corner (slow) it moves the frequency by 0.6 MHz in all, against one count (7.8 MHz) of a
-512-cycle window, so the search is not disturbed. The first design, with its 1.1 µs filter,
-reached 0.1% in 1.9 to 2.8 µs.
+- The switch opens at least 1.6 times later than the tail settles on the diode (slow_bcs), and at
+  every point the tail is within 0.1% of its final current when it opens, except at fast_hot and
+  fast_wcs. There the gate current's offset (0.28 and 0.12 mV) is 0.17 and 0.13% of the tail,
+  and it fades in with the filter whatever the timer.
+- The switch's gate charge moves the gate by -0.04 to -0.06 mV as it opens, about -0.05% of the
+  tail current, which then fades with the filter.
+- The slew runs on idco. With the bias block's idco output mirror scaled, in a copy made for this
+  run alone, to 79 to 87 µA at every point, the tail settled on the diode within 0.1% in 0.86 to
+  1.65 µs, and the switch still opened at least 1.43 times later (slow_bcs).
+- With the earlier filter and enable circuit the same runs read 2.3 to 50 µs to within 0.1%, and
+  +0.12 to +0.71% off at 2 µs. At fast_hot, with the pull-down's leakage, they read +5.7% at 2 µs
+  and 19.6 µs to within 1%.
+
+ctrl raises dco_en 64 reference cycles after bias_en and starts the band search 192 cycles (1.54
+µs) after dco_en. After the search's 32-cycle settle, the first count window runs from about 1.79
+to 5.89 µs after dco_en, so the switch opens inside it at every point, 0.14 to 1.15 µs in. By then
+the tail has settled on the diode. What the window sees beyond that is the release step and the
+gate-current offset fading in, at most 0.17% of the tail at fast_hot (0.6 MHz) against 7.8 MHz for
+one count, so the first band decision is not disturbed. In operation the bias has run for 0.51 µs
+when dco_en rises, which these runs, with both enables together, leave out. The filter's noise
+rejection matters once the loop tracks, tens of microseconds later.
+
+These figures are from runs outside the project's benches, on the schematic bias and DCO, made by
+a command bench of our own through `signoff sim` at the seven points of commit dd9e392 with this
+filter and timer. The earlier filter's figures come from the same runs with the DCO netlist of
+commit dd9e392.
 
 ## Start from the operating point
 
@@ -132,16 +210,14 @@ typical shifted gear at reference cycle 98 against the model's 66 (step_err_pct 
 0.94 pF it shifted at cycle 66 like the model (step_err_pct 10.2%), so the smaller capacitor was
 kept.
 
-The move of the tail node also reaches the mirror gate. The tail device's gate-drain capacitance
-is about 1% of the filter's 19 pF, so a 0.14 V move of the tail node's mean moves the gate about
-1.3 mV, and the filter then holds that for tens of microseconds (a rerun of the loop's 50 ns deck
-at typical with the gate saved read the gate 1.2 mV above its operating point 5 ns after the
-start). Every band change of a code sweep does the same on a smaller scale, so a code reached
-through a sweep reads up to 8.4 LSB (fast) off a run that starts at it, and the sweep's own slope
-reads as little as 0.17 MHz a LSB at fast against the 0.31 MHz of this bench. The cycles and spur
-benches therefore retrim their start codes from their own start runs. A filter capacitor several
-times larger, with a smaller resistor for the same corner, would cut the effect in proportion;
-it is listed and not made (dco_gate_memory).
+The move of the tail node also reaches the mirror gate (Gate memory). With the earlier 19 pF
+filter a rerun of the loop's 50 ns deck at typical with the gate saved read the gate 1.2 mV above
+its operating point 5 ns after the start. Every band change of a code sweep did the same on a
+smaller scale, so a code reached through a sweep read up to 8.4 LSB (fast) off a run that starts
+at it, and the sweep's own slope read as little as 0.17 MHz a LSB at fast against the 0.31 MHz of
+this bench. The cycles and spur benches therefore retrim their start codes from their own start
+runs. The 77 pF filter moves the gate 3.5 times less, and how far a swept code now reads off a
+started one has not been run.
 
 ## Bench
 

@@ -251,6 +251,17 @@ Each failure met while building doglock, with its cause and the fix that was kep
   and its 260 ns are windows and waits that the measured settling needs, with margins of 0.06 to
   0.13 ns at slow. Shorter starts, unit holds and sensitivity runs each moved a figure
   (doc/dco.md). Open.
+- **The model bench's pushing read six times the dco bench's.** Its push deck stepped the DCO
+  and the bias alone, with div2 on the corner's supply, and read about -115 MHz/V at typical
+  against about -20 MHz/V. div2's clock pair is DC-coupled to the tank, whose common mode follows
+  the DCO's supply, so with div2's own supply held the step changed the load that div2 puts on the
+  tank (-113.3 MHz/V with div2 held and -20.3 MHz/V with it stepping, band 31, in a run outside
+  the project at commit dd9e392). The analog blocks share one supply pin, so the deck now steps the
+  whole core and the code lines' high level together.
+- **The whole-supply push deck found no operating point at 1.14 V.** With every block at 1.14 V
+  and tspc16 running from the start, gmin and source stepping failed at typical and ngspice's
+  transient operating point had not ended after 5 CPU minutes. The deck now holds tspc16 in reset
+  through the operating point and releases it through a kit buffer, as the detector decks do.
 - **The model bench's settling fit failed at slow.** A fine step over within two cycles fitted a
   5 ps tail on cycle noise, and its extrapolation back to the switch gave 2170 s. The tail's share
   is now held between 0 and the whole step.
@@ -375,6 +386,19 @@ Each failure met while building doglock, with its cause and the fix that was kep
   fast-start timer's rhigh runs short at bcs and releases the bypass 0.83 µs after en, which left
   the gate 5.6 mV short of the diode at slow_bcs. The filter is back at 19 pF and 0.82 MΩ until
   the timer is lengthened with it (dco_gate_memory).
+- **The mirror gate's pull-down leaked across the filter resistor at fast_hot.** The 4 µm NMOS that
+  held ng at vss while en was low leaked 11 nA at fast_hot, 9.3 mV across the 0.82 MΩ resistor,
+  so the tail current sat 5.7% high 2 µs after en and needed 19.6 µs to come within 1% (start-up
+  runs outside the project at commit dd9e392, bias and DCO with the tail held). The three corners
+  had not shown it. The pull-down is gone, and the bypass switch closes while en is low, so the
+  gate follows idco to vss through it. What remains is the tail device's own gate current, at
+  most 1.4 nA (fast_hot).
+- **The rhigh timer's release spread threefold over the seven points.** rhigh's process spread and
+  its -2300 ppm/K released the bypass at 0.84 µs at fast_hot and slow_bcs and at 2.48 µs at
+  slow_cold and fast_wcs, so no length served the 77 pF filter at the hot bcs crossings without
+  holding the cold ones far longer. The timer is now 0.78 MΩ of rppd into 4 pF and releases at
+  1.93 to 2.94 µs, at least 1.6 times the time the tail takes to come within 0.1% of the diode's
+  current at every point (1.4 times with idco scaled down to 80 µA).
 - **The cycles and spur benches stopped at typical with the new DCO.** Their lock-point sweep,
   short and across bands, read a 0.58 MHz fine LSB and placed band 32, whose start runs then read
   -9.3 and -5.1 MHz, so the retrimmed code left the fine range (CI run of commit 8321cb3). A code
@@ -383,3 +407,26 @@ Each failure met while building doglock, with its cause and the fix that was kep
 - **The noise budget's kick run stopped at fast on a rounding.** The deck wrote its stop time to
   six figures, which fell 1.2 ppm short of the time that the script then required, beyond its
   1 ppm allowance. The stop is now written to twelve figures.
+- **The dco bench stopped at slow_cold in its noise run's operating point.** With the tank and the
+  tail held, neither dynamic nor true gmin stepping converges there, and ngspice falls back on
+  source stepping, as two of the transients' operating points at slow_cold also did (the ip pushing
+  run at 1.26 V and the sensitivity run with the tail step). In a plain operating point (the noise
+  run's and the mirror sweep's) ngspice scales a piecewise-linear source only if it has a dc value.
+  The three supplies had none, so they stayed at vdd while everything else was ramped from zero,
+  source stepping failed, and the transient operating point after it ended on NaN at every node. The
+  node that ngspice named (xbiasen.net1) is only the first of its list. The supplies now carry a dc
+  value equal to their waveform's start, which no transient reads. The held circuit then converges
+  by source stepping at slow_cold, and at the other six points the noise spectrum and the mirror
+  curve of an operating-point copy of the deck are the same to the last digit with and without the
+  dc values.
+- **The DCO's tail current rose where its headroom was least.** idco came from the constant-gm
+  core alone, whose current goes as 1/(µR²) with R mostly rsil, so it was 1.48 times typical at
+  slow_bcs (ss, 125 °C, bcs resistors) and 0.70 times at slow_cold. At slow_bcs the tail carried
+  3.36 mA and sat 64 mV under the mirror's edge of saturation, and pushing read -91 MHz/V. The
+  resistor corner alone moved it 1.55 times between slow and slow_bcs. idco is now a mix of that
+  current and one from a threshold-referenced loop on rppd (xm1's gate-source voltage across
+  20.5 kΩ), which goes as 1/R and falls with temperature, and it spans 71 to 114 µA over the
+  seven points. A threshold-referenced loop with a 0.15 pF compensation capacitor rang at
+  80 MHz, and with 2 pF and only its start trickle it took up to 1.07 µs after en to settle at
+  slow_cold, past the 512 ns before the DCO's enable, so a kick lifts its high-impedance node
+  until the loop carries current.

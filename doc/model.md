@@ -82,7 +82,7 @@ unknown, repeated or garbled entry stops both the model and model/run.py.
 | refbuf_sigma_s | reference buffer rms timing noise at the detector, optional (0) |
 | dco_jitter_s | DCO timing jitter accumulated over one reference period from white FM, optional (0) |
 | dco_flicker_hz | offset at which the DCO's 1/f^3 phase noise meets its 1/f^2 part, optional (0 for none) |
-| dco_push_hz_per_v | DCO frequency against its own and the bias's supply, optional (0), read but not used |
+| dco_push_hz_per_v | DCO frequency against the whole IP's supply, 5 ns after a step, optional (0), read but not used |
 
 refbuf_sigma_s, dco_jitter_s and dco_flicker_hz must not be negative.
 

@@ -10,8 +10,8 @@ budget. model/run.py reads that file and returns the figures that the rows dj_li
 lock_time, bw_acquisition and bw_tracking judge, and the budget combines them into rj_rms_ps.
 
 Every deck of bench/model.py runs with the loop's numerics: 5 ps maximum step, trtol 3, one thread,
-and only the signals that the script reads are saved. The transistor decks of one corner, the `push`
-deck and the budget's among them, cost 5.5 to 6.2 CPU minutes with most cores busy (Results).
+and only the signals that the script reads are saved. The transistor decks of one corner, the two
+pushing decks and the budget's among them, cost 5.2 to 7.0 CPU minutes with most cores busy (Results).
 
 ## Oscillator
 
@@ -82,24 +82,55 @@ choice would no longer be the cause.
 
 ## Supply pushing
 
-The `push` deck holds the instances and wire estimates of analog/core.sp at the top level, so the
-DCO is loaded by the same div2, converters, tspc16 and output buffer as in the `dco` deck, with the
-reference held still and the codes fixed at band 36, fine 24. The bias and the DCO run from a
-supply net of their own (vddosc), fed through 1 Ω from a source that holds 1.14 V for 6 ns and then
-rises to 1.26 V over 0.5 ns. Every other block stays on the corner's supply. The run ends 8 ns after
-the edge, 14.5 ns in all.
+The IP takes one supply on two pins, the analog blocks' and the logic's. The `push` deck holds the
+whole core (analog/core.sp) as the `dco` deck does, with the reference held still and the codes
+fixed at band 36, fine 24 (40 fine lines high, half and prop lines high). One source feeds both
+pins. The analog pin (vdd_analog) hangs behind 1 Ω, and the code lines and enables are tied through
+their drivers' resistance to the source itself (vdd_logic) when high and to ground when low. Every
+analog block, the decoupling and the high level of the code lines therefore step together, as in
+the dco bench's ip case. The source holds 1.14 V for 8 ns and then rises to 1.26 V over 1 ns, and
+the run ends 5 ns after the ramp, at 14 ns. A second deck (`push_settled`) holds the same circuit
+at 1.26 V from its operating point and runs 8 ns. The tail mirror's gate sits behind a filter of
+about 16 µs and does not follow within the step run, so the settled figure needs that second run.
 
-The frequency is read as in the `dco` deck, over the last 1.5 ns before the edge and the last 1.5 ns
-of the run. The supply is the mean of vddosc over the same windows, which takes out the drop across
-the 1 Ω. dco_push_hz_per_v is the change in frequency over the change in supply. The bench prints it
-as dco_push_mhz_per_v, with both frequencies, both supply levels and the change between the last
-two windows (dco_push_drift_khz).
+tspc16 is held in reset through the operating point and released 0.2 ns later through an
+sg13g2_buf_1 on the source, as the logic drives div_rstn. With tspc16 running from the start at
+1.14 V, Newton found no operating point at typical, and ngspice fell back to a transient one that
+had not ended after 5 CPU minutes.
 
-The frequency follows the supply within about 2 ns of the edge. The tail mirror's gate sits behind
-its 1.1 µs filter and does not follow within the run, so the figure is the pushing that supply noise
-above the filter's corner sees. The slow part, as the tail current drifts behind the filter, is not
-included. In a trial at typical that ran 23.5 ns past the edge, the frequency fell by a further
-0.22 MHz between the end of the present window and the end of that run, under 1% of the step.
+The frequency is read as in the `dco` deck, over the same 2 ns windows as the dco bench's pushing
+runs:
+
+- before: 6 to 8 ns of the step run,
+- after: 12 to 14 ns of the step run, the 2 ns that end 5 ns after the ramp,
+- settled: 6 to 8 ns of the settled run, at the same time after its start as the window before.
+
+The supply of each window is the mean of vdd_analog over it, which takes out the drop across the
+1 Ω. The bench stops when a run ends short or holds a missing or non-finite signal, and when the
+analog pin or the source of either run moves by less than half the 0.12 V step, since the code
+lines would then not have stepped.
+
+| Figure | Meaning |
+|---|---|
+| dco_push_mhz_per_v | (after - before) over the change of vdd_analog between their windows |
+| dco_push_settled_mhz_per_v | (settled - before) over the change of vdd_analog between their windows |
+| dco_push_before_ghz, dco_push_after_ghz, dco_push_settled_ghz | the three frequencies |
+| dco_push_supply_low_v, dco_push_supply_high_v, dco_push_supply_settled_v | vdd_analog in the three windows |
+| dco_push_drift_khz | the change from 10 to 12 ns to the window after, in the step run |
+
+The model's parameter dco_push_hz_per_v takes the figure after the step, the part that supply
+noise above the filter's corner sees. The model reads it but uses it in no case yet, because the
+plan's supply droop case belongs to the lock policy's fall-back to the acquisition gear, which is
+not built.
+
+The first deck stepped the DCO and the bias alone, with div2 and every other block and the code
+lines on the corner's supply, and read about -115 MHz/V at typical against about -20 MHz/V in the
+dco bench. A run outside the project at commit dd9e392, at typical, read -113.3 MHz/V (band 31,
+32 fine lines high) and -115.6 MHz/V (band 36, 40 lines high) with div2 held, and -20.3 and
+-25.1 MHz/V with div2 stepping with the DCO and bias, so div2's supply made the difference rather
+than the band or the code. div2's clock pair is DC-coupled to the tank, whose common mode follows
+the DCO's supply, so with div2's own supply held the step changes the load that div2 puts on the
+tank. The IP never meets that condition, because its analog blocks share one pin.
 
 ## Detector
 
@@ -154,7 +185,7 @@ budget prefix joined by an underscore (budget_dco_jitter_fs), and labels as note
 
 The budget is imported as the bench starts. If it cannot be imported, or an entry is missing, not
 a number or negative, the bench stops with the reason and prints no noise figure. bench/loop.py
-writes its own params.txt through measure_blocks, without the `push` deck or the budget, and runs
+writes its own params.txt through measure_blocks, without the pushing decks or the budget, and runs
 the model noiseless.
 
 ## Results
@@ -230,10 +261,10 @@ Under the same load the earlier bench's transistor decks took 6.21, 5.21 and 6.3
 
 ### Pushing and noise
 
-These runs hold the `push` deck and the noise budget, one run of `signoff sim signoff/doglock.toml
-model --corner CORNER` at each corner while other runs kept about six of the eight cores busy. Each
-run's cells.spice holds div2 as extracted by Magic and every other block as schematic. The noise
-entries are the budget's estimates.
+These runs hold the first `push` deck, which stepped the DCO and the bias alone, and the noise
+budget, one run of `signoff sim signoff/doglock.toml model --corner CORNER` at each corner while
+other runs kept about six of the eight cores busy. Each run's cells.spice holds div2 as extracted by
+Magic and every other block as schematic. The noise entries are the budget's estimates.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -265,3 +296,38 @@ model/run.py gave bw_acq_mhz 10.74 and bw_trk_mhz 9.08 (sigma 3.30 and 0.257 ps)
 noise lowers the tracking bandwidth by a third. With a stand-in detector noise of 0.7 ps (and
 refbuf_sigma_s 0.3 ps, dco_jitter_s 0.15 ps, dco_flicker_hz 300 kHz), the same bench gave a tracking
 bandwidth of 2.15 to 2.46 MHz with sigma_trk_ps near 1.05, and the same pushing figures.
+
+### Whole-supply pushing
+
+These are schematic figures (div2 extracted by Magic, every other block schematic) from `signoff sim
+signoff/doglock.toml model --corner typical` and `--corner slow,fast -j 1`, on commit dd9e392 with
+the pushing decks described above and the bias block of that commit, while other runs kept most
+cores busy. The first column is the same bench at typical on the unchanged tree, with the first
+deck. Between the two typical runs no other figure that the bench prints moved, apart from CPU
+times.
+
+| Figure | typical, first deck | typical | slow | fast |
+|---|---|---|---|---|
+| dco_push_mhz_per_v | -115.09 | -32.38 | -14.93 | -58.37 |
+| dco_push_settled_mhz_per_v | | -20.55 | -3.67 | -47.00 |
+| dco_push_before_ghz | 3.966100 | 3.961252 | 3.940450 | 3.937455 |
+| dco_push_after_ghz | 3.952308 | 3.957415 | 3.938687 | 3.930526 |
+| dco_push_settled_ghz | | 3.958798 | 3.940012 | 3.931847 |
+| dco_push_drift_khz | 74.8 | 1144.8 | 925.7 | 1229.5 |
+| supply before, after, settled (V) | 1.1374, 1.2572 | 1.1334, 1.2519, 1.2528 | 1.1339, 1.2520, 1.2533 | 1.1324, 1.2511, 1.2517 |
+| CPU minutes, `push` and `push_settled` | 0.39 | 0.37, 0.26 | 0.41, 0.22 | 0.55, 0.22 |
+| CPU minutes, all transistor decks | 6.18 | 6.95 | 5.22 | 6.18 |
+
+The frequency dips during the ramp and then recovers over a few nanoseconds. Read from the typical
+run's push.raw with the bench's own fit over 1 ns windows, it is 3.9613 GHz before the step,
+3.9514 GHz over 9 to 10 ns, 3.9556 and 3.9568 GHz over the next two nanoseconds, and 3.9588 GHz in
+the settled run. vdd_analog follows the source with a time constant of about 1 ns, that of the
+decoupling behind its rsil. The figure after the step therefore still rises by about 1 MHz between
+the last two windows, and it lies between the dip and the settled figure.
+
+The dco bench's ip case, at band 31 with half the fine array large and an ideal supply, read -22.4,
+-7.4 and -52.3 MHz/V 5 ns after the step and -13.6, -0.7 and -42.7 MHz/V settled (CI run of commit
+8321cb3). The two benches now agree within about 10 MHz/V. What makes the rest of the difference (the
+band and code, the 1 Ω lead with the decoupling, or the converters, tspc16 and the reference path
+on the same supply) has not been separated. At fast the figure after the step, -58.4 MHz/V, is
+over the plan's 50 MHz/V, and the settled figure is under it.
