@@ -76,7 +76,7 @@ xpb x z vdd vdd sg13_lv_pmos w=8u l=1u ng=2           ; 18.6 uA at typical
 xcy y vss cap_cmim w=37u l=37u                        ; 2 pF, the loop's dominant pole; 0.15 pF rang at 80 MHz
 * The trickle alone takes up to 1 us to charge xcy to xm3's threshold, so xtkick lifts y until
 * x carries the loop's current, as sense does for the constant-gm core.
-xtsp tsense enb vdd vdd sg13_lv_pmos w=0.15u l=10u   ; weak pull-up, well under 1 uA
+xtsp tsense enb vdd vdd sg13_lv_pmos w=0.15u l=2u    ; about 1 uA, for an operating point at slow_cold
 xtsn tsense x vss vss sg13_lv_nmos w=8u l=1u         ; four times xm1 at its gate voltage
 xtsoff tsense enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtkick vdd tsense y vss sg13_lv_nmos w=1u l=0.5u       ; follower, off once tsense falls

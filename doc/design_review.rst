@@ -461,11 +461,13 @@ using the project on a fresh clone and from reading the noise budget and the spu
      - stops CI; offsets the model's DCO table from the transistor loop
      - The cycles bench sweeps the neighbouring bands when the guessed band misses 4.0 GHz and
        repeats its start run at a retrimmed code until it lies within 3 LSB. The whole loop at
-       typical reads preset_error_mhz +0.49 and step_err_pct within the row. The DCO's own mend,
-       a filter capacitor several times larger with a smaller resistor for the same corner, is
-       not made (signoff/pending, dco_gate_memory).
+       typical reads preset_error_mhz +0.49 and step_err_pct within the row. The filter is now
+       77 pF behind 0.20 MΩ, about the same corner, with an rppd fast-start timer, so a 0.14 V
+       move of the tail node moves the gate 0.31 to 0.59 mV instead of 1.11 to 2.05 mV
+       (doc/dco.md, Gate memory). The retrim stays in the cycles and spur benches.
      - Bench cycles at every corner (start_run_N_preset_error_mhz); bench loop at typical
-       (preset_error_mhz, model_agreement).
+       (preset_error_mhz, model_agreement); the gate-memory runs of doc/dco.md at the seven
+       points.
    * - 41
      - With two cycles of latency the closed loop's -3 dB point sits about 2.4 times above the
        crossover, so a -3 dB frequency under 12.5 MHz needs a crossover at or under 5 MHz. The
@@ -598,12 +600,12 @@ using the project on a fresh clone and from reading the noise budget and the spu
        typical and 9.5% at slow_bcs. Its current law also puts 47% more tail current at slow_bcs
        than at typical, where the tail's headroom is least.
      - blocks the pushing goal; the tail leaves saturation at slow_bcs
-     - Cascoded core and output mirrors (the supply part, met). A current law that does not rise
-       at slow_bcs is not found: every resistor-based law tried, a core with rs mostly rsil among
-       them, still rose 1.3 to 1.45 times from typical to hot (signoff/pending,
-       crossing_dco_tail_bcs).
-     - Bench bias_supply of bench/outside.toml at the seven points; bench dco at slow_bcs
-       (tail_margin_v).
+     - Cascoded core and output mirrors. idco is a mix of the constant-gm current and a
+       threshold-referenced loop on rppd (1/R, falling with temperature), 65.5 to 112.3 µA over
+       the seven points against 71.6 to 151.1 µA, and moves 0.14 to 0.25% over the supply
+       (doc/dco.md, Tail current).
+     - Bench bias_supply and bench bias of bench/outside.toml at the seven points; bench dco at
+       every corner and crossing (tail_margin_v).
    * - 52
      - Supply pushing was measured under conditions that disagreed tenfold: the dco bench stepped
        the DCO, the bias and the code drivers together at band 26 with every fine line low, and
@@ -613,5 +615,27 @@ using the project on a fresh clone and from reading the noise budget and the spu
      - The dco bench measures pushing at a lock-like code (band 31, half the array large) in two
        stated cases, the whole IP's supply stepping and the code drivers held, each 5 ns after the
        step and settled, and prints the worse of the four.
+       The model bench's deck held div2 on the fixed supply while the DCO's stepped, which read
+       about -115 MHz/V against -20 MHz/V with div2 stepping too (doc/model_bench.md). It now
+       steps the whole IP's supply, as the analog blocks share one pin, with a settled run beside
+       the step run.
      - Bench dco at every corner and crossing (push_ip_5ns, push_ip_settled, push_held_5ns,
-       push_held_settled, push_worst); tests/test_dco_post.py.
+       push_held_settled, push_worst); tests/test_dco_post.py; bench model at every corner
+       (dco_push_mhz_per_v, dco_push_settled_mhz_per_v); tests/test_model_bench.py.
+   * - 53
+     - The dco bench stopped at slow_cold in its noise run's operating point, so no row figure
+       printed there. Its supplies were piecewise-linear sources without a dc value, which
+       ngspice's source stepping does not ramp in a plain operating point.
+     - hides every DCO figure at slow_cold
+     - The supplies carry a dc value equal to their waveform's start (doc/failures.md).
+     - Bench dco of bench/outside.toml at slow_cold (every figure printed).
+   * - 54
+     - The earlier fast-start timer of the mirror-gate filter was rhigh, which released the
+       bypass from 0.84 to 2.48 µs after en over the seven points, and a pull-down on the gate
+       leaked 11 nA at fast_hot, 9.3 mV across the filter resistor.
+     - delays the DCO's settling at the bcs crossings; offsets the tail 5.7% at fast_hot
+     - The timer is rppd into 4 pF and releases 1.93 to 2.94 µs after en, after the tail has
+       settled on the diode, and the gate follows idco to vss through the closed bypass while en
+       is low.
+     - Start-up runs of doc/dco.md at the seven points; bench bias of bench/outside.toml
+       (startup_en_ns, startup_ramp_ns).

@@ -17,14 +17,39 @@ on signoff/pending with its figure until it is mended.
 
 ## DCO
 
-With the unit-cell bank, the flipped fine units and the cascoded bias, commit 8321cb3 (`signoff sim
-bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2`), the dco bench meets
-dco_f_low, dco_f_high and dco_band_overlap at fast_hot, slow_bcs and fast_wcs, with least overlaps
-of 59.6, 48.6 and 47.8%. At slow_cold it stops in its noise run's operating point after the range
-run, whose data read 33.2% of least overlap, 3.7506 to 4.3541 GHz and a 224.1 kHz fine LSB. The
-tail leaves saturation at slow_bcs (tail_margin_v -0.064), where pushing reads -91.4 MHz/V.
-doc/dco.md has every figure. idco moves 0.22 to 0.45% from 1.14 to 1.26 V at all seven points
-(`signoff sim bench/outside.toml bias_supply --corner ...`, row bias_idco_supply).
+With idco from the mixed current law and the 77 pF mirror-gate filter, commit d56c2f3 (`signoff
+sim bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 4`, schematic DCO
+loaded by the extracted div2), the dco bench runs to its end at all four crossings and meets
+dco_f_low, dco_f_high and dco_band_overlap at each. The tail stays in saturation at every one, and
+the tail path meets its -115 dBc/Hz goal at 1 MHz.
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| f_low_ghz (at most 3.90) | 3.7510 | 3.7831 | 3.8763 | 3.6731 |
+| f_high_ghz (at least 4.10) | 4.3548 | 4.2303 | 4.3392 | 4.2634 |
+| overlap_min_pct (at least 30), band | 33.6, 20 | 60.2, 36 | 50.1, 40 | 49.6, 58 |
+| fine_lsb_khz | 224.8 | 281.6 | 221.9 | 302.2 |
+| kdco_half_khz, kdco_prop_khz | 113.0, 113.4 | 136.6, 139.4 | 117.2, 116.6 | 139.0, 144.9 |
+| amp_min_mv | 343 | 331 | 392 | 299 |
+| cm_min_v, cm_max_v | 0.714, 0.717 | 0.795, 0.796 | 0.707, 0.711 | 0.906, 0.910 |
+| tail_margin_v | 0.054 | 0.197 | 0.036 | 0.288 |
+| tail_pn_1mhz_dbc (goal -115) | -123.7 | -115.5 | -115.4 | -124.2 |
+| push_ip 5 ns, settled (MHz/V) | -20.4, -4.2 | -1.3, +6.9 | -37.4, -29.6 | -13.5, +5.1 |
+| push_held 5 ns, settled (MHz/V) | -19.1, -2.7 | +0.1, +15.5 | -34.6, -26.6 | -13.3, +5.5 |
+| push_worst_mhz_per_v (goal 50) | 20.4 | 15.5 | 37.4 | 13.5 |
+| settle_margin_ns | 0.038 | 0.174 | 0.002 | 0.068 |
+| cpu_min | 15.6 | 14.8 | 15.1 | 15.2 |
+
+idco moves 0.14 to 0.25% from 1.14 to 1.26 V at all seven points (`signoff sim bench/outside.toml
+bias_supply --corner ...`, row bias_idco_supply, commit d56c2f3), and the bias bench meets every
+row there, its start-up within 438 ns of en (`signoff sim bench/outside.toml bias`). doc/dco.md
+has the figures at the three corners.
+
+With the constant-gm law alone, commit 8321cb3 (`signoff sim bench/outside.toml dco --corner
+slow_cold,fast_hot,slow_bcs,fast_wcs -j 2`), the bench met the three rows at fast_hot, slow_bcs and
+fast_wcs, with least overlaps of 59.6, 48.6 and 47.8%. At slow_cold it stopped in its noise run's
+operating point after the range run, whose data read 33.2% of least overlap, and the tail left
+saturation at slow_bcs (tail_margin_v -0.064), where pushing read -91.4 MHz/V.
 
 The earlier bank, with the DCO's operating point of commit e672837 (`signoff sim
 bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs`, schematic DCO loaded by the

@@ -20,9 +20,9 @@ near the middle of that headroom and sized the tail current for about 0.4 V a si
 - Both pairs are wide for their current (NMOS 300 µm, PMOS 270 µm, both at 0.13 µm), so they run
   near threshold. What the supply leaves after both gate-source voltages is the tail's headroom,
   about 0.3 V at slow (1.14 V, 125 °C) and 0.4 V at typical.
-- The mirror has 24 fingers of 20 µm by 1 µm, each a copy of the reference diode at 100 µA, so
-  the tail carries 2.4 mA by design. The long fingers give about 1.2 kΩ of output resistance and
-  little flicker noise per mA.
+- The mirror has 24 fingers of 20 µm by 1 µm, each a copy of the reference diode, so the tail
+  carries 24 times idco, 2.0 mA at typical. The long fingers give about 1.2 kΩ of output
+  resistance and little flicker noise per mA.
 - A 0.94 pF cap_cmim on the tail node holds it within about 25 mV over the cycle. Without it the
   node dips at 2f0, and the first design (tail at 0.15 V) ran its mirror in triode for part of
   every cycle. A 3.8 pF capacitor held it within 10 mV, but slowed the start from the operating
@@ -42,8 +42,38 @@ the current falls 3% under that line, and the margin (tail_margin_v) is the leas
 over every measured window of the range run less the edge. For a square-law device the edge is
 0.83 Vdsat.
 
-The tail current follows idco, so over the crossings it moves with the bias (64 to 161 µA of
-idco) rather than with the tail voltage, and the amplitude moves with it.
+## Tail current
+
+The tail's headroom is least where the pairs need the most gate voltage: at ss and 1.14 V, hot
+(low mobility) or cold (high threshold). The bias block's constant-gm core gives a current in
+proportion to 1/(µR²), with R mostly rsil, so it rose 1.48 times from typical to slow_bcs (ss,
+125 °C, bcs resistors), 1.55 times from slow to slow_bcs on the resistor corner alone. There the
+tail carried 3.36 mA and sat 64 mV under the mirror's edge of saturation. The bias block
+therefore makes idco from two laws:
+
+- The constant-gm current, which falls at -40 °C and rises at 125 °C and with low resistors.
+- A threshold-referenced loop, which holds the gate-source voltage of a 2 by 1 µm NMOS in strong
+  inversion across 20.5 kΩ of rppd. It goes as 1/R of the resistor with the least spread (±10%)
+  and falls with temperature.
+
+Ten fingers of the first (46 µA) and twice the loop's current (37 µA) make 83 µA at typical. The
+mix was chosen from short runs of the DCO at a fixed code with idco forced, in which the tail kept
+a positive margin at slow_bcs up to about 115 µA and the bands at slow_cold kept 30% of overlap
+up to about 77 µA, because a larger amplitude shrinks the fine units' step there. The loop has
+its own supply rejection, since its output devices sit at the drain voltage of the device that
+feeds the resistor, and a kick lifts its high-impedance node at en until the loop carries
+current (doc/failures.md).
+
+| Point | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| idco at 1.14 V, constant-gm alone (µA) | 101.5 | 96.5 | 117.0 | 71.6 | 151.1 | 149.6 | 76.3 |
+| idco at 1.14 V (µA) | 83.1 | 76.9 | 93.0 | 72.4 | 101.2 | 112.3 | 65.5 |
+| move from 1.14 to 1.26 V (%) | 0.18 | 0.20 | 0.17 | 0.22 | 0.19 | 0.25 | 0.14 |
+
+The figures are from `signoff sim bench/outside.toml bias_supply` at the seven points (schematic,
+commit d56c2f3), the first row from a copy of that deck, run outside the project on the bias
+block of commit dd9e392. The
+amplitude moves with the tail current, 0.33 to 0.40 V a side over the seven points (Results).
 
 ## Tank interface
 
@@ -93,7 +123,7 @@ fine_lsb_khz 260.5, f_low_ghz 3.7602, f_high_ghz 4.2865 and overlap_min_pct 49.5
 3.7581, 4.2834 and 49.5 before). The range sits 2 to 3 MHz higher, which fits the smaller charge
 that the gate keeps from the start of the run, but no run has separated the two. Its pushing
 read -12.6 MHz/V 5 ns after the step (-22.4 before), and its settle_margin_ns fell from 0.045
-to 0.010 ns, set by band 52 to 60 (bit 3 turning on, 2.39 ns of settling against a 2.4 ns wait).
+to 0.010 ns, set by band 52 to 60 (bit 3 turning on, 2.39 ns of settling against a 2.4 ns wait). The wait after bit 3 turns on is now 2.8 ns.
 
 ### Gate memory
 

@@ -429,4 +429,7 @@ Each failure met while building doglock, with its cause and the fix that was kep
   seven points. A threshold-referenced loop with a 0.15 pF compensation capacitor rang at
   80 MHz, and with 2 pF and only its start trickle it took up to 1.07 µs after en to settle at
   slow_cold, past the 512 ns before the DCO's enable, so a kick lifts its high-impedance node
-  until the loop carries current.
+  until the loop carries current. With a 0.15 by 10 µm pull-up on the kick's sense node, as in
+  the constant-gm core, the div2 bench found no operating point at slow_cold (neither its hold
+  point nor its sweep's first transient), and with 0.15 by 2 µm every one of the seven points
+  solves.
