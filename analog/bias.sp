@@ -9,8 +9,6 @@ xoffpc pc en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoffn ng enb vss vss sg13_lv_nmos w=1u l=0.13u
 xoffnc nc enb vss vss sg13_lv_nmos w=1u l=0.13u
 xoffv vbn enb vss vss sg13_lv_nmos w=2u l=0.13u
-xoffz z en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xoffy y enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * CONSTANT-GM CORE
 * The unit is 18.5 uA at typical, 4.6 uA a PMOS finger. xp1 and xp2 share one cascode gate line,
@@ -60,34 +58,7 @@ xp4c vbn pc a4 vdd sg13_lv_pmos w=55u l=0.5u ng=11
 xref vbn vbn vss vss sg13_lv_nmos w=2.5u l=0.5u
 xcv vbn vss cap_cmim w=20u l=20u                    ; 0.6 pF against tail kickback
 
-* THRESHOLD-REFERENCED CORE
-* The loop holds x at the gate-source voltage of xm1 and drives x/R through xpb, so its current
-* follows 1/R of rppd, whose spread is the least of the kit's resistors, and falls with
-* temperature. xm1 is fed a quarter of the loop's current, plus a trickle from the constant-gm
-* core that starts the loop.
-xpst ast pg vdd vdd sg13_lv_pmos w=2u l=1u            ; start trickle, 1.8 uA
-xpstc y pc ast vdd sg13_lv_pmos w=2u l=0.5u
-xpself y z vdd vdd sg13_lv_pmos w=2u l=1u
-xm1 y x vss vss sg13_lv_nmos w=2u l=1u                ; strong inversion, near its zero-TC point
-xrx x vss vss rppd w=1u l=80u                         ; 20.5 kohm
-xm3 z y vss vss sg13_lv_nmos w=2u l=1u
-xpd z z vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xpb x z vdd vdd sg13_lv_pmos w=8u l=1u ng=2           ; 18.6 uA at typical
-xcy y vss cap_cmim w=37u l=37u                        ; 2 pF, the loop's dominant pole; 0.15 pF rang at 80 MHz
-* The trickle alone takes up to 1 us to charge xcy to xm3's threshold, so xtkick lifts y until
-* x carries the loop's current, as sense does for the constant-gm core.
-xtsp tsense enb vdd vdd sg13_lv_pmos w=0.15u l=2u    ; about 1 uA, for an operating point at slow_cold
-xtsn tsense x vss vss sg13_lv_nmos w=8u l=1u         ; four times xm1 at its gate voltage
-xtsoff tsense enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xtkick vdd tsense y vss sg13_lv_nmos w=1u l=0.5u       ; follower, off once tsense falls
-
 * IDCO
-* A mix of the two laws. The constant-gm current alone rises 1.5 times from typical to ss at
-* 125 C with bcs resistors, where the DCO's tail has the least headroom, and the
-* threshold-referenced one rises at -40 C, where the tail's headroom is also small. Together they
-* stay within 71 to 115 uA over the seven points. xpo needs no cascode, because its drain sits
-* near that of xpb and both move together with the supply.
-xp5 a5 pg vdd vdd sg13_lv_pmos w=50u l=1u ng=10    ; 10 fingers, 46 uA
-xp5c idco pc a5 vdd sg13_lv_pmos w=50u l=0.5u ng=10
-xpo idco z vdd vdd sg13_lv_pmos w=16u l=1u ng=4     ; twice xpb, 37 uA
+xp5 a5 pg vdd vdd sg13_lv_pmos w=110u l=1u ng=22    ; 22 fingers, 100 uA
+xp5c idco pc a5 vdd sg13_lv_pmos w=110u l=0.5u ng=22
 .ends bias

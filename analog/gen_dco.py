@@ -40,11 +40,11 @@ xmp2 tn tp vdd vdd sg13_lv_pmos w={pmos_w}u l=0.13u ng={pmos_ng}
 xctail tail vss cap_cmim w={tailcap_side}u l={tailcap_side}u
 
 * TAIL MIRROR, 1:{ratio}
-* Long fingers at about 85 uA each, for output resistance and low flicker noise. Twice the width left
+* Long fingers at 100 uA each, for output resistance and low flicker noise. Twice the width left
 * the edge of saturation where it was and doubled the DCO's own pushing at the fast corner. The
 * tail current follows idco, so it moves with the bias over the corners rather than with the tail
 * voltage.
-xmref idco idco vss vss sg13_lv_nmos w={ref_w}u l={tail_l}u          $ idco, 83 uA at typical
+xmref idco idco vss vss sg13_lv_nmos w={ref_w}u l={tail_l}u          $ 100 uA in from the bias
 xmtail tail ng vss vss sg13_lv_nmos w={tail_w}u l={tail_l}u ng={ratio}
 * RC low-pass between the reference diode and the mirror gate, corner near 10 kHz. Without it the
 * noise of the bias core and of the diode reaches the tail {ratio} times over. The capacitor is
