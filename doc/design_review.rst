@@ -600,10 +600,11 @@ using the project on a fresh clone and from reading the noise budget and the spu
        typical and 9.5% at slow_bcs. Its current law also puts 47% more tail current at slow_bcs
        than at typical, where the tail's headroom is least.
      - blocks the pushing goal; the tail leaves saturation at slow_bcs
-     - Cascoded core and output mirrors. idco is a mix of the constant-gm current and a
-       threshold-referenced loop on rppd (1/R, falling with temperature), 65.5 to 112.3 µA over
-       the seven points against 71.6 to 151.1 µA, and moves 0.14 to 0.25% over the supply
-       (doc/dco.md, Tail current).
+     - Cascoded core and output mirrors (the supply part, met). A current law that does not rise
+       at slow_bcs is not in the design: a mix with a threshold-referenced loop on rppd held the
+       tail in saturation at every crossing but failed duty_mismatch_slow and the operating point
+       of the whole-core decks at fast in CI, and was taken back (doc/failures.md;
+       signoff/pending, crossing_dco_tail_bcs).
      - Bench bias_supply and bench bias of bench/outside.toml at the seven points; bench dco at
        every corner and crossing (tail_margin_v).
    * - 52

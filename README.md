@@ -46,37 +46,37 @@ build/signoff/doglock/spec/table.md after a run.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| DCO lowest and highest frequency over the corners | 3.7581, 3.7213, 3.7493 GHz lowest and 4.2834, 4.3001, 4.2139 GHz highest (typical, slow, fast), loaded by the extracted div2; the crossings in doc/crossings.md | bench dco in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| DCO least band overlap | 49.5% typical, 35.2% slow, 59.0% fast | the same run | schematic, div2 extracted |
-| DCO fine step, half and prop units at typical | 260.0 kHz a fine LSB, half unit 137.3 kHz, prop unit 129.0 kHz; the LSB spans 209 to 307 kHz over six of the seven points (doc/dco.md) | bench dco in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| DCO frequency against tail current | -65.4 (typical), -49.4 (slow), -98.6 MHz/mA (fast) | bench dco in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| DCO operating point | tank 0.391 to 1.188 V at typical (common mode 0.79 V), 0.356 to 1.096 V at slow, 0.398 to 1.281 V at fast, 346 mV least amplitude a side; tail 0.147, 0.080, 0.159 V over its saturation edge (-0.064 V at slow_bcs, listed); tail current 2.51, 2.32, 2.98 mA against 2.44, 2.32, 2.82 mA by design | bench dco in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| DCO tail path and supply pushing | tail noise -115.5, -119.3, -109.9 dBc/Hz at 1 MHz (typical, slow, fast; an estimate, goal -115); pushing from 1.14 to 1.26 V at band 31 with half the fine array large, the worse of the whole IP's supply and the code drivers held, 5 ns after the step or settled: 22.4, 7.4, 52.3 MHz/V (goal 50, listed); idco moves 0.22 to 0.45% over the supply at the seven points (bench bias_supply of bench/outside.toml) | the same run | schematic, div2 extracted |
-| DCO power at typical | 3.02 mW | bench dco in the CI run of commit 3d3af15 | schematic, div2 extracted |
+| DCO lowest and highest frequency over the corners | 3.7602, 3.7221, 3.7530 GHz lowest and 4.2865, 4.3014, 4.2194 GHz highest (typical, slow, fast), loaded by the extracted div2; the crossings in doc/crossings.md | bench dco in the CI run of commit 007861e | schematic, div2 extracted |
+| DCO least band overlap | 49.4% typical, 35.0% slow, 58.7% fast | the same run | schematic, div2 extracted |
+| DCO fine step, half and prop units at typical | 260.9 kHz a fine LSB, half unit 132.9 kHz, prop unit 127.1 kHz; the LSB spans 209 to 309 kHz over the seven points (doc/dco.md) | bench dco in the CI run of commit 007861e | schematic, div2 extracted |
+| DCO frequency against tail current | -67.4 (typical), -48.9 (slow), -85.3 MHz/mA (fast) | bench dco in the CI run of commit 007861e | schematic, div2 extracted |
+| DCO operating point | tank 0.397 to 1.189 V at typical (common mode 0.79 V), 0.358 to 1.095 V at slow, 0.405 to 1.280 V at fast, 344 mV least amplitude a side; tail 0.151, 0.081, 0.166 V over its saturation edge (-0.059 V at slow_bcs, listed); tail current 2.48, 2.30, 2.94 mA against 2.44, 2.32, 2.82 mA by design | bench dco in the CI run of commit 007861e | schematic, div2 extracted |
+| DCO tail path and supply pushing | tail noise -116.7, -120.5, -113.1 dBc/Hz at 1 MHz (typical, slow, fast; an estimate, goal -115, fast listed); pushing from 1.14 to 1.26 V at band 31 with half the fine array large, the worse of the whole IP's supply and the code drivers held, 5 ns after the step or settled: 12.6, 7.2, 34.6 MHz/V (goal 50); idco moves 0.22 to 0.45% over the supply at the seven points (bench bias_supply of bench/outside.toml) | the same run | schematic, div2 extracted |
+| DCO power at typical | 2.98 mW | bench dco in the CI run of commit 007861e | schematic, div2 extracted |
 | div2 layout | DRC clean, LVS matched, 1037.2 µm² (30.56 by 33.94 µm), 147.7 fF of wiring | checks drc, lvs and pex of signoff/div2.toml in the CI run of commit 3d3af15 | extracted |
 | div2 highest input that divides, clocked at the corner's own tank level | at least 5.5 GHz (the top of the sweep) at typical, slow and fast | bench div2 of both configurations in the CI run of commit 3d3af15 | extracted |
 | div2 swing of the weaker latch in operation at 4.0 GHz, loaded by both converters | 361.0 mV (typical), 315.9 mV (slow), 409.8 mV (fast), clocked at the tank's common mode of 0.79, 0.73 and 0.84 V | bench div2 in the CI run of commit 3d3af15 | extracted |
 | div2 regeneration gain, swing at typical | 1.708, 349.3 mV | the CI run of commit 3d3af15 | extracted |
 | output duty cycle over the corners | 49.60% (typical), 50.28% (slow), 49.94% (fast), div2 clocked by the DCO in the deck at band 36 | bench duty in the CI run of commit 3d3af15 | div2 extracted, converters and buffer schematic |
-| output duty cycle, 30 mismatch samples | 47.74% to 50.96% at typical, 47.37% to 52.26% at slow | the same run | div2 extracted, converters and buffer schematic |
+| output duty cycle, 30 mismatch samples | 48.57% to 51.53% at typical, 48.73% to 52.81% at slow | bench duty in the CI run of commit 007861e | div2 extracted, converters and buffer schematic |
 | tspc16 driven by div2 and c2c | every period 32 input cycles at 4.0 and 4.4 GHz at typical and slow, and at every corner and crossing in the runs of doc/crossings.md; converter edges into it 60.2/45.8 ps typical, 70.2/64.6 ps slow, rise/fall (over the 40 ps interface level, listed) | `signoff sim bench/outside.toml tspc16 --corner typical,slow` at commit c15a76e | schematic, div2 extracted |
 | block power at typical | bias 239.7 µW, refbuf 28.4 µW, bbpd 11.6 µW | `signoff sim bench/outside.toml BLOCK --corner typical` at commit 4835470 | schematic |
 | bbpd switching point between its own drivers | -1.90 (typical), +0.90 (slow), +0.36 ps (fast); +0.64 ps at fast and +5.4 ps at fast_hot from `make offset` of commit fca7d7c (doc/crossings.md) | bench model in the CI run of commit 3d3af15 | schematic, div2 extracted |
 | loop model parameters | fine LSB 256.7, 228.3, 273.7 kHz a line raised; divider delay 840, 1130, 632 ps (typical, slow, fast) | bench model in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| limit-cycle jitter, worst of 24 positions | 1.81 (typical), 1.61 (slow), 1.93 ps (fast) | bench model in the CI run of commit 3d3af15 | model, parameters from the schematic with div2 extracted |
-| lock time, worst of 16 reference phases | 37.8 (typical), 36.6 (slow), 36.6 µs (fast) | the same run | model, parameters from the schematic with div2 extracted |
-| linearised bandwidth with every noise source, acquisition and tracking | 10.77 and 10.06 (typical), 10.71 and 7.31 (slow), 10.65 and 7.89 MHz (fast); closed-loop -3 dB frequency 19.4 and 18.9, 19.4 and 16.1, 19.4 and 16.9 MHz, peaking 23.3 and 18.1, 22.8 and 7.7, 22.3 and 9.2 dB | bench model in the CI run of commit 3d3af15 | model, parameters and noise from the schematic with div2 extracted |
-| random jitter, 10 kHz to 62.5 MHz at the 2 GHz output, an estimate | 0.126 (typical), 0.086 (slow), 0.094 ps (fast), the linear small-signal sum (rj_method, listed) | bench model in the CI run of commit 3d3af15 (doc/budget.md) | noise budget and model, from the schematic with div2 extracted |
-| reference spur at the 2 GHz output, untrimmed | -81.06 (typical), -82.04 (slow), -84.54 dBc (fast) at ±125 MHz (spur_tones, listed); -79.12 to -84.91 dBc at the four crossings with the earlier DCO | bench spur in the CI run of commit 3d3af15; crossings from `signoff sim bench/outside.toml spur` at commit e672837 | schematic, div2 extracted |
+| limit-cycle jitter, worst of 24 positions | 1.77 (typical), 1.61 (slow), 2.00 ps (fast) | bench model in the CI run of commit 007861e | model, parameters from the schematic with div2 extracted |
+| lock time, worst of 16 reference phases | 39.6 (typical), 36.6 (slow), 34.6 µs (fast) | the same run | model, parameters from the schematic with div2 extracted |
+| linearised bandwidth with every noise source, acquisition and tracking | 10.73 and 8.61 (typical), 10.76 and 7.90 (slow), 10.78 and 8.46 MHz (fast); closed-loop -3 dB frequency 19.4 and 17.6, 19.4 and 16.9, 19.5 and 17.5 MHz, peaking 22.9 and 11.8, 23.3 and 9.3, 23.5 and 11.1 dB | bench model in the CI run of commit 007861e | model, parameters and noise from the schematic with div2 extracted |
+| random jitter, 10 kHz to 62.5 MHz at the 2 GHz output, an estimate | 0.097 (typical), 0.090 (slow), 0.091 ps (fast), the linear small-signal sum (rj_method, listed) | bench model in the CI run of commit 007861e | model, parameters from the schematic with div2 extracted |
+| reference spur at the 2 GHz output, untrimmed | -81.13 (typical), -82.26 (slow), -85.01 dBc (fast) at ±125 MHz (spur_tones, listed); -79.12 to -84.91 dBc at the four crossings with the earlier DCO | bench spur in the CI run of commit 007861e; crossings from `signoff sim bench/outside.toml spur` at commit e672837 | schematic, div2 extracted |
 | settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle in the CI run of commit 3d3af15 | schematic, fitted stand-ins |
 | ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (4, 4 and 5 judged), detector switching point -2.30, +0.76, +0.16 ps (typical, slow, fast) | bench cycles in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| whole transistor loop at typical | locked: 43.4 ps start error, held in the tracking gear to the end of the run, phase error within 2.64 ps over the last 32 cycles; lock band 31, fine preset 45 half LSB, the DCO 0.29 MHz off 4.0 GHz at the preset | bench loop in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| model against the transistor run, same preset and start error | step_err_pct 9.00% at typical, gear shift at cycle 66 and lock at cycle 99 in both | the same run | schematic and model |
-| power of the analog blocks in lock | 8.220 mW at typical with 100 fF on the output | bench loop in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| cost of the loop bench's closed loop at typical | 216,951 accepted time points, 134.1 reference cycles (rows loop_points and loop_cycles, bounds 310,000 and 168); 25.0 CPU minutes (23.3 a simulated µs), 29.0 for the whole bench | bench loop in the CI run of commit 3d3af15 | schematic, div2 extracted |
-| CI on this machine of 8 cores | 40.1 minutes of wall time, 178.5 CPU minutes with the faults (175.6 user, 2.9 system), SIGNOFF PASS for doglock and SIGNOFF OPEN for div2 on its 'tool:' row (doc/cpu.md) | `.ci/run` in a fresh clone of commit 3d3af15 | |
+| whole transistor loop at typical | locked: 43.4 ps start error, held in the tracking gear to the end of the run, phase error within 4.36 ps over the last 32 cycles; lock band 31, fine preset 53 half LSB, the DCO 0.34 MHz off 4.0 GHz at the preset | bench loop in the CI run of commit 007861e | schematic, div2 extracted |
+| model against the transistor run, same preset and start error | step_err_pct 2.84% at typical, gear shift at cycle 66 and lock at cycle 99 in both | the same run | schematic and model |
+| power of the analog blocks in lock | 8.202 mW at typical with 100 fF on the output | bench loop in the CI run of commit 007861e | schematic, div2 extracted |
+| cost of the loop bench's closed loop at typical | 216,744 accepted time points, 134.1 reference cycles (rows loop_points and loop_cycles, bounds 310,000 and 168); 24.2 CPU minutes (22.5 a simulated µs) on this machine | bench loop in the CI run of commit 007861e | schematic, div2 extracted |
+| CI on this machine of 8 cores | 38.5 minutes of wall time, 171.6 CPU minutes with the faults (168.7 user, 3.0 system), SIGNOFF PASS for doglock and SIGNOFF OPEN for div2 on its 'tool:' row (doc/cpu.md) | `.ci/run` in a fresh clone of commit 007861e | |
 | logic through the kit's OpenROAD flow | setup slack 0.181 ns (slow), 1.621 ns (fast); hold slack 0.328 ns (slow), 0.108 ns (fast); 0 DRC and 0 antenna violations; 4961 cells, 73,746 µm² of cells; 12.33 mW at typical with an input activity of 0.1 | bench flow in the CI run of commit 3d3af15 | routed logic |
-| limit cycle with the fine array's own steps at typical (the fine_width fault's row) | 1.81 ps, fine LSB from the DCO deck | bench fine in the CI run of commit 3d3af15 | model, parameters from the schematic with div2 extracted |
+| limit cycle with the fine array's own steps at typical (the fine_width fault's row) | 1.77 ps, fine LSB from the DCO deck | bench fine in the CI run of commit 007861e | model, parameters from the schematic with div2 extracted |
 | logic outputs unknown after reset | 0 | bench logic (`sh tb/logic.sh`, Icarus) in the CI run of commit 3d3af15 | RTL |
 | logic bench around the loop model | 11 cases, 0 failures, the fine-code polarity case among them | bench logic (`sh tb/logic.sh`, Icarus) in the CI run of commit 3d3af15 | RTL, model with hand-written parameters |
 | ctrl's own bench and mutants | 21 cases, 0 failures; 20 mutant patches, all caught | `make test` in the CI run of commit 3d3af15; tests/mutants.sh on the logic of commit 8321cb3 | RTL |

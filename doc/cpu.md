@@ -29,6 +29,29 @@ least twice the slowest run of its bench that either machine gives or would give
 bench's is 240, against about 100 minutes if the other machine's 62 CPU minutes a simulated µs
 grew by half with the extracted divider, as it did here.
 
+## CI with the 77 pF mirror-gate filter
+
+One `.ci/run` in a fresh clone of commit 007861e on this machine of 8 cores, with an empty HOME,
+ended SIGNOFF PASS for doglock (spec 35 of 35, faults 3 of 3) and SIGNOFF OPEN for div2 on its
+'tool:' row, and exit 0. It took 38 minutes 29 seconds of wall time and 171.6 CPU minutes (168.7
+user, 3.0 system). Four dco runs of bench/outside.toml at nice 19 shared the machine for most of it.
+
+| Bench | typical | slow | fast | Notes |
+|---|---|---|---|---|
+| dco | 12.79 | 13.10 | 12.94 | |
+| loop | 27.60 | | | closed loop 24.19 (22.5 a simulated µs), 216,744 time points, 134.1 reference cycles |
+| model | 6.12 | 5.39 | 6.05 | block decks 5.54, 4.92 and 5.59 with both pushing decks, the model about 0.5 |
+| spur | 5.60 | 4.23 | 5.24 | |
+| cycles | 4.98 | 3.69 | 4.47 | |
+| settle | 2.36 | 1.93 | 2.26 | |
+| fine | 2.37 | | | |
+| div2 (doglock) | 1.42 | 1.34 | 1.56 | |
+
+The three faults took 132 s of wall time after the spec's 2057 s. An earlier CI run of commit
+7dca1b5, with a mixed current law in the bias block, failed on the model, cycles, settle and spur
+benches at fast and on duty_mismatch_slow (doc/failures.md), in 40 minutes 6 seconds and 187.8 CPU
+minutes.
+
 ## CI with the unit-cell bank and the flipped fine units
 
 One `.ci/run` in a fresh clone of commit 3d3af15 on this machine of 8 cores, with an empty HOME,

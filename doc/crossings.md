@@ -17,11 +17,44 @@ on signoff/pending with its figure until it is mended.
 
 ## DCO
 
-With idco from the mixed current law and the 77 pF mirror-gate filter, commit d56c2f3 (`signoff
-sim bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 4`, schematic DCO
-loaded by the extracted div2), the dco bench runs to its end at all four crossings and meets
-dco_f_low, dco_f_high and dco_band_overlap at each. The tail stays in saturation at every one, and
-the tail path meets its -115 dBc/Hz goal at 1 MHz.
+With the constant-gm bias, the 77 pF mirror-gate filter and the dco bench's supplies carrying a
+dc value, commit 007861e (`signoff sim bench/outside.toml dco --corner
+slow_cold,fast_hot,slow_bcs,fast_wcs -j 4`, schematic DCO loaded by the extracted div2), the dco
+bench runs to its end at all four crossings and meets dco_f_low, dco_f_high and dco_band_overlap at
+each. The tail leaves saturation at slow_bcs (tail_margin_v -0.059), where pushing reads
+-71.7 MHz/V (listed, crossing_dco_tail_bcs). The table below holds the three corners from the CI
+run of the same commit beside the crossings.
+
+| Figure | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz (at most 3.90) | 3.7602 | 3.7221 | 3.7530 | 3.7514 | 3.7173 | 3.8342 | 3.6610 |
+| f_high_ghz (at least 4.10) | 4.2865 | 4.3014 | 4.2194 | 4.3558 | 4.1387 | 4.2805 | 4.2513 |
+| overlap_min_pct (at least 30), band | 49.4, 36 | 35.0, 20 | 58.7, 58 | 33.8, 36 | 59.2, 58 | 48.6, 40 | 48.1, 58 |
+| fine_lsb_khz | 260.9 | 232.8 | 291.6 | 226.0 | 269.4 | 209.4 | 308.7 |
+| kdco_half_khz, kdco_prop_khz | 132.9, 127.1 | 115.7, 111.8 | 132.7, 142.0 | 119.4, 113.7 | 128.4, 134.0 | 107.6, 107.6 | 147.4, 134.2 |
+| lock_band, lock_fine | 31, 38.7 | 29, 48.6 | 27, 25.5 | 34, 21.5 | 18, 34.8 | 37, 42.3 | 23, 40.2 |
+| amp_min_mv | 389 | 344 | 414 | 341 | 400 | 446 | 327 |
+| cm_min_v, cm_max_v | 0.788, 0.790 | 0.728, 0.731 | 0.837, 0.848 | 0.714, 0.718 | 0.741, 0.743 | 0.669, 0.674 | 0.892, 0.899 |
+| tail_margin_v | 0.151 | 0.081 | 0.166 | 0.054 | 0.056 | -0.059 | 0.268 |
+| idd_ma, power_mw | 2.48, 2.98 | 2.30, 2.62 | 2.94, 3.70 | 1.66, 1.89 | 3.72, 4.24 | 3.33, 3.80 | 2.04, 2.57 |
+| kitail_mhz_per_ma | -67.4 | -48.9 | -85.3 | -37.5 | -70.3 | -81.4 | -61.9 |
+| tail_pn_1mhz_dbc (goal -115) | -116.7 | -120.5 | -113.1 | -124.0 | -113.6 | -113.2 | -118.9 |
+| push_ip 5 ns, settled (MHz/V) | -12.6, -3.6 | -2.8, +4.2 | -34.6, -25.0 | -19.4, -4.9 | -12.4, -7.1 | -71.7, -68.4 | -13.3, +2.2 |
+| push_held 5 ns, settled (MHz/V) | -10.5, -1.4 | -0.1, +7.2 | -33.1, -23.5 | -18.2, -3.5 | -10.6, +7.5 | -68.5, -64.8 | -12.4, +3.2 |
+| push_worst_mhz_per_v (goal 50) | 12.6 | 7.2 | 34.6 | 19.4 | 12.4 | 71.7 | 13.3 |
+| settle_margin_ns | 0.024 | 0.039 | 0.109 | 0.069 | 0.135 | 0.148 | 0.022 |
+| tank low, high (V) | 0.397, 1.189 | 0.358, 1.095 | 0.405, 1.280 | 0.358, 1.067 | 0.340, 1.156 | 0.221, 1.137 | 0.541, 1.243 |
+
+idco moves 0.22 to 0.45% from 1.14 to 1.26 V at all seven points (`signoff sim bench/outside.toml
+bias_supply --corner ...`, row bias_idco_supply, commit 007861e), and the bias bench meets every
+row at the seven points (`signoff sim bench/outside.toml bias`, same commit).
+
+With idco from a mixed current law (the constant-gm current and a threshold-referenced loop, an
+attempt taken back after its CI run, doc/dco.md) and the 77 pF mirror-gate filter, commit d56c2f3
+(`signoff sim bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 4`,
+schematic DCO loaded by the extracted div2), the dco bench ran to its end at all four crossings
+and met dco_f_low, dco_f_high and dco_band_overlap at each. The tail stayed in saturation at every
+one, and the tail path met its -115 dBc/Hz goal at 1 MHz.
 
 | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|
@@ -40,10 +73,8 @@ the tail path meets its -115 dBc/Hz goal at 1 MHz.
 | settle_margin_ns | 0.038 | 0.174 | 0.002 | 0.068 |
 | cpu_min | 15.6 | 14.8 | 15.1 | 15.2 |
 
-idco moves 0.14 to 0.25% from 1.14 to 1.26 V at all seven points (`signoff sim bench/outside.toml
-bias_supply --corner ...`, row bias_idco_supply, commit d56c2f3), and the bias bench meets every
-row there, its start-up within 438 ns of en (`signoff sim bench/outside.toml bias`). doc/dco.md
-has the figures at the three corners.
+With that law idco moved 0.14 to 0.25% from 1.14 to 1.26 V at all seven points (`signoff sim
+bench/outside.toml bias_supply --corner ...`, row bias_idco_supply, commit d56c2f3).
 
 With the constant-gm law alone, commit 8321cb3 (`signoff sim bench/outside.toml dco --corner
 slow_cold,fast_hot,slow_bcs,fast_wcs -j 2`), the bench met the three rows at fast_hot, slow_bcs and

@@ -20,9 +20,9 @@ near the middle of that headroom and sized the tail current for about 0.4 V a si
 - Both pairs are wide for their current (NMOS 300 µm, PMOS 270 µm, both at 0.13 µm), so they run
   near threshold. What the supply leaves after both gate-source voltages is the tail's headroom,
   about 0.3 V at slow (1.14 V, 125 °C) and 0.4 V at typical.
-- The mirror has 24 fingers of 20 µm by 1 µm, each a copy of the reference diode, so the tail
-  carries 24 times idco, 2.0 mA at typical. The long fingers give about 1.2 kΩ of output
-  resistance and little flicker noise per mA.
+- The mirror has 24 fingers of 20 µm by 1 µm, each a copy of the reference diode at 100 µA, so
+  the tail carries 2.4 mA by design. The long fingers give about 1.2 kΩ of output resistance and
+  little flicker noise per mA.
 - A 0.94 pF cap_cmim on the tail node holds it within about 25 mV over the cycle. Without it the
   node dips at 2f0, and the first design (tail at 0.15 V) ran its mirror in triode for part of
   every cycle. A 3.8 pF capacitor held it within 10 mV, but slowed the start from the operating
@@ -44,36 +44,27 @@ over every measured window of the range run less the edge. For a square-law devi
 
 ## Tail current
 
-The tail's headroom is least where the pairs need the most gate voltage: at ss and 1.14 V, hot
-(low mobility) or cold (high threshold). The bias block's constant-gm core gives a current in
-proportion to 1/(µR²), with R mostly rsil, so it rose 1.48 times from typical to slow_bcs (ss,
-125 °C, bcs resistors), 1.55 times from slow to slow_bcs on the resistor corner alone. There the
-tail carried 3.36 mA and sat 64 mV under the mirror's edge of saturation. The bias block
-therefore makes idco from two laws:
+The tail current follows idco, which the bias block's constant-gm core makes in proportion to
+1/(µR²), with R mostly rsil. Over the seven points idco spans 71.6 µA (slow_cold) to 151.1 µA
+(fast_hot) at 1.14 V, and it is 1.55 times larger at slow_bcs than at slow on the resistor corner
+alone. The tail's headroom is least at ss and 1.14 V, so at slow_bcs (149.6 µA) the tail sits
+under the mirror's edge of saturation, which stays listed (crossing_dco_tail_bcs).
 
-- The constant-gm current, which falls at -40 °C and rises at 125 °C and with low resistors.
-- A threshold-referenced loop, which holds the gate-source voltage of a 2 by 1 µm NMOS in strong
-  inversion across 20.5 kΩ of rppd. It goes as 1/R of the resistor with the least spread (±10%)
-  and falls with temperature.
+A mix of that current and one from a threshold-referenced loop, the gate-source voltage of a
+2 by 1 µm NMOS held across 20.5 kΩ of rppd (1/R, falling with temperature), was built and run. It
+gave 65.5 to 112.3 µA over the seven points, held the tail 0.036 V inside saturation at slow_bcs,
+and met the dco bench's rows at all four crossings (commit d56c2f3, doc/crossings.md). It was taken
+back after its CI run (commit 7dca1b5), for two reasons:
 
-Ten fingers of the first (46 µA) and twice the loop's current (37 µA) make 83 µA at typical. The
-mix was chosen from short runs of the DCO at a fixed code with idco forced, in which the tail kept
-a positive margin at slow_bcs up to about 115 µA and the bands at slow_cold kept 30% of overlap
-up to about 77 µA, because a larger amplitude shrinks the fine units' step there. The loop has
-its own supply rejection, since its output devices sit at the drain voltage of the device that
-feeds the resistor, and a kick lifts its high-impedance node at en until the loop carries
-current (doc/failures.md).
+- idco at slow fell from 96.5 to 76.9 µA, the tank's amplitude with it, and duty_mismatch_slow
+  read 53.21% at one of its 30 samples, against 47 to 53%.
+- The loop fed its own gate-source device a quarter of its current, and with that positive path
+  the whole-core decks of the model, cycles, settle and spur benches found no operating point at
+  fast.
 
-| Point | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
-|---|---|---|---|---|---|---|---|
-| idco at 1.14 V, constant-gm alone (µA) | 101.5 | 96.5 | 117.0 | 71.6 | 151.1 | 149.6 | 76.3 |
-| idco at 1.14 V (µA) | 83.1 | 76.9 | 93.0 | 72.4 | 101.2 | 112.3 | 65.5 |
-| move from 1.14 to 1.26 V (%) | 0.18 | 0.20 | 0.17 | 0.22 | 0.19 | 0.25 | 0.14 |
-
-The figures are from `signoff sim bench/outside.toml bias_supply` at the seven points (schematic,
-commit d56c2f3), the first row from a copy of that deck, run outside the project on the bias
-block of commit dd9e392. The
-amplitude moves with the tail current, 0.33 to 0.40 V a side over the seven points (Results).
+The figures of that run and the short runs behind the mix are in doc/failures.md. A law that
+rises with temperature at ss and depends on R less than 1/R², so that slow keeps its current
+while slow_bcs and slow_cold do not rise, is not found.
 
 ## Tank interface
 
@@ -83,18 +74,18 @@ the PMOS pair.
 
 | Corner | Common mode (V) | Lowest, highest point (V) | Least amplitude a side (mV) |
 |---|---|---|---|
-| typical | 0.786 to 0.790 | 0.390, 1.186 | 385 |
-| slow | 0.704 to 0.711 | 0.301, 1.115 | 381 |
-| fast | 0.859 to 0.867 | 0.459, 1.266 | 387 |
-| slow_cold | 0.708 to 0.721 | 0.377, 1.056 | 303 |
-| fast_hot | 0.742 to 0.746 | 0.348, 1.153 | 393 |
-| slow_bcs | 0.670 to 0.675 | 0.225, 1.138 | 440 |
-| fast_wcs | 0.892 to 0.898 | 0.538, 1.241 | 330 |
+| typical | 0.788 to 0.790 | 0.397, 1.189 | 389 |
+| slow | 0.728 to 0.731 | 0.358, 1.095 | 344 |
+| fast | 0.837 to 0.848 | 0.405, 1.280 | 414 |
+| slow_cold | 0.714 to 0.718 | 0.358, 1.067 | 341 |
+| fast_hot | 0.741 to 0.743 | 0.340, 1.156 | 400 |
+| slow_bcs | 0.669 to 0.674 | 0.221, 1.137 | 446 |
+| fast_wcs | 0.892 to 0.899 | 0.541, 1.243 | 327 |
 
-The figures are over every plain code of the range run. The three corners are from `signoff sim
-signoff/doglock.toml dco --corner typical,slow,fast`, and the crossings from `signoff sim
-bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs`, both on the schematic DCO
-with div2 extracted.
+The figures are over every plain code of the range run. The three corners are from the CI run of
+commit 007861e, and the crossings from `signoff sim bench/outside.toml dco --corner
+slow_cold,fast_hot,slow_bcs,fast_wcs` at the same commit, both on the schematic DCO with div2
+extracted.
 
 ## Tail filter
 
@@ -298,43 +289,42 @@ divider's outputs, which carry their gate capacitance instead.
 
 ## Results
 
-Schematic figures of the dco bench with the unit-cell bank, the flipped fine units and the
-cascoded bias, div2 extracted: typical, slow and fast from the CI run of commit 8321cb3, and the
-crossings from `signoff sim bench/outside.toml dco --corner slow_cold,fast_hot,slow_bcs,fast_wcs
--j 2` at the same commit. The sensitivity and noise figures are at band 26, and the pushing at
-band 31 with half the fine array large.
+Schematic figures of the dco bench with the unit-cell bank, the flipped fine units, the cascoded
+constant-gm bias and the 77 pF mirror-gate filter, div2 extracted: typical, slow and fast from the
+CI run of commit 007861e, and the crossings from `signoff sim bench/outside.toml dco --corner
+slow_cold,fast_hot,slow_bcs,fast_wcs -j 4` at the same commit. The sensitivity and noise figures
+are at band 26, and the pushing at band 31 with half the fine array large.
 
-| Figure | typical | slow | fast | fast_hot | slow_bcs | fast_wcs |
-|---|---|---|---|---|---|---|
-| f_low_ghz (at most 3.90) | 3.7581 | 3.7213 | 3.7493 | 3.7276 | 3.8319 | 3.6589 |
-| f_high_ghz (at least 4.10) | 4.2834 | 4.3001 | 4.2139 | 4.1532 | 4.2778 | 4.2487 |
-| overlap_min_pct (at least 30), band | 49.5, 36 | 35.2, 20 | 59.0, 58 | 59.6, 40 | 48.6, 40 | 47.8, 58 |
-| fine_lsb_khz | 260.0 | 232.2 | 286.9 | 270.8 | 208.6 | 307.2 |
-| kdco_half_khz, kdco_prop_khz | 137.3, 129.0 | 115.5, 114.4 | 142.0, 136.1 | 124.1, 125.2 | 108.0, 110.6 | 146.8, 133.4 |
-| lock_band, lock_fine | 31, 29.3 | 29, 44.3 | 26, 34.8 | 20, 32.1 | 37, 30.2 | 23, 32.1 |
-| amp_min_mv | 392 | 346 | 417 | 390 | 449 | 331 |
-| cm_min_v, cm_max_v | 0.787, 0.788 | 0.727, 0.730 | 0.834, 0.845 | 0.749, 0.751 | 0.667, 0.672 | 0.890, 0.897 |
-| tail_margin_v | 0.147 | 0.080 | 0.159 | 0.078 | **-0.064** | 0.267 |
-| idd_ma, power_mw | 2.51, 3.02 | 2.32, 2.65 | 2.98, 3.76 | 3.52, 4.02 | 3.36, 3.83 | 2.08, 2.63 |
-| kitail_mhz_per_ma | -65.4 | -49.4 | -98.6 | -94.9 | -88.3 | -65.2 |
-| tail_pn_1mhz_dbc (goal -115) | -115.5 | -119.3 | -109.9 | -109.3 | -111.0 | -117.2 |
-| push_ip 5 ns, settled (MHz/V) | -22.4, -13.6 | -7.4, -0.7 | -52.3, -42.7 | -19.7, -14.3 | -91.4, -88.2 | -21.4, -6.2 |
-| push_held 5 ns, settled (MHz/V) | -20.2, -11.3 | -4.7, +2.5 | -50.8, -41.2 | -17.9, +0.4 | -88.2, -84.6 | -20.5, -5.2 |
-| push_worst_mhz_per_v (goal 50) | 22.4 | 7.4 | 52.3 | 19.7 | 91.4 | 21.4 |
-| settle_margin_ns | 0.045 | 0.026 | 0.146 | 0.165 | 0.252 | 0.035 |
+| Figure | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz (at most 3.90) | 3.7602 | 3.7221 | 3.7530 | 3.7514 | 3.7173 | 3.8342 | 3.6610 |
+| f_high_ghz (at least 4.10) | 4.2865 | 4.3014 | 4.2194 | 4.3558 | 4.1387 | 4.2805 | 4.2513 |
+| overlap_min_pct (at least 30), band | 49.4, 36 | 35.0, 20 | 58.7, 58 | 33.8, 36 | 59.2, 58 | 48.6, 40 | 48.1, 58 |
+| fine_lsb_khz | 260.9 | 232.8 | 291.6 | 226.0 | 269.4 | 209.4 | 308.7 |
+| kdco_half_khz, kdco_prop_khz | 132.9, 127.1 | 115.7, 111.8 | 132.7, 142.0 | 119.4, 113.7 | 128.4, 134.0 | 107.6, 107.6 | 147.4, 134.2 |
+| lock_band, lock_fine | 31, 38.7 | 29, 48.6 | 27, 25.5 | 34, 21.5 | 18, 34.8 | 37, 42.3 | 23, 40.2 |
+| amp_min_mv | 389 | 344 | 414 | 341 | 400 | 446 | 327 |
+| cm_min_v, cm_max_v | 0.788, 0.790 | 0.728, 0.731 | 0.837, 0.848 | 0.714, 0.718 | 0.741, 0.743 | 0.669, 0.674 | 0.892, 0.899 |
+| tail_margin_v | 0.151 | 0.081 | 0.166 | 0.054 | 0.056 | -0.059 | 0.268 |
+| idd_ma, power_mw | 2.48, 2.98 | 2.30, 2.62 | 2.94, 3.70 | 1.66, 1.89 | 3.72, 4.24 | 3.33, 3.80 | 2.04, 2.57 |
+| kitail_mhz_per_ma | -67.4 | -48.9 | -85.3 | -37.5 | -70.3 | -81.4 | -61.9 |
+| tail_pn_1mhz_dbc (goal -115) | -116.7 | -120.5 | -113.1 | -124.0 | -113.6 | -113.2 | -118.9 |
+| push_ip 5 ns, settled (MHz/V) | -12.6, -3.6 | -2.8, +4.2 | -34.6, -25.0 | -19.4, -4.9 | -12.4, -7.1 | -71.7, -68.4 | -13.3, +2.2 |
+| push_held 5 ns, settled (MHz/V) | -10.5, -1.4 | -0.1, +7.2 | -33.1, -23.5 | -18.2, -3.5 | -10.6, +7.5 | -68.5, -64.8 | -12.4, +3.2 |
+| push_worst_mhz_per_v (goal 50) | 12.6 | 7.2 | 34.6 | 19.4 | 12.4 | 71.7 | 13.3 |
+| settle_margin_ns | 0.024 | 0.039 | 0.109 | 0.069 | 0.135 | 0.148 | 0.022 |
+| tank low, high (V) | 0.397, 1.189 | 0.358, 1.095 | 0.405, 1.280 | 0.358, 1.067 | 0.340, 1.156 | 0.221, 1.137 | 0.541, 1.243 |
 
-- At slow_cold the bench stops in its noise run's operating point (timestep too small at the
-  enable buffer's node, with the tank and the tail held), after its range, pushing and
-  sensitivity runs, so it prints no figure. Its range data read with bench/dco_post.py's own
-  functions give f_low 3.7506 GHz, f_high 4.3541 GHz, a least overlap of 33.2% (band 36), a
-  fine LSB of 224.1 kHz and half and prop units of 119.4 and 114.9 kHz.
-- The fine LSB spans 209 to 307 kHz over the six points that printed, about ±19% about 258 kHz.
+- The fine LSB spans 209 to 309 kHz over the seven points, about ±19% about 259 kHz.
 - idco moves 0.22 to 0.45% from 1.14 to 1.26 V at all seven points (bench bias_supply), so the
-  settled pushing is now mostly the DCO's own. At fast it is -41 MHz/V settled and -51 MHz/V
-  5 ns after the step, and at slow_bcs, where idco is 150 µA and the tail sits 64 mV under its
-  edge of saturation, -85 to -91 MHz/V.
+  pushing is mostly the DCO's own. It meets the 50 MHz/V goal at the three corners (34.6 MHz/V
+  at fast, 5 ns after the step) and at three crossings. At slow_bcs, where idco is 150 µA and
+  the tail sits 59 mV under its edge of saturation, it reads -64.8 to -71.7 MHz/V.
+- The tail path meets its -115 dBc/Hz goal at 1 MHz at typical and slow and at slow_cold and
+  fast_wcs, and misses it at fast (-113.1), fast_hot (-113.6) and slow_bcs (-113.2).
 - With a separate cell for every unit (bench dco_cells at slow_cold) the range, the overlaps at
-  bands 7/8, 15/16 and 31/32 and the steps agree with the m= netlist within 0.4 kHz.
+  bands 7/8, 15/16 and 31/32 and the steps agree with the m= netlist within 0.4 kHz (commit
+  8321cb3).
 
 ### Before the unit-cell bank
 

@@ -419,17 +419,22 @@ Each failure met while building doglock, with its cause and the fix that was kep
   by source stepping at slow_cold, and at the other six points the noise spectrum and the mirror
   curve of an operating-point copy of the deck are the same to the last digit with and without the
   dc values.
-- **The DCO's tail current rose where its headroom was least.** idco came from the constant-gm
-  core alone, whose current goes as 1/(µR²) with R mostly rsil, so it was 1.48 times typical at
-  slow_bcs (ss, 125 °C, bcs resistors) and 0.70 times at slow_cold. At slow_bcs the tail carried
-  3.36 mA and sat 64 mV under the mirror's edge of saturation, and pushing read -91 MHz/V. The
-  resistor corner alone moved it 1.55 times between slow and slow_bcs. idco is now a mix of that
-  current and one from a threshold-referenced loop on rppd (xm1's gate-source voltage across
-  20.5 kΩ), which goes as 1/R and falls with temperature, and it spans 71 to 114 µA over the
-  seven points. A threshold-referenced loop with a 0.15 pF compensation capacitor rang at
-  80 MHz, and with 2 pF and only its start trickle it took up to 1.07 µs after en to settle at
-  slow_cold, past the 512 ns before the DCO's enable, so a kick lifts its high-impedance node
-  until the loop carries current. With a 0.15 by 10 µm pull-up on the kick's sense node, as in
-  the constant-gm core, the div2 bench found no operating point at slow_cold (neither its hold
-  point nor its sweep's first transient), and with 0.15 by 2 µm every one of the seven points
-  solves.
+- **A mixed current law for the DCO's tail failed CI.** idco comes from the constant-gm core
+  alone, in proportion to 1/(µR²) with R mostly rsil, so it is 1.48 times typical at slow_bcs
+  (ss, 125 °C, bcs resistors), where the tail carries 3.36 mA and sits 64 mV under the mirror's
+  edge of saturation. The resistor corner alone moves it 1.55 times between slow and slow_bcs. We
+  mixed ten fingers of that current with twice the current of a threshold-referenced loop on
+  rppd (xm1's gate-source voltage across 20.5 kΩ, 1/R and falling with temperature), which gave
+  65.5 to 112.3 µA over the seven points with 0.14 to 0.25% of supply movement. Short runs of the
+  DCO at a fixed code had shown the tail in saturation at slow_bcs up to about 115 µA and the
+  slow_cold bands keeping 30% of overlap up to about 77 µA (28.4% at 82.6 µA). The dco bench then
+  met its rows at all four crossings with tail margins of 0.036 to 0.288 V (commit d56c2f3), and
+  the loop at typical locked with model_agreement 7.1%. On the way, a 0.15 pF compensation
+  capacitor rang at 80 MHz, the loop's start trickle alone took 1.07 µs at slow_cold, and a kick
+  with a 0.15 by 10 µm sense pull-up left the div2 bench's operating point unsolved at slow_cold.
+  The CI run of commit 7dca1b5 failed on two counts. The lower idco at slow (76.9 µA against
+  96.5 µA) lowered the tank's amplitude, and duty_mismatch_slow read 53.21% at sample 19. The
+  loop's self-feed, a positive path, left the operating point of the whole-core decks at fast
+  unsolved (model, cycles, settle and spur), while the constant-gm bias in the same deck solves by
+  dynamic gmin stepping. The bias block is back at the constant-gm law, and the tail at slow_bcs
+  stays listed (crossing_dco_tail_bcs).

@@ -331,3 +331,8 @@ The dco bench's ip case, at band 31 with half the fine array large and an ideal 
 band and code, the 1 Ω lead with the decoupling, or the converters, tspc16 and the reference path
 on the same supply) has not been separated. At fast the figure after the step, -58.4 MHz/V, is
 over the plan's 50 MHz/V, and the settled figure is under it.
+
+In the CI run of commit 007861e (the same decks, the 77 pF mirror-gate filter) the model bench read
+dco_push_mhz_per_v -23.3, -10.8 and -41.9 MHz/V and dco_push_settled_mhz_per_v -11.4, +0.6 and
+-30.4 MHz/V at typical, slow and fast, against -12.6, -2.8 and -34.6 and, settled, -3.6, +4.2 and
+-25.0 MHz/V in the dco bench's ip case of the same run.
