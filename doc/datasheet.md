@@ -87,14 +87,14 @@ The project's own open items of signoff/pending, each with its reason.
 | Item | Reason |
 |---|---|
 | tool_label_extracted | tool: signoff run labels every row of signoff/doglock.toml "met on the schematic", those whose benches hold div2 among them, while each run's cells.spice holds div2 as extracted by Magic and the run's notes list every other block as "simulated from the SPICE netlist, with no layout extracted" (CI run of commit e0eccfa); the label does not say that div2 is extracted. The rows cannot carry a pending key of their own, because signoff fails a pending row under which nothing fails. The own check that stands in is the first line of each bench's cells.spice ("div2, extracted by Magic") |
-| bw_tracking_3db | the tracking gear's closed-loop -3 dB frequency with every noise source in the model is 18.9, 16.1 and 16.9 MHz (peaking 18.1, 7.7 and 9.2 dB) at typical, slow and fast, over the plan's 12.5 MHz and 3 dB, while its crossover (row bw_tracking) is 10.06, 7.31 and 7.89 MHz (bench model in the CI run of commit 3d3af15, with the flipped fine units); the gains for a crossover at or under 5 MHz are not placed |
+| bw_tracking_3db | the tracking gear's closed-loop -3 dB frequency with every noise source in the model is 17.6, 16.9 and 17.5 MHz (peaking 11.8, 9.3 and 11.1 dB) at typical, slow and fast, over the plan's 12.5 MHz and 3 dB, while its crossover (row bw_tracking) is 8.61, 7.90 and 8.46 MHz (bench model in the CI run of commit 007861e); the gains for a crossover at or under 5 MHz are not placed |
 | budget_dividers | the noise budget has no source for div2, c2c and tspc16 (the plan budgets 0.2 ps for the dividers and c2c): .noise at their balanced switching points gave figures without meaning, because a latch's clock-to-output gain vanishes there by symmetry (doc/failures.md); model.rj_rms_ps holds the DCO core, the tail path, the reference buffer and the detector |
 | fallback | the lock policy's fall-back to the acquisition gear with the band kept (a run of equal decisions in tracking, armed from the gear shift, restarted at each band step, four fall-backs within a count window asserting lol, a relock bound) is not built yet; ctrl still answers a 150 ps reference phase hit with a new band search |
-| dco_operating_point | supply pushing, the worse of the two stated cases (the whole IP's supply stepping, and the DCO and bias stepping with the code drivers held, at band 31 with half the fine array large), 5 ns after a 1.14 to 1.26 V step or settled, reads 22.4, 7.4 and 52.3 MHz/V at typical, slow and fast against the plan's 50 (dco bench in the CI run of commit 8321cb3); at fast the DCO's own part is -50.8 MHz/V 5 ns after the step with the code drivers held and -41.2 settled, with idco moving 0.26% over the step (bench bias_supply of bench/outside.toml). The tail path reads -115.5, -119.3 and -109.9 dBc/Hz at 1 MHz against -115, so fast misses both goals |
+| dco_operating_point | the tail path reads -116.7, -120.5 and -113.1 dBc/Hz at 1 MHz at typical, slow and fast against the plan's -115, so fast misses by 1.9 dB (an estimate from the mirror's noise run and the measured tail sensitivity, -85.3 MHz/mA at fast; dco bench in the CI run of commit 007861e, with the 77 pF mirror-gate filter). Supply pushing now meets its goal at the three corners: the worse of the two stated cases (the whole IP's supply stepping, and the DCO and bias stepping with the code drivers held, at band 31 with half the fine array large), 5 ns after a 1.14 to 1.26 V step or settled, reads 12.6, 7.2 and 34.6 MHz/V (50) |
 | logic_power | the routed logic reads 12.33 mW at the typical Liberty view with an input activity of 0.1 a cycle (4961 cells, 73,746 um2 of cells; bench flow in the CI run of commit 3d3af15), against the plan's budget of about 1 mW; the whole IP stays under the power row's 35 mW with the analog blocks' 8.22 mW (power_total below), and the logic's clock tree and history registers have not been trimmed |
 | power_total | tool: a [[goal]] formula sees only the run's row figures (spec.ROW), so loop.power_mw + flow.power_mw cannot be a goal while the logic's power is no row (a small configuration gave "this run measured no figure loop.power_mw"); by arithmetic the analog blocks in lock (8.220 mW) and the routed logic (12.33 mW) give 20.55 mW against the power row's 35 mW (CI run of commit 3d3af15). The own check is the two figures printed by the loop and flow benches |
 | crossings | run once at the four crossings of bench/outside.toml (doc/crossings.md); the misses are the rows below, and the settle and cycles benches were not run there |
-| crossing_dco_tail_bcs | at slow_bcs idco is 149.9 uA (1.48 times typical), the tail carries 3.36 mA and its least voltage over the cycle is 64 mV under the mirror's edge of saturation (tail_margin_v -0.064; 0.078 at fast_hot, 0.267 at fast_wcs), and pushing reads -91.4 MHz/V there (dco bench of bench/outside.toml, commit 8321cb3). The constant-gm law goes as 1/(uR^2) and rises 1.55 times from slow to slow_bcs on the resistor corner alone. One attempt is recorded (doc/failures.md): idco mixed from the constant-gm current and a threshold-referenced loop on rppd held the tail 0.036 V in saturation at slow_bcs and met the dco bench's rows at all four crossings (commit d56c2f3), but lowered idco at slow from 96.5 to 76.9 uA, where duty_mismatch_slow then read 53.21% at sample 19 (47 to 53), and its self-fed loop left the operating point of the whole-core decks at fast unsolved, so CI failed (CI run of commit 7dca1b5); the bias block was taken back to the constant-gm law. Not mended |
+| crossing_dco_tail_bcs | at slow_bcs idco is 149.6 uA (1.47 times typical), the tail carries 3.33 mA and its least voltage over the cycle is 59 mV under the mirror's edge of saturation (tail_margin_v -0.059; 0.056 at fast_hot, 0.054 at slow_cold, 0.268 at fast_wcs), and pushing reads -71.7 MHz/V there (signoff sim bench/outside.toml dco at the four crossings, commit 007861e). The constant-gm law goes as 1/(uR^2) and rises 1.55 times from slow to slow_bcs on the resistor corner alone. One attempt is recorded (doc/failures.md): idco mixed from the constant-gm current and a threshold-referenced loop on rppd held the tail 0.036 V in saturation at slow_bcs and met the dco bench's rows at all four crossings (commit d56c2f3), but lowered idco at slow from 96.5 to 76.9 uA, where duty_mismatch_slow then read 53.21% at sample 19 (47 to 53), and its self-fed loop left the operating point of the whole-core decks at fast unsolved, so CI failed (CI run of commit 7dca1b5); the bias block was taken back to the constant-gm law. Not mended |
 | dco_steps_per_cycle | the dco bench's range run steps 2.5 ps, 100 steps a cycle at 4.0 GHz but 93 to 94 at the top of the range (4.25 to 4.28 GHz at the corners, 4.36 GHz at slow_cold), under the plan's 100; 2.33 ps would cost about 7% more CPU |
 | crossing_div2_swing_cold | on the extracted divider at slow_cold the hold-point swing ISS·RD is 250 mV (ISS 812 µA a latch) and latch i swings 222 mV in operation at 4.0 GHz (225 mV with the earlier converter), under the interface table's 270 mV: the constant-gm bias gives ISS·RD in proportion to 1/(µR), which falls at -40 C with wcs resistors, and the tank's 0.41 V amplitude steers the clock pair less (bench div2 of bench/outside.toml, commit c15a76e); the div2 bench was not run at the crossings with the DCO's new operating point, whose tank common mode there is 0.71 V (slow_cold) and 0.67 V (slow_bcs), and whose amplitude is 0.31 and 0.44 V a side; the cascoded bias now gives the div2 tails 8% more current at slow_cold and 1% less at slow_bcs than the earlier bias (bench bias_supply), and the div2 bench was not run at the crossings with it |
 | crossing_div2_swing_bcs | on the extracted divider at slow_bcs latch i swings 254 mV in operation at 4.0 GHz (257 mV with the earlier converter), under 270 mV, with the tank's common mode at its lowest (0.489 V) and the tail node at 0.166 V (bench div2 of bench/outside.toml, commit c15a76e); the div2 bench was not run at the crossings with the DCO's new operating point, whose tank common mode there is 0.71 V (slow_cold) and 0.67 V (slow_bcs), and whose amplitude is 0.31 and 0.44 V a side; the cascoded bias now gives the div2 tails 8% more current at slow_cold and 1% less at slow_bcs than the earlier bias (bench bias_supply), and the div2 bench was not run at the crossings with it |
