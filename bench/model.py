@@ -251,22 +251,15 @@ def pwl(points):
     return "pwl(" + " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points) + ")"
 
 
-def push_stop(settled):
-    return PUSH_AT if settled else PUSH_AT + PUSH_EDGE + PUSH_AFTER
-
-
-def push_name(settled):
-    return "push_settled" if settled else "push"
-
-
 def push_deck(run, settled=False):
     """The step run, or with settled the run that starts from the operating point at the high
     supply. Returns the deck and its stop time."""
-    stop, name = push_stop(settled), push_name(settled)
     if settled:
-        supply = [(0.0, PUSH_HIGH)]
+        stop, supply = PUSH_AT, [(0.0, PUSH_HIGH)]
     else:
+        stop = PUSH_AT + PUSH_EDGE + PUSH_AFTER
         supply = [(0.0, PUSH_LOW), (PUSH_AT, PUSH_LOW), (PUSH_AT + PUSH_EDGE, PUSH_HIGH)]
+    name = "push_settled" if settled else "push"
     text = loop.deck_head(run, f"doglock model supply pushing at band {STEP_BAND}, {name}", [])
     text.append(".include sg13g2_stdcell.spice")
 
@@ -315,9 +308,9 @@ def pushing(step, settled, window=PUSH_WINDOW):
     figures: the fast one is read over the window that ends PUSH_AFTER past the ramp, and the
     settled one over the same window as the reference in the run started at the high supply.
     Both supplies must step, so that the code lines' high level follows the analog pin."""
-    stop = push_stop(False)
+    stop = PUSH_AT + PUSH_EDGE + PUSH_AFTER
     step_edges = push_readings(step, stop, "step")
-    settled_edges = push_readings(settled, push_stop(True), "settled")
+    settled_edges = push_readings(settled, PUSH_AT, "settled")
 
     before, low, logic_low = push_window(step, step_edges, PUSH_AT - window, PUSH_AT)
     after, high, logic_high = push_window(step, step_edges, stop - window, stop)
@@ -341,7 +334,7 @@ def measure_push(run, cpu):
     waves = {}
     for settled in (False, True):
         text, _ = push_deck(run, settled)
-        name = push_name(settled)
+        name = "push_settled" if settled else "push"
         cpu[name] = loop.ngspice(run["dir"], name, text, watch=True, report=bbpd_offset.progress)
         waves[name] = measure.read_raw(run["dir"] / f"{name}.raw")
     return pushing(waves["push"], waves["push_settled"])
