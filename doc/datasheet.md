@@ -32,10 +32,10 @@ Every row of the specification is listed with its figure at each corner of the r
 | div2_fmax | highest input frequency up to which every point of the sweep divides correctly by two (extracted layout once drawn); held at every corner, the slow one hot among them | ≥ 4.9 GHz | 5.5 | 5.5 | 5.5 | 5.5 | met | schematic, div2 extracted |  |
 | div2_regen_gain | gm of the regenerative pair times RD, at the latch's balanced hold point | 1.5 to 2 | 1.708 | n/a | n/a | 1.708 | met | schematic, div2 extracted |  |
 | div2_swing | ISS*RD of each latch, single-ended | 300 to 400 mV | 349.2 | n/a | n/a | 349.2 | met | schematic, div2 extracted |  |
-| ref_spur | largest sideband at 125 MHz from the 2 GHz output, untrimmed; fine code switching at every reference edge, detector and reference buffer on the DCO's supply | ≤ -40 dBc | -81.13 | -82.26 | -85.01 | -81.13 | met | schematic, div2 extracted | Method: spur.ref_spur_dbc (-80.87, -83.98 and -84.35 dBc at typical, slow and fast; CI run of commit 398866d) is the largest sideband at ±125 MHz, as the row defines it. The fine code switching at every reference edge is a period-2 pattern whose tones lie at odd multiples of 62.5 MHz: the same run's clk_out, read from its spur.raw outside the project, holds -63.0 dBc at ±62.5 MHz and -65.6 dBc at ±250 MHz. The bench feeds only vdd through a lead (vss is ideal), drives the code lines from ideal sources, runs the DCO 1.31 MHz off 4.0 GHz, and prints no tone at the other multiples of 62.5 MHz nor the deck's numerical floor at ±125 MHz |
-| ref_spur_stretch | stretch: reference spur at or below -45 dBc | ≤ -45 dBc (stretch) | -81.13 | -82.26 | -85.01 | -81.13 | met* | schematic, div2 extracted | Method: spur.ref_spur_dbc (-80.87, -83.98 and -84.35 dBc at typical, slow and fast; CI run of commit 398866d) is the largest sideband at ±125 MHz, as the row defines it. The fine code switching at every reference edge is a period-2 pattern whose tones lie at odd multiples of 62.5 MHz: the same run's clk_out, read from its spur.raw outside the project, holds -63.0 dBc at ±62.5 MHz and -65.6 dBc at ±250 MHz. The bench feeds only vdd through a lead (vss is ideal), drives the code lines from ideal sources, runs the DCO 1.31 MHz off 4.0 GHz, and prints no tone at the other multiples of 62.5 MHz nor the deck's numerical floor at ±125 MHz |
+| ref_spur | largest sideband at 125 MHz from the 2 GHz output, untrimmed; fine code switching at every reference edge, detector and reference buffer on the DCO's supply | ≤ -40 dBc | -81.13 | -82.26 | -85.01 | -81.13 | met | schematic, div2 extracted | Method: spur.ref_spur_dbc (-81.13, -82.26 and -85.01 dBc at typical, slow and fast; CI run of commit 007861e) is the largest sideband at ±125 MHz, as the row defines it. The fine code switching at every reference edge is a period-2 pattern whose tones lie at odd multiples of 62.5 MHz: the clk_out of the CI run of commit 398866d, read from its spur.raw outside the project, holds -63.0 dBc at ±62.5 MHz and -65.6 dBc at ±250 MHz. The bench feeds only vdd through a lead (vss is ideal), drives the code lines from ideal sources, runs the DCO 1.31 MHz off 4.0 GHz, and prints no tone at the other multiples of 62.5 MHz nor the deck's numerical floor at ±125 MHz |
+| ref_spur_stretch | stretch: reference spur at or below -45 dBc | ≤ -45 dBc (stretch) | -81.13 | -82.26 | -85.01 | -81.13 | met* | schematic, div2 extracted | Method: spur.ref_spur_dbc (-81.13, -82.26 and -85.01 dBc at typical, slow and fast; CI run of commit 007861e) is the largest sideband at ±125 MHz, as the row defines it. The fine code switching at every reference edge is a period-2 pattern whose tones lie at odd multiples of 62.5 MHz: the clk_out of the CI run of commit 398866d, read from its spur.raw outside the project, holds -63.0 dBc at ±62.5 MHz and -65.6 dBc at ±250 MHz. The bench feeds only vdd through a lead (vss is ideal), drives the code lines from ideal sources, runs the DCO 1.31 MHz off 4.0 GHz, and prints no tone at the other multiples of 62.5 MHz nor the deck's numerical floor at ±125 MHz |
 | dj_limit_cycle | limit-cycle deterministic jitter, peak to peak, at the 2 GHz output in the tracking gear, from noiseless model runs; the worst over at least 20 positions of 4.0 GHz between two fine codes | ≤ 3 ps | 1.766 | 1.611 | 2.002 | 2.002 | met | model, parameters from the schematic, div2 extracted |  |
-| rj | random jitter integrated from 10 kHz to 62.5 MHz at the 2 GHz output; an estimate from .noise, the impulse sensitivity function and device noise | ≤ 1.5 ps | 0.09741 | 0.09028 | 0.09145 | 0.09741 | met | model, parameters from the schematic, div2 extracted | Method: model.rj_rms_ps (0.087, 0.086 and 0.093 ps at typical, slow and fast, estimates; CI run of commit 398866d) is the linear small-signal sum of the DCO core, the tail path, the reference buffer and the detector through the tracking gear's linearised loop, which leaves out the bang-bang loop's noise-dithered limit cycle between about 1 and 10 MHz. A quantised recursion of the tracking gear with the same sources, run outside the project, gave 0.46 to 0.51 ps from 10 kHz to 62.5 MHz, and the model bench's own noisy tracking logs hold 0.27 to 0.62 ps rms. The figure of the noisy model itself (8 positions, 2 seeds, 100 us records) with the dividers' line is not built, so the row rj is met on the linear figure only |
+| rj | random jitter integrated from 10 kHz to 62.5 MHz at the 2 GHz output; an estimate from .noise, the impulse sensitivity function and device noise | ≤ 1.5 ps | 0.09741 | 0.09028 | 0.09145 | 0.09741 | met | model, parameters from the schematic, div2 extracted | Method: model.rj_rms_ps (0.097, 0.090 and 0.091 ps at typical, slow and fast, estimates; CI run of commit 007861e) is the linear small-signal sum of the DCO core, the tail path, the reference buffer and the detector through the tracking gear's linearised loop, which leaves out the bang-bang loop's noise-dithered limit cycle between about 1 and 10 MHz. A quantised recursion of the tracking gear with the same sources, run outside the project, gave 0.46 to 0.51 ps from 10 kHz to 62.5 MHz, and the model bench's own noisy tracking logs hold 0.27 to 0.62 ps rms. The figure of the noisy model itself (8 positions, 2 seeds, 100 us records) with the dividers' line is not built, so the row rj is met on the linear figure only |
 | rj_stretch | stretch: random jitter at or below 1.2 ps rms (estimate) | ≤ 1.2 ps (stretch) | 0.09741 | 0.09028 | 0.09145 | 0.09741 | met* | model, parameters from the schematic, div2 extracted |  |
 | lock_time | reset release to lock detect in the tracking gear, cold start through start-up, band search and both gears; the worst over at least 16 reference phases at release | ≤ 100 us | 39.62 | 36.65 | 34.6 | 39.62 | met | model, parameters from the schematic, div2 extracted |  |
 | bw_acquisition | linearised loop bandwidth in the acquisition gear: unity-gain frequency of the open loop with its latency, the detector linearised as sqrt(2/pi)/sigma, sigma the rms timing error at its input in that gear's steady state (model with noise) | ≤ 12.5 MHz | 10.73 | 10.76 | 10.78 | 10.78 | met | model, parameters from the schematic, div2 extracted |  |
