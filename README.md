@@ -66,7 +66,7 @@ build/signoff/doglock/spec/table.md after a run.
 | limit-cycle jitter, worst of 24 positions | 1.77 (typical), 1.61 (slow), 2.00 ps (fast) | bench model in the CI run of commit 007861e | model, parameters from the schematic with div2 extracted |
 | lock time, worst of 16 reference phases | 39.6 (typical), 36.6 (slow), 34.6 µs (fast) | the same run | model, parameters from the schematic with div2 extracted |
 | linearised bandwidth with every noise source, acquisition and tracking | 10.73 and 8.61 (typical), 10.76 and 7.90 (slow), 10.78 and 8.46 MHz (fast); closed-loop -3 dB frequency 19.4 and 17.6, 19.4 and 16.9, 19.5 and 17.5 MHz, peaking 22.9 and 11.8, 23.3 and 9.3, 23.5 and 11.1 dB | bench model in the CI run of commit 007861e | model, parameters and noise from the schematic with div2 extracted |
-| random jitter, 10 kHz to 62.5 MHz at the 2 GHz output, an estimate | 0.097 (typical), 0.090 (slow), 0.091 ps (fast), the linear small-signal sum (rj_method, listed) | bench model in the CI run of commit 007861e | model, parameters from the schematic with div2 extracted |
+| random jitter at the 2 GHz output, an estimate | 0.27 to 0.62 ps rms, the timing error that the detector decides on over the last 1024 reference cycles of the noisy tracking runs (four fine positions a corner), which holds the noise and the limit cycle that it dithers. The linear small-signal sum from 10 kHz to 62.5 MHz, 0.097 (typical), 0.090 (slow) and 0.091 ps (fast), leaves out that limit cycle and is the figure that row rj is met on (rj_method, listed) | noisy runs: logs of bench model recorded with rj_method at commit a55ac0d, with the DCO of that time (the record names no run); linear sum: bench model in the CI run of commit 007861e | model, parameters from the schematic with div2 extracted |
 | reference spur at the 2 GHz output, untrimmed | -81.13 (typical), -82.26 (slow), -85.01 dBc (fast) at ±125 MHz (spur_tones, listed); -79.12 to -84.91 dBc at the four crossings with the earlier DCO | bench spur in the CI run of commit 007861e; crossings from `signoff sim bench/outside.toml spur` at commit e672837 | schematic, div2 extracted |
 | settling run, stand-in oscillator and dividers fitted to the corner | locked at typical, slow and fast, lock in the tracking gear 792 ns after a 45 to 46 ps start error | bench settle in the CI run of commit 3d3af15 | schematic, fitted stand-ins |
 | ten reference cycles started in lock | every period 32 DCO cycles, every judged correction of the right sign (4, 4 and 5 judged), detector switching point -2.30, +0.76, +0.16 ps (typical, slow, fast) | bench cycles in the CI run of commit 3d3af15 | schematic, div2 extracted |
